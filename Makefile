@@ -1,0 +1,54 @@
+# The two commands of the README: `make all` builds every cell, view and report; `make test` runs the tests.
+# Both create the venv with pinned packages first. Everything generated lands in build/.
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+export KIT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+VENV := .venv
+PY := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
+CELLS := $(notdir $(wildcard cells/*))
+
+.PHONY: all test venv tech-check layout drc lvs extract sim xor abut report clean
+
+all: report
+
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	@command -v iverilog >/dev/null || (apt-get update -qq && apt-get install -y -qq iverilog)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+tech-check: venv
+	$(PY) -m msr.techcheck
+
+layout: venv
+	$(PY) -m msr.layout -j $(JOBS) $(CELLS)
+
+drc: layout
+	$(PY) -m msr.drc -j $(JOBS) $(CELLS)
+
+lvs: layout
+	$(PY) -m msr.lvs -j $(JOBS) $(CELLS)
+
+extract: layout
+	$(PY) -m msr.extract -j $(JOBS) $(CELLS)
+
+sim: extract
+	$(PY) -m msr.simcheck -j $(JOBS) $(CELLS)
+
+xor: layout
+	$(PY) -m msr.xorcheck $(CELLS)
+
+abut: layout
+	$(PY) -m msr.abut
+
+report: venv
+	$(PY) -m msr.report -j $(JOBS)
+
+test: venv
+	$(PY) -m pytest -q -n $(JOBS) tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,98 @@
+"""Paths, tool locations and the small helpers every build step shares."""
+import concurrent.futures as cf
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+CELLS = ROOT / "cells"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+KIT_PYTHON = os.environ.get("KIT_PYTHON") or os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python3"
+KIT_STDCELL = KIT / "libs.ref" / "sg13g2_stdcell"
+KIT_GDS = KIT_STDCELL / "gds" / "sg13g2_stdcell.gds"
+KIT_CDL = KIT_STDCELL / "cdl" / "sg13g2_stdcell.cdl"
+KIT_SPICE = KIT_STDCELL / "spice" / "sg13g2_stdcell.spice"
+
+
+class BuildError(Exception):
+    """A one-line error that names the file and what is wrong."""
+
+    def __init__(self, path, what):
+        super().__init__(f"{path}: {what}")
+
+
+def tool_env():
+    """Environment for the kit's tools: the project sets PDK itself ($PDK is sky130A here)."""
+    env = dict(os.environ)
+    env["PDK_ROOT"] = str(PDK_ROOT)
+    env["PDK"] = "ihp-sg13g2"
+    return env
+
+
+def cell_names():
+    return sorted(p.name for p in CELLS.iterdir() if (p / f"{p.name}.spice").exists())
+
+
+def cell_dir(cell):
+    return CELLS / cell
+
+
+def build_dir(cell, *sub):
+    d = BUILD.joinpath(cell, *sub)
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def run(cmd, log, cwd=None, timeout=1800):
+    """Run a tool, its output to `log`; return the completed process (no check on exit code)."""
+    log = Path(log)
+    log.parent.mkdir(parents=True, exist_ok=True)
+    with open(log, "w") as fh:
+        return subprocess.run([str(c) for c in cmd], stdout=fh, stderr=subprocess.STDOUT,
+                              cwd=cwd, env=tool_env(), timeout=timeout, stdin=subprocess.DEVNULL)
+
+
+def write_atomic(path, text):
+    """Write through a temporary file so a failure leaves no half-written output."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
+
+
+def parallel(fn, items, jobs=None, label="job"):
+    """Run fn over items on `jobs` processes, printing progress; return {item: result}."""
+    items = list(items)
+    jobs = jobs or os.cpu_count()
+    results, t0 = {}, time.time()
+    with cf.ProcessPoolExecutor(max_workers=max(1, min(jobs, len(items) or 1))) as ex:
+        futs = {ex.submit(fn, it): it for it in items}
+        for n, fut in enumerate(cf.as_completed(futs), 1):
+            it = futs[fut]
+            results[it] = fut.result()
+            print(f"[{label} {n}/{len(items)} {time.time() - t0:6.1f}s] {it}: {results[it]}", flush=True)
+    return results
+
+
+def main_over_cells(fn, label, argv=None):
+    """Command-line entry shared by the per-cell steps: `-j N cell...`; exit 1 if any cell fails."""
+    import argparse
+    ap = argparse.ArgumentParser()
+    ap.add_argument("-j", type=int, default=os.cpu_count())
+    ap.add_argument("cells", nargs="*")
+    a = ap.parse_args(argv)
+    cells = a.cells or cell_names()
+    try:
+        res = parallel(fn, cells, a.j, label)
+    except BuildError as e:
+        print(f"error: {e}", file=sys.stderr)
+        sys.exit(1)
+    bad = [c for c, r in res.items() if not getattr(r, "ok", True)]
+    if bad:
+        print(f"{label}: failed for {' '.join(bad)}", file=sys.stderr)
+        sys.exit(1)
