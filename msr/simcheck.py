@@ -1,0 +1,298 @@
+"""Functional check of a cell netlist against its Verilog model, at tt and ss.
+
+The same vector sequence runs in ngspice (the netlist, kit models) and in Icarus (the
+cell's .v); Y is sampled at the end of every step in both and compared. The sequence
+is an Euler walk of the input hypercube: every input combination is visited and every
+single-input change is made from every state (so for a C-element each agreeing state
+goes to each disagreeing state and back). Inputs change one at a time on purpose: two
+simultaneous edges race in silicon but not in a zero-delay model.
+Where the Verilog model says 'z' (the clock-gated C-element off), the analog node must
+still hold the last driven value on its load capacitance.
+For the Schmitt inverter a slow triangle on A measures VTH+, VTH- and the hysteresis.
+"""
+import argparse
+import json
+import os
+import shutil
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from msr import netlist
+from msr.common import (BUILD, KIT, BuildError, build_dir, cell_dir, main_over_cells, run,
+                        write_atomic)
+
+# corner: (cornerMOSlv.lib section, VDD, temperature C)
+CORNERS = {"tt": ("mos_tt", 1.20, 25), "ss": ("mos_ss", 1.08, 125)}
+STEP_PS = 2000        # per vector: a 3-stack at ss 125 C settles in well under 1 ns
+EDGE_PS = 30
+SAMPLE_BEFORE_PS = 20  # sample Y this long before the next step's edge
+LOAD_FF = 5
+SCHMITT_CELLS = {"msr_stinv_1"}
+HYST_MIN = 0.100      # V, required VTH+ - VTH- at every corner
+VTH_WINDOW = (0.2, 0.8)  # both thresholds inside this fraction of VDD
+RAMP_US = 2.0         # slow triangle for the thresholds: 0.6 mV/ns at 1.2 V
+SUPPLY_NODES = {"VDD": "vdd", "VSS": "0"}
+
+
+@dataclass
+class Result:
+    cell: str
+    kind: str
+    ok: bool = True
+    corners: dict = field(default_factory=dict)   # corner -> figures, incl. mismatches
+
+    def __str__(self):
+        if self.ok:
+            return "ok"
+        n = sum(len(f["mismatches"]) for f in self.corners.values())
+        return f"FAIL ({n} mismatches, {'; '.join(self.problems())})"
+
+    def problems(self):
+        return [p for f in self.corners.values() for p in f.get("problems", [])]
+
+
+def pins(cell):
+    """Inputs and outputs from the schematic's *.PININFO line (kit CDL convention)."""
+    path = cell_dir(cell) / f"{cell}.spice"
+    for line in path.read_text().splitlines():
+        if line.upper().startswith("*.PININFO"):
+            pairs = [t.split(":") for t in line.split()[1:]]
+            ins = [p for p, d in pairs if d.upper() == "I"]
+            outs = [p for p, d in pairs if d.upper() == "O"]
+            if len(outs) != 1:
+                raise BuildError(path, "simcheck handles cells with exactly one output")
+            return ins, outs[0]
+    raise BuildError(path, "no *.PININFO line")
+
+
+def euler_walk(n):
+    """Closed walk over the n-cube that uses every directed single-bit edge once (Hierholzer)."""
+    unused = {v: [v ^ (1 << b) for b in range(n)] for v in range(1 << n)}
+    stack, walk = [0], []
+    while stack:
+        v = stack[-1]
+        if unused[v]:
+            stack.append(unused[v].pop())
+        else:
+            walk.append(stack.pop())
+    return walk[::-1]
+
+
+def netlist_path(cell, kind):
+    if kind == "schematic":
+        return cell_dir(cell) / f"{cell}.spice"
+    return BUILD / cell / "extract" / f"{cell}.pex.spice"
+
+
+# ---------------------------------------------------------------- Icarus side
+
+def verilog_samples(cell, ins, out, vectors, work):
+    """Run the vectors through <cell>.v in Icarus; return Y per step as '0', '1', 'x' or 'z'."""
+    tb = ["`timescale 1ps/1ps", "module tb;",
+          f"  reg {', '.join(ins)};", f"  wire {out};",
+          f"  {cell} dut ({', '.join(f'.{p}({p})' for p in [out, *ins])});",
+          "  initial begin"]
+    for v in vectors:
+        tb.append("    " + " ".join(f"{p} = 1'b{(v >> i) & 1};" for i, p in enumerate(ins)))
+        tb.append(f"    #{STEP_PS - SAMPLE_BEFORE_PS} $display(\"Y=%b\", {out}); #{SAMPLE_BEFORE_PS};")
+    tb += ["    $finish;", "  end", "endmodule", ""]
+    write_atomic(work / "tb.v", "\n".join(tb))
+    log = work / "iverilog.log"
+    p = run(["iverilog", "-g2012", "-Wall", "-o", work / "tb.vvp", work / "tb.v",
+             cell_dir(cell) / f"{cell}.v"], log)
+    if p.returncode or log.read_text().strip():   # a warning counts as a failure too
+        raise BuildError(log, "iverilog failed or warned: " + log.read_text().strip().splitlines()[0])
+    log = work / "vvp.log"
+    if run(["vvp", "-n", work / "tb.vvp"], log).returncode:
+        raise BuildError(log, "vvp failed")
+    vals = [l[2:].strip().lower() for l in log.read_text().splitlines() if l.startswith("Y=")]
+    if len(vals) != len(vectors):
+        raise BuildError(log, f"expected {len(vectors)} samples, got {len(vals)}")
+    return vals
+
+
+# ---------------------------------------------------------------- ngspice side
+
+def pwl(levels, vdd, step_ps):
+    """PWL text: level k is applied at k*step with a 30 ps edge."""
+    pts = [(0, levels[0])]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            pts += [(k * step_ps, levels[k - 1]), (k * step_ps + EDGE_PS, levels[k])]
+    return "PWL(" + " ".join(f"{t}p {lv * vdd:g}" for t, lv in pts) + ")"
+
+
+def deck(cell, cell_ports, corner, sources, t_stop_ps, t_max_ps, data):
+    """ngspice deck: DUT connected by port name, sources {pin: PWL text}, Y to data file."""
+    section, vdd, temp = CORNERS[corner]
+    ins, out = list(sources), None
+    conn = []
+    for p in cell_ports:
+        up = p.upper()
+        if up in SUPPLY_NODES:
+            conn.append(SUPPLY_NODES[up])
+        elif up in (i.upper() for i in ins):
+            conn.append("in_" + up.lower())
+        elif up == "Y":
+            conn.append("out")
+        else:
+            raise BuildError(cell, f"netlist port {p} is not a pin of the cell")
+    return "\n".join([
+        f"* simcheck {cell} {corner}",
+        f".lib cornerMOSlv.lib {section}",
+        f".include {cell}.ngspice.spice",
+        f".options temp={temp} method=gear",
+        f"VDD vdd 0 {vdd}",
+        *[f"V{p} in_{p.lower()} 0 {w}" for p, w in sources.items()],
+        f"XDUT {' '.join(conn)} {cell}",
+        f"CL out 0 {LOAD_FF}f",
+        ".control",
+        "set wr_singlescale",
+        f"tran 1p {t_stop_ps}p 0 {t_max_ps}p",
+        f"wrdata {data} v(out) " + " ".join(f"v(in_{p.lower()})" for p in sources),
+        "quit",
+        ".endc",
+        ".end", ""])
+
+
+def ngspice(work, name, text):
+    """Run one deck in `work` (with the kit's .spiceinit beside it); return the data array."""
+    write_atomic(work / f"{name}.sp", text)
+    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", work / ".spiceinit")
+    log = work / f"{name}.log"
+    p = run(["ngspice", "-b", f"{name}.sp"], log, cwd=work)
+    data = work / f"{name}.txt"
+    if p.returncode or not data.exists():
+        raise BuildError(log, f"ngspice failed (exit {p.returncode})")
+    return np.loadtxt(data)
+
+
+def crossing(t, v, level, falling, t_from, t_to):
+    """First time in [t_from, t_to] where v crosses `level` in the given direction."""
+    m = (t >= t_from) & (t <= t_to)
+    t, v = t[m], v[m]
+    s = (v < level) if falling else (v > level)
+    k = np.flatnonzero(~s[:-1] & s[1:])
+    if not len(k):
+        return None
+    k = k[0]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+# ---------------------------------------------------------------- the check
+
+def check_corner(cell, ins, out, cell_ports, vectors, expect, corner, work):
+    _, vdd, _ = CORNERS[corner]
+    t0 = time.time()
+    sources = {p: pwl([(v >> i) & 1 for v in vectors], vdd, STEP_PS) for i, p in enumerate(ins)}
+    d = ngspice(work, "logic", deck(cell, cell_ports, corner, sources, len(vectors) * STEP_PS,
+                                    10, "logic.txt"))
+    t, vy = d[:, 0], d[:, 1]
+    times = (np.arange(len(vectors)) + 1) * STEP_PS * 1e-12 - SAMPLE_BEFORE_PS * 1e-12
+    vs = np.interp(times, t, vy)
+    mism, held = [], None
+    for k, (vec, ver, v) in enumerate(zip(vectors, expect, vs)):
+        if ver in "01":
+            held = ver
+        exp = held if ver == "z" else ver   # high-Z: the node keeps the last driven value
+        got = "1" if v > vdd / 2 else "0"
+        if exp not in ("0", "1") or got != exp:
+            mism.append({"step": k, "inputs": {p: (vec >> i) & 1 for i, p in enumerate(ins)},
+                         "verilog": ver, "expected": exp, "v_y": round(float(v), 4)})
+    fig = {"vdd": vdd, "steps": len(vectors), "mismatches": mism, "problems": [],
+           "min_margin_v": round(float(np.min(np.abs(vs - vdd / 2))), 4)}
+    if mism:
+        fig["problems"].append(f"{corner}: {len(mism)} of {len(vectors)} steps differ from {cell}.v")
+    if cell in SCHMITT_CELLS:
+        fig.update(hysteresis(cell, cell_ports, ins[0], corner, work))
+    fig["sim_s"] = round(time.time() - t0, 2)
+    return fig
+
+
+def hysteresis(cell, cell_ports, pin, corner, work):
+    """Slow triangle 0 -> VDD -> 0 on the input: VTH+ where Y falls, VTH- where Y rises."""
+    _, vdd, _ = CORNERS[corner]
+    ramp = int(RAMP_US * 1e6)
+    tri = f"PWL(0 0 {ramp}p {vdd} {2 * ramp}p 0)"
+    d = ngspice(work, "hyst", deck(cell, cell_ports, corner, {pin: tri}, 2 * ramp, 500, "hyst.txt"))
+    t, vy, va = d[:, 0], d[:, 1], d[:, 2]
+    T = ramp * 1e-12
+    up, down = crossing(t, vy, vdd / 2, True, 0, T), crossing(t, vy, vdd / 2, False, T, 2 * T)
+    fig, probs = {}, []
+    if up is None or down is None:
+        probs.append(f"{corner}: Y does not switch on the input ramp")
+    else:
+        vth_p, vth_m = float(np.interp(up, t, va)), float(np.interp(down, t, va))
+        fig = {"vth_plus_v": round(vth_p, 4), "vth_minus_v": round(vth_m, 4),
+               "hysteresis_v": round(vth_p - vth_m, 4)}
+        if vth_p - vth_m < HYST_MIN:
+            probs.append(f"{corner}: hysteresis {vth_p - vth_m:.3f} V < {HYST_MIN} V")
+        lo, hi = VTH_WINDOW[0] * vdd, VTH_WINDOW[1] * vdd
+        for name, v in (("VTH+", vth_p), ("VTH-", vth_m)):
+            if not lo <= v <= hi:
+                probs.append(f"{corner}: {name} {v:.3f} V outside {lo:.3f}..{hi:.3f} V")
+    return {**fig, "problems": probs}
+
+
+def simcheck(cell, path=None, kind="extracted", workdir=None, corners=tuple(CORNERS)):
+    """Check `path` (default: the cell's netlist of `kind`) in build/<cell>/sim or `workdir`."""
+    path = Path(path or netlist_path(cell, kind))
+    if not path.exists():
+        raise BuildError(path, f"no {kind} netlist (build it first)")
+    work = Path(workdir) if workdir else build_dir(cell, "sim")
+    work.mkdir(parents=True, exist_ok=True)
+    ins, out = pins(cell)
+    if out.upper() != "Y":
+        raise BuildError(cell_dir(cell) / f"{cell}.spice", "simcheck expects the output Y")
+    vectors = euler_walk(len(ins))
+    expect = verilog_samples(cell, ins, out, vectors, work)
+    res = Result(cell, kind)
+    for corner in corners:
+        cw = work / corner
+        cw.mkdir(exist_ok=True)
+        cell_ports = netlist.write_ngspice(path, cell, cw / f"{cell}.ngspice.spice")
+        fig = check_corner(cell, ins, out, cell_ports, vectors, expect, corner, cw)
+        res.corners[corner] = fig
+        res.ok &= not fig["problems"]
+    write_atomic(work / "result.json", json.dumps(
+        {"cell": cell, "kind": kind, "netlist": str(path), "ok": res.ok, "corners": res.corners},
+        indent=1) + "\n")
+    return res
+
+
+def corner_line(res, corner):
+    f = res.corners[corner]
+    s = f"{res.cell} {corner} {f['vdd']:.2f}V: {len(f['mismatches'])}/{f['steps']} mismatches"
+    if "hysteresis_v" in f:
+        s += (f", VTH+ {f['vth_plus_v']:.3f} VTH- {f['vth_minus_v']:.3f}"
+              f" hyst {f['hysteresis_v'] * 1000:.0f} mV")
+    return s + f", {f['sim_s']:.1f}s" + ("" if not f["problems"] else "  FAIL: " + "; ".join(f["problems"]))
+
+
+class _CLI:
+    """Picklable per-cell job for msr.common.parallel: prints one line per corner."""
+
+    def __init__(self, kind):
+        self.kind = kind
+
+    def __call__(self, cell):
+        res = simcheck(cell, kind=self.kind)
+        for c in res.corners:
+            print(corner_line(res, c), flush=True)
+        return res
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(add_help=False)
+    ap.add_argument("--netlist-kind", choices=["schematic", "extracted"], default="extracted")
+    a, rest = ap.parse_known_args(argv)
+    main_over_cells(_CLI(a.netlist_kind), "simcheck", rest)
+
+
+if __name__ == "__main__":
+    os.environ["PDK"] = "ihp-sg13g2"
+    main(sys.argv[1:])
