@@ -44,8 +44,11 @@ class Result:
     kind: str
     ok: bool = True
     corners: dict = field(default_factory=dict)   # corner -> figures, incl. mismatches
+    error: str = ""
 
     def __str__(self):
+        if self.error:
+            return f"error: {self.error}"
         if self.ok:
             return "ok"
         n = sum(len(f["mismatches"]) for f in self.corners.values())
@@ -129,7 +132,7 @@ def pwl(levels, vdd, step_ps):
 def deck(cell, cell_ports, corner, sources, t_stop_ps, t_max_ps, data):
     """ngspice deck: DUT connected by port name, sources {pin: PWL text}, Y to data file."""
     section, vdd, temp = CORNERS[corner]
-    ins, out = list(sources), None
+    ins = list(sources)
     conn = []
     for p in cell_ports:
         up = p.upper()
@@ -280,7 +283,12 @@ class _CLI:
         self.kind = kind
 
     def __call__(self, cell):
-        res = simcheck(cell, kind=self.kind)
+        # BuildError does not survive pickling back from a worker (its __init__ takes two
+        # arguments), so the error travels as a failed Result instead.
+        try:
+            res = simcheck(cell, kind=self.kind)
+        except BuildError as e:
+            return Result(cell, self.kind, ok=False, error=str(e))
         for c in res.corners:
             print(corner_line(res, c), flush=True)
         return res
