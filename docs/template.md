@@ -1,0 +1,142 @@
+# Cell template of the msr library (SG13G2)
+
+Every number below is either measured from the kit (LEF, GDS) or derived from a rule of the kit's DRC deck
+(`libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json`, descriptions in the `.drc` files; `make
+tech-check` compares the project's tech file with the same deck). Coordinates are in um in the cell frame:
+origin at the lower left corner of the prBoundary, VSS rail on y = 0, VDD rail on y = 3.78.
+`python -m msr.template_png` draws the template into `build/template/template.png`.
+
+## 1. Row, site, rails (kit facts)
+
+| item | value | source |
+|---|---|---|
+| row height | 3.78 | every MACRO in `libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef` has `SIZE w BY 3.78` (85 of 85) |
+| site | CoreSite 0.48 x 3.78, SYMMETRY Y | cells say `SITE CoreSite`; every cell width is a whole multiple of 0.48 (inv_1 1.44 = 3 sites, nand2_1 1.92 = 4, dfrbp_1 13.92 = 29). The kit's `sg13g2_tech.lef` does **not** define the SITE; the definition `SITE CoreSite SIZE 0.48 BY 3.78` sits in the ORFS platform copy (`platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef`). Our LEF references CoreSite and relies on that definition. |
+| cell symmetry | X Y | kit LEF `SYMMETRY X Y` (rows are mirrored in x across shared rails) |
+| database unit / grid | 0.001 / 0.005 | `sg13g2_tech.lef`: DATABASE MICRONS 1000, MANUFACTURINGGRID 0.005 |
+| VSS rail | Metal1, y -0.22 .. 0.22, x 0 .. W | kit inv_1 Metal1 pin (0,-0.22;1.44,0.22); ORFS pdn `-width 0.44 -followpins` |
+| VDD rail | Metal1, y 3.56 .. 4.00, x 0 .. W | kit inv_1 (0,3.56;1.44,4.00) |
+| rail width | 0.44 (>= M1.a 0.16; >= M1_e_w 0.30, so M1.e 0.22 applies to Metal1 running parallel > 1 um next to a rail) | deck M1.a, M1.e |
+
+## 2. Substrate and well ties (kit style, measured on sg13g2_inv_1 in the kit GDS with klayout.db)
+
+Ties sit under the rails in every cell, so a row needs no tap cells. Measured in `sg13g2_stdcell.gds`,
+cell `sg13g2_inv_1` (W = 1.44); all 85 cells carry the same two tie Activ bands (y -0.15..0.15 and 3.63..3.93,
+full width), some merge them with device Activ.
+
+| shape | kit inv_1 (measured) | our template | rule(s) and check |
+|---|---|---|---|
+| substrate tie Activ | (0,-0.15; 1.44,0.15) | x 0..W, y -0.15..0.15 (0.30 high, ends on the cell edges and merges with the neighbour's) | Act.a 0.15 <= 0.30; Cnt.c 0.07 = 0.15 - 0.08 (Cont half height) |
+| pSD over the substrate tie | (-0.07,-0.18; 1.51,0.18) | x -0.07..W+0.07, y -0.18..0.18 | pSD.c1 0.03 = 0.18 - 0.15 (pSD enclosure of P+Activ in PWell); pSD.a 0.31 <= 0.36 high; overhang 0.07 merges with the neighbour's pSD (pSD.b 0.31: no gap can form) |
+| tie contacts (both ties) | 0.16 squares centred on x = 0.24 + 0.48k, y = 0 and y = 3.78 | same: one Cont per site, on the site centre | Cnt.a 0.16 (exact); Cnt.b 0.18 <= 0.32 between contacts (0.48 - 0.16); 0.16 from the cell edge >= Cnt.b/2 |
+| NWell tie Activ (N+, no pSD) | (0,3.63; 1.44,3.93) | x 0..W, y 3.63..3.93 | Act.a; Cnt.c 0.07 |
+| PMOS pSD top edge | y 3.60 | y <= 3.60 | pSD.d1 0.03 = 3.63 - 3.60 (pSD space to N+Activ in NWell) |
+| VDD NWell | (-0.24,1.75; 1.68,4.17) | x -0.24..W+0.24, bottom 1.75, top 4.17 | NW.e 0.24 = 4.17 - 3.93 (NWell enclosure of the NWell tie); NW.c 0.31 <= 2.075 - 1.75 (PMOS Activ starts at 2.075 in inv_1); NW.d 0.31 <= 1.75 - 1.33 (NMOS Activ top 1.33); NW.a 0.62 |
+| NWell bottom / side overhang over all 85 kit cells | bottom 1.595 .. 1.75; overhang past the cell edge 0.24 (0.25, 0.27, 0.29, 0.30 in five cells) | - | the worst case (bottom 1.595, overhang 0.30) is what an always-on island must clear, section 5 |
+| latch-up | ties along every row | every cell carries both ties | LU.a 20.0 (P+Activ in NWell to an NWell tie), LU.b 20.0 (N+Activ in PWell to a pSD-PWell tie): a tie under the rail in every cell keeps both distances below one row height |
+
+## 3. Pins and grids
+
+| item | value | reason |
+|---|---|---|
+| pin layer | Metal1 (signal pins), rails VDD/VSS on Metal1, VDDAO on Metal2 (section 4) | design.md; kit cells |
+| pin x grid | pin centre lines on the half-site grid x = 0.24k, preferably on site centres 0.24 + 0.48k | site 0.48 and the tie contacts on 0.24 + 0.48k. lclayout's own x grid is half its gate pitch, offset by the same (0.36k at the default 0.72 pitch, 0.48k at 0.96): it meets 0.24k only at multiples of 0.72, so at 0.72 pitch the finishing pass or the pitch choice has to bring pins onto 0.24k (a 0.96 pitch does it by construction). ORFS places Metal2 tracks at 0.42 pitch (`make_tracks.tcl`), which no cell grid can follow; the router reaches off-track pins as it does on the kit's |
+| pin y grid | lclayout `grid_ys` = 0, 0.54, 0.99, 1.44, 1.89, 2.34, 2.79, 3.24, 3.78 | tech/sg13g2_lclayout.py (routing_grid_pitch_y 0.45 between the rails) |
+| pin access band | every signal pin covers at least one point with y in 1.115 .. 3.205, i.e. one of the grid lines 1.44, 1.89, 2.34, 2.79 | the router's Via1 landing pad on Metal2 (0.19 + 2 x Mn.c1 = 0.29 long) must keep Mn.b 0.21 from the VDDAO track (top 0.76, section 4) and from the rail via pads (3.56): 0.76 + 0.21 + 0.145 = 1.115 and 3.56 - 0.21 - 0.145 = 3.205 |
+| pin width | >= M1.a 0.16 (kit pins are 0.23 or more) | M1.a; lclayout `minimum_pin_width` |
+
+## 4. The VDDAO track (Metal2, horizontal, same place in every cell that uses it)
+
+Decision: **VDDAO track centre y = 0.61, width 0.30 (y 0.46 .. 0.76), x 0 .. W, Metal2**, in the cell frame,
+i.e. 0.61 above the VSS rail centre. In a mirrored (MX) row the track follows the cell: it stays 0.61 from the
+VSS rail. It sits on the VSS side because the always-on PMOS island is forced into the lower half of the row
+(section 5): the track runs right over the island's PMOS sources.
+
+Reserved Metal2 bands in the cell frame:
+- **rail via band** y -0.22 .. 0.22 and 3.56 .. 4.00 (the full rail width): the block grid stacks vias from
+  the Metal1 rails up (ORFS `add_pdn_connect` Metal1 to TopMetal1), and the Metal2 pads of those stacks can be as
+  wide as the 0.44 rail and 2.2 um long (the TopMetal1 stripe width);
+- **VDDAO band** y 0.25 .. 0.97 in every cell of a row that carries the stripe: the track plus Mn.b on its upper
+  side and the rail via band plus Mn.e on its lower side. Cell-internal Metal2 stays at y >= 0.97 (and below 3.32,
+  Mn.e from the VDD via band). On lclayout's grid this removes the Metal2 lines 0.54 and 0.99 (a 0.29 wire on
+  0.99 reaches down to 0.845); Metal2 wires on 1.44 .. 2.79 are free. The kit's only Metal2 user,
+  sg13g2_sdfbbp_1, has Metal2 at y 1.455 .. 1.90, clear of the band.
+
+| quantity | value | rule and derivation |
+|---|---|---|
+| track width | 0.30 | >= Mn.a 0.20; >= V1.a 0.19 + 2 x Mn.c1 0.05 = 0.29, so a Via1 anywhere on the track, also near a track end in a lone cell, is enclosed as an end cap; rounded up to 0.30 to keep the edges on the 0.01 grid; < Mn_e_w 0.39, so the track itself does not raise the spacing of cell-internal Metal2 to Mn.e |
+| track bottom edge | 0.46 | 0.22 (top of the rail via band) + Mn.e 0.24: the rail's via pads are wider than Mn_e_w 0.39 and run 2.2 um > Mn_e_cr 1.0 in parallel, so Mn.e (0.24), not Mn.b (0.21), applies |
+| track top edge | 0.76 | 0.46 + 0.30 |
+| track centre (Via1 centre line) | 0.61 | Via1 y 0.515 .. 0.705 (V1.a 0.19 exact); Metal2 enclosure 0.055 >= Mn.c 0.005 and >= Mn.c1 0.05 |
+| Metal1 landing under a VDDAO Via1 | y 0.465 .. 0.755 at least | V1.c1 0.05 end cap (V1.c 0.01 on the sides); space to the VSS rail Metal1 (top 0.22): 0.245 >= M1.b 0.18 |
+| cell-internal Metal2 | y >= 0.97 and <= 3.32 | 0.76 + Mn.b 0.21 = 0.97 (internal wires narrower than 0.39: Mn.b); 3.56 - Mn.e 0.24 = 3.32 |
+| Via1 between internal Metal2 and the track | none; VDDAO reaches devices only down through Via1 on the track | V1.b 0.22 between Via1 on the track: keep track vias on site centres 0.24 + 0.48k (0.48 - 0.19 = 0.29 >= V1.b) |
+
+Consequence for the block: the horizontal Metal2 stripe on every row blocks vertical Metal2 from crossing the
+row in the band 0.46 .. 0.76; the router crosses rows on Metal3/Metal4. This follows from design.md's choice of a
+Metal2 track and is recorded here so that the block configuration does not expect Metal2 crossings.
+
+## 5. Splitting the always-on NWell from the VDD NWell
+
+An always-on PMOS (VDDAO source, body on VDDAO; this includes the header switches, whose drain is the switched
+VDD rail) sits in its own NWell island tied to VDDAO. NWells of different nets need **NW.b1 = 1.80 um of PWell
+between them**. The VDD NWell is everywhere around a cell in a row and we do not control it in the neighbours:
+
+- the mirrored row above shares the VDD rail and its NWell reaches 0.39 below the rail centre (its NWell-tie
+  enclosure NW.e 0.24 below its tie Activ at 3.63): VDD NWell down to y = 3.78 - 0.15 - 0.24 = **3.39** in our frame;
+- the left and right neighbours' VDD NWell overhangs their edge by up to **0.30** (measured, section 2) and goes
+  down to y = 1.595;
+- the mirrored row below shares VSS; its VDD NWell is at y <= -1.595.
+
+| quantity | value | rule and derivation |
+|---|---|---|
+| island NWell top | <= 1.59 | 3.39 (VDD NWell of the row above, and our own tie strip) - NW.b1 1.80 |
+| island NWell bottom | >= 0.39 | substrate tie P+Activ top 0.15 + NW.f 0.24 (NWell space to substrate tie); to the row below's VDD NWell 0.39 + 1.595 = 1.985 >= NW.b1 |
+| island height | 1.20 (0.39 .. 1.59) | >= NW.a 0.62 |
+| PMOS Activ in the island | y 0.70 .. 1.28 (W <= 0.58 per finger; wider devices are fingered in x) | NW.c 0.31 on both sides |
+| island pSD | merged with the tie pSD band: one pSD from y -0.18 up to >= 1.58 over the island PMOS | pSD.i 0.30 around the PFET gate gives pSD bottom 0.40, only 0.22 above the tie pSD (0.18): < pSD.b 0.31, so the two are merged instead (pSD.c 0.18 also met) |
+| island NWell tie (VDDAO) | N+ Activ >= 0.30 x 0.30 with one Cont, beside the PMOS, inside the island | NW.e 0.24 enclosure; Act.b 0.21 to the PMOS Activ; pSD.d1 0.03 from pSD; LU.a 20.0: the rail's VDD tie is in another NWell and does not count, so every island carries its own tie |
+| island width (one contacted PMOS + tie) | >= 1.87 | NW.c 0.31 + Activ 0.81 (Cnt.c 0.07 + Cnt.a 0.16 + Cnt.f 0.11 + Gat.a 0.13 + Cnt.f 0.11 + Cnt.a 0.16 + Cnt.c 0.07) + Act.b 0.21 + tie 0.30 + NW.e 0.24 |
+| island to the cell's left/right edge | >= 2.10 | kit NWell overhang 0.30 + NW.b1 1.80 (the neighbours' NWell bottom 1.595 is above the island top 1.59, but only by 0.005, so the spacing is effectively edge to edge in x) |
+| island to the cell's own VDD NWell (in x) | >= 1.80 | NW.b1; the own VDD NWell keeps bottom 1.75 as in the kit |
+| own VDD NWell above the island | only the tie strip y 3.39 .. 4.17 | NW.e 0.24 around the VDD tie Activ 3.63 .. 3.93; 3.39 - 1.59 = 1.80 = NW.b1; the strip keeps the kit-style tie and abutment |
+| always-on NMOS | in the PWell between the NWells: in the island's columns above it (y 1.90 .. 3.08) or in the 1.80 gap | NW.d 0.31 from both NWells (1.59 + 0.31, 3.39 - 0.31) |
+| same-net islands across a shared VSS rail (mirrored rows) | 0.78 apart | 2 x 0.39 >= NW.b 0.62 (same net VDDAO) |
+
+**Where the split sits along x.** A cell with always-on PMOS is laid out as: VDD part (normal two-row layout,
+VDD NWell from x = -0.24 with bottom 1.75) on the left up to x_s; a PWell gap x_s .. x_s + 1.80 that holds only
+NMOS; the island from x_s + 1.80; then at least 2.10 of PWell (NMOS only) before the right cell edge. A cell that
+is entirely always-on (msr_aobuf_1, msr_isolo_1, the header's SLEEP buffer) has no VDD part and keeps 2.10 on both
+sides. **Cost:** the gap and the edge band are 1.80 + 2.10 = 3.90 um of columns without PMOS, 8.1 sites (3.75 +
+4.375); for a fully always-on cell 2 x 2.10 = 4.20 um, 8.75 sites. With the 1.87 minimum island a fully always-on
+cell is at least 2.10 + 1.87 + 2.10 = 6.07 um, **13 sites** (6.24), against sg13g2_buf_1's 4 sites; the NMOS of
+the always-on logic fill the PMOS-free columns, so the real growth is smaller than the 8 to 9 sites of clearance.
+lclayout does not draw this (one NWell, two rows): the island, its tie and the split are drawn in the klayout.db
+finishing pass of each VDDAO cell.
+
+## 6. Abutment: what sits within half a rule distance of the cell edge
+
+Anything within half a spacing rule of the left/right edge must be the same as, and merge with, whatever a kit cell
+puts there. Only these shapes reach the edge:
+
+| shape | at the edge | why it is safe |
+|---|---|---|
+| VSS and VDD rails (Metal1) | full width, ends on x = 0 and x = W | merge with the neighbours' rails (same nets) |
+| tie Activ bands | y -0.15..0.15 and 3.63..3.93, to x = 0 and W | merge with the neighbours' ties (same nets) |
+| tie pSD band | to x = -0.07 and W + 0.07 | merges (pSD.b 0.31 cannot fail on overlapping pSD) |
+| VDD NWell | to x = -0.24 and W + 0.24 (kit: 0.24 .. 0.30) | same net as the neighbour's NWell (NW.b 0.62 same-net gaps merge) |
+| VDDAO track (Metal2) | y 0.46 .. 0.76, to x = 0 and W | merges with the neighbour's track or the block stripe (same net) |
+
+Everything else keeps at least half its spacing rule from the edge (so two abutted cells together meet the full
+rule), rounded up to the 0.005 grid:
+
+| layer | keep-out from x = 0 and x = W | rule |
+|---|---|---|
+| Activ (devices) | 0.105 | Act.b 0.21 / 2 |
+| GatPoly | 0.09 | Gat.b 0.18 / 2 |
+| Cont | 0.09 (the tie contacts sit at 0.16) | Cnt.b 0.18 / 2 |
+| Metal1 (signals) | 0.09 | M1.b 0.18 / 2 (M1.e 0.22 / 2 = 0.11 next to a rail-wide shape over > 1 um) |
+| Via1 | 0.11 | V1.b 0.22 / 2 |
+| Metal2 (internal) | 0.105 | Mn.b 0.21 / 2 |
+| device pSD (not the tie band) | 0.155, or extend past the edge like the tie band | pSD.b 0.31 / 2 |
+| always-on NWell island | 2.10 | NW.b1 1.80 + kit overhang 0.30 |
