@@ -23,6 +23,10 @@ class BuildError(Exception):
 
     def __init__(self, path, what):
         super().__init__(f"{path}: {what}")
+        self.path, self.what = path, what
+
+    def __reduce__(self):  # so a worker process can hand it back to the pool
+        return (BuildError, (self.path, self.what))
 
 
 def tool_env():

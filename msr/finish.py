@@ -1,0 +1,131 @@
+"""klayout.db finishing pass: what lclayout cannot draw, drawn to the template of docs/template.md.
+
+Each step exists for a reason lclayout leaves open (cells/<cell>/FINISHING.md repeats them per cell):
+- width padded to whole 0.48 um CoreSites (lclayout sizes cells in gate pitches);
+- kit-style substrate and NWell ties under the rails (lclayout draws none: LU.a/LU.b fire);
+- pSD as full bands like the kit's cells (lclayout outlines pdiff only: pSD.c/pSD.i, Cnt.g2);
+- NWell as one band over the PMOS row reaching past the cell edge (merges with abutting cells);
+- Metal1 islands below M1.d area grown along y where spacing allows (lclayout's area fixer is
+  UNSAT on these cells);
+- texts only as pin labels on Metal1 text (8/25), where the kit's LVS reads them.
+"""
+import klayout.db as db
+
+from .common import BuildError
+
+# Layers (layers_def.drc of the kit's DRC deck).
+ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, NWELL, PSD = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (31, 0), (14, 0)
+M1_PIN, M1_TEXT, M2_PIN, M2_TEXT, PRBOUNDARY = (8, 2), (8, 25), (10, 2), (10, 25), (189, 4)
+COPIED = (ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, NWELL, M1_PIN, M2_PIN)
+
+# Template numbers in nm, fixed in docs/template.md (the rule behind each is cited there).
+ROW_H, SITE = 3780, 480
+RAIL_HALF = 220             # 0.44 um Metal1 rails centred on the row edges
+TIE_HALF = 150              # tie Activ: 0.30 um strip under each rail
+TIE_PSD_HALF = 180          # pSD over the substrate tie: pSD.c1 0.03 beyond the Activ
+PSD_X_OUT = 70              # pSD bands reach 0.07 past the cell edge so abutting bands merge
+PSD_PMOS_BOT, PSD_PMOS_TOP = 1760, 3600
+NWELL_BOT, NWELL_TOP, NWELL_X_OUT = 1750, 4170, 240
+CONT_SIZE, TIE_CONT_PITCH = 160, 480
+M1_MIN_AREA = 90000         # M1.d 0.09 um2, in nm2
+M1_SPACE = 180              # M1.b
+
+
+def _boxes(*boxes):
+    r = db.Region()
+    for b in boxes:
+        r.insert(b)
+    return r
+
+
+def _region(cell, layout, ln):
+    li = layout.find_layer(*ln)
+    return db.Region() if li is None else db.Region(cell.begin_shapes_rec(li)).merged()
+
+
+def _grow_small_islands(m1, min_area, space):
+    """Grow Metal1 islands under min_area along y (then x) while they keep `space` to the others."""
+    out = db.Region()
+    polys = list(m1.each())
+    for i, p in enumerate(polys):
+        if p.area() >= min_area:
+            out.insert(p)
+            continue
+        others = _boxes(*[q for j, q in enumerate(polys) if j != i])
+        box = p.bbox()
+        grown = None
+        for horizontal in (False, True):
+            for step in range(10, 2000, 10):
+                b = box.enlarged(step, 0) if horizontal else box.enlarged(0, step)
+                cand = db.Region(p) + db.Region(b)
+                if cand.merged().area() < min_area:
+                    continue
+                if (others & db.Region(b).sized(space)).is_empty():
+                    grown = cand.merged()
+                break
+            if grown is not None:
+                break
+        out += grown if grown is not None else db.Region(p)
+    return out.merged()
+
+
+def finish(cell_name, raw_gds, out_gds):
+    src = db.Layout()
+    src.read(str(raw_gds))
+    raw = src.cell(cell_name)
+    if raw is None:
+        raise BuildError(raw_gds, f"no cell {cell_name}")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell_name)
+    L = {ln: layout.layer(*ln) for ln in COPIED + (PSD, M1_TEXT, M2_TEXT, PRBOUNDARY)}
+
+    raw_box = _region(raw, src, PRBOUNDARY).bbox()
+    if raw_box.empty() or raw_box.height() != ROW_H:
+        raise BuildError(raw_gds, "lclayout output has no 3.78 um prBoundary")
+    width = -(-raw_box.width() // SITE) * SITE
+    shift = db.Trans((width - raw_box.width()) // 2 // 10 * 10, 0)  # centre the padding, 10 nm grid
+
+    regions = {ln: _region(raw, src, ln).transformed(shift) for ln in COPIED}
+
+    # Rails and ties under them.
+    rails = _boxes(db.Box(0, -RAIL_HALF, width, RAIL_HALF), db.Box(0, ROW_H - RAIL_HALF, width, ROW_H + RAIL_HALF))
+    regions[METAL1] += rails
+    regions[M1_PIN] += rails
+    regions[ACTIV] += _boxes(db.Box(0, -TIE_HALF, width, TIE_HALF),
+                             db.Box(0, ROW_H - TIE_HALF, width, ROW_H + TIE_HALF))
+    h = CONT_SIZE // 2
+    for x in range(SITE // 2, width, TIE_CONT_PITCH):
+        for y in (0, ROW_H):
+            regions[CONT].insert(db.Box(x - h, y - h, x + h, y + h))
+
+    psd = _boxes(db.Box(-PSD_X_OUT, -TIE_PSD_HALF, width + PSD_X_OUT, TIE_PSD_HALF),
+                 db.Box(-PSD_X_OUT, PSD_PMOS_BOT, width + PSD_X_OUT, PSD_PMOS_TOP))
+    nwell = db.Region(db.Box(-NWELL_X_OUT, NWELL_BOT, width + NWELL_X_OUT, NWELL_TOP))
+    nwell += regions[NWELL] & db.Region(db.Box(-NWELL_X_OUT, 0, width + NWELL_X_OUT, NWELL_TOP))
+    regions[NWELL] = nwell.merged()
+
+    regions[METAL1] = _grow_small_islands(regions[METAL1].merged(), M1_MIN_AREA, M1_SPACE)
+
+    for ln, reg in regions.items():
+        top.shapes(L[ln]).insert(reg.merged())
+    top.shapes(L[PSD]).insert(psd.merged())
+    top.shapes(L[PRBOUNDARY]).insert(db.Box(0, 0, width, ROW_H))
+
+    # Pin labels: signal pins where lclayout put them, supplies on the rails.
+    li_text = src.find_layer(*M1_TEXT)
+    pins = []
+    if li_text is not None:
+        for s in raw.shapes(li_text).each():
+            if s.is_text() and s.text.string not in ("VDD", "VSS"):
+                t = s.text.transformed(shift)
+                top.shapes(L[M1_TEXT]).insert(t)
+                pins.append(t.string)
+    top.shapes(L[M1_TEXT]).insert(db.Text("VDD", db.Trans(width // 2, ROW_H)))
+    top.shapes(L[M1_TEXT]).insert(db.Text("VSS", db.Trans(width // 2, 0)))
+
+    tmp = str(out_gds) + ".tmp.gds"
+    layout.write(tmp)
+    import os
+    os.replace(tmp, out_gds)
+    return {"width_um": width / 1000, "sites": width // SITE, "pins": sorted(pins)}

@@ -1,0 +1,83 @@
+"""Generate each cell's layout: lclayout from our technology file, then the klayout.db finishing pass.
+
+Per-cell layout source lives in cells/<cell>/layout.json: the gate pitch (nm) and placer lclayout
+is run with, and optionally a placement file. Output: build/<cell>/<cell>.gds and build/<cell>/layout.json
+(the measured lclayout run time and width).
+"""
+import json
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+from .common import BuildError, ROOT, build_dir, cell_dir, main_over_cells, tool_env, write_atomic
+from . import finish
+
+TECH = ROOT / "tech" / "sg13g2_lclayout.py"
+LCLAYOUT = ROOT / ".venv" / "bin" / "lclayout"
+
+
+def layout_source(cell):
+    path = cell_dir(cell) / "layout.json"
+    try:
+        src = json.loads(path.read_text())
+    except (OSError, ValueError) as e:
+        raise BuildError(path, f"cannot read layout source: {e}")
+    if not isinstance(src.get("gate_pitch"), int) or src["gate_pitch"] % 120:
+        raise BuildError(path, "gate_pitch must be an integer number of nm, a multiple of 120")
+    return src
+
+
+def lclayout_netlist(cell, out):
+    """lclayout tells NMOS from PMOS by the model's first letter: rename the kit's models."""
+    src = cell_dir(cell) / f"{cell}.spice"
+    text = src.read_text()
+    if not re.search(rf"^\.subckt\s+{cell}\b", text, re.I | re.M):
+        raise BuildError(src, f"no .SUBCKT {cell}")
+    text = re.sub(r"\bsg13_lv_nmos\b", "nmos", text)
+    text = re.sub(r"\bsg13_lv_pmos\b", "pmos", text)
+    write_atomic(out, text)
+    return out
+
+
+def run_lclayout(cell, tech=TECH, out_dir=None):
+    src = layout_source(cell)
+    out_dir = Path(out_dir or build_dir(cell, "lclayout"))
+    out_dir.mkdir(parents=True, exist_ok=True)
+    netlist = lclayout_netlist(cell, out_dir / f"{cell}.sp")
+    cmd = [str(LCLAYOUT), "--cell", cell, "--netlist", str(netlist), "--tech", str(tech),
+           "--output-dir", str(out_dir), "--placer", src.get("placer", "meta")]
+    if src.get("placement"):
+        cmd += ["--placement-file", str(cell_dir(cell) / src["placement"])]
+    env = tool_env()
+    env["MSR_GATE_PITCH"] = str(src["gate_pitch"])
+    t0 = time.time()
+    with open(out_dir / "lclayout.log", "w") as log:
+        subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=env, timeout=1800)
+    dt = time.time() - t0
+    raw = out_dir / f"{cell}.gds"
+    if not raw.exists():
+        raise BuildError(out_dir / "lclayout.log", f"lclayout produced no layout for {cell}")
+    return raw, dt, src
+
+
+class Result:
+    def __init__(self, ok, text):
+        self.ok, self.text = ok, text
+
+    def __repr__(self):
+        return self.text
+
+
+def build(cell):
+    raw, dt, src = run_lclayout(cell)
+    gds = build_dir(cell) / f"{cell}.gds"
+    info = finish.finish(cell, raw, gds)
+    info.update(lclayout_s=round(dt, 1), gate_pitch=src["gate_pitch"])
+    write_atomic(build_dir(cell) / "layout.json", json.dumps(info, indent=1))
+    return Result(True, f"{info['sites']} sites, lclayout {dt:.1f} s, pitch {src['gate_pitch']} nm")
+
+
+if __name__ == "__main__":
+    main_over_cells(build, "layout")
