@@ -70,9 +70,10 @@ assert unit_cell_width >= round((RULES['Gat_a'] + 2 * RULES['Cnt_f'] + RULES['Cn
 
 gate_length = r('Gat_a')
 gate_extension = r('Gat_c')
-# Distance from the row edge to the transistors' Activ: room for the kit-style rail tie
-# (Activ to y=0.15, docs/template.md) plus Gat.c end cap plus Gat.d.
-transistor_offset_y = 400
+# Distance from the row edge to the transistors' Activ: the substrate tie's pSD ends 0.18 above the
+# edge (docs/template.md) and pSD.j keeps NFET gates 0.30 from it; by symmetry PFET gates end 0.48
+# below the top edge, inside the pSD band that ends at 3.60 (pSD.i, 0.30 enclosure).
+transistor_offset_y = 480
 minimum_gate_width_nfet = r('Act_a')
 minimum_gate_width_pfet = r('Act_a')
 transistor_channel_width_sizing = 1
@@ -175,12 +176,12 @@ via_size = {
     l_via1: r('V1_a'),
 }
 
-# Wires: poly carries a contact pad (Cont + 2 Cnt.d) only at contacts; route it at that width so the
-# pad never notches. Metal1 at its minimum plus both end caps; Metal2 at its minimum.
+# Wires: poly at gate width (a wider poly wire starting at the gate end would break Gat.d); lclayout
+# adds the Cnt.d pad at contacts. Metal1 at its minimum plus both end caps; Metal2 at its minimum.
 wire_width = {
     l_ndiffusion: r('Cnt_a', 2 * RULES['Cnt_c']),
     l_pdiffusion: r('Cnt_a', 2 * RULES['Cnt_c']),
-    l_poly: r('Cnt_a', 2 * RULES['Cnt_d']),
+    l_poly: r('Gat_a'),
     l_metal1: r('Cnt_a', 2 * RULES['M1_c1']),
     l_metal2: r('V1_a', 2 * RULES['Mn_c1']),
 }
