@@ -83,7 +83,7 @@ transistor_channel_width_sizing = 1
 grid_offset_x = unit_cell_width // 2
 grid_offset_y = 0
 routing_grid_pitch_x = unit_cell_width // 2
-routing_grid_pitch_y = 450
+routing_grid_pitch_y = int(_os.environ.get('MSR_TRACK_PITCH', '400'))
 grid_ys = [0] + list(range(540, unit_cell_height - 539, routing_grid_pitch_y)) + [unit_cell_height]
 
 # Output: lclayout layer names to the kit's GDS layers (layers_def.drc).
@@ -177,12 +177,13 @@ via_size = {
 }
 
 # Wires: poly at gate width (a wider poly wire starting at the gate end would break Gat.d); lclayout
-# adds the Cnt.d pad at contacts. Metal1 at its minimum plus both end caps; Metal2 at its minimum.
+# adds the Cnt.d pad at contacts. Metal1 at its minimum
+# (lclayout adds the M1.c1 pads at contacts); Metal2 as a Via1 pad (V1.a + 2 Mn.c1).
 wire_width = {
     l_ndiffusion: r('Cnt_a', 2 * RULES['Cnt_c']),
     l_pdiffusion: r('Cnt_a', 2 * RULES['Cnt_c']),
     l_poly: r('Gat_a'),
-    l_metal1: r('Cnt_a', 2 * RULES['M1_c1']),
+    l_metal1: r('M1_a'),
     l_metal2: r('V1_a', 2 * RULES['Mn_c1']),
 }
 wire_width_horizontal = dict(wire_width)

@@ -1,0 +1,41 @@
+"""LVS with the kit's KLayout deck (run_lvs.py) against the hand-written schematic.
+
+run_lvs.py exits 0 even when the netlists differ: the verdict is its own match line in the log.
+"""
+import re
+from pathlib import Path
+
+from .common import BuildError, KIT, KIT_PYTHON, build_dir, cell_dir, main_over_cells, run
+
+RUN_LVS = KIT / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
+MATCH = "PASS (netlists match)"
+
+
+class LvsResult:
+    def __init__(self, ok, log):
+        self.ok, self.log = ok, log
+
+    def __repr__(self):
+        return "match" if self.ok else f"MISMATCH (see {self.log})"
+
+
+def run_lvs(gds, schematic, topcell, run_dir):
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    if not re.search(rf"^\.subckt\s+{topcell}\b", Path(schematic).read_text(), re.I | re.M):
+        raise BuildError(schematic, f"no .SUBCKT {topcell}")
+    log = run_dir / "lvs.log"
+    run([KIT_PYTHON, RUN_LVS, f"--layout={gds}", f"--netlist={schematic}", f"--topcell={topcell}",
+         f"--run_dir={run_dir}"], log)
+    text = log.read_text(errors="replace")
+    if "| Outcome" not in text:
+        raise BuildError(log, "run_lvs.py gave no verdict")
+    return LvsResult(MATCH in text, log)
+
+
+def lvs_cell(cell):
+    return run_lvs(build_dir(cell) / f"{cell}.gds", cell_dir(cell) / f"{cell}.spice", cell, build_dir(cell, "lvs"))
+
+
+if __name__ == "__main__":
+    main_over_cells(lvs_cell, "lvs")
