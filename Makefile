@@ -52,3 +52,12 @@ test: venv
 
 clean:
 	rm -rf build
+
+# Views from the finished layout (regenerated only when build/<cell>/<cell>.gds is missing):
+# LEF into cells/<cell>/<cell>.lef, datasheets into cells/<cell>/datasheet.md (pictures in build/<cell>/).
+.PHONY: lef datasheet
+lef: venv
+	$(PY) -m msr.lef -j $(JOBS) $(CELLS)
+
+datasheet: lef
+	$(PY) -m msr.datasheet -j $(JOBS) $(CELLS)
