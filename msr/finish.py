@@ -7,11 +7,14 @@ Each step exists for a reason lclayout leaves open (cells/<cell>/FINISHING.md re
 - NWell as one band over the PMOS row reaching past the cell edge (merges with abutting cells);
 - Metal1 islands below M1.d area grown along y where spacing allows (lclayout's area fixer is
   UNSAT on these cells);
+- notches narrower than M1.b inside one Metal1 polygon filled (lclayout leaves same-net notches;
+  filling within one polygon cannot short two nets);
 - texts only as pin labels on Metal1 text (8/25), where the kit's LVS reads them.
 """
 import klayout.db as db
 
 from .common import BuildError
+from .techcheck import load_tech
 
 # Layers (layers_def.drc of the kit's DRC deck).
 ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, NWELL, PSD = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (31, 0), (14, 0)
@@ -27,8 +30,6 @@ PSD_X_OUT = 70              # pSD bands reach 0.07 past the cell edge so abuttin
 PSD_PMOS_BOT, PSD_PMOS_TOP = 1760, 3600
 NWELL_BOT, NWELL_TOP, NWELL_X_OUT = 1750, 4170, 240
 CONT_SIZE, TIE_CONT_PITCH = 160, 480
-M1_MIN_AREA = 90000         # M1.d 0.09 um2, in nm2
-M1_SPACE = 180              # M1.b
 
 
 def _boxes(*boxes):
@@ -69,7 +70,18 @@ def _grow_small_islands(m1, min_area, space):
     return out.merged()
 
 
-def finish(cell_name, raw_gds, out_gds):
+def _fill_notches(layer, space):
+    """Fill notches narrower than `space` inside each polygon (same net by construction)."""
+    out = db.Region()
+    for p in layer.each():
+        one = _boxes(p)
+        out += one + one.notch_check(space).polygons()
+    return out.merged()
+
+
+def finish(cell_name, raw_gds, out_gds, tech_path):
+    rules = load_tech(tech_path).RULES  # the one table of rule values
+    m1_space, m1_area = round(rules["M1_b"] * 1e3), round(rules["M1_d"] * 1e6)
     src = db.Layout()
     src.read(str(raw_gds))
     raw = src.cell(cell_name)
@@ -105,7 +117,7 @@ def finish(cell_name, raw_gds, out_gds):
     nwell += regions[NWELL] & db.Region(db.Box(-NWELL_X_OUT, 0, width + NWELL_X_OUT, NWELL_TOP))
     regions[NWELL] = nwell.merged()
 
-    regions[METAL1] = _grow_small_islands(regions[METAL1].merged(), M1_MIN_AREA, M1_SPACE)
+    regions[METAL1] = _grow_small_islands(_fill_notches(regions[METAL1].merged(), m1_space), m1_area, m1_space)
 
     for ln, reg in regions.items():
         top.shapes(L[ln]).insert(reg.merged())

@@ -1,7 +1,8 @@
 """Generate each cell's layout: lclayout from our technology file, then the klayout.db finishing pass.
 
 Per-cell layout source lives in cells/<cell>/layout.json: the gate pitch (nm) and placer lclayout
-is run with, and optionally a placement file. Output: build/<cell>/<cell>.gds and build/<cell>/layout.json
+is run with, optionally a placement file and a cap on the router's iterations (a congested
+placement then fails fast and lclayout moves on to its next placement). Output: build/<cell>/<cell>.gds and build/<cell>/layout.json
 (the measured lclayout run time and width).
 """
 import json
@@ -48,15 +49,18 @@ def run_lclayout(cell, tech=TECH, out_dir=None):
     netlist = lclayout_netlist(cell, out_dir / f"{cell}.sp")
     cmd = [str(LCLAYOUT), "--cell", cell, "--netlist", str(netlist), "--tech", str(tech),
            "--output-dir", str(out_dir), "--placer", src.get("placer", "meta")]
+    if src.get("route_max_iter"):
+        cmd += ["--route-max-iter", str(src["route_max_iter"])]
     if src.get("placement"):
         cmd += ["--placement-file", str(cell_dir(cell) / src["placement"])]
     env = tool_env()
     env["MSR_GATE_PITCH"] = str(src["gate_pitch"])
+    raw = out_dir / f"{cell}.gds"
+    raw.unlink(missing_ok=True)  # never finish a stale layout
     t0 = time.time()
     with open(out_dir / "lclayout.log", "w") as log:
         subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=env, timeout=1800)
     dt = time.time() - t0
-    raw = out_dir / f"{cell}.gds"
     if not raw.exists():
         raise BuildError(out_dir / "lclayout.log", f"lclayout produced no layout for {cell}")
     return raw, dt, src
@@ -70,12 +74,14 @@ class Result:
         return self.text
 
 
-def build(cell):
-    raw, dt, src = run_lclayout(cell)
-    gds = build_dir(cell) / f"{cell}.gds"
-    info = finish.finish(cell, raw, gds)
+def build(cell, tech=TECH, out_dir=None):
+    """lclayout plus finishing; a damaged tech file or another out_dir builds a test copy."""
+    out_dir = Path(out_dir or build_dir(cell))
+    raw, dt, src = run_lclayout(cell, tech, out_dir / "lclayout")
+    gds = out_dir / f"{cell}.gds"
+    info = finish.finish(cell, raw, gds, tech)
     info.update(lclayout_s=round(dt, 1), gate_pitch=src["gate_pitch"])
-    write_atomic(build_dir(cell) / "layout.json", json.dumps(info, indent=1))
+    write_atomic(out_dir / "layout.json", json.dumps(info, indent=1))
     return Result(True, f"{info['sites']} sites, lclayout {dt:.1f} s, pitch {src['gate_pitch']} nm")
 
 

@@ -181,9 +181,15 @@ def gds_path(cell):
 def ensure_gds(cell):
     """The finished layout; generate it (msr.layout, a few minutes) only when it is missing."""
     gds = gds_path(cell)
-    if not gds.exists():
-        from . import layout
-        layout.build(cell)
+    if gds.exists():
+        return gds
+    import fcntl
+    from . import layout
+    # Several test workers may ask for the same cell at once: one builds, the others wait.
+    with open(build_dir(cell) / ".layout.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not gds.exists():
+            layout.build(cell)
     return gds
 
 

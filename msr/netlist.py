@@ -99,3 +99,26 @@ def write_ngspice(path, cell, out):
             + ".ends\n")
     write_atomic(out, text)
     return sub.ports
+
+
+def pininfo(path, cell):
+    """Pin directions of `.subckt <cell>` from its *.PININFO line(s) (kit CDL convention):
+    {pin: 'I' | 'O' | 'B'} in file order."""
+    path = Path(path)
+    inside, info = False, {}
+    for raw in path.read_text().splitlines():
+        s = raw.strip()
+        low = s.lower()
+        if low.startswith(".subckt"):
+            tok = s.split()
+            inside = len(tok) > 1 and tok[1].lower() == cell.lower()
+        elif low.startswith(".ends"):
+            if inside:
+                break
+        elif inside and s.upper().startswith("*.PININFO"):
+            for t in s.split()[1:]:
+                pin, _, d = t.rpartition(":")
+                info[pin] = d.upper()
+    if not info:
+        raise BuildError(path, f"no *.PININFO line for subckt {cell}")
+    return info

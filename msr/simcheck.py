@@ -13,7 +13,6 @@ For the Schmitt inverter a slow triangle on A measures VTH+, VTH- and the hyster
 import argparse
 import json
 import os
-import shutil
 import sys
 import time
 from dataclasses import dataclass, field
@@ -22,7 +21,8 @@ from pathlib import Path
 import numpy as np
 
 from msr import netlist
-from msr.common import (BUILD, KIT, BuildError, build_dir, cell_dir, main_over_cells, run,
+from msr.spice import crossing, ngspice  # noqa: F401  (shared with msr.char)
+from msr.common import (BUILD, BuildError, build_dir, cell_dir, main_over_cells, run,
                         write_atomic)
 
 # corner: (cornerMOSlv.lib section, VDD, temperature C)
@@ -61,15 +61,12 @@ class Result:
 def pins(cell):
     """Inputs and outputs from the schematic's *.PININFO line (kit CDL convention)."""
     path = cell_dir(cell) / f"{cell}.spice"
-    for line in path.read_text().splitlines():
-        if line.upper().startswith("*.PININFO"):
-            pairs = [t.split(":") for t in line.split()[1:]]
-            ins = [p for p, d in pairs if d.upper() == "I"]
-            outs = [p for p, d in pairs if d.upper() == "O"]
-            if len(outs) != 1:
-                raise BuildError(path, "simcheck handles cells with exactly one output")
-            return ins, outs[0]
-    raise BuildError(path, "no *.PININFO line")
+    info = netlist.pininfo(path, cell)
+    ins = [p for p, d in info.items() if d == "I"]
+    outs = [p for p, d in info.items() if d == "O"]
+    if len(outs) != 1:
+        raise BuildError(path, "simcheck handles cells with exactly one output")
+    return ins, outs[0]
 
 
 def euler_walk(n):
@@ -160,30 +157,6 @@ def deck(cell, cell_ports, corner, sources, t_stop_ps, t_max_ps, data):
         "quit",
         ".endc",
         ".end", ""])
-
-
-def ngspice(work, name, text):
-    """Run one deck in `work` (with the kit's .spiceinit beside it); return the data array."""
-    write_atomic(work / f"{name}.sp", text)
-    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", work / ".spiceinit")
-    log = work / f"{name}.log"
-    p = run(["ngspice", "-b", f"{name}.sp"], log, cwd=work)
-    data = work / f"{name}.txt"
-    if p.returncode or not data.exists():
-        raise BuildError(log, f"ngspice failed (exit {p.returncode})")
-    return np.loadtxt(data)
-
-
-def crossing(t, v, level, falling, t_from, t_to):
-    """First time in [t_from, t_to] where v crosses `level` in the given direction."""
-    m = (t >= t_from) & (t <= t_to)
-    t, v = t[m], v[m]
-    s = (v < level) if falling else (v > level)
-    k = np.flatnonzero(~s[:-1] & s[1:])
-    if not len(k):
-        return None
-    k = k[0]
-    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
 # ---------------------------------------------------------------- the check

@@ -83,7 +83,7 @@ transistor_channel_width_sizing = 1
 grid_offset_x = unit_cell_width // 2
 grid_offset_y = 0
 routing_grid_pitch_x = unit_cell_width // 2
-routing_grid_pitch_y = int(_os.environ.get('MSR_TRACK_PITCH', '400'))
+routing_grid_pitch_y = int(_os.environ.get('MSR_TRACK_PITCH', '410'))
 grid_ys = [0] + list(range(540, unit_cell_height - 539, routing_grid_pitch_y)) + [unit_cell_height]
 
 # Output: lclayout layer names to the kit's GDS layers (layers_def.drc).
@@ -190,7 +190,9 @@ wire_width_horizontal = dict(wire_width)
 minimum_pin_width = r('M1_a')
 
 # Diffusion is a 'routing layer' only so that lclayout can reach the source/drain contacts.
-routing_layers = {l_ndiffusion: 'v', l_pdiffusion: 'v', l_poly: 'hv', l_metal1: 'hv', l_metal2: 'hv'}
+# Metal2 is not a routing layer inside single-supply cells: docs/template.md reserves its bands for
+# the VDDAO track and the block's routing, and lclayout under-spaces Via1 pads (V1.c1) on 0.40 tracks.
+routing_layers = {l_ndiffusion: 'v', l_pdiffusion: 'v', l_poly: 'hv', l_metal1: 'hv'}
 via_weights = {
     (l_metal1, l_ndiffusion): 500,
     (l_metal1, l_pdiffusion): 500,

@@ -1,0 +1,65 @@
+"""Abutment array: every msr cell between kit cells, beside itself, in normal and mirrored rows.
+
+Row k sits at y = k * 3.78; odd rows are mirrored about x (MX) so they share the rail with the row
+below, as a placer does. Each row reads: kit | cell | cell | kit | cell(MY) | kit.
+The array is checked with the kit's full DRC deck (msr.drc).
+"""
+import sys
+
+import klayout.db as db
+
+from .common import BUILD, KIT_GDS, BuildError, build_dir, cell_names
+from . import drc
+
+ROW_H = 3780
+NEIGHBOURS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_dfrbp_1")
+
+
+def build_array(cells, out_gds, gds_of=lambda c: BUILD / c / f"{c}.gds"):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.read(str(KIT_GDS))
+    for c in cells:
+        path = gds_of(c)
+        if not path.exists():
+            raise BuildError(path, "no finished layout (run msr.layout first)")
+        layout.read(str(path))
+    top = layout.create_cell("msr_abut")
+
+    def width(name):
+        return layout.cell(name).bbox_per_layer(layout.layer(189, 4)).width()
+
+    rows = []
+    for i, c in enumerate(cells):
+        for mirror in (False, True):
+            k1, k2 = NEIGHBOURS[i % 3], NEIGHBOURS[(i + 1) % 3]
+            rows.append([(k1, False), (c, False), (c, False), (k2, False), (c, True), (k1, False)])
+    for r, row in enumerate(rows):
+        x = 0
+        mx = r % 2 == 1
+        for name, my in row:
+            cell = layout.cell(name)
+            w = width(name)
+            # MX rows: origin at the top edge; MY cells: origin at the right edge.
+            rot = {(False, False): db.Trans.R0, (True, False): db.Trans.M0,
+                   (False, True): db.Trans.M90, (True, True): db.Trans.R180}[(mx, my)]
+            dx = x + (w if my else 0)
+            dy = r * ROW_H + (ROW_H if mx else 0)
+            top.insert(db.CellInstArray(cell.cell_index(), db.Trans(rot, dx, dy)))
+            x += w
+    out_gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out_gds))
+    return out_gds
+
+
+def main():
+    cells = sys.argv[1:] or cell_names()
+    d = build_dir("abut")
+    gds = build_array(cells, d / "msr_abut.gds")
+    res = drc.run_drc(gds, "msr_abut", d / "drc")
+    print(f"abutment array ({len(cells)} cells, {2 * len(cells)} rows): {res}")
+    sys.exit(0 if res.ok else 1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,1 @@
+"""Liberty characterisation with ngspice: cell descriptions (model), benches (sim), Liberty (liberty)."""

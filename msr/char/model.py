@@ -1,0 +1,454 @@
+"""What a cell does, as data: its description, a logic model, and the stimulus plans derived from it.
+
+A cell description (cells/<cell>/<cell>.char.json, or an entry of msr/char/kit_cells.json)
+names the cell's pg pins and says how each output behaves:
+  {"function": "!A"}                         static logic (may use ff state names),
+  {"drive1": "!A&!B", "drive0": "A&B"}       switch-level: pulled up / down when true, held
+                                             (dynamic node) when neither; Liberty gets a
+                                             statetable unless drive0 == !drive1,
+  "three_state": "CLK&!CLKN"                 optional, Liberty three_state (pins in it get
+                                             three_state_enable arcs),
+an optional "ff" group (state names, clocked_on, next_state, clear, preset) as in Liberty,
+"prefer": the pins' values in normal use (side inputs are chosen to match them), and
+"constraints": setup/hold checks [{"pin": "D", "related": "CLK"}].
+Inputs and outputs come from the netlist's *.PININFO line.
+
+From this the model finds every arc (a single input edge that moves an output), picks one
+side-input state per (pin, input edge, output edge), and plans one stimulus walk that
+visits all of them from a state where every output is known. The benches (msr.char.sim)
+run the walk; nothing in them is specific to a cell.
+"""
+import itertools
+import json
+import re
+from collections import deque
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from msr import netlist
+from msr.common import BuildError, CELLS, ROOT
+
+KIT_CELLS = Path(__file__).with_name("kit_cells.json")
+
+
+# ---------------------------------------------------------------- Liberty boolean expressions
+
+_TOK = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]]*)|([01])|(.))")
+
+
+def parse_expr(text):
+    """Liberty boolean expression -> (function of an env dict, set of names).
+    Operators: ! and postfix ' (not), & * (and), ^ (xor), | + (or), parentheses, 0 1."""
+    toks = []
+    for name, const, op in _TOK.findall(text):
+        if name:
+            toks.append(("n", name))
+        elif const:
+            toks.append(("c", int(const)))
+        elif op.strip():
+            toks.append(("o", op))
+    pos = [0]
+    names = set()
+
+    def peek():
+        return toks[pos[0]] if pos[0] < len(toks) else (None, None)
+
+    def take():
+        pos[0] += 1
+        return toks[pos[0] - 1]
+
+    def atom():
+        kind, v = take() if pos[0] < len(toks) else (None, None)
+        if kind == "o" and v == "!":
+            f = atom()
+            g = lambda e, f=f: 1 - f(e)
+        elif kind == "o" and v == "(":
+            g = orx()
+            if take() != ("o", ")"):
+                raise ValueError(f"unbalanced parentheses in `{text}`")
+        elif kind == "n":
+            names.add(v)
+            g = lambda e, v=v: e[v]
+        elif kind == "c":
+            g = lambda e, v=v: v
+        else:
+            raise ValueError(f"cannot parse `{text}`")
+        while peek() == ("o", "'"):
+            take()
+            g = lambda e, f=g: 1 - f(e)
+        return g
+
+    def andx():
+        f = atom()
+        while peek()[0] == "o" and peek()[1] in "&*":
+            take()
+            g = atom()
+            f = lambda e, f=f, g=g: f(e) & g(e)
+        return f
+
+    def xorx():
+        f = andx()
+        while peek() == ("o", "^"):
+            take()
+            g = andx()
+            f = lambda e, f=f, g=g: f(e) ^ g(e)
+        return f
+
+    def orx():
+        f = xorx()
+        while peek()[0] == "o" and peek()[1] in "|+":
+            take()
+            g = xorx()
+            f = lambda e, f=f, g=g: f(e) | g(e)
+        return f
+
+    f = orx()
+    if pos[0] != len(toks):
+        raise ValueError(f"trailing text in `{text}`")
+    return f, names
+
+
+# ---------------------------------------------------------------- description
+
+@dataclass
+class Arc:
+    pin: str            # related (input) pin
+    in_edge: str        # rise / fall
+    out: str            # output pin
+    out_edge: str       # rise / fall
+    side: dict          # other inputs' values during the edge
+    state: dict         # state before the edge (outputs and ff state)
+    kind: str           # combinational, rising_edge, falling_edge, clear, preset, three_state_enable
+
+
+@dataclass
+class Cell:
+    name: str
+    netlist: Path
+    inputs: list
+    outputs: list
+    pg_pins: dict                   # name -> pg_type (primary_power, primary_ground, backup_power ...)
+    desc: dict
+    footprint: str = ""
+    area: float = 0.0
+    out_model: dict = field(default_factory=dict)   # out -> dict of compiled expressions
+    ff: dict = None
+    prefer: dict = field(default_factory=dict)
+
+    # -------------------------------------------------------- logic
+    def eval_outputs(self, vec, prev_vec, state):
+        """Next (outputs, ff state) after the inputs go from prev_vec to vec (dicts of 0/1);
+        state is the previous {name: value} of outputs and ff state (value None: unknown)."""
+        new = dict(state)
+        if self.ff:
+            f = self.ff
+            env = {**vec, **state}
+            q = state.get(f["state"][0])
+            clr = f["clear"](env) if f.get("clear") else 0
+            pre = f["preset"](env) if f.get("preset") else 0
+            if clr and pre:
+                q = f.get("both", 0)
+            elif clr:
+                q = 0
+            elif pre:
+                q = 1
+            elif prev_vec is not None:
+                c_now = f["clocked_on"](vec)
+                c_before = f["clocked_on"](prev_vec)
+                if c_now and not c_before:
+                    q = f["next_state"]({**prev_vec, **state})
+            new[f["state"][0]] = q
+            new[f["state"][1]] = None if q is None else 1 - q
+        for o, m in self.out_model.items():
+            env = {**vec, **new}
+            if "function" in m:
+                try:
+                    new[o] = m["function"](env)
+                except TypeError:      # a None in the environment: unknown
+                    new[o] = None
+            else:
+                d1, d0 = m["drive1"](env), m["drive0"](env)
+                if d1 and d0:
+                    raise BuildError(self.netlist, f"{self.name}: {o} pulled up and down at {vec}")
+                new[o] = 1 if d1 else 0 if d0 else state.get(o)
+        return new
+
+    def driven(self, out, vec, state):
+        """Is the output actively driven at this input vector (not held, not high-Z)?"""
+        m = self.out_model[out]
+        env = {**vec, **state}
+        if "function" in m:
+            return not (m.get("three_state") and m["three_state"](env))
+        return bool(m["drive1"](env) or m["drive0"](env))
+
+    def held_outputs(self, vec, state):
+        return [o for o in self.outputs if not self.driven(o, vec, state)]
+
+    def state_names(self):
+        return list(self.outputs) + (list(self.ff_raw["state"]) if self.ff else [])
+
+    # -------------------------------------------------------- Liberty-facing facts
+    def function_string(self, out):
+        """(kind, text): ('function', expr) for a static output, ('statetable', None) otherwise."""
+        m = self.desc["outputs"][out]
+        if "function" in m:
+            return "function", m["function"]
+        if _complementary(self, out):
+            return "function", m["drive1"]
+        return "statetable", None
+
+    def three_state(self, out):
+        return self.desc["outputs"][out].get("three_state")
+
+    def three_state_pins(self, out):
+        t = self.three_state(out)
+        return parse_expr(t)[1] if t else set()
+
+    def clock_pins(self):
+        return parse_expr(self.ff_raw["clocked_on"])[1] if self.ff else set()
+
+    def async_pins(self):
+        """{pin: 'clear' | 'preset'} for the ff's asynchronous controls."""
+        out = {}
+        for k in ("clear", "preset"):
+            if self.ff and self.ff_raw.get(k):
+                for p in parse_expr(self.ff_raw[k])[1]:
+                    out[p] = k
+        return out
+
+    @property
+    def ff_raw(self):
+        return self.desc.get("ff")
+
+    def power_pins(self):
+        return [p for p, t in self.pg_pins.items() if "power" in t]
+
+    def ground_pins(self):
+        return [p for p, t in self.pg_pins.items() if "ground" in t]
+
+    def supply_value(self, pg, vdd):
+        """Voltage of a pg pin at a corner whose nominal supply is vdd."""
+        return 0.0 if "ground" in self.pg_pins[pg] else vdd
+
+
+def _complementary(cell, out):
+    m = cell.out_model[out]
+    for bits in itertools.product((0, 1), repeat=len(cell.inputs)):
+        env = dict(zip(cell.inputs, bits))
+        if m["drive1"](env) == m["drive0"](env):
+            return False
+    return True
+
+
+def description(cell_name):
+    """The description of a library cell (cells/<cell>/<cell>.char.json) or a kit cell."""
+    p = CELLS / cell_name / f"{cell_name}.char.json"
+    if p.exists():
+        try:
+            return p, json.loads(p.read_text())
+        except ValueError as e:
+            raise BuildError(p, f"bad JSON: {e}") from None
+    kit = json.loads(KIT_CELLS.read_text())
+    if cell_name in kit:
+        return KIT_CELLS, kit[cell_name]
+    raise BuildError(p, f"no characterisation description for {cell_name}")
+
+
+def load_cell(cell_name, netlist_path, pininfo_path=None, area=0.0):
+    """Cell model from its description and netlist (pins by *.PININFO of pininfo_path or the netlist)."""
+    dpath, desc = description(cell_name)
+    info = netlist.pininfo(pininfo_path or netlist_path, cell_name)
+    ins = [p for p, d in info.items() if d == "I"]
+    outs = [p for p, d in info.items() if d == "O"]
+    pg = desc.get("pg_pins", {"VDD": "primary_power", "VSS": "primary_ground"})
+    missing = [p for p, d in info.items() if d == "B" and p not in pg]
+    if missing:
+        raise BuildError(dpath, f"{cell_name}: pins {missing} are neither signals nor pg pins")
+    if set(desc.get("outputs", {})) != set(outs):
+        raise BuildError(dpath, f"{cell_name}: outputs {sorted(desc.get('outputs', {}))} "
+                                f"differ from the netlist's {sorted(outs)}")
+    c = Cell(cell_name, Path(netlist_path), ins, outs, pg, desc,
+             footprint=desc.get("footprint", ""), area=area, prefer=desc.get("prefer", {}))
+    try:
+        for o, m in desc["outputs"].items():
+            cm = {k: parse_expr(m[k])[0] for k in ("function", "drive1", "drive0", "three_state") if k in m}
+            if "function" not in cm and not ("drive1" in cm and "drive0" in cm):
+                raise ValueError(f"output {o} needs `function` or `drive1` and `drive0`")
+            c.out_model[o] = cm
+        if desc.get("ff"):
+            f = desc["ff"]
+            c.ff = {"state": f["state"], **{k: parse_expr(f[k])[0] for k in
+                                            ("clocked_on", "next_state", "clear", "preset") if k in f}}
+    except (ValueError, KeyError) as e:
+        raise BuildError(dpath, f"{cell_name}: {e}") from None
+    return c
+
+
+# ---------------------------------------------------------------- states, arcs and walks
+
+def _key(vec, state):
+    return (tuple(sorted(vec.items())), tuple(sorted(state.items())))
+
+
+def initial_state(cell):
+    """An input vector where every output and ff state is known whatever came before;
+    the preferred values first. Returns (vec, state)."""
+    order = sorted(itertools.product((0, 1), repeat=len(cell.inputs)),
+                   key=lambda b: sum(cell.prefer.get(p, v) != v for p, v in zip(cell.inputs, b)))
+    names = cell.state_names()
+    for bits in order:
+        vec = dict(zip(cell.inputs, bits))
+        results = []
+        for guess in (0, 1):
+            st = {n: guess for n in names}
+            if cell.ff:
+                st[cell.ff["state"][1]] = 1 - guess
+            results.append(cell.eval_outputs(vec, None, st))
+        if results[0] == results[1] and None not in results[0].values():
+            return vec, results[0]
+    raise BuildError(cell.netlist, f"{cell.name}: no input vector sets every output")
+
+
+def neighbours(cell, vec, state):
+    for p in cell.inputs:
+        nv = dict(vec)
+        nv[p] = 1 - vec[p]
+        yield p, nv, cell.eval_outputs(nv, vec, state)
+
+
+def reachable(cell):
+    """All (vec, state) reachable by single-input steps from the initial state."""
+    v0, s0 = initial_state(cell)
+    seen = {_key(v0, s0): (v0, s0)}
+    todo = deque([(v0, s0)])
+    while todo:
+        v, s = todo.popleft()
+        for _, nv, ns in neighbours(cell, v, s):
+            k = _key(nv, ns)
+            if k not in seen:
+                seen[k] = (nv, ns)
+                todo.append((nv, ns))
+    return list(seen.values())
+
+
+def arc_kind(cell, pin, in_edge, out):
+    if pin in cell.three_state_pins(out):
+        return "three_state_enable"
+    if pin in cell.clock_pins():
+        return "rising_edge" if in_edge == "rise" else "falling_edge"
+    return cell.async_pins().get(pin, "combinational")
+
+
+def find_arcs(cell):
+    """One Arc per (pin, input edge, output, output edge), the side state closest to `prefer`."""
+    best = {}
+    for vec, st in reachable(cell):
+        for p, nv, ns in neighbours(cell, vec, st):
+            in_edge = "rise" if nv[p] else "fall"
+            for o in cell.outputs:
+                if st[o] is None or ns[o] is None or st[o] == ns[o]:
+                    continue
+                kind = arc_kind(cell, p, in_edge, o)
+                if kind == "three_state_enable" and cell.driven(o, vec, st):
+                    continue      # only edges that turn the driver on from high-Z
+                side = {q: v for q, v in vec.items() if q != p}
+                score = (sum(cell.prefer.get(q, v) != v for q, v in side.items()),
+                         sorted(side.items()), sorted(st.items(), key=lambda x: (x[0], str(x[1]))))
+                key = (p, in_edge, o, "rise" if ns[o] else "fall")
+                if key not in best or score < best[key][0]:
+                    best[key] = (score, Arc(p, in_edge, o, key[3], side, dict(st), kind))
+    return [a for _, a in (best[k] for k in sorted(best))]
+
+
+def _path(cell, start, goal):
+    """Shortest toggle sequence [(pin, vec, state) ...] from start=(vec, state) to a goal predicate."""
+    v0, s0 = start
+    if goal(v0, s0):
+        return []
+    prev = {_key(v0, s0): None}
+    todo = deque([(v0, s0)])
+    while todo:
+        v, s = todo.popleft()
+        for p, nv, ns in neighbours(cell, v, s):
+            k = _key(nv, ns)
+            if k in prev:
+                continue
+            prev[k] = (_key(v, s), p, nv, ns)
+            if goal(nv, ns):
+                steps = []
+                while prev[k] is not None:
+                    pk, p_, v_, s_ = prev[k]
+                    steps.append((p_, v_, s_))
+                    k = pk
+                return steps[::-1]
+            todo.append((nv, ns))
+    return None
+
+
+@dataclass
+class Walk:
+    """A stimulus: the initial vector, then one input toggle per step."""
+    init: dict
+    init_state: dict
+    steps: list          # [(pin, vec after, state after)]
+    arc_steps: dict      # arc index -> step index
+
+    def levels(self, pin):
+        return [self.init[pin]] + [v[pin] for _, v, _ in self.steps]
+
+
+def plan_walk(cell, arcs):
+    """Visit every arc once: from where we are, go the shortest way to the next arc's start."""
+    v, s = initial_state(cell)
+    walk = Walk(dict(v), dict(s), [], {})
+    todo = list(range(len(arcs)))
+    while todo:
+        best = None
+        for i in todo:
+            a = arcs[i]
+            pre = {**a.side, a.pin: 1 if a.in_edge == "fall" else 0}
+            path = _path(cell, (v, s), lambda vv, ss, pre=pre, a=a:
+                         vv == pre and all(ss.get(k) == x for k, x in a.state.items()))
+            if path is not None and (best is None or len(path) < len(best[1])):
+                best = (i, path)
+        if best is None:
+            raise BuildError(cell.netlist, f"{cell.name}: arc {arcs[todo[0]]} is not reachable")
+        i, path = best
+        walk.steps += path
+        if path:
+            v, s = path[-1][1], path[-1][2]
+        a = arcs[i]
+        nv = {**v, a.pin: 1 - v[a.pin]}
+        ns = cell.eval_outputs(nv, v, s)
+        walk.steps.append((a.pin, nv, ns))
+        for j in list(todo):     # arcs that the same edge from the same state also shows
+            b = arcs[j]
+            if (b.pin, b.in_edge, b.side, b.state) == (a.pin, a.in_edge, a.side, a.state):
+                walk.arc_steps[j] = len(walk.steps) - 1
+                todo.remove(j)
+        v, s = nv, ns
+    return walk
+
+
+def path_to(cell, goal_vec, goal_state=None):
+    """Walk from the initial state to an input vector (and optionally output/ff state)."""
+    v, s = initial_state(cell)
+    goal_state = goal_state or {}
+    steps = _path(cell, (v, s), lambda vv, ss: vv == goal_vec and
+                  all(ss.get(k) == x for k, x in goal_state.items()))
+    if steps is None:
+        return None
+    return Walk(dict(v), dict(s), steps, {})
+
+
+def leakage_states(cell):
+    """Every reachable (inputs, outputs/ff state) pair, each once: leakage per state."""
+    out, seen = [], set()
+    for vec, st in reachable(cell):
+        if None in st.values():
+            continue
+        key = _key(vec, {k: st[k] for k in cell.outputs})
+        if key not in seen:
+            seen.add(key)
+            out.append((vec, st))
+    return sorted(out, key=lambda x: (sorted(x[0].items()), sorted(x[1].items())))

@@ -1,0 +1,36 @@
+"""The library's process/voltage/temperature corners, in one place.
+
+HOT_C is the hot point of shared/design.md (150 C unless docs/temperature.md justifies
+another value): change it here and every Liberty file, bench and test follows.
+Liberty corner names follow the kit's files (sg13g2_stdcell_typ_1p20V_25C.lib):
+<typ|slow|fast>_<V with p for the point>V_<T, m for minus>C.
+"""
+from dataclasses import dataclass
+
+HOT_C = 150
+
+
+@dataclass(frozen=True)
+class Corner:
+    process: str     # typ / slow / fast, as in the kit's file names
+    section: str     # cornerMOSlv.lib section
+    vdd: float
+    temp: float
+
+    @property
+    def name(self):
+        v = f"{self.vdd:.2f}".replace(".", "p")
+        t = f"m{-self.temp:g}" if self.temp < 0 else f"{self.temp:g}"
+        return f"{self.process}_{v}V_{t}C"
+
+
+LIB_CORNERS = {c.name: c for c in (
+    Corner("typ", "mos_tt", 1.20, -40),
+    Corner("typ", "mos_tt", 1.20, 25),
+    Corner("typ", "mos_tt", 1.20, 125),
+    Corner("typ", "mos_tt", 1.20, HOT_C),
+    Corner("slow", "mos_ss", 1.08, 125),
+    Corner("slow", "mos_ss", 1.08, HOT_C),
+    Corner("fast", "mos_ff", 1.32, -40),
+)}
+TYP = "typ_1p20V_25C"

@@ -1,0 +1,58 @@
+"""Proof that no msr cell is a copied kit cell: XOR of Activ, GatPoly and Metal1 of every msr cell
+against every kit cell of the same width (as drawn and mirrored about y) must be non-empty."""
+import sys
+
+import klayout.db as db
+
+from .common import BUILD, KIT_GDS, cell_names
+
+LAYERS = ((1, 0), (5, 0), (8, 0))  # Activ, GatPoly, Metal1
+PRBOUNDARY = (189, 4)
+
+
+def _layers(layout, cell, trans=db.Trans()):
+    out = {}
+    for ln in LAYERS:
+        li = layout.find_layer(*ln)
+        out[ln] = db.Region() if li is None else db.Region(cell.begin_shapes_rec(li)).transformed(trans).merged()
+    return out
+
+
+def _width(layout, cell):
+    li = layout.find_layer(*PRBOUNDARY)
+    return cell.bbox_per_layer(li).width() if li is not None else cell.bbox().width()
+
+
+def compare(gds, cell_name):
+    """Return [(kit cell, orientation, xor area um2)] for kit cells of the same width."""
+    kit = db.Layout()
+    kit.read(str(KIT_GDS))
+    ours = db.Layout()
+    ours.read(str(gds))
+    mine = ours.cell(cell_name)
+    w = _width(ours, mine)
+    results = []
+    for kc in kit.each_cell():
+        if not kc.name.startswith("sg13g2_") or kc.is_proxy() or _width(kit, kc) != w:
+            continue
+        for orient, t in (("R0", db.Trans()), ("MY", db.Trans(db.Trans.M90, w, 0))):
+            a, b = _layers(ours, mine, t), _layers(kit, kc)
+            area = sum((a[ln] ^ b[ln]).area() for ln in LAYERS) * 1e-6
+            results.append((kc.name, orient, area))
+    return results
+
+
+def main():
+    bad = 0
+    for c in sys.argv[1:] or cell_names():
+        res = compare(BUILD / c / f"{c}.gds", c)
+        equal = [r for r in res if r[2] == 0]
+        least = min((r[2] for r in res), default=None)
+        print(f"xor {c}: {len(res) // 2} kit cells of the same width, smallest XOR area "
+              f"{least if least is None else round(least, 3)} um2, equal: {equal or 'none'}")
+        bad += bool(equal)
+    sys.exit(1 if bad else 0)
+
+
+if __name__ == "__main__":
+    main()
