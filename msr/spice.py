@@ -33,9 +33,14 @@ def ngspice(work, name, text):
 
 
 def read_raw(path):
-    """Read an ngspice binary raw file (real data, one plot or the last of several): {name: array}."""
+    """Read an ngspice binary raw file (real data): the last plot, {name: array}."""
+    return read_raw_plots(path)[-1]
+
+
+def read_raw_plots(path):
+    """All plots of an ngspice binary raw file (`set appendwrite`), each {name: array}."""
     blob = path.read_bytes()
-    out, pos = None, 0
+    plots, pos = [], 0
     while pos < len(blob):
         names, nvar, npts = [], 0, 0
         while True:
@@ -59,10 +64,10 @@ def read_raw(path):
         n = nvar * npts * 8
         arr = np.frombuffer(blob[pos:pos + n], dtype="<f8").reshape(npts, nvar)
         pos += n
-        out = {nm: arr[:, k] for k, nm in enumerate(names)}
-    if out is None:
+        plots.append({nm: arr[:, k] for k, nm in enumerate(names)})
+    if not plots:
         raise BuildError(path, "empty raw file")
-    return out
+    return plots
 
 
 def crossing(t, v, level, falling, t_from, t_to):

@@ -25,10 +25,12 @@ RULES = {
     'Cnt_g2': 0.09,  # pSD overlap of Cont on pSD-Activ
     'NW_b': 0.62,    # NWell space (same net)
     'NW_c': 0.31,    # NWell enclosure of P+Activ
+    'NW_d': 0.31,    # NWell space to N+Activ
     'M1_a': 0.16,    # Metal1 width
     'M1_b': 0.18,    # Metal1 space or notch
     'M1_c1': 0.05,   # Metal1 end-of-line enclosure of Cont (used on all sides: lclayout has one value)
     'M1_d': 0.09,    # Metal1 area, um2
+    'M1_e': 0.22,    # Metal1 space beside a line wider than 0.3 um over more than 1 um
     'V1_a': 0.19,    # Via1 size (min and max)
     'V1_b': 0.22,    # Via1 space
     'V1_c1': 0.05,   # Metal1 end-of-line enclosure of Via1
@@ -83,8 +85,11 @@ transistor_channel_width_sizing = 1
 grid_offset_x = unit_cell_width // 2
 grid_offset_y = 0
 routing_grid_pitch_x = unit_cell_width // 2
-routing_grid_pitch_y = int(_os.environ.get('MSR_TRACK_PITCH', '410'))
-grid_ys = [0] + list(range(540, unit_cell_height - 539, routing_grid_pitch_y)) + [unit_cell_height]
+routing_grid_pitch_y = int(_os.environ.get('MSR_TRACK_PITCH', '480'))
+# First and last tracks: a 0.26 um wire beside the 0.44 um rail runs longer than 1 um, so M1.e
+# (0.22 um) applies: 0.22 + 0.22 + 0.13 = 0.57 um from the rail centre.
+_edge = round((RULES['M1_e'] + 0.22 + (RULES['Cnt_a'] + 2 * RULES['M1_c1']) / 2) * 1e3 / 10) * 10
+grid_ys = [0] + list(range(_edge, unit_cell_height - _edge + 1, routing_grid_pitch_y)) + [unit_cell_height]
 
 # Output: lclayout layer names to the kit's GDS layers (layers_def.drc).
 output_map = {
@@ -112,6 +117,8 @@ min_spacing = {
     (l_pdiffusion, l_pdiffusion): r('Act_b'),
     (l_ndiffusion, l_pdiffusion): r('Act_b'),
     (l_nwell, l_nwell): r('NW_b'),
+    (l_nwell, l_ndiffusion): r('NW_d'),  # keeps diffusion stubs of NMOS out of the NWell
+    (l_pwell, l_pdiffusion): r('NW_c'),  # and PMOS stubs inside it (lclayout's PWell is the NWell's complement)
     (l_nwell, l_pwell): 0,      # PWell is not drawn in SG13G2 digital cells: no rule applies
     (l_pwell, l_pwell): 0,
     (l_poly, l_ndiffusion): r('Gat_d'),
@@ -124,7 +131,8 @@ min_spacing = {
     (l_ndiff_contact, l_ndiff_contact): r('Cnt_b'),
     (l_pdiff_contact, l_pdiff_contact): r('Cnt_b'),
     (l_ndiff_contact, l_pdiff_contact): r('Cnt_b'),
-    (l_poly_contact, l_poly_contact): r('Cnt_b'),
+    # Poly contacts carry Cnt.d pads that lclayout does not space: space the contacts so the pads keep Gat.b.
+    (l_poly_contact, l_poly_contact): r('Gat_b', 2 * RULES['Cnt_d']),
     (l_poly_contact, l_ndiff_contact): r('Cnt_b'),
     (l_poly_contact, l_pdiff_contact): r('Cnt_b'),
     (l_metal1, l_metal1): r('M1_b'),
@@ -183,7 +191,7 @@ wire_width = {
     l_ndiffusion: r('Cnt_a', 2 * RULES['Cnt_c']),
     l_pdiffusion: r('Cnt_a', 2 * RULES['Cnt_c']),
     l_poly: r('Gat_a'),
-    l_metal1: r('M1_a'),
+    l_metal1: r('Cnt_a', 2 * RULES['M1_c1']),
     l_metal2: r('V1_a', 2 * RULES['Mn_c1']),
 }
 wire_width_horizontal = dict(wire_width)

@@ -22,7 +22,7 @@ import numpy as np
 
 from msr import netlist
 from msr.common import BuildError
-from msr.spice import crossing, read_raw, run_deck
+from msr.spice import crossing, read_raw_plots, run_deck
 
 # Kit table indices (sg13g2_stdcell_typ_1p20V_25C.lib: TIMING_DELAY_7x7ds1, CONSTRAINT_4x4)
 SLEWS_NS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
@@ -31,8 +31,12 @@ CONSTRAINT_SLEWS_NS = [0.0186, 0.51636, 1.263, 2.5074]
 SLEW_LO, SLEW_HI = 0.2, 0.8
 STEP0_NS = 12.0          # first guess of the walk's step; doubled until every output settles
 SETTLE_FRAC = 0.02       # an output must be within 2 % of VDD of its rail at the step's end
-TMAX_PS = int(__import__("os").environ.get("MSR_TMAX_PS", 20))   # ngspice's largest time step in table runs
+TMAX_PS = 1000           # ngspice's largest time step; accuracy comes from the tolerances below
 LEAK_HOLD_US = 10.0      # transient leakage (flip-flop state): hold this long, average the last 20 %
+# Tighter than ngspice's defaults (trtol 7, reltol 1e-3): the fastest table point (18.6 ps
+# input, 1 fF) then lands within 1 % (delay) and 3 % (transition) of a run with a 2 ps
+# maximum step, at a tenth of its cost (sg13g2_inv_1, tt 25 C).
+SIM_OPTIONS = "trtol=1 reltol=1e-4"
 PUSHOUT = 1.10           # setup/hold: clock-to-Q may grow to 110 % of its long-setup value
 
 
@@ -49,7 +53,7 @@ class Bench:
         return [f"* {title}: {self.cell.name} {c.name}",
                 f".lib cornerMOSlv.lib {c.section}",
                 f".include {self.cell.name}.ngspice.spice",
-                f".options temp={c.temp:g} method=gear"]
+                f".options temp={c.temp:g} method=gear {SIM_OPTIONS}"]
 
     def prepare(self):
         self.work.mkdir(parents=True, exist_ok=True)
@@ -81,15 +85,27 @@ class Bench:
             lines.append(f"VCLAMP{o}_{k} {o.lower()}_{k} 0 {v:g}")
         return lines
 
+    @staticmethod
+    def charge_meter(src):
+        """Integrate the current through voltage source `src` in the simulator itself (its own
+        integration formula, so the charge is exact for its solution): v(q_<src>) in fC.
+        The 1e18 ohm bleed only gives the node a DC operating point (time constant 1000 s)."""
+        s = src.lower()
+        return ([f"FQ_{s} 0 q_{s} {src} 1", f"CQ_{s} q_{s} 0 1f", f"RQ_{s} q_{s} 0 1e18"],
+                f"v(q_{s})")
+
     def run(self, name, lines, analysis, saves):
-        text = "\n".join(lines + [".control", "set filetype=binary", analysis,
-                                  f"write {name}.raw " + " ".join(saves), "quit", ".endc", ".end", ""])
+        """Run a deck; `analysis` is control text (saves None: it writes `name`.raw itself).
+        Returns the list of plots in the raw file."""
+        ctl = [analysis] if saves is None else [analysis, f"write {name}.raw " + " ".join(saves)]
+        text = "\n".join(lines + [".control", "set filetype=binary", *ctl,
+                                  "quit", ".endc", ".end", ""])
         self.runs += 1
         run_deck(self.work, name, text)
         raw = self.work / f"{name}.raw"
         if not raw.exists():
             raise BuildError(self.work / f"{name}.log", f"ngspice wrote no {raw.name}")
-        return read_raw(raw)
+        return read_raw_plots(raw)
 
 
 def _vec(raw, name):
@@ -105,14 +121,24 @@ def ramp_ns(slew_ns):
     return slew_ns / (SLEW_HI - SLEW_LO)
 
 
-def walk_pwl(levels, vdd, step_ns, t0_ns, ramp):
-    """PWL: level k starts its edge at t0 + k*step (k >= 1), full swing in `ramp` ns."""
-    pts = [(0.0, levels[0])]
+def walk_points(levels, vdd, step_ns, t0_ns, ramp_ns_):
+    """PWL points (s, V): level k starts its edge at t0 + k*step (k >= 1), full swing in ramp ns."""
+    pts = [(0.0, levels[0] * vdd)]
     for k in range(1, len(levels)):
         if levels[k] != levels[k - 1]:
             t = t0_ns + k * step_ns
-            pts += [(t, levels[k - 1]), (t + ramp, levels[k])]
-    return "PWL(" + " ".join(f"{t:.6g}n {lv * vdd:g}" for t, lv in pts) + ")"
+            pts += [(t * 1e-9, levels[k - 1] * vdd), ((t + ramp_ns_) * 1e-9, levels[k] * vdd)]
+    return pts
+
+
+def walk_pwl(levels, vdd, step_ns, t0_ns, ramp):
+    """The same as PWL source text."""
+    return "PWL(" + " ".join(f"{t:.8g} {v:g}" for t, v in walk_points(levels, vdd, step_ns, t0_ns, ramp)) + ")"
+
+
+def alter_pwl(src, pts):
+    """ngspice control line that replaces a PWL source's points (no re-parse of the circuit)."""
+    return f"alter @{src.lower()}[pwl] = [ " + " ".join(f"{t:.8g} {v:g}" for t, v in pts) + " ]"
 
 
 def _integ(t, y, a, b):
@@ -138,53 +164,64 @@ def tables(bench, arcs, walk):
 
 
 def _tables_run(bench, arcs, walk, step):
+    """One circuit with an instance per load; a .control loop re-runs it for every slew
+    (alterparam on the ramp time), all plots appended to one raw file."""
     cell, vdd = bench.cell, bench.corner.vdd
     nS, nL = len(SLEWS_NS), len(LOADS_PF)
-    n_steps = len(walk.steps)
     t0 = 0.2                       # ns before the first step (initial operating point settles)
-    tstop = t0 + (n_steps + 1) * step
-    lines = bench.header("NLDM tables")
+    tstop = t0 + (len(walk.steps) + 1) * step
+    lines = bench.header("NLDM tables, one instance per load, a run per slew (alter of the PWL sources)")
     saves = []
+    for j, c in enumerate(LOADS_PF):
+        src = {p: walk_pwl(walk.levels(p), vdd, step, t0, ramp_ns(SLEWS_NS[0])) for p in cell.inputs}
+        lines += bench.instance(j, src, loads={o: c for o in cell.outputs})
+        saves += [f"v({o.lower()}_{j})" for o in cell.outputs]
+        for pin in [*cell.pg_pins, *cell.inputs]:
+            meter, vec = bench.charge_meter(f"V{pin}_{j}")
+            lines += meter
+            saves.append(vec)
+    name = f"tables_{step:g}ns"
+    (bench.work / f"{name}.raw").unlink(missing_ok=True)
+    loop = ["set appendwrite"]
     for i, s in enumerate(SLEWS_NS):
-        for j, c in enumerate(LOADS_PF):
-            k = i * nL + j
-            src = {p: walk_pwl(walk.levels(p), vdd, step, t0, ramp_ns(s)) for p in cell.inputs}
-            lines += bench.instance(k, src, loads={o: c for o in cell.outputs})
-            saves += [f"v({o.lower()}_{k})" for o in cell.outputs]
-            saves += [f"i(v{pg.lower()}_{k})" for pg in cell.pg_pins]
-            if j == 0:
-                saves += [f"i(v{p.lower()}_{k})" for p in cell.inputs]
-    raw = bench.run(f"tables_{step:g}ns", lines, f"tran 1p {tstop:g}n 0 {TMAX_PS}p", saves)
-    t = raw["time"]
+        if i:
+            loop += [alter_pwl(f"V{p}_{j}", walk_points(walk.levels(p), vdd, step, t0, ramp_ns(s)))
+                     for j in range(nL) for p in cell.inputs]
+        loop += [f"tran 10p {tstop:g}n 0 {TMAX_PS}p", f"write {name}.raw " + " ".join(saves)]
+    plots = bench.run(name, lines, "\n".join(loop), None)
+    if len(plots) != nS:
+        raise BuildError(bench.work / f"{name}.log", f"expected {nS} plots, got {len(plots)}")
 
     def window(si):                # step si (0-based): its edge starts at t0 + (si+1)*step
         a = (t0 + (si + 1) * step) * 1e-9
         return a, a + step * 1e-9
 
-    # every output must settle by the end of every step
-    for k in range(nS * nL):
-        for o in cell.outputs:
-            v = _vec(raw, f"v({o.lower()}_{k})")
-            for si, (_, _, st) in enumerate(walk.steps):
-                want = st.get(o)
-                if want is None or not cell.driven(o, walk.steps[si][1], st):
-                    continue
-                a, b = window(si)
-                if abs(np.interp(b - 1e-12, t, v) - want * vdd) > SETTLE_FRAC * vdd:
-                    return None
+    # every driven output must settle by the end of every step
+    for raw in plots:
+        t = raw["time"]
+        for j in range(nL):
+            for o in cell.outputs:
+                v = _vec(raw, f"v({o.lower()}_{j})")
+                for si, (_, vec, st) in enumerate(walk.steps):
+                    if st.get(o) is None or not cell.driven(o, vec, st):
+                        continue
+                    _, b = window(si)
+                    if abs(np.interp(b - 1e-12, t, v) - st[o] * vdd) > SETTLE_FRAC * vdd:
+                        return None
 
     out = []
     for ai, arc in enumerate(arcs):
         si = walk.arc_steps[ai]
         a, b = window(si)
-        first = min(j for j, s_ in walk.arc_steps.items() if s_ == si)
+        same = [x for x in range(len(arcs)) if walk.arc_steps[x] == si]
+        first = ai == min(same)
         delay, trans, energy = (np.zeros((nS, nL)) for _ in range(3))
         for i, s in enumerate(SLEWS_NS):
-            r = ramp_ns(s) * 1e-9
-            t_in50 = a + r / 2
+            raw = plots[i]
+            t = raw["time"]
+            t_in50 = a + ramp_ns(s) * 1e-9 / 2
             for j, c in enumerate(LOADS_PF):
-                k = i * nL + j
-                v = _vec(raw, f"v({arc.out.lower()}_{k})")
+                v = _vec(raw, f"v({arc.out.lower()}_{j})")
                 fall = arc.out_edge == "fall"
                 t50 = crossing(t, v, 0.5 * vdd, fall, a, b)
                 lo = crossing(t, v, SLEW_LO * vdd, fall, a, b)
@@ -195,38 +232,46 @@ def _tables_run(bench, arcs, walk, step):
                                                  f"(slew {s} ns, load {c} pF)")
                 delay[i, j] = (t50 - t_in50) * 1e9
                 trans[i, j] = abs(hi - lo) * 1e9
-                if ai == first:
-                    energy[i, j] = _step_energy(bench, raw, k, a, b) - 0.5 * c * 1e-12 * vdd ** 2 \
-                        * sum(1 for x in arcs if walk.arc_steps[arcs.index(x)] == si)
+                if first:
+                    energy[i, j] = _step_energy(bench, raw, j, a, b) \
+                        - 0.5 * c * 1e-12 * vdd ** 2 * len(same)
         out.append({"pin": arc.pin, "in_edge": arc.in_edge, "out": arc.out, "out_edge": arc.out_edge,
                     "kind": arc.kind, "side": arc.side, "state": arc.state,
                     "delay": delay.tolist(), "transition": trans.tolist(),
-                    "energy_pj": (energy * 1e12).tolist() if ai == first else None})
+                    "energy_pj": (energy * 1e12).tolist() if first else None})
 
     caps = {p: {"rise": [], "fall": []} for p in cell.inputs}
     for si, (p, vec, _) in enumerate(walk.steps):
         a, _ = window(si)
         edge = "rise" if vec[p] else "fall"
         for i, s in enumerate(SLEWS_NS):
-            k = i * nL
-            q = _integ(t, _vec(raw, f"i(v{p.lower()}_{k})"), a, a + ramp_ns(s) * 1e-9)
-            caps[p][edge].append(abs(q) / vdd * 1e12)     # pF
+            raw = plots[i]
+            for j in range(nL):
+                q = _charge(raw, f"v{p.lower()}_{j}", a, a + ramp_ns(s) * 1e-9)
+                caps[p][edge].append(abs(q) / vdd * 1e12)     # pF
     return {"arcs": out, "caps": caps, "step_ns": step}
+
+
+def _charge(raw, src, a, b):
+    """Charge (C) through source `src` between times a and b, from its charge meter;
+    positive: into the source's + terminal."""
+    t, q = raw["time"], _vec(raw, f"v(q_{src})")
+    return (np.interp(b, t, q) - np.interp(a, t, q)) * 1e-15
 
 
 def _step_energy(bench, raw, k, a, b):
     """(E(power) + E(ground)) / 2 over [a, b] in J, the end-of-step static power removed."""
-    t, vdd = raw["time"], bench.corner.vdd
+    vdd = bench.corner.vdd
+    tail = b - 0.05 * (b - a)
     e = 0.0
     for pg in bench.cell.pg_pins:
-        i = _vec(raw, f"i(v{pg.lower()}_{k})")
+        src = f"v{pg.lower()}_{k}"
         if "ground" in bench.cell.pg_pins[pg]:
-            p = vdd * i                      # current into ground, times the full swing
+            scale = vdd                              # charge into ground times the full swing
         else:
-            p = -bench.cell.supply_value(pg, vdd) * i  # power delivered by the supply
-        tail = b - 0.05 * (b - a)
-        static = _integ(t, p, tail, b) / (b - tail)
-        e += _integ(t, p, a, b) - static * (b - a)
+            scale = -bench.cell.supply_value(pg, vdd)  # charge delivered by the supply
+        q, q_tail = _charge(raw, src, a, b), _charge(raw, src, tail, b)
+        e += scale * (q - q_tail * (b - a) / (b - tail))
     return e / 2
 
 
@@ -244,7 +289,7 @@ def leakage(bench, states, model):
         lines += bench.instance(k, {p: f"{vec[p] * vdd:g}" for p in cell.inputs}, clamps=clamps)
         saves += [f"i(v{pg.lower()}_{k})" for pg in cell.power_pins()]
         saves += [f"i(vclamp{o.lower()}_{k})" for o in clamps]
-    raw = bench.run("leakage", lines, "op", saves)
+    raw = bench.run("leakage", lines, "op", saves)[-1]
     out = []
     for k, (vec, st) in enumerate(states):
         p = sum(-cell.supply_value(pg, vdd) * float(_vec(raw, f"i(v{pg.lower()}_{k})")[0])
@@ -269,7 +314,7 @@ def _leakage_tran(bench, states, model):
         lines += bench.instance(k, src, loads={o: 0.001 for o in cell.outputs})
         saves += [f"i(v{pg.lower()}_{k})" for pg in cell.power_pins()]
     tstop = LEAK_HOLD_US * 1e-6
-    raw = bench.run("leakage", lines, f"tran 10p {tstop:g} 0 {tstop / 200:g}", saves)
+    raw = bench.run("leakage", lines, f"tran 10p {tstop:g} 0 {tstop / 200:g}", saves)[-1]
     t = raw["time"]
     out = []
     for k, _ in enumerate(states):
@@ -376,8 +421,8 @@ def _constraint_run(bench, cases, offs, with_ref, d, clk, out_pin, rnd):
                         d50 = clk50 + x                  # old value leaves x after the clock
                     src = {}
                     for p in cell.inputs:
-                        base = walk_pwl(w.levels(p), vdd, step, 0.2, 0.05)
-                        pts = base[4:-1].split()
+                        pts = [f"{t:.8g} {v:g}" for t, v in walk_points(w.levels(p), vdd, step, 0.2, 0.05)]
+                        pts = " ".join(pts).split()
                         lv = w.levels(p)[-1]
                         if p == clk:
                             pts += [f"{t_clk:.6g}n", f"{lv * vdd:g}", f"{t_clk + rc:.6g}n", f"{vdd:g}"]
@@ -389,7 +434,7 @@ def _constraint_run(bench, cases, offs, with_ref, d, clk, out_pin, rnd):
                     meta.append((c, i, j, n, clk50, q_new))
                     k += 1
     tstop = max(t_tests.values()) + max(ramp_ns(s) for s in CONSTRAINT_SLEWS_NS) + 12
-    raw = bench.run(f"constraint_{rnd}", lines, f"tran 1p {tstop:g}n 0 {TMAX_PS}p", saves)
+    raw = bench.run(f"constraint_{rnd}", lines, f"tran 10p {tstop:g}n 0 {TMAX_PS}p", saves)[-1]
     t = raw["time"]
     nS = len(CONSTRAINT_SLEWS_NS)
     delay = [[[[None] * len(offs[c][:, 0, 0]) for _ in range(nS)] for _ in range(nS)]

@@ -1,0 +1,304 @@
+"""Write Liberty in the kit's conventions, and compare two Liberty files after parsing.
+
+Conventions copied from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib:
+units (ns, pF, uA, pW, kohm, V), thresholds (50 % delay, 20-80 % slew), the templates
+TIMING_DELAY_7x7ds1 / POWER_7x7ds1 / CONSTRAINT_4x4 with the kit's indices, pin attributes
+(max_transition 2.5074, min/max_capacitance 0.001/0.3, rise/fall capacitance and ranges),
+leakage per state with `when`, cell_leakage_power as the mean of the states.
+Added to the kit's form: voltage_map and pg_pin groups (VDD primary_power, VSS
+primary_ground, VDDAO backup_power where a cell has it) with related_power_pin /
+related_ground_pin on signal pins, and statetable groups for the held (C-element) outputs.
+"""
+import math
+import re
+
+from msr.char.sim import CONSTRAINT_SLEWS_NS, LOADS_PF, SLEWS_NS
+
+# Numbers in a written file: 6 significant digits, as the kit's files.
+SIG = 6
+# Regenerated against committed: equal when |a - b| <= REL * max(|a|, |b|) + ABS (library units).
+REL, ABS = 1e-3, 1e-6
+
+
+def fmt(x):
+    if x == 0:
+        return "0"
+    return f"{x:.{SIG}g}"
+
+
+def _row(vals):
+    return '"' + ", ".join(fmt(v) for v in vals) + '"'
+
+
+def _index(vals):
+    return '("' + ", ".join(fmt(v) for v in vals) + '")'
+
+
+def _table(kind, tmpl, idx1, idx2, vals, ind):
+    p = " " * ind
+    out = [f"{p}{kind} ({tmpl}) {{", f"{p}  index_1 {_index(idx1)};"]
+    if idx2 is not None:
+        out.append(f"{p}  index_2 {_index(idx2)};")
+    rows = vals if idx2 is not None else [vals]
+    out.append(f"{p}  values ( \\")
+    out += [f"{p}    {_row(r)}{', ' if k < len(rows) - 1 else ' '}\\" for k, r in enumerate(rows)]
+    out += [f"{p}  );", f"{p}}}"]
+    return out
+
+
+def when_string(cell, vec, state):
+    """Kit style: inputs then outputs, `!` for 0, joined by `&`."""
+    lits = [(p if vec[p] else "!" + p) for p in cell.inputs]
+    lits += [(o if state[o] else "!" + o) for o in cell.outputs if state.get(o) is not None]
+    return "&".join(lits)
+
+
+def _sense(arcs):
+    pos = any(a["in_edge"] == a["out_edge"] for a in arcs)
+    neg = any(a["in_edge"] != a["out_edge"] for a in arcs)
+    if any(a["kind"] in ("rising_edge", "falling_edge") for a in arcs) or (pos and neg):
+        return "non_unate"
+    return "positive_unate" if pos else "negative_unate"
+
+
+def statetable(cell, out):
+    """Liberty statetable for a switch-level (drive1/drive0) output: one row per input vector."""
+    import itertools
+    m = cell.out_model[out]
+    rows = []
+    for bits in itertools.product((0, 1), repeat=len(cell.inputs)):
+        env = dict(zip(cell.inputs, bits))
+        nxt = "H" if m["drive1"](env) else "L" if m["drive0"](env) else "N"
+        rows.append(" ".join("H" if b else "L" for b in bits) + f" : - : {nxt}")
+    return rows
+
+
+def cell_text(cell, data):
+    """Liberty text of one cell from its characterisation data (msr.characterise)."""
+    I = "    "
+    out = [f"  cell ({cell.name}) {{", f"{I}area : {fmt(cell.area)};"]
+    if cell.footprint:
+        out.append(f'{I}cell_footprint : "{cell.footprint}";')
+    leaks = data["leakage"]
+    out.append(f"{I}cell_leakage_power : {fmt(sum(l['power_pw'] for l in leaks) / len(leaks))};")
+    for pg, t in cell.pg_pins.items():
+        out += [f"{I}pg_pin ({pg}) {{", f"{I}  pg_type : {t};", f'{I}  voltage_name : "{pg}";', f"{I}}}"]
+    for l in leaks:
+        out += [f"{I}leakage_power () {{", f"{I}  value : {fmt(l['power_pw'])};",
+                f'{I}  when : "{l["when"]}";', f"{I}}}"]
+    power = cell.power_pins()[0]
+    ground = cell.ground_pins()[0]
+    st_outs = [o for o in cell.outputs if cell.function_string(o)[0] == "statetable"]
+    for o in st_outs:
+        rows = statetable(cell, o)
+        out.append(f'{I}statetable ("{" ".join(cell.inputs)}", "I{o}") {{')
+        out.append(f'{I}  table : "' + (", \\\n" + I + "    ").join(rows) + '";')
+        out.append(f"{I}}}")
+    for o in cell.outputs:
+        out += _output_pin(cell, data, o, power, ground)
+    for p in cell.inputs:
+        out += _input_pin(cell, data, p, power, ground)
+    if cell.ff:
+        f = cell.ff_raw
+        out.append(f"{I}ff ({f['state'][0]},{f['state'][1]}) {{")
+        for k in ("clear", "preset"):
+            if f.get(k):
+                out.append(f'{I}  {k} : "{f[k]}";')
+        out += [f'{I}  clocked_on : "{f["clocked_on"]}";', f'{I}  next_state : "{f["next_state"]}";', f"{I}}}"]
+    out.append("  }")
+    return out
+
+
+def _output_pin(cell, data, o, power, ground):
+    I = "      "
+    out = [f"    pin ({o}) {{", f'{I}direction : "output";']
+    kind, fn = cell.function_string(o)
+    if kind == "function":
+        out.append(f'{I}function : "{fn}";')
+    else:
+        out.append(f'{I}state_function : "I{o}";')
+    if cell.three_state(o):
+        out.append(f'{I}three_state : "{cell.three_state(o)}";')
+    out += [f'{I}related_power_pin : "{power}";', f'{I}related_ground_pin : "{ground}";',
+            f"{I}min_capacitance : {fmt(LOADS_PF[0])};", f"{I}max_capacitance : {fmt(LOADS_PF[-1])};"]
+    arcs = [a for a in data["arcs"] if a["out"] == o]
+    groups = {}
+    for a in arcs:
+        groups.setdefault((a["pin"], a["kind"]), []).append(a)
+    for (pin, kind), g in sorted(groups.items()):
+        out += [f"{I}timing () {{", f'{I}  related_pin : "{pin}";', f"{I}  timing_sense : {_sense(g)};",
+                f"{I}  timing_type : {kind};"]
+        for edge in ("rise", "fall"):
+            a = [x for x in g if x["out_edge"] == edge]
+            if not a:
+                continue
+            out += _table(f"cell_{edge}", "TIMING_DELAY_7x7ds1", SLEWS_NS, LOADS_PF, a[0]["delay"], 8)
+            out += _table(f"{edge}_transition", "TIMING_DELAY_7x7ds1", SLEWS_NS, LOADS_PF,
+                          a[0]["transition"], 8)
+        out.append(f"{I}}}")
+    for (pin, kind), g in sorted(groups.items()):
+        tabs = [(x["out_edge"], x["energy_pj"]) for x in g if x.get("energy_pj")]
+        if not tabs:
+            continue
+        out += [f"{I}internal_power () {{", f'{I}  related_pin : "{pin}";']
+        for edge, e in sorted(tabs, key=lambda x: x[0] != "rise"):
+            out += _table(f"{edge}_power", "POWER_7x7ds1", SLEWS_NS, LOADS_PF, e, 8)
+        out.append(f"{I}}}")
+    out.append("    }")
+    return out
+
+
+def _input_pin(cell, data, p, power, ground):
+    I = "      "
+    c = data["caps"][p]
+    rise, fall = c["rise"], c["fall"]
+    mean = lambda v: sum(v) / len(v)
+    out = [f"    pin ({p}) {{", f'{I}direction : "input";']
+    if p in cell.clock_pins():
+        out.append(f"{I}clock : true;")
+    out += [f'{I}related_power_pin : "{power}";', f'{I}related_ground_pin : "{ground}";',
+            f"{I}max_transition : {fmt(SLEWS_NS[-1])};",
+            f"{I}capacitance : {fmt((mean(rise) + mean(fall)) / 2)};",
+            f"{I}rise_capacitance : {fmt(mean(rise))};",
+            f"{I}rise_capacitance_range ({fmt(min(rise))}, {fmt(max(rise))});",
+            f"{I}fall_capacitance : {fmt(mean(fall))};",
+            f"{I}fall_capacitance_range ({fmt(min(fall))}, {fmt(max(fall))});"]
+    for con in data.get("constraints", []):
+        if con["pin"] != p:
+            continue
+        for check in ("hold", "setup"):
+            out += [f"{I}timing () {{", f'{I}  related_pin : "{con["related"]}";',
+                    f"{I}  timing_type : {check}_rising;"]
+            for edge in ("rise", "fall"):
+                out += _table(f"{edge}_constraint", "CONSTRAINT_4x4", CONSTRAINT_SLEWS_NS,
+                              CONSTRAINT_SLEWS_NS, con[check][edge], 8)
+            out.append(f"{I}}}")
+    out.append("    }")
+    return out
+
+
+def library_text(lib_name, corner, cells):
+    """Whole library: cells is [(Cell, data)]."""
+    pg = {}
+    for cell, _ in cells:
+        for p in cell.pg_pins:
+            pg[p] = cell.supply_value(p, corner.vdd)
+    uses_constraints = any(d.get("constraints") for _, d in cells)
+    L = [f"library ({lib_name}) {{",
+         '  comment : "msr state-retention cells for IHP SG13G2: ngspice 45 on Magic-extracted netlists, '
+         'generated by python -m msr.characterise";',
+         '  revision : "1";',
+         "  delay_model : table_lookup;",
+         "  capacitive_load_unit (1,pf);",
+         '  current_unit : "1uA";',
+         '  leakage_power_unit : "1pW";',
+         '  pulling_resistance_unit : "1kohm";',
+         '  time_unit : "1ns";',
+         '  voltage_unit : "1V";',
+         "  default_cell_leakage_power : 0;",
+         "  default_fanout_load : 1;",
+         "  default_inout_pin_cap : 0.006;",
+         "  default_input_pin_cap : 0.006;",
+         "  default_leakage_power_density : 0;",
+         f"  default_max_capacitance : {fmt(LOADS_PF[-1])};",
+         "  default_max_fanout : 8;",
+         f"  default_max_transition : {fmt(SLEWS_NS[-1])};",
+         "  default_output_pin_cap : 0;",
+         "  in_place_swap_mode : match_footprint;",
+         "  input_threshold_pct_fall : 50;",
+         "  input_threshold_pct_rise : 50;",
+         "  nom_process : 1;",
+         f"  nom_temperature : {fmt(corner.temp)};",
+         f"  nom_voltage : {fmt(corner.vdd)};",
+         "  output_threshold_pct_fall : 50;",
+         "  output_threshold_pct_rise : 50;",
+         "  slew_derate_from_library : 1;",
+         "  slew_lower_threshold_pct_fall : 20;",
+         "  slew_lower_threshold_pct_rise : 20;",
+         "  slew_upper_threshold_pct_fall : 80;",
+         "  slew_upper_threshold_pct_rise : 80;"]
+    L += [f"  voltage_map ({p}, {fmt(v)});" for p, v in pg.items()]
+    L += [f"  operating_conditions ({lib_name}) {{", "    process : 1;",
+          f"    temperature : {fmt(corner.temp)};", f"    voltage : {fmt(corner.vdd)};", "  }",
+          f"  default_operating_conditions : {lib_name};"]
+    if uses_constraints:
+        L += ["  lu_table_template (CONSTRAINT_4x4) {", "    variable_1 : constrained_pin_transition;",
+              "    variable_2 : related_pin_transition;", f"    index_1 {_index(CONSTRAINT_SLEWS_NS)};",
+              f"    index_2 {_index(CONSTRAINT_SLEWS_NS)};", "  }"]
+    L += ["  power_lut_template (POWER_7x7ds1) {", "    variable_1 : input_transition_time;",
+          "    variable_2 : total_output_net_capacitance;", f"    index_1 {_index(SLEWS_NS)};",
+          f"    index_2 {_index(LOADS_PF)};", "  }",
+          "  lu_table_template (TIMING_DELAY_7x7ds1) {", "    variable_1 : input_net_transition;",
+          "    variable_2 : total_output_net_capacitance;", f"    index_1 {_index(SLEWS_NS)};",
+          f"    index_2 {_index(LOADS_PF)};", "  }"]
+    for cell, data in sorted(cells, key=lambda x: x[0].name):
+        L += cell_text(cell, data)
+    L.append("}")
+    return "\n".join(L) + "\n"
+
+
+# ---------------------------------------------------------------- reading and comparing
+
+_NUM = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+def _unq(v):
+    return str(v).strip().strip('"')
+
+
+def flatten(path):
+    """Parse a Liberty file (liberty-parser) into an ordered list of (entry path, value);
+    numbers become floats, lists of numbers (index, values rows) one entry per number."""
+    from liberty.parser import parse_liberty
+    lib = parse_liberty(open(path).read())
+    out = []
+
+    def name(g):
+        return f"{g.group_name}({','.join(_unq(a) for a in g.args)})"
+
+    def add(key, v):
+        s = _unq(v)
+        parts = [x.strip() for x in s.split(",")]
+        if parts and all(_NUM.match(x) for x in parts):
+            for k, x in enumerate(parts):
+                out.append((f"{key}[{k}]" if len(parts) > 1 else key, float(x)))
+        else:
+            out.append((key, s))
+
+    def walk(g, prefix):
+        seen = {}
+        for a in g.attributes:
+            key = f"{prefix}/{a.name}"
+            vals = a.value if isinstance(a.value, list) else [a.value]
+            for r, v in enumerate(vals):
+                add(f"{key}#{r}" if len(vals) > 1 else key, v)
+        for sub in g.groups:
+            nm = name(sub)
+            if sub.group_name in ("timing", "internal_power", "leakage_power"):
+                # identify repeated groups by what they are about, not by their position
+                tag = ",".join(_unq(sub[k]) for k in ("related_pin", "timing_type", "when") if sub[k] is not None)
+                nm = f"{sub.group_name}({tag})"
+            n = seen.get(nm, 0)
+            seen[nm] = n + 1
+            walk(sub, f"{prefix}/{nm}" + (f"#{n}" if n else ""))
+    walk(lib, name(lib))
+    return out
+
+
+def compare(ref_path, new_path, rel=REL, abs_=ABS):
+    """None when equal within the stated rounding; else a one-line description of the first difference."""
+    a, b = flatten(ref_path), flatten(new_path)
+    da, db = dict(a), dict(b)
+    for key, va in a:
+        if key not in db:
+            return f"{key}: in {ref_path} only"
+        vb = db[key]
+        if isinstance(va, float) and isinstance(vb, float):
+            if abs(va - vb) > rel * max(abs(va), abs(vb)) + abs_:
+                return f"{key}: {va:g} in {ref_path}, {vb:g} in {new_path}"
+        elif va != vb:
+            return f"{key}: {va!r} in {ref_path}, {vb!r} in {new_path}"
+    for key, _ in b:
+        if key not in da:
+            return f"{key}: in {new_path} only"
+    return None
