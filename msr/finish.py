@@ -45,7 +45,8 @@ def _region(cell, layout, ln):
 
 
 def _grow_small_islands(m1, min_area, space):
-    """Grow Metal1 islands under min_area along y (then x) while they keep `space` to the others."""
+    """Grow Metal1 islands under min_area (both ways along y or x, else one way) while they keep
+    `space` to every other shape."""
     out = db.Region()
     polys = list(m1.each())
     for i, p in enumerate(polys):
@@ -55,18 +56,18 @@ def _grow_small_islands(m1, min_area, space):
         others = _boxes(*[q for j, q in enumerate(polys) if j != i])
         box = p.bbox()
         grown = None
-        for horizontal in (False, True):
-            for step in range(10, 2000, 10):
-                b = box.enlarged(step, 0) if horizontal else box.enlarged(0, step)
-                cand = db.Region(p) + db.Region(b)
-                if cand.merged().area() < min_area:
+        for dl, db_, dr, dt in ((0, 1, 0, 1), (1, 0, 1, 0), (0, 0, 0, 1), (0, 1, 0, 0), (1, 0, 0, 0), (0, 0, 1, 0)):
+            for step in range(10, 1000, 10):
+                b = db.Box(box.left - dl * step, box.bottom - db_ * step, box.right + dr * step, box.top + dt * step)
+                cand = (_boxes(p) + _boxes(b)).merged()
+                if cand.area() < min_area:
                     continue
-                if (others & db.Region(b).sized(space)).is_empty():
-                    grown = cand.merged()
+                if (others & _boxes(b).sized(space)).is_empty():
+                    grown = cand
                 break
             if grown is not None:
                 break
-        out += grown if grown is not None else db.Region(p)
+        out += grown if grown is not None else _boxes(p)
     return out.merged()
 
 

@@ -1,0 +1,62 @@
+"""Damaged copies of a finished cell, built in build/ for the tests: each must be caught by the same
+check that passes the good cell."""
+import klayout.db as db
+
+ACTIV, GATPOLY, CONT, METAL1, M1_TEXT = (1, 0), (5, 0), (6, 0), (8, 0), (8, 25)
+ROW_H, TIE_BAND = 3780, 300
+
+
+def _load(gds):
+    ly = db.Layout()
+    ly.read(str(gds))
+    return ly, ly.top_cell()
+
+
+def remove_only_contact(gds_in, gds_out):
+    """Delete the single Cont of a source/drain island that has exactly one (not a rail tie)."""
+    ly, top = _load(gds_in)
+    li = {ln: ly.find_layer(*ln) for ln in (ACTIV, GATPOLY, CONT)}
+    islands = db.Region(top.shapes(li[ACTIV])) - db.Region(top.shapes(li[GATPOLY]))
+    for island in islands.each():
+        if island.bbox().top <= TIE_BAND or island.bbox().bottom >= ROW_H - TIE_BAND:
+            continue
+        conts = [s for s in top.shapes(li[CONT]).each() if island.bbox().contains(s.bbox().center())
+                 and db.Region(island).interacting(db.Region(s.polygon)).count()]
+        if len(conts) == 1:
+            box = conts[0].bbox()
+            top.shapes(li[CONT]).erase(conts[0])
+            ly.write(str(gds_out))
+            return box
+    raise ValueError(f"{gds_in}: no source/drain island with a single contact")
+
+
+def swap_labels(gds_in, gds_out, a, b):
+    """Exchange the pin labels a and b: two inputs swapped."""
+    ly, top = _load(gds_in)
+    li = ly.find_layer(*M1_TEXT)
+    texts = {s.text.string: s for s in top.shapes(li).each() if s.is_text()}
+    ta, tb = texts[a].text, texts[b].text
+    texts[a].text = db.Text(a, tb.trans)
+    texts[b].text = db.Text(b, ta.trans)
+    ly.write(str(gds_out))
+
+
+def cut_net(gds_in, gds_out, net):
+    """Cut the Metal1 of `net` (found by its pin label) across the row middle, where the wire that
+    joins its NMOS and PMOS terminals must pass."""
+    ly, top = _load(gds_in)
+    lm, lt = ly.find_layer(*METAL1), ly.find_layer(*M1_TEXT)
+    label = next(s.text for s in top.shapes(lt).each() if s.is_text() and s.text.string == net)
+    m1 = db.Region(top.shapes(lm)).merged()
+    wire = m1.interacting(db.Region(db.Box(label.x - 1, label.y - 1, label.x + 1, label.y + 1)))
+    if wire.is_empty():
+        raise ValueError(f"{gds_in}: label {net} is on no Metal1")
+    bb = wire.bbox()
+    band = db.Region(db.Box(bb.left, ROW_H // 2 - 150, bb.right, ROW_H // 2 + 150)) & wire
+    if band.is_empty():
+        raise ValueError(f"{gds_in}: the Metal1 of {net} does not cross the row middle")
+    top.shapes(lm).clear()
+    top.shapes(lm).insert(m1 - band)
+    # keep the label on the part that still carries the pin
+    ly.write(str(gds_out))
+    return band.bbox()
