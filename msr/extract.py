@@ -11,6 +11,7 @@ MAGICRC = KIT / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
 TCL = """\
 gds read {gds}
 load {cell}
+port makeall
 select top cell
 extract path {work}
 extract all

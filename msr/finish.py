@@ -18,8 +18,8 @@ from .techcheck import load_tech
 
 # Layers (layers_def.drc of the kit's DRC deck).
 ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, NWELL, PSD = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (31, 0), (14, 0)
-M1_PIN, M1_TEXT, M2_PIN, M2_TEXT, PRBOUNDARY = (8, 2), (8, 25), (10, 2), (10, 25), (189, 4)
-COPIED = (ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, NWELL, M1_PIN, M2_PIN)
+M1_PIN, M1_TEXT, PRBOUNDARY = (8, 2), (8, 25), (189, 4)
+COPIED = (ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, NWELL)
 
 # Template numbers in nm, fixed in docs/template.md (the rule behind each is cited there).
 ROW_H, SITE = 3780, 480
@@ -80,6 +80,18 @@ def _fill_notches(layer, space):
     return out.merged()
 
 
+def _pin_box(metal1, text, path):
+    """The largest rectangle of the Metal1 polygon under `text` that contains the text's point."""
+    at = db.Point(text.x, text.y)
+    for poly in metal1.each():
+        if poly.inside(at) or poly.bbox().contains(at) and _boxes(poly).interacting(_boxes(db.Box(at, at).enlarged(1, 1))).count():
+            boxes = [b.bbox() for b in _boxes(poly).decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each()]
+            inside = [b for b in boxes if b.contains(at)]
+            if inside:
+                return max(inside, key=lambda b: b.area())
+    raise BuildError(path, f"pin label {text.string} is on no Metal1")
+
+
 def finish(cell_name, raw_gds, out_gds, tech_path):
     rules = load_tech(tech_path).RULES  # the one table of rule values
     m1_space, m1_area = round(rules["M1_b"] * 1e3), round(rules["M1_d"] * 1e6)
@@ -91,7 +103,7 @@ def finish(cell_name, raw_gds, out_gds, tech_path):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(cell_name)
-    L = {ln: layout.layer(*ln) for ln in COPIED + (PSD, M1_TEXT, M2_TEXT, PRBOUNDARY)}
+    L = {ln: layout.layer(*ln) for ln in COPIED + (PSD, M1_PIN, M1_TEXT, PRBOUNDARY)}
 
     raw_box = _region(raw, src, PRBOUNDARY).bbox()
     if raw_box.empty() or raw_box.height() != ROW_H:
@@ -104,7 +116,6 @@ def finish(cell_name, raw_gds, out_gds, tech_path):
     # Rails and ties under them.
     rails = _boxes(db.Box(0, -RAIL_HALF, width, RAIL_HALF), db.Box(0, ROW_H - RAIL_HALF, width, ROW_H + RAIL_HALF))
     regions[METAL1] += rails
-    regions[M1_PIN] += rails
     regions[ACTIV] += _boxes(db.Box(0, -TIE_HALF, width, TIE_HALF),
                              db.Box(0, ROW_H - TIE_HALF, width, ROW_H + TIE_HALF))
     h = CONT_SIZE // 2
@@ -125,17 +136,17 @@ def finish(cell_name, raw_gds, out_gds, tech_path):
     top.shapes(L[PSD]).insert(psd.merged())
     top.shapes(L[PRBOUNDARY]).insert(db.Box(0, 0, width, ROW_H))
 
-    # Pin labels: signal pins where lclayout put them, supplies on the rails.
+    # Pin labels: signal pins where lclayout put them, supplies on the rails. The pin shape is the one
+    # rectangle of the net's Metal1 under its label: Magic attaches a label to its pin shape's
+    # bounding box, so a C-shaped pin polygon would swallow the pins inside it.
     li_text = src.find_layer(*M1_TEXT)
-    pins = []
-    if li_text is not None:
-        for s in raw.shapes(li_text).each():
-            if s.is_text() and s.text.string not in ("VDD", "VSS"):
-                t = s.text.transformed(shift)
-                top.shapes(L[M1_TEXT]).insert(t)
-                pins.append(t.string)
-    top.shapes(L[M1_TEXT]).insert(db.Text("VDD", db.Trans(width // 2, ROW_H)))
-    top.shapes(L[M1_TEXT]).insert(db.Text("VSS", db.Trans(width // 2, 0)))
+    texts = [s.text.transformed(shift) for s in raw.shapes(li_text).each()
+             if s.is_text() and s.text.string not in ("VDD", "VSS")] if li_text is not None else []
+    texts += [db.Text("VDD", db.Trans(width // 2, ROW_H)), db.Text("VSS", db.Trans(width // 2, 0))]
+    for t in texts:
+        top.shapes(L[M1_TEXT]).insert(t)
+        top.shapes(L[M1_PIN]).insert(_pin_box(regions[METAL1], t, raw_gds))
+    pins = [t.string for t in texts if t.string not in ("VDD", "VSS")]
 
     tmp = str(out_gds) + ".tmp.gds"
     layout.write(tmp)
