@@ -48,6 +48,7 @@ report: venv
 	$(PY) -m msr.report -j $(JOBS)
 
 test: venv
+	$(PY) -m msr.layout -j $(JOBS)
 	$(PY) -m pytest -q -n $(JOBS) tests
 
 clean:

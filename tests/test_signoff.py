@@ -1,0 +1,88 @@
+"""Sign-off of every cell with the kit's own tools, and the damaged copies those same checks must catch.
+
+The layouts are built by `make test` before pytest starts (msr.layout, in parallel over cells).
+"""
+import shutil
+
+import pytest
+
+from msr import abut, damage, drc, extract, layout, lvs, simcheck, xorcheck
+from msr.common import BUILD, CELLS, ROOT, cell_names
+
+ALL = cell_names()
+
+
+def gds(cell):
+    path = BUILD / cell / f"{cell}.gds"
+    assert path.exists(), f"{path} missing: `make test` builds the layouts first"
+    return path
+
+
+def work(*parts):
+    d = BUILD.joinpath("tests", "signoff", *parts)
+    shutil.rmtree(d, ignore_errors=True)
+    d.mkdir(parents=True)
+    return d
+
+
+@pytest.mark.parametrize("cell", ALL)
+def test_drc_clean_full_deck(cell):
+    res = drc.run_drc(gds(cell), cell, work(cell, "drc"))
+    assert res.total == 0, res
+
+
+@pytest.mark.parametrize("cell", ALL)
+def test_lvs_matches_schematic(cell):
+    res = lvs.run_lvs(gds(cell), CELLS / cell / f"{cell}.spice", cell, work(cell, "lvs"))
+    assert res.ok, res
+
+
+@pytest.mark.parametrize("cell", ALL)
+def test_extracted_netlist_matches_verilog(cell):
+    d = work(cell, "extract")
+    ext = extract.extract(gds(cell), cell, d)
+    assert ext.caps > 0 and ext.res > 0, "extraction lost its parasitics"
+    res = simcheck.simcheck(cell, ext.path, kind="extracted", workdir=work(cell, "sim"))
+    assert res.ok, res
+    for corner, fig in res.corners.items():
+        assert not fig["mismatches"], (corner, fig["mismatches"][:3])
+        if cell == "msr_stinv_1":
+            assert fig["hysteresis_v"] >= simcheck.HYST_MIN, (corner, fig)
+
+
+def test_abutment_array_clean():
+    d = work("abut")
+    array = abut.build_array(ALL, d / "msr_abut.gds")
+    res = drc.run_drc(array, "msr_abut", d / "drc")
+    assert res.total == 0, res
+
+
+@pytest.mark.parametrize("cell", ALL)
+def test_no_kit_cell_copied(cell):
+    res = xorcheck.compare(gds(cell), cell)
+    assert res, f"no kit cell of the same width to compare {cell} with"
+    assert min(area for _, _, area in res) > 0, [r for r in res if r[2] == 0]
+
+
+# Damaged copies: the same check that passes the good cell must fail each.
+
+def test_only_contact_removed_fails_lvs():
+    cell, d = "msr_cel2_1", work("damage", "contact")
+    damage.remove_only_contact(gds(cell), d / f"{cell}.gds")
+    assert not lvs.run_lvs(d / f"{cell}.gds", CELLS / cell / f"{cell}.spice", cell, d / "lvs").ok
+
+
+def test_inner_node_cut_fails_lvs():
+    cell, d = "msr_cel2_1", work("damage", "cut")
+    damage.cut_net(gds(cell), d / f"{cell}.gds", "Y")
+    assert not lvs.run_lvs(d / f"{cell}.gds", CELLS / cell / f"{cell}.spice", cell, d / "lvs").ok
+
+
+def test_swapped_inputs_fail_lvs_and_simulation():
+    cell, d = "msr_cgcel2_1", work("damage", "swap")
+    damage.swap_labels(gds(cell), d / f"{cell}.gds", "A", "CLK")
+    assert not lvs.run_lvs(d / f"{cell}.gds", CELLS / cell / f"{cell}.spice", cell, d / "lvs").ok
+    ext = extract.extract(d / f"{cell}.gds", cell, d / "extract")
+    res = simcheck.simcheck(cell, ext.path, kind="extracted", workdir=d / "sim")
+    assert not res.ok
+    assert all(fig["mismatches"] for fig in res.corners.values())
