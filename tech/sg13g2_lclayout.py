@@ -85,7 +85,7 @@ transistor_channel_width_sizing = 1
 grid_offset_x = unit_cell_width // 2
 grid_offset_y = 0
 routing_grid_pitch_x = unit_cell_width // 2
-routing_grid_pitch_y = int(_os.environ.get('MSR_TRACK_PITCH', '480'))
+routing_grid_pitch_y = 480  # poly contact pad (0.30) + Gat.b; Metal1 pad (0.26) + M1.b fit too
 # First and last tracks: a 0.26 um wire beside the 0.44 um rail runs longer than 1 um, so M1.e
 # (0.22 um) applies: 0.22 + 0.22 + 0.13 = 0.57 um from the rail centre.
 _edge = round((RULES['M1_e'] + 0.22 + (RULES['Cnt_a'] + 2 * RULES['M1_c1']) / 2) * 1e3 / 10) * 10

@@ -86,3 +86,19 @@ def test_swapped_inputs_fail_lvs_and_simulation():
     res = simcheck.simcheck(cell, ext.path, kind="extracted", workdir=d / "sim")
     assert not res.ok
     assert all(fig["mismatches"] for fig in res.corners.values())
+
+
+def test_tech_spacing_below_rule_fails_techcheck_and_drc():
+    """M1.b 0.18 -> 0.10 in the tech file's rule table: the tech check and the kit's DRC both fail."""
+    cell, d = "msr_cel2_1", work("damage", "tech")
+    tech = d / "sg13g2_lclayout.py"
+    good = (ROOT / "tech" / "sg13g2_lclayout.py").read_text()
+    assert good.count("'M1_b': 0.18,") == 1
+    tech.write_text(good.replace("'M1_b': 0.18,", "'M1_b': 0.10,"))
+    import subprocess, sys
+    chk = subprocess.run([sys.executable, "-m", "msr.techcheck", "--tech", str(tech), "--report", str(d / "tc.md")],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert chk.returncode == 1 and "M1.b" in chk.stdout + chk.stderr
+    layout.build(cell, tech=tech, out_dir=d)
+    res = drc.run_drc(d / f"{cell}.gds", cell, d / "drc")
+    assert res.counts.get("M1.b", 0) > 0, res
