@@ -85,7 +85,9 @@ transistor_channel_width_sizing = 1
 grid_offset_x = unit_cell_width // 2
 grid_offset_y = 0
 routing_grid_pitch_x = unit_cell_width // 2
-routing_grid_pitch_y = 480  # poly contact pad (0.30) + Gat.b; Metal1 pad (0.26) + M1.b fit too
+# Track pitch: two poly contact pads (Cont + 2 Cnt.d) on neighbouring tracks keep Gat.b (0.48 um);
+# lclayout checks wire spacing but not pad spacing. Metal1 pads (0.26) + M1.b fit too.
+routing_grid_pitch_y = round((RULES['Gat_b'] + RULES['Cnt_a'] + 2 * RULES['Cnt_d']) * 1e3)
 # First and last tracks: a 0.26 um wire beside the 0.44 um rail runs longer than 1 um, so M1.e
 # (0.22 um) applies: 0.22 + 0.22 + 0.13 = 0.57 um from the rail centre.
 _edge = round((RULES['M1_e'] + 0.22 + (RULES['Cnt_a'] + 2 * RULES['M1_c1']) / 2) * 1e3 / 10) * 10
