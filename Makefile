@@ -16,7 +16,6 @@ venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt
 	@command -v iverilog >/dev/null || (apt-get update -qq && apt-get install -y -qq iverilog)
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q --upgrade pip
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
