@@ -20,7 +20,7 @@
 | VDD | inout | power | Metal1 |
 | VSS | inout | ground | Metal1 |
 
-**Size.** 2.4 x 3.78 um = 9.072 um2, 5 CoreSites. Kit peer sg13g2_nand2_1: 1.92 x 3.78 um = 7.258 um2, 4 sites; ratio 1.25.
+**Size.** 2.88 x 3.78 um = 10.886 um2, 6 CoreSites. Kit peer sg13g2_nand2_1: 1.92 x 3.78 um = 7.258 um2, 4 sites; ratio 1.50.
 
 **Characterisation** (lib/*.lib; delay = cell_rise / cell_fall at 30 ps input transition and 5 fF load)
 

@@ -22,7 +22,7 @@
 | VDD | inout | power | Metal1 |
 | VSS | inout | ground | Metal1 |
 
-**Size.** 3.84 x 3.78 um = 14.515 um2, 8 CoreSites. Kit peer sg13g2_nand2_1: 1.92 x 3.78 um = 7.258 um2, 4 sites; ratio 2.00.
+**Size.** 3.36 x 3.78 um = 12.701 um2, 7 CoreSites. Kit peer sg13g2_nand2_1: 1.92 x 3.78 um = 7.258 um2, 4 sites; ratio 1.75.
 
 **Characterisation** (lib/*.lib; delay = cell_rise / cell_fall at 30 ps input transition and 5 fF load)
 
