@@ -8,9 +8,13 @@ PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 CELLS := $(notdir $(wildcard cells/*))
 
-.PHONY: all test venv tech-check layout drc lvs extract sim xor abut report clean
+.PHONY: all template test venv tech-check layout drc lvs extract sim xor abut report clean
 
-all: report
+# Order matters: report builds and signs off the layouts the views are written from.
+all: tech-check report lef datasheet template
+
+template: venv
+	$(PY) -m msr.template_png
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt
