@@ -55,6 +55,7 @@ def run_lclayout(cell, tech=TECH, out_dir=None):
         cmd += ["--placement-file", str(cell_dir(cell) / src["placement"])]
     env = tool_env()
     env["MSR_GATE_PITCH"] = str(src["gate_pitch"])
+    env["PYTHONHASHSEED"] = "0"  # lclayout iterates over sets of names: fix the order, fix the layout
     raw = out_dir / f"{cell}.gds"
     raw.unlink(missing_ok=True)  # never finish a stale layout
     t0 = time.time()
