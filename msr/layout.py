@@ -2,7 +2,8 @@
 
 Per-cell layout source lives in cells/<cell>/layout.json: the gate pitch (nm) and placer lclayout
 is run with, optionally a placement file and a cap on the router's iterations (a congested
-placement then fails fast and lclayout moves on to its next placement). Output: build/<cell>/<cell>.gds and build/<cell>/layout.json
+placement then fails fast), or "frozen": a klayout.db script holding an lclayout result whose routing
+is not reproducible (msr.freeze). Output: build/<cell>/<cell>.gds and build/<cell>/layout.json
 (the measured lclayout run time and width).
 """
 import json
@@ -42,10 +43,24 @@ def lclayout_netlist(cell, out):
     return out
 
 
-def run_lclayout(cell, tech=TECH, out_dir=None):
+def draw_frozen(cell, src, out_dir):
+    """A frozen lclayout result (msr.freeze) drawn by its klayout.db script."""
+    from importlib.machinery import SourceFileLoader
+    script = cell_dir(cell) / src["frozen"]
+    raw = out_dir / f"{cell}.gds"
+    try:
+        SourceFileLoader(f"{cell}_raw", str(script)).load_module().draw(raw)
+    except Exception as e:
+        raise BuildError(script, f"cannot draw the frozen layout: {e}")
+    return raw, 0.0, src
+
+
+def run_lclayout(cell, tech=TECH, out_dir=None, frozen=True):
     src = layout_source(cell)
     out_dir = Path(out_dir or build_dir(cell, "lclayout"))
     out_dir.mkdir(parents=True, exist_ok=True)
+    if frozen and src.get("frozen"):
+        return draw_frozen(cell, src, out_dir)
     netlist = lclayout_netlist(cell, out_dir / f"{cell}.sp")
     cmd = [str(LCLAYOUT), "--cell", cell, "--netlist", str(netlist), "--tech", str(tech),
            "--output-dir", str(out_dir), "--placer", src.get("placer", "meta")]

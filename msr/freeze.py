@@ -1,0 +1,58 @@
+"""Freeze an lclayout result as a klayout.db script in the cell's folder.
+
+For a cell whose lclayout routing is not reproducible from run to run (its router breaks ties by
+object identity), the chosen run is kept as source: cells/<cell>/<cell>_raw.py draws the same
+unfinished layout with klayout.db, and msr.layout finishes it like any other cell.
+Usage: python -m msr.freeze CELL   (after python -m msr.layout CELL)
+"""
+import sys
+
+import klayout.db as db
+
+from .common import BUILD, CELLS, write_atomic
+
+HEADER = '''"""{cell}: lclayout's routed layout (gate pitch {pitch} nm), frozen by msr.freeze as klayout.db source.
+Regenerate with `python -m msr.freeze {cell}` after an lclayout run; FINISHING.md says why it is frozen."""
+import klayout.db as db
+
+SHAPES = {{
+'''
+
+
+def freeze(cell, pitch):
+    ly = db.Layout()
+    ly.read(str(BUILD / cell / "lclayout" / f"{cell}.gds"))
+    top = ly.cell(cell)
+    out = [HEADER.format(cell=cell, pitch=pitch)]
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        polys = [list((p.x, p.y) for p in s.polygon.each_point_hull()) for s in top.shapes(li).each()
+                 if not s.is_text() and not s.polygon.is_empty()]
+        texts = [(s.text.string, s.text.x, s.text.y) for s in top.shapes(li).each() if s.is_text()]
+        if polys or texts:
+            out.append(f"    ({info.layer}, {info.datatype}): ({polys!r}, {texts!r}),\n")
+    out.append('''}
+
+
+def draw(path):
+    """Write the unfinished layout to `path` (GDS, 1 nm database unit)."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(CELL)
+    for (layer, datatype), (polys, texts) in SHAPES.items():
+        shapes = top.shapes(ly.layer(layer, datatype))
+        for pts in polys:
+            shapes.insert(db.Polygon([db.Point(x, y) for x, y in pts]))
+        for s, x, y in texts:
+            shapes.insert(db.Text(s, db.Trans(x, y)))
+    ly.write(str(path))
+''')
+    out.insert(1, "")
+    text = "".join(out).replace('import klayout.db as db\n', f'import klayout.db as db\n\nCELL = "{cell}"\n', 1)
+    write_atomic(CELLS / cell / f"{cell}_raw.py", text)
+
+
+if __name__ == "__main__":
+    import json
+    c = sys.argv[1]
+    freeze(c, json.loads((CELLS / c / "layout.json").read_text())["gate_pitch"])

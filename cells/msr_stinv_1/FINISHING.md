@@ -15,3 +15,12 @@ finishing pass (msr/finish.py) then adds what lclayout cannot draw. Each step an
 | pin shapes (Metal1 pin 8/2) reduced to the rectangle under each label | Magic reads a port from its pin box; a C-shaped pin polygon swallowed the pins inside it and lost Y |
 
 Gate pitch: see report/pitch_trials.md for what each pitch and placer gave on this cell.
+
+## Why this cell's lclayout result is frozen
+lclayout closes this cell only at 0.96 um with the hierarchical placer, and its router does not give
+the same wiring twice from the same placement (it breaks ties by object identity; a fixed
+PYTHONHASHSEED does not help): two runs on one machine gave different Metal1, both DRC clean. A
+library cell must have one layout that its LEF, Liberty and datasheet describe, so the chosen run is
+kept as klayout.db source, `msr_stinv_1_raw.py` (written by `python -m msr.freeze msr_stinv_1`),
+and finished by the same pass as every other cell. `placement.json` is lclayout's placement of that
+run, for regenerating it.
