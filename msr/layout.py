@@ -93,7 +93,8 @@ class Result:
 def build(cell, tech=TECH, out_dir=None):
     """lclayout plus finishing; a damaged tech file or another out_dir builds a test copy."""
     out_dir = Path(out_dir or build_dir(cell))
-    raw, dt, src = run_lclayout(cell, tech, out_dir / "lclayout")
+    # A frozen cell is drawn from its script, unless another tech file asks for a fresh lclayout run.
+    raw, dt, src = run_lclayout(cell, tech, out_dir / "lclayout", frozen=Path(tech) == TECH)
     gds = out_dir / f"{cell}.gds"
     info = finish.finish(cell, raw, gds, tech)
     info.update(lclayout_s=round(dt, 1), gate_pitch=src["gate_pitch"])

@@ -15,3 +15,10 @@ finishing pass (msr/finish.py) then adds what lclayout cannot draw. Each step an
 | pin shapes (Metal1 pin 8/2) reduced to the rectangle under each label | Magic reads a port from its pin box; a C-shaped pin polygon swallowed the pins inside it and lost Y |
 
 Gate pitch: see report/pitch_trials.md for what each pitch and placer gave on this cell.
+
+## Why this cell's lclayout result is frozen
+Two lclayout runs from the same netlist and technology file gave different Metal1 wiring (its
+router breaks ties by object identity), both DRC clean. A library cell must have one layout that its
+LEF, Liberty and datasheet describe, so the chosen run is kept as klayout.db source, `msr_cel2_1_raw.py`
+(written by `python -m msr.freeze msr_cel2_1`), and finished by the same pass as every other cell. A run
+with another technology file (the damaged-copy test) calls lclayout afresh.
