@@ -54,6 +54,10 @@ def when_string(cell, vec, state):
 
 
 def _sense(arcs):
+    if all(a["kind"] == "three_state_enable" for a in arcs):
+        # the enabling edge of the pin: rise -> positive_unate (the kit's ebufn TE_B: negative)
+        edges = {a["in_edge"] for a in arcs}
+        return "non_unate" if len(edges) > 1 else ("positive_unate" if "rise" in edges else "negative_unate")
     pos = any(a["in_edge"] == a["out_edge"] for a in arcs)
     neg = any(a["in_edge"] != a["out_edge"] for a in arcs)
     if any(a["kind"] in ("rising_edge", "falling_edge") for a in arcs) or (pos and neg):

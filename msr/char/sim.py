@@ -29,7 +29,7 @@ SLEWS_NS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
 LOADS_PF = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
 CONSTRAINT_SLEWS_NS = [0.0186, 0.51636, 1.263, 2.5074]
 SLEW_LO, SLEW_HI = 0.2, 0.8
-STEP0_NS = 12.0          # first guess of the walk's step; doubled until every output settles
+STEP0_NS = 12.0          # first guess of the walk's step; x1.5 until every output settles
 SETTLE_FRAC = 0.02       # an output must be within 2 % of VDD of its rail at the step's end
 TMAX_PS = 1000           # ngspice's largest time step; accuracy comes from the tolerances below
 LEAK_HOLD_US = 10.0      # transient leakage (flip-flop state): hold this long, average the last 20 %
@@ -158,7 +158,7 @@ def tables(bench, arcs, walk):
         res = _tables_run(bench, arcs, walk, step)
         if res is not None:
             return res
-        step *= 2
+        step *= 1.5
         if step > 1000:
             raise BuildError(bench.work, f"{bench.cell.name}: outputs do not settle within 1 us steps")
 
