@@ -19,7 +19,7 @@ SHAPES = {{
 '''
 
 
-def freeze(cell, pitch):
+def freeze(cell, pitch, lclayout_s):
     ly = db.Layout()
     ly.read(str(BUILD / cell / "lclayout" / f"{cell}.gds"))
     top = ly.cell(cell)
@@ -48,11 +48,12 @@ def draw(path):
     ly.write(str(path))
 ''')
     out.insert(1, "")
-    text = "".join(out).replace('import klayout.db as db\n', f'import klayout.db as db\n\nCELL = "{cell}"\n', 1)
+    text = "".join(out).replace('import klayout.db as db\n', f'import klayout.db as db\n\nCELL = "{cell}"\nLCLAYOUT_S = {lclayout_s}  # lclayout wall time of the frozen run\n', 1)
     write_atomic(CELLS / cell / f"{cell}_raw.py", text)
 
 
 if __name__ == "__main__":
     import json
     c = sys.argv[1]
-    freeze(c, json.loads((CELLS / c / "layout.json").read_text())["gate_pitch"])
+    run = json.loads((BUILD / c / "layout.json").read_text())
+    freeze(c, run["gate_pitch"], run["lclayout_s"])

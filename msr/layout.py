@@ -49,10 +49,11 @@ def draw_frozen(cell, src, out_dir):
     script = cell_dir(cell) / src["frozen"]
     raw = out_dir / f"{cell}.gds"
     try:
-        SourceFileLoader(f"{cell}_raw", str(script)).load_module().draw(raw)
+        mod = SourceFileLoader(f"{cell}_raw", str(script)).load_module()
+        mod.draw(raw)
     except Exception as e:
         raise BuildError(script, f"cannot draw the frozen layout: {e}")
-    return raw, 0.0, src
+    return raw, mod.LCLAYOUT_S, src
 
 
 def run_lclayout(cell, tech=TECH, out_dir=None, frozen=True):

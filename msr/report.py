@@ -54,7 +54,7 @@ def render(rows, abut_res, wall):
            "the kit's DRC deck (run_drc.py, full deck, no density), the kit's KLayout LVS, Magic "
            "extraction with R and C, and ngspice 45 on the extracted netlist against the Verilog model "
            "(msr.simcheck) at tt 1.20 V 25 C and ss 1.08 V 125 C.", "",
-           "| cell | sites | area um2 | kit peer | peer area um2 | ratio | gate pitch nm | lclayout s | DRC | LVS | sim tt | sim ss | min XOR vs kit um2 | wall s |",
+           "| cell | sites | area um2 | kit peer | peer area um2 | ratio | gate pitch nm | lclayout s (frozen run) | DRC | LVS | sim tt | sim ss | min XOR vs kit um2 | wall s |",
            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
         out.append(f"| {r['cell']} | {r['sites']} | {r['width'] * ROW_H_UM:.2f} | {r.get('peer', '-')} | "

@@ -3,6 +3,7 @@ Regenerate with `python -m msr.freeze msr_cel2_1` after an lclayout run; FINISHI
 import klayout.db as db
 
 CELL = "msr_cel2_1"
+LCLAYOUT_S = 4.6  # lclayout wall time of the frozen run
 
 SHAPES = {
     (31, 0): ([[(0, 1890), (0, 1990), (-40, 1990), (-40, 3610), (0, 3610), (0, 3780), (2520, 3780), (2520, 3610), (2560, 3610), (2560, 1990), (2520, 1990), (2520, 1890)]], []),

@@ -3,6 +3,7 @@ Regenerate with `python -m msr.freeze msr_cgcel2_1` after an lclayout run; FINIS
 import klayout.db as db
 
 CELL = "msr_cgcel2_1"
+LCLAYOUT_S = 7.2  # lclayout wall time of the frozen run
 
 SHAPES = {
     (31, 0): ([[(0, 1890), (0, 1990), (-40, 1990), (-40, 3610), (0, 3610), (0, 3780), (3360, 3780), (3360, 3610), (3400, 3610), (3400, 1990), (3360, 1990), (3360, 1890)]], []),

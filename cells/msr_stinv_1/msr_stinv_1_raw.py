@@ -3,6 +3,7 @@ Regenerate with `python -m msr.freeze msr_stinv_1` after an lclayout run; FINISH
 import klayout.db as db
 
 CELL = "msr_stinv_1"
+LCLAYOUT_S = 10.1  # lclayout wall time of the frozen run
 
 SHAPES = {
     (31, 0): ([[(0, 1890), (0, 3780), (4800, 3780), (4800, 1890)]], []),

@@ -151,11 +151,13 @@ def _integ(t, y, a, b):
 
 # ---------------------------------------------------------------- delay, transition, energy, capacitance
 
-def tables(bench, arcs, walk):
-    """NLDM tables for every arc, and input capacitances; adapts the step until all settle."""
+def tables(bench, arcs, walk, rows=None):
+    """NLDM tables for every arc, and input capacitances, for the slew rows `rows` (default all;
+    rows not run are None); adapts the step until every output settles."""
+    rows = list(range(len(SLEWS_NS))) if rows is None else list(rows)
     step = STEP0_NS
     while True:
-        res = _tables_run(bench, arcs, walk, step)
+        res = _tables_run(bench, arcs, walk, step, rows)
         if res is not None:
             return res
         step *= 1.5
@@ -163,7 +165,7 @@ def tables(bench, arcs, walk):
             raise BuildError(bench.work, f"{bench.cell.name}: outputs do not settle within 1 us steps")
 
 
-def _tables_run(bench, arcs, walk, step):
+def _tables_run(bench, arcs, walk, step, rows):
     """One circuit with an instance per load; a .control loop re-runs it for every slew
     (alterparam on the ramp time), all plots appended to one raw file."""
     cell, vdd = bench.cell, bench.corner.vdd
@@ -173,31 +175,33 @@ def _tables_run(bench, arcs, walk, step):
     lines = bench.header("NLDM tables, one instance per load, a run per slew (alter of the PWL sources)")
     saves = []
     for j, c in enumerate(LOADS_PF):
-        src = {p: walk_pwl(walk.levels(p), vdd, step, t0, ramp_ns(SLEWS_NS[0])) for p in cell.inputs}
+        src = {p: walk_pwl(walk.levels(p), vdd, step, t0, ramp_ns(SLEWS_NS[rows[0]])) for p in cell.inputs}
         lines += bench.instance(j, src, loads={o: c for o in cell.outputs})
         saves += [f"v({o.lower()}_{j})" for o in cell.outputs]
         for pin in [*cell.pg_pins, *cell.inputs]:
             meter, vec = bench.charge_meter(f"V{pin}_{j}")
             lines += meter
             saves.append(vec)
-    name = f"tables_{step:g}ns"
+    name = f"tables_{''.join(map(str, rows))}_{step:g}ns"
     (bench.work / f"{name}.raw").unlink(missing_ok=True)
     loop = ["set appendwrite"]
-    for i, s in enumerate(SLEWS_NS):
-        if i:
+    for n, i in enumerate(rows):
+        s = SLEWS_NS[i]
+        if n:
             loop += [alter_pwl(f"V{p}_{j}", walk_points(walk.levels(p), vdd, step, t0, ramp_ns(s)))
                      for j in range(nL) for p in cell.inputs]
         loop += [f"tran 10p {tstop:g}n 0 {TMAX_PS}p", f"write {name}.raw " + " ".join(saves)]
     plots = bench.run(name, lines, "\n".join(loop), None)
-    if len(plots) != nS:
-        raise BuildError(bench.work / f"{name}.log", f"expected {nS} plots, got {len(plots)}")
+    if len(plots) != len(rows):
+        raise BuildError(bench.work / f"{name}.log", f"expected {len(rows)} plots, got {len(plots)}")
+    plots = dict(zip(rows, plots))
 
     def window(si):                # step si (0-based): its edge starts at t0 + (si+1)*step
         a = (t0 + (si + 1) * step) * 1e-9
         return a, a + step * 1e-9
 
     # every driven output must settle by the end of every step
-    for raw in plots:
+    for raw in plots.values():
         t = raw["time"]
         for j in range(nL):
             for o in cell.outputs:
@@ -215,8 +219,9 @@ def _tables_run(bench, arcs, walk, step):
         a, b = window(si)
         same = [x for x in range(len(arcs)) if walk.arc_steps[x] == si]
         first = ai == min(same)
-        delay, trans, energy = (np.zeros((nS, nL)) for _ in range(3))
-        for i, s in enumerate(SLEWS_NS):
+        delay, trans, energy = (np.full((nS, nL), np.nan) for _ in range(3))
+        for i in rows:
+            s = SLEWS_NS[i]
             raw = plots[i]
             t = raw["time"]
             t_in50 = a + ramp_ns(s) * 1e-9 / 2
@@ -237,19 +242,47 @@ def _tables_run(bench, arcs, walk, step):
                         - 0.5 * c * 1e-12 * vdd ** 2 * len(same)
         out.append({"pin": arc.pin, "in_edge": arc.in_edge, "out": arc.out, "out_edge": arc.out_edge,
                     "kind": arc.kind, "side": arc.side, "state": arc.state,
-                    "delay": delay.tolist(), "transition": trans.tolist(),
-                    "energy_pj": (energy * 1e12).tolist() if first else None})
+                    "delay": _rows(delay), "transition": _rows(trans),
+                    "energy_pj": _rows(energy * 1e12) if first else None})
 
     caps = {p: {"rise": [], "fall": []} for p in cell.inputs}
     for si, (p, vec, _) in enumerate(walk.steps):
         a, _ = window(si)
         edge = "rise" if vec[p] else "fall"
-        for i, s in enumerate(SLEWS_NS):
+        for i in rows:
+            s = SLEWS_NS[i]
             raw = plots[i]
             for j in range(nL):
                 q = _charge(raw, f"v{p.lower()}_{j}", a, a + ramp_ns(s) * 1e-9)
                 caps[p][edge].append(abs(q) / vdd * 1e12)     # pF
     return {"arcs": out, "caps": caps, "step_ns": step}
+
+
+def _rows(a):
+    """Table as a list of rows, None for the rows this run did not simulate."""
+    return [None if np.isnan(r).all() else [float(x) for x in r] for r in a]
+
+
+def merge_tables(parts):
+    """Combine table results of runs over disjoint slew rows."""
+    out = {"arcs": [], "caps": {}, "step_ns": max(p["step_ns"] for p in parts)}
+    for k, arc in enumerate(parts[0]["arcs"]):
+        m = dict(arc)
+        for q in ("delay", "transition", "energy_pj"):
+            if arc[q] is None:
+                continue
+            rows = [next((p["arcs"][k][q][i] for p in parts if p["arcs"][k][q][i] is not None), None)
+                    for i in range(len(SLEWS_NS))]
+            if any(r is None for r in rows):
+                raise BuildError(parts[0].get("work", "tables"), f"slew rows missing in {arc['pin']}->{arc['out']}")
+            m[q] = rows
+        out["arcs"].append(m)
+    for p in parts:
+        for pin, d in p["caps"].items():
+            c = out["caps"].setdefault(pin, {"rise": [], "fall": []})
+            c["rise"] += d["rise"]
+            c["fall"] += d["fall"]
+    return out
 
 
 def _charge(raw, src, a, b):
