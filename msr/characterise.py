@@ -25,12 +25,12 @@ import time
 from pathlib import Path
 
 from msr.char import liberty, model, sim
-from msr.common import BUILD, CELLS, ROOT, BuildError, cell_names, parallel, write_atomic
+from msr.common import BUILD, CELLS, KIT_CDL, KIT_STDCELL, ROOT, BuildError, cell_names, parallel, write_atomic
 from msr.corners import LIB_CORNERS
 
 LIB_DIR = ROOT / "lib"
 LIB_PREFIX = "msr_"
-SITE_H = 3.78
+KIT_LEF = KIT_STDCELL / "lef" / "sg13g2_stdcell.lef"
 
 
 def lib_name(corner_name, prefix=LIB_PREFIX):
@@ -56,63 +56,132 @@ def library_cell(cell, netlist_root=None):
                            area=lef_area(CELLS / cell / f"{cell}.lef", cell))
 
 
-def characterise(cell, corner, work):
-    """All numbers of one cell at one corner: {'arcs', 'caps', 'leakage', 'constraints', 'runs', ...}."""
-    t0 = time.time()
-    bench = sim.Bench(cell, corner, Path(work))
+def kit_cell(cell):
+    """Model of a kit cell on the kit's schematic (CDL) netlist, for validation."""
+    return model.load_cell(cell, KIT_CDL, area=lef_area(KIT_LEF, cell))
+
+
+def load(cell, source, netlist_root=None):
+    return kit_cell(cell) if source == "kit" else library_cell(cell, netlist_root)
+
+
+def parts(cell, split_rows=False, constraints=True):
+    """The independent pieces of one cell's characterisation at one corner (each one job):
+    the tables (one piece, or one per slew row for big cells), the leakage, and every
+    (check, slew, slew) point of every setup/hold table."""
+    rows = [(i,) for i in range(len(sim.SLEWS_NS))] if split_rows else [tuple(range(len(sim.SLEWS_NS)))]
+    out = [("tables",) + r for r in rows] + [("leakage",)]
+    n = len(sim.CONSTRAINT_SLEWS_NS)
+    for k, _ in enumerate(cell.desc.get("constraints", []) if constraints else []):
+        out += [("constraint", k, case, i, j) for case in range(4) for i in range(n) for j in range(n)]
+    return out
+
+
+def run_part(cell, corner, part, work):
+    """Run one piece; returns its JSON-able result (with the ngspice run count)."""
+    bench = sim.Bench(cell, corner, Path(work) / "_".join(map(str, part)))
     bench.prepare()
-    arcs = model.find_arcs(cell)
-    walk = model.plan_walk(cell, arcs)
-    tab = sim.tables(bench, arcs, walk)
-    states = model.leakage_states(cell)
-    leak = sim.leakage(bench, states, model)
+    if part[0] == "tables":
+        arcs = model.find_arcs(cell)
+        res = sim.tables(bench, arcs, model.plan_walk(cell, arcs), rows=part[1:])
+    elif part[0] == "leakage":
+        states = model.leakage_states(cell)
+        res = {"leakage": [{"when": liberty.when_string(cell, v, s), "power_pw": p}
+                           for (v, s), p in zip(states, sim.leakage(bench, states, model))]}
+    else:
+        _, k, case, i, j = part
+        spec = cell.desc["constraints"][k]
+        res = {"value": sim.constraint_point(bench, model, spec, case, i, j)}
+    res["runs"] = bench.runs
+    return res
+
+
+def merge(cell, corner, results):
+    """Combine the pieces ({part: result}) into the cell's data for the Liberty writer."""
+    tabs = [r for p, r in results.items() if p[0] == "tables"]
     data = {"cell": cell.name, "corner": corner.name, "netlist": str(cell.netlist),
-            "walk_steps": len(walk.steps), "step_ns": tab["step_ns"],
-            "arcs": tab["arcs"], "caps": tab["caps"],
-            "leakage": [{"when": liberty.when_string(cell, v, s), "power_pw": p}
-                        for (v, s), p in zip(states, leak)],
-            "constraints": [sim.constraints(bench, model, spec) for spec in cell.desc.get("constraints", [])]}
-    data["runs"] = bench.runs
-    data["seconds"] = round(time.time() - t0, 2)
+            **sim.merge_tables(tabs),
+            "leakage": next(r for p, r in results.items() if p[0] == "leakage")["leakage"],
+            "constraints": []}
+    for k, spec in enumerate(cell.desc.get("constraints", [])):
+        if not any(p[0] == "constraint" and p[1] == k for p in results):
+            continue            # not characterised in this run (msr.kit_validation --no-constraints)
+        vals = {}
+        for p, r in results.items():
+            if p[0] == "constraint" and p[1] == k:
+                check, edge = [("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall")][p[2]]
+                vals[(check, edge, p[3], p[4])] = r["value"]
+        data["constraints"].append(sim.constraint_tables(vals, spec))
+    data["runs"] = sum(r["runs"] for r in results.values())
+    data["seconds"] = round(sum(r.get("seconds", 0) for r in results.values()), 2)
     return data
 
 
-class Job:
-    """Picklable (cell, corner) job for msr.common.parallel."""
+def characterise(cell, corner, work, split_rows=False):
+    """All numbers of one cell at one corner, in this process (pieces one after another)."""
+    results = {}
+    for part in parts(cell, split_rows):
+        t0 = time.time()
+        results[part] = run_part(cell, corner, part, work)
+        results[part]["seconds"] = time.time() - t0
+    return merge(cell, corner, results)
 
-    def __init__(self, netlist_root=None, work_root=None):
-        self.netlist_root = netlist_root
+
+class Job:
+    """Picklable (cell, corner, part) job for msr.common.parallel."""
+
+    def __init__(self, source="lib", netlist_root=None, work_root=None):
+        self.source, self.netlist_root = source, netlist_root
         self.work_root = Path(work_root) if work_root else BUILD / "char"
 
     def __call__(self, item):
-        cell_name, corner_name = item
+        cell_name, corner_name, part = item
+        t0 = time.time()
         try:
-            cell = library_cell(cell_name, self.netlist_root)
-            work = self.work_root / corner_name / cell_name
-            data = characterise(cell, LIB_CORNERS[corner_name], work)
-            write_atomic(self.work_root / corner_name / f"{cell_name}.json", json.dumps(data) + "\n")
-            return Done(True, f"{data['runs']} ngspice runs, {data['seconds']:.1f} s")
+            cell = load(cell_name, self.source, self.netlist_root)
+            res = run_part(cell, LIB_CORNERS[corner_name], part, self.work_root / corner_name / cell_name)
         except BuildError as e:       # travels back as a result: see msr.simcheck._CLI
             return Done(False, f"error: {e}")
+        res["seconds"] = round(time.time() - t0, 2)
+        return Done(True, f"{res['runs']} ngspice run{'s' * (res['runs'] > 1)}, {res['seconds']:.1f} s", res)
 
 
 class Done:
-    def __init__(self, ok, text):
-        self.ok, self.text = ok, text
+    def __init__(self, ok, text, result=None):
+        self.ok, self.text, self.result = ok, text, result
 
     def __str__(self):
         return self.text
 
 
-def write_libs(cells, corners, out_dir, work_root=None, netlist_root=None, prefix=LIB_PREFIX):
-    """Assemble each corner's Liberty from the per-job data; return the written paths."""
+def characterise_all(cells, corners, jobs, source="lib", netlist_root=None, work_root=None,
+                     split_rows=False, label="characterise", skip_constraints=False):
+    """Every piece of every (cell, corner) in parallel; returns {(cell, corner): data}.
+    The per-cell data is also written to <work_root>/<corner>/<cell>.json."""
     work_root = Path(work_root) if work_root else BUILD / "char"
+    models = {c: load(c, source, netlist_root) for c in cells}
+    items = [(c, k, p) for k in corners for c in cells
+             for p in parts(models[c], split_rows, not skip_constraints)]
+    # longest first, so that the pool does not end on one long job
+    items.sort(key=lambda it: (it[2][0] != "tables", -len(it[2])))
+    res = parallel(Job(source, netlist_root, work_root), items, jobs, label)
+    bad = [f"{c} {k} {'_'.join(map(str, p))}: {r}" for (c, k, p), r in res.items() if not r.ok]
+    if bad:
+        raise BuildError(work_root, "characterisation failed: " + "; ".join(bad))
+    out = {}
+    for k in corners:
+        for c in cells:
+            pieces = {p: r.result for (c2, k2, p), r in res.items() if (c2, k2) == (c, k)}
+            out[(c, k)] = merge(models[c], LIB_CORNERS[k], pieces)
+            write_atomic(work_root / k / f"{c}.json", json.dumps(out[(c, k)]) + "\n")
+    return out, models
+
+
+def write_libs(data, models, corners, out_dir, prefix=LIB_PREFIX):
+    """One Liberty file per corner from characterise_all's data; returns the paths."""
     paths = []
     for cn in corners:
-        entries = []
-        for c in cells:
-            data = json.loads((work_root / cn / f"{c}.json").read_text())
-            entries.append((library_cell(c, netlist_root), data))
+        entries = [(models[c], d) for (c, k), d in data.items() if k == cn]
         path = Path(out_dir) / f"{lib_name(cn, prefix)}.lib"
         write_atomic(path, liberty.library_text(lib_name(cn, prefix), LIB_CORNERS[cn], entries))
         paths.append(path)
@@ -122,15 +191,9 @@ def write_libs(cells, corners, out_dir, work_root=None, netlist_root=None, prefi
 def run_all(cells, corners, jobs, out_dir, netlist_root=None, work_root=None):
     """Characterise cells x corners in parallel and write the libraries; (paths, seconds, runs)."""
     t0 = time.time()
-    items = [(c, k) for k in corners for c in cells]
-    res = parallel(Job(netlist_root, work_root), items, jobs, "characterise")
-    bad = [f"{c} {k}: {r}" for (c, k), r in res.items() if not r.ok]
-    if bad:
-        raise BuildError(out_dir, "characterisation failed: " + "; ".join(bad))
-    paths = write_libs(cells, corners, out_dir, work_root, netlist_root)
-    wr = Path(work_root) if work_root else BUILD / "char"
-    runs = sum(json.loads((wr / k / f"{c}.json").read_text())["runs"] for c, k in items)
-    return paths, time.time() - t0, runs
+    data, models = characterise_all(cells, corners, jobs, "lib", netlist_root, work_root)
+    paths = write_libs(data, models, corners, out_dir)
+    return paths, time.time() - t0, sum(d["runs"] for d in data.values())
 
 
 def main(argv=None):

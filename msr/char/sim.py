@@ -10,7 +10,11 @@ instance. Measurement conventions follow the kit's Liberty header:
   internal energy = (E(power pins) + E(ground pins)) / 2 - C_L VDD^2 / 2 over the step,
     the static (leakage) part of the step removed, so that rise plus fall energy plus the
     C_L VDD^2 that STA adds for switching equals what the supply delivers;
-  input capacitance = charge into the pin during its own ramp / VDD;
+  input capacitance = charge into the pin from the start of its edge until it crosses the
+    50 % delay threshold, / (VDD / 2): the load a driver sees up to the point that times
+    its delay. (Charge over the whole ramp / VDD counts the Miller charge of an output that
+    switches during a slow input edge: it read 10-40 % above the kit's values, the 50 %
+    form within 10 %; report/kit_validation.md);
   leakage = power delivered by the supplies (and by the clamp that stands for a held
     output) in the DC operating point of each reachable state; cells with flip-flop state
     are walked into each state by a transient and held there instead.
@@ -253,8 +257,8 @@ def _tables_run(bench, arcs, walk, step, rows):
             s = SLEWS_NS[i]
             raw = plots[i]
             for j in range(nL):
-                q = _charge(raw, f"v{p.lower()}_{j}", a, a + ramp_ns(s) * 1e-9)
-                caps[p][edge].append(abs(q) / vdd * 1e12)     # pF
+                q = _charge(raw, f"v{p.lower()}_{j}", a, a + 0.5 * ramp_ns(s) * 1e-9)
+                caps[p][edge].append(abs(q) / (0.5 * vdd) * 1e12)     # pF
     return {"arcs": out, "caps": caps, "step_ns": step}
 
 
@@ -361,132 +365,106 @@ def _leakage_tran(bench, states, model):
 
 # ---------------------------------------------------------------- setup and hold
 
-def constraints(bench, model, spec):
-    """Setup and hold of spec['pin'] against the rising edge of spec['related'] (pushout criterion).
+X_LO, X_HI = -1.5, 1.5      # ns, the bracket of the search: X_LO must fail and X_HI pass
+# (checked from the outcome: a search that never moved one end is an error)
+BISECT = 9                  # halvings: (X_HI - X_LO) / 2**9 = 6 ps
+PRE_STEP, PRE_RAMP = 2.0, 0.05   # ns, the walk that sets the flop's state before the test
 
-    For every (data slew, clock slew) of CONSTRAINT_4x4 and both data edges, find the smallest
-    offset x at which the flop still captures with clock-to-Q <= PUSHOUT x its value at a long
-    offset: setup: data edge at t_clk - x (the new value must be captured); hold: data edge at
-    t_clk + x (the old value must be captured and kept). All points and offsets of one
-    refinement round run as instances of one ngspice run; each round narrows the bracket."""
-    cell, vdd = bench.cell, bench.corner.vdd
+
+def constraint_cases(cell, model, spec):
+    """[(check, data edge, walk to the start state, Q value the clock must capture)].
+    setup: data goes d0 -> !d0 at x before the clock, Q (was d0) must become !d0;
+    hold: data d0 is captured (Q was !d0) and leaves x after the clock."""
     d, clk = spec["pin"], spec["related"]
-    out_pin = cell.outputs[0]
-    cases = []                 # (check, data edge, walk to the start state, expected Q after clock)
+    out = cell.outputs[0]
+    cases = []
     for check in ("setup", "hold"):
         for edge in ("rise", "fall"):
             d0 = 0 if edge == "rise" else 1
-            q_new = 1 - d0 if check == "setup" else d0      # value the clock must capture
-            q_before = 1 - q_new
+            q_new = 1 - d0 if check == "setup" else d0
             vec = {p: cell.prefer.get(p, 0) for p in cell.inputs}
-            vec[clk] = 0
-            vec[d] = d0
-            st = {out_pin: q_before}
-            w = model.path_to(cell, vec, st)
+            vec[clk], vec[d] = 0, d0
+            w = model.path_to(cell, vec, {out: 1 - q_new})
             if w is None:
-                raise BuildError(bench.work, f"{cell.name}: no way to {vec} with {st}")
+                raise BuildError(cell.netlist, f"{cell.name}: no way to {vec} with {out}={1 - q_new}")
             cases.append((check, edge, w, q_new))
-    nS = len(CONSTRAINT_SLEWS_NS)
-    lo = np.full((len(cases), nS, nS), -1.5)    # ns: offsets that fail / pass
-    hi = np.full((len(cases), nS, nS), 3.0)
-    ref = np.zeros((len(cases), nS, nS))
-    m = 6                                        # offsets per bracket and round
-    rnd = 0
-    while True:
-        rnd += 1
-        first = rnd == 1
-        if first:       # the bracket's ends too: lo must fail and hi must pass
-            offs = [np.linspace(lo[c], hi[c], m) for c in range(len(cases))]   # (m, nS, nS)
-        else:
-            offs = [np.linspace(lo[c], hi[c], m + 2)[1:-1] for c in range(len(cases))]
-        res = _constraint_run(bench, cases, offs, first, d, clk, out_pin, rnd)
-        if first:
-            ref = res["ref"]
-            for c, (check, edge, _, _) in enumerate(cases):
-                for i in range(nS):
-                    for j in range(nS):
-                        dl = res["delay"][c][i][j]
-                        if not (dl[-1] is not None and dl[-1] <= PUSHOUT * ref[c, i, j]) or \
-                                (dl[0] is not None and dl[0] <= PUSHOUT * ref[c, i, j]):
-                            raise BuildError(bench.work, f"{cell.name}: {check} {edge} at slews "
-                                             f"{CONSTRAINT_SLEWS_NS[i]}/{CONSTRAINT_SLEWS_NS[j]} ns "
-                                             f"outside the search bracket {lo[c, i, j]}..{hi[c, i, j]} ns")
-        for c in range(len(cases)):
-            for i in range(nS):
-                for j in range(nS):
-                    ok = [(dl is not None and dl <= PUSHOUT * ref[c, i, j])
-                          for dl in res["delay"][c][i][j]]
-                    xs = offs[c][:, i, j]
-                    passing = [x for x, g in zip(xs, ok) if g]
-                    failing = [x for x, g in zip(xs, ok) if not g]
-                    new_hi = min(passing) if passing else hi[c, i, j]
-                    new_lo = max([x for x in failing if x < new_hi], default=lo[c, i, j])
-                    lo[c, i, j], hi[c, i, j] = new_lo, new_hi
-        if np.max(hi - lo) < 0.002 or rnd >= 6:
-            break
-    if np.max(hi - lo) > 0.01:
-        raise BuildError(bench.work, f"{cell.name}: setup/hold search did not converge")
-    result = {}
-    for c, (check, edge, _, _) in enumerate(cases):
-        result.setdefault(check, {})[edge] = hi[c].tolist()    # the smallest passing offset
-    return {"pin": d, "related": clk, "runs": rnd, **result}
+    return cases
 
 
-def _constraint_run(bench, cases, offs, with_ref, d, clk, out_pin, rnd):
+def constraint_point(bench, model, spec, case, i, j):
+    """Smallest passing offset (ns) of one case at data slew CONSTRAINT_SLEWS_NS[i] and clock
+    slew [j]: one instance, bisection in ngspice's control language (alter of the data PWL
+    between transients, no re-parse). Pass: Q reaches the captured value with clock-to-Q at
+    most PUSHOUT x its value at a long offset, and keeps it to the end."""
     cell, vdd = bench.cell, bench.corner.vdd
-    step = 3.0
-    lines = bench.header(f"setup/hold round {rnd}")
-    saves, meta, k = [], [], 0
-    t_tests = {}
-    for c, (check, edge, w, q_new) in enumerate(cases):
-        n_pre = len(w.steps)
-        t_clk = 0.2 + n_pre * step + 12.0         # clock edge: after the walk, room for the data edge
-        t_tests[c] = t_clk
-        for i, ds in enumerate(CONSTRAINT_SLEWS_NS):
-            for j, cs in enumerate(CONSTRAINT_SLEWS_NS):
-                xs = list(offs[c][:, i, j]) + ([6.0] if with_ref else [])
-                for n, x in enumerate(xs):
-                    rc, rd = ramp_ns(cs), ramp_ns(ds)
-                    clk50 = t_clk + rc / 2
-                    if check == "setup":
-                        d50 = clk50 - x                  # new value arrives x before the clock
-                    else:
-                        d50 = clk50 + x                  # old value leaves x after the clock
-                    src = {}
-                    for p in cell.inputs:
-                        pts = [f"{t:.8g} {v:g}" for t, v in walk_points(w.levels(p), vdd, step, 0.2, 0.05)]
-                        pts = " ".join(pts).split()
-                        lv = w.levels(p)[-1]
-                        if p == clk:
-                            pts += [f"{t_clk:.6g}n", f"{lv * vdd:g}", f"{t_clk + rc:.6g}n", f"{vdd:g}"]
-                        if p == d:     # the data edge (setup: new value arrives; hold: old one leaves)
-                            pts += _edge_pts(d50 - rd / 2, rd, lv, 1 - lv, vdd)
-                        src[p] = "PWL(" + " ".join(pts) + ")"
-                    lines += bench.instance(k, src, loads={o: 0.0050 for o in cell.outputs})
-                    saves.append(f"v({out_pin.lower()}_{k})")
-                    meta.append((c, i, j, n, clk50, q_new))
-                    k += 1
-    tstop = max(t_tests.values()) + max(ramp_ns(s) for s in CONSTRAINT_SLEWS_NS) + 12
-    raw = bench.run(f"constraint_{rnd}", lines, f"tran 10p {tstop:g}n 0 {TMAX_PS}p", saves)[-1]
-    t = raw["time"]
-    nS = len(CONSTRAINT_SLEWS_NS)
-    delay = [[[[None] * len(offs[c][:, 0, 0]) for _ in range(nS)] for _ in range(nS)]
-             for c in range(len(cases))]
-    ref = np.zeros((len(cases), nS, nS))
-    for k, (c, i, j, n, clk50, q_new) in enumerate(meta):
-        v = _vec(raw, f"v({out_pin.lower()}_{k})")
-        a = clk50 * 1e-9
-        tq = crossing(t, v, 0.5 * vdd, q_new == 0, a - 0.1e-9, tstop * 1e-9)
-        end_ok = abs(v[-1] - q_new * vdd) < 0.1 * vdd
-        dl = (tq - a) * 1e9 if tq is not None and end_ok else None
-        if n < len(offs[c][:, 0, 0]):
-            delay[c][i][j][n] = dl
-        else:
-            if dl is None:
-                raise BuildError(bench.work, f"{bench.cell.name}: reference capture failed")
-            ref[c, i, j] = dl
-    return {"delay": delay, "ref": ref}
+    d, clk = spec["pin"], spec["related"]
+    out = cell.outputs[0].lower()
+    check, edge, w, q_new = constraint_cases(cell, model, spec)[case]
+    rd, rc = ramp_ns(CONSTRAINT_SLEWS_NS[i]), ramp_ns(CONSTRAINT_SLEWS_NS[j])
+    x_ref = X_HI + rd + rc + 1.0
+    t_last = 0.2 + len(w.steps) * PRE_STEP + PRE_RAMP
+    t_clk = t_last + 1.0 + x_ref + rd
+    clk50 = t_clk + rc / 2
+    tstop = clk50 + x_ref + rd + 3.0
+    src, pre = {}, {}
+    for p in cell.inputs:
+        pts = walk_points(w.levels(p), vdd, PRE_STEP, 0.2, PRE_RAMP)
+        if p == clk:
+            pts += [(t_clk * 1e-9, 0.0), ((t_clk + rc) * 1e-9, vdd)]
+        pre[p] = pts
+        src[p] = "PWL(" + " ".join(f"{t:.8g} {v:g}" for t, v in pts) + ")"
+    lines = bench.header(f"{check} {edge} of {d} vs {clk}, slews {CONSTRAINT_SLEWS_NS[i]}/{CONSTRAINT_SLEWS_NS[j]} ns")
+    lines += bench.instance(0, src, loads={o: LOADS_PF[0] * 5 for o in cell.outputs})
+    lv = w.levels(d)[-1] * vdd
+    sign = -1 if check == "setup" else 1          # data 50 % at clk50 + sign * x
+    fixed = " ".join(f"{t:.8g} {v:g}" for t, v in pre[d])
+    direction = "rise" if q_new else "fall"
+    c50 = f"{clk50 * 1e-9:.8g}"
+    # Persistent values live in `set` variables: every transient makes a new current plot,
+    # and vectors made with `let` stay behind in the plot they were made in.
+
+    def trial(xexpr):
+        return [f"let x = {xexpr}", 'set xv = "$&x"',
+                f"let ta = {c50} + ({sign}) * x * 1e-9 - {rd / 2 * 1e-9:.8g}",
+                f"let tb = ta + {rd * 1e-9:.8g}",
+                f"alter @v{d.lower()}_0[pwl] = [ {fixed} $&ta {lv:g} $&tb {vdd - lv:g} ]",
+                f"tran 10p {tstop * 1e-9:.8g} 0 {TMAX_PS}p",
+                "let tq = 1",
+                f"meas tran tq when v({out}_0)={vdd / 2:g} {direction}=1 from={t_clk * 1e-9:.8g}",
+                f"meas tran qend find v({out}_0) at={(tstop - 0.01) * 1e-9:.8g}",
+                f"let dq = tq - {c50}",
+                f"let qerr = abs(qend - {q_new * vdd:g})",
+                "let flag = 0", f"let lim = {PUSHOUT:g} * $ref", f"let eqlim = {0.1 * vdd:g}",
+                # (`<` in a control line is a redirection: only `<=` compares)
+                "if dq <= lim", "if qerr <= eqlim", "let flag = 1", "end", "end"]
+    ctl = [f"set lo = {X_LO:g}", f"set hi = {X_HI:g}", "set ref = 1"]
+    ctl += trial(f"{x_ref:g}") + ['set ref = "$&dq"', 'echo "REF $ref"']
+    ctl += [f"repeat {BISECT}"] + trial("($lo + $hi) / 2") + \
+           ["if flag", 'set hi = "$xv"', "else", 'set lo = "$xv"', "end", "destroy all", "end",
+            'echo "RESULT $lo $hi"']
+    name = f"{check}_{edge}_{i}{j}"
+    text = "\n".join(lines + [".control", *ctl, "quit", ".endc", ".end", ""])
+    bench.runs += 1
+    log = run_deck(bench.work, name, text)
+    got = {}
+    for line in log.read_text().splitlines():
+        t = line.split()
+        if t and t[0] in ("REF", "HI", "LO", "RESULT"):
+            got[t[0]] = [float(x) for x in t[1:]]
+    if "RESULT" not in got or got.get("REF", [1])[0] >= 0.5:
+        raise BuildError(log, f"{cell.name}: {check} {edge} search did not finish (no reference capture?)")
+    lo, hi = got["RESULT"]
+    if abs(hi - X_HI) < 1e-9 or abs(lo - X_LO) < 1e-9:     # never passed, or never failed
+        raise BuildError(log, f"{cell.name}: {check} {edge} at slews {CONSTRAINT_SLEWS_NS[i]}/"
+                              f"{CONSTRAINT_SLEWS_NS[j]} ns outside the bracket {X_LO}..{X_HI} ns")
+    return got["RESULT"][1]
 
 
-def _edge_pts(t_start, ramp, lv_from, lv_to, vdd):
-    return [f"{t_start:.6g}n", f"{lv_from * vdd:g}", f"{t_start + ramp:.6g}n", f"{lv_to * vdd:g}"]
+def constraint_tables(values, spec):
+    """{(check, edge, i, j): ns} -> {'pin', 'related', 'setup': {'rise': 4x4, 'fall'}, 'hold': ...}."""
+    n = len(CONSTRAINT_SLEWS_NS)
+    out = {"pin": spec["pin"], "related": spec["related"]}
+    for check in ("setup", "hold"):
+        out[check] = {e: [[values[(check, e, i, j)] for j in range(n)] for i in range(n)]
+                      for e in ("rise", "fall")}
+    return out

@@ -1,0 +1,207 @@
+"""Validate the characteriser against a library nobody here wrote: the kit's typ Liberty.
+
+    python -m msr.kit_validation [-j N] [--no-constraints] [--report report/kit_validation.md]
+
+runs msr.characterise's machinery (same benches, same writer) on the kit's schematic netlists
+(sg13g2_stdcell.cdl) of sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_dfrbp_1 at tt 1.20 V 25 C,
+writes build/kitval/msr_kitval_typ_1p20V_25C.lib, and compares it table by table with
+sg13g2_stdcell_typ_1p20V_25C.lib: every entry of every cell_rise/cell_fall (delay) and
+rise/fall_transition table of the arcs both files have, every input pin's capacitance,
+rise_capacitance and fall_capacitance, every leakage state and cell_leakage_power, and
+(unless --no-constraints) every setup/hold table entry (absolute difference: the values
+cross zero). Deviation = ours / kit - 1.
+"""
+import argparse
+import json
+import os
+import re
+import statistics
+import sys
+import time
+from pathlib import Path
+
+from msr.characterise import characterise_all, write_libs
+from msr.char.liberty import _unq
+from msr.common import BUILD, KIT_STDCELL, ROOT, BuildError, write_atomic
+from msr.corners import TYP
+
+KIT_LIB = KIT_STDCELL / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_dfrbp_1"]
+WORK = BUILD / "kitval"
+REPORT = ROOT / "report" / "kit_validation.md"
+# The targets we hold the characteriser to (median and worst |ours / kit - 1| over all entries).
+TARGETS = {
+    "delay": (0.10, 0.30),
+    "transition": (0.10, 0.30),
+    "capacitance": (0.15, 0.30),
+    "leakage": (0.30, 0.50),
+}
+SETUP_HOLD_TARGET_PS = (30, 80)    # median and worst |ours - kit| of setup/hold entries
+
+
+def cell_blocks(path, cells):
+    """The library header and the text of the named cells, cut out of a big Liberty file."""
+    text = Path(path).read_text()
+    first = re.search(r"^\s*cell\s*\(", text, re.M)
+    header = text[:first.start()]
+    blocks = []
+    for c in cells:
+        m = re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(c)}\"?\s*\)\s*{{", text, re.M)
+        if not m:
+            raise BuildError(path, f"no cell {c}")
+        depth, k = 0, m.end() - 1
+        while True:
+            if text[k] == "{":
+                depth += 1
+            elif text[k] == "}":
+                depth -= 1
+                if depth == 0:
+                    break
+            k += 1
+        blocks.append(text[m.start():k + 1])
+    return header + "\n".join(blocks) + "\n}\n"
+
+
+def parse_cells(path, cells):
+    from liberty.parser import parse_liberty
+    lib = parse_liberty(cell_blocks(path, cells))
+    return {_unq(c.args[0]): c for c in lib.get_groups("cell")}
+
+
+def _vals(group):
+    rows = group["values"]
+    rows = rows if isinstance(rows, list) else [rows]
+    return [float(x) for r in rows for x in _unq(r).replace("\\", "").split(",") if x.strip()]
+
+
+def _norm_when(w):
+    return frozenset(x.strip() for x in re.split(r"[&*]", _unq(w).replace(" ", "")))
+
+
+def _same_state(ours, kit, outputs):
+    """A kit `when` matches ours if it names the same inputs; outputs only where it names them."""
+    return kit <= ours and all(l.lstrip("!") in outputs for l in ours - kit)
+
+
+def compare_cell(ours, kit):
+    """{quantity: [(where, ours, kit)]} for one cell."""
+    out = {"delay": [], "transition": [], "capacitance": [], "leakage": [], "setup_hold": []}
+    for pin in kit.get_groups("pin"):
+        name = _unq(pin.args[0])
+        mine = next((p for p in ours.get_groups("pin") if _unq(p.args[0]) == name), None)
+        if mine is None:
+            continue
+        if _unq(pin["direction"]) == "input":
+            for attr in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                if pin[attr] is not None and mine[attr] is not None:
+                    out["capacitance"].append((f"{name}.{attr}", float(mine[attr]), float(pin[attr])))
+        for t in pin.get_groups("timing"):
+            key = (_unq(t["related_pin"]), _unq(t["timing_type"]) if t["timing_type"] else "combinational")
+            m = next((x for x in mine.get_groups("timing")
+                      if (_unq(x["related_pin"]), _unq(x["timing_type"]) if x["timing_type"] else
+                          "combinational") == key), None)
+            if m is None:
+                continue
+            for tab, q in (("cell_rise", "delay"), ("cell_fall", "delay"), ("rise_transition", "transition"),
+                           ("fall_transition", "transition"), ("rise_constraint", "setup_hold"),
+                           ("fall_constraint", "setup_hold")):
+                a, b = m.get_groups(tab), t.get_groups(tab)
+                if not a or not b:
+                    continue
+                va, vb = _vals(a[0]), _vals(b[0])
+                if len(va) != len(vb):
+                    raise BuildError(KIT_LIB, f"{name} {key} {tab}: table sizes differ")
+                for k, (x, y) in enumerate(zip(va, vb)):
+                    out[q].append((f"{key[0]}->{name} {key[1]} {tab}[{k}]", x, y))
+    outputs = {_unq(p.args[0]) for p in kit.get_groups("pin") if _unq(p["direction"]) == "output"}
+    mine_leak = [(_norm_when(g["when"]), float(g["value"])) for g in ours.get_groups("leakage_power")]
+    for g in kit.get_groups("leakage_power"):
+        w = _norm_when(g["when"])
+        hit = [v for m, v in mine_leak if _same_state(m, w, outputs)]
+        if len(hit) == 1:
+            out["leakage"].append(("leakage " + "&".join(sorted(w)), hit[0], float(g["value"])))
+    out["leakage"].append(("cell_leakage_power", float(ours["cell_leakage_power"]),
+                           float(kit["cell_leakage_power"])))
+    return out
+
+
+def stats(entries, absolute=False):
+    """(n, median, worst entry) of |ours/kit - 1| (or |ours - kit| in ps when absolute)."""
+    if not entries:
+        return None
+    dev = [((abs(a - b) * 1000) if absolute else abs(a / b - 1), w, a, b) for w, a, b in entries]
+    worst = max(dev)
+    return {"n": len(dev), "median": statistics.median(d[0] for d in dev),
+            "worst": worst[0], "worst_at": worst[1], "worst_ours": worst[2], "worst_kit": worst[3],
+            "mean_signed": statistics.mean((a - b) * 1000 if absolute else a / b - 1 for _, a, b in entries)}
+
+
+def validate(jobs=None, constraints=True, work=WORK):
+    """Characterise the kit cells and compare; returns {'overall': {q: stats}, 'cells': ..., 'seconds', 'runs'}."""
+    t0 = time.time()
+    cells = CELLS
+    data, models = characterise_all(cells, [TYP], jobs, "kit", work_root=work, split_rows=True,
+                                    label="kit validation", skip_constraints=not constraints)
+    lib = write_libs(data, models, [TYP], work, prefix="msr_kitval_")[0]
+    ours = parse_cells(lib, cells)
+    kit = parse_cells(KIT_LIB, cells)
+    per_cell = {c: compare_cell(ours[c], kit[c]) for c in cells}
+    overall = {}
+    for q in ("delay", "transition", "capacitance", "leakage", "setup_hold"):
+        entries = [e for c in cells for e in per_cell[c][q]]
+        overall[q] = stats(entries, absolute=q == "setup_hold")
+    res = {"overall": overall,
+           "cells": {c: {q: stats(v, absolute=q == "setup_hold") for q, v in per_cell[c].items()}
+                     for c in cells},
+           "seconds": round(time.time() - t0, 1), "runs": sum(d["runs"] for d in data.values()),
+           "lib": str(lib)}
+    write_atomic(work / "validation.json", json.dumps(res, indent=1) + "\n")
+    return res
+
+
+def failures(res):
+    """Quantities outside their targets, as one-line strings."""
+    bad = []
+    for q, (med, worst) in TARGETS.items():
+        s = res["overall"][q]
+        if s["median"] > med or s["worst"] > worst:
+            bad.append(f"{q}: median {s['median']:.1%} (target {med:.0%}), worst {s['worst']:.1%} "
+                       f"(target {worst:.0%}) at {s['worst_at']}")
+    s = res["overall"].get("setup_hold")
+    if s:
+        med, worst = SETUP_HOLD_TARGET_PS
+        if s["median"] > med or s["worst"] > worst:
+            bad.append(f"setup/hold: median {s['median']:.0f} ps (target {med}), worst {s['worst']:.0f} ps "
+                       f"(target {worst}) at {s['worst_at']}")
+    return bad
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("-j", type=int, default=os.cpu_count())
+    ap.add_argument("--no-constraints", action="store_true", help="skip the setup/hold search (slow)")
+    a = ap.parse_args(argv)
+    try:
+        res = validate(a.j, not a.no_constraints)
+    except BuildError as e:
+        print(f"error: {e}", file=sys.stderr)
+        sys.exit(1)
+    for q, s in res["overall"].items():
+        if s is None:
+            continue
+        unit = "ps" if q == "setup_hold" else ""
+        f = (lambda x: f"{x:.0f} ps") if unit else (lambda x: f"{x:.1%}")
+        print(f"{q:12s} n={s['n']:4d} median {f(s['median'])}  worst {f(s['worst'])} at {s['worst_at']} "
+              f"(ours {s['worst_ours']:.4g}, kit {s['worst_kit']:.4g}); mean signed "
+              f"{s['mean_signed']:+.3g}")
+    print(f"{res['runs']} ngspice runs, {res['seconds']} s")
+    bad = failures(res)
+    for b in bad:
+        print("OUTSIDE TARGET: " + b)
+    sys.exit(1 if bad else 0)
+
+
+if __name__ == "__main__":
+    os.environ["PDK"] = "ihp-sg13g2"
+    os.environ.setdefault("OMP_NUM_THREADS", "1")
+    main(sys.argv[1:])
