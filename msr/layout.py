@@ -45,11 +45,13 @@ def lclayout_netlist(cell, out):
 
 def draw_frozen(cell, src, out_dir):
     """A frozen lclayout result (msr.freeze) drawn by its klayout.db script."""
-    from importlib.machinery import SourceFileLoader
+    import importlib.util
     script = cell_dir(cell) / src["frozen"]
     raw = out_dir / f"{cell}.gds"
     try:
-        mod = SourceFileLoader(f"{cell}_raw", str(script)).load_module()
+        spec = importlib.util.spec_from_file_location(f"{cell}_raw", script)
+        mod = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(mod)
         mod.draw(raw)
     except Exception as e:
         raise BuildError(script, f"cannot draw the frozen layout: {e}")
