@@ -65,3 +65,8 @@ lef: venv
 
 datasheet: lef
 	$(PY) -m msr.datasheet -j $(JOBS) $(CELLS)
+
+# Liberty, one file per corner in lib/, from ngspice on the extracted netlists (msr.characterise)
+liberty: extract
+	$(PY) -m msr.characterise -j $(JOBS)
+.PHONY: liberty

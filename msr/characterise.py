@@ -9,12 +9,13 @@ sg13g2_stdcell_typ_1p20V_25C.lib). Netlists: build/<cell>/extract/<cell>.pex.spi
 R and C), pins and directions from cells/<cell>/<cell>.spice, behaviour from
 cells/<cell>/<cell>.char.json (msr.char.model), area from cells/<cell>/<cell>.lef.
 
-One job per (cell, corner) runs in parallel over processes with a progress line each.
-A job is two ngspice runs: the NLDM tables (one instance per load, a .control loop over
-the slews, every arc of the cell in one stimulus walk; a third run only if an output has
-not settled within the step) and the leakage states (all in one operating point).
-Sequential cells add the setup/hold search runs (msr.char.sim.constraints).
-Per-job data is kept in build/char/<corner>/<cell>.json.
+Every (cell, corner) splits into independent jobs that run in parallel over processes, each
+with a progress line: the NLDM tables (one ngspice run: an instance per load, the slews as
+successive transients with `alter` of the PWL sources, every arc of the cell in one stimulus
+walk; a slew row whose outputs have not settled within the walk's step runs again with a
+longer step), the leakage (one operating-point run, an instance per state), and for
+sequential cells every point of the setup/hold tables (msr.char.sim.constraint_point).
+Per-cell data is kept in build/char/<corner>/<cell>.json.
 """
 import argparse
 import json
@@ -46,8 +47,26 @@ def lef_area(lef, cell):
     return round(float(m.group(1)) * float(m.group(2)), 6)
 
 
+def ensure_extracted(cell):
+    """build/<cell>/extract/<cell>.pex.spice, made (msr.lef.ensure_gds, msr.extract) when it is
+    missing or older than the layout; one process builds while concurrent ones wait."""
+    import fcntl
+    from msr import extract, lef
+    gds = lef.ensure_gds(cell)
+    net = BUILD / cell / "extract" / f"{cell}.pex.spice"
+    if net.exists() and net.stat().st_mtime >= gds.stat().st_mtime:
+        return net
+    with open(BUILD / cell / ".extract.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not net.exists() or net.stat().st_mtime < gds.stat().st_mtime:
+            extract.extract_cell(cell)
+    return net
+
+
 def library_cell(cell, netlist_root=None):
-    """Model of a library cell on its extracted netlist."""
+    """Model of a library cell on its extracted netlist (default: build/, made if missing)."""
+    if netlist_root is None:
+        ensure_extracted(cell)
     root = Path(netlist_root) if netlist_root else BUILD
     net = root / cell / "extract" / f"{cell}.pex.spice"
     if not net.exists():

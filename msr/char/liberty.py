@@ -270,9 +270,11 @@ def flatten(path):
             out.append((key, s))
 
     def walk(g, prefix):
-        seen = {}
+        seen, seen_attr = {}, {}
         for a in g.attributes:
-            key = f"{prefix}/{a.name}"
+            n = seen_attr.get(a.name, 0)          # repeated attributes: voltage_map (VDD ...), (VSS ...)
+            seen_attr[a.name] = n + 1
+            key = f"{prefix}/{a.name}" + (f"@{n}" if n else "")
             vals = a.value if isinstance(a.value, list) else [a.value]
             for r, v in enumerate(vals):
                 add(f"{key}#{r}" if len(vals) > 1 else key, v)

@@ -397,36 +397,82 @@ class Walk:
         return [self.init[pin]] + [v[pin] for _, v, _ in self.steps]
 
 
-def plan_walk(cell, arcs):
-    """Visit every arc once: from where we are, go the shortest way to the next arc's start."""
-    v, s = initial_state(cell)
-    walk = Walk(dict(v), dict(s), [], {})
-    todo = list(range(len(arcs)))
-    while todo:
+def plan_walk(cell, arcs, exhaustive_max=7):
+    """Visit every arc once, in the order that needs the fewest steps (every order tried when
+    there are at most `exhaustive_max` distinct arc edges, else nearest-first)."""
+    v0, s0 = initial_state(cell)
+    edges = []                       # distinct (pin, in_edge, side, state): one step shows them all
+    for i, a in enumerate(arcs):
+        key = (a.pin, a.in_edge, a.side, a.state)
+        for e in edges:
+            if e[0] == key:
+                e[1].append(i)
+                break
+        else:
+            edges.append((key, [i]))
+
+    def goal(key):
+        pin, in_edge, side, state = key
+        pre = {**side, pin: 1 if in_edge == "fall" else 0}
+        return lambda vv, ss: vv == pre and all(ss.get(k) == x for k, x in state.items())
+
+    def fire(v, s, key):
+        nv = {**v, key[0]: 1 - v[key[0]]}
+        return nv, cell.eval_outputs(nv, v, s)
+
+    memo = {}
+
+    def path(v, s, e):
+        k = (_key(v, s), e)
+        if k not in memo:
+            memo[k] = _path(cell, (v, s), goal(edges[e][0]))
+        return memo[k]
+
+    def cost(order):
+        v, s, n = v0, s0, 0
+        for e in order:
+            p = path(v, s, e)
+            if p is None:
+                return None
+            if p:
+                v, s = p[-1][1], p[-1][2]
+            v, s = fire(v, s, edges[e][0])
+            n += len(p) + 1
+        return n
+
+    if len(edges) <= exhaustive_max:
         best = None
-        for i in todo:
-            a = arcs[i]
-            pre = {**a.side, a.pin: 1 if a.in_edge == "fall" else 0}
-            path = _path(cell, (v, s), lambda vv, ss, pre=pre, a=a:
-                         vv == pre and all(ss.get(k) == x for k, x in a.state.items()))
-            if path is not None and (best is None or len(path) < len(best[1])):
-                best = (i, path)
+        for order in itertools.permutations(range(len(edges))):
+            c = cost(order)
+            if c is not None and (best is None or c < best[0]):
+                best = (c, order)
         if best is None:
-            raise BuildError(cell.netlist, f"{cell.name}: arc {arcs[todo[0]]} is not reachable")
-        i, path = best
-        walk.steps += path
-        if path:
-            v, s = path[-1][1], path[-1][2]
-        a = arcs[i]
-        nv = {**v, a.pin: 1 - v[a.pin]}
-        ns = cell.eval_outputs(nv, v, s)
-        walk.steps.append((a.pin, nv, ns))
-        for j in list(todo):     # arcs that the same edge from the same state also shows
-            b = arcs[j]
-            if (b.pin, b.in_edge, b.side, b.state) == (a.pin, a.in_edge, a.side, a.state):
-                walk.arc_steps[j] = len(walk.steps) - 1
-                todo.remove(j)
-        v, s = nv, ns
+            raise BuildError(cell.netlist, f"{cell.name}: no walk visits every arc")
+        order = best[1]
+    else:                            # nearest first
+        order, v, s, todo = [], v0, s0, list(range(len(edges)))
+        while todo:
+            cands = [(len(p), e) for e in todo if (p := path(v, s, e)) is not None]
+            if not cands:
+                raise BuildError(cell.netlist, f"{cell.name}: arc {edges[todo[0]][0]} is not reachable")
+            e = min(cands)[1]
+            p = path(v, s, e)
+            if p:
+                v, s = p[-1][1], p[-1][2]
+            v, s = fire(v, s, edges[e][0])
+            order.append(e)
+            todo.remove(e)
+    walk = Walk(dict(v0), dict(s0), [], {})
+    v, s = v0, s0
+    for e in order:
+        p = path(v, s, e)
+        walk.steps += p
+        if p:
+            v, s = p[-1][1], p[-1][2]
+        v, s = fire(v, s, edges[e][0])
+        walk.steps.append((edges[e][0][0], v, s))
+        for i in edges[e][1]:
+            walk.arc_steps[i] = len(walk.steps) - 1
     return walk
 
 

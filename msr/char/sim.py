@@ -33,7 +33,7 @@ SLEWS_NS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
 LOADS_PF = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
 CONSTRAINT_SLEWS_NS = [0.0186, 0.51636, 1.263, 2.5074]
 SLEW_LO, SLEW_HI = 0.2, 0.8
-STEP0_NS = 12.0          # first guess of the walk's step; x1.5 until every output settles
+STEP0_NS = 16.0          # first guess of the walk's step after the input ramp; x1.5 until settled
 SETTLE_FRAC = 0.02       # an output must be within 2 % of VDD of its rail at the step's end
 TMAX_PS = 1000           # ngspice's largest time step; accuracy comes from the tolerances below
 LEAK_HOLD_US = 10.0      # transient leakage (flip-flop state): hold this long, average the last 20 %
@@ -155,57 +155,70 @@ def _integ(t, y, a, b):
 
 # ---------------------------------------------------------------- delay, transition, energy, capacitance
 
+def row_step(i):
+    """First guess of the walk's step for slew row i: the ramp plus STEP0_NS."""
+    return STEP0_NS + ramp_ns(SLEWS_NS[i])
+
+
 def tables(bench, arcs, walk, rows=None):
     """NLDM tables for every arc, and input capacitances, for the slew rows `rows` (default all;
-    rows not run are None); adapts the step until every output settles."""
+    rows not run are None). A row whose outputs have not settled by the end of every step is
+    run again with a 1.5x longer step (only that row)."""
     rows = list(range(len(SLEWS_NS))) if rows is None else list(rows)
-    step = STEP0_NS
-    while True:
-        res = _tables_run(bench, arcs, walk, step, rows)
+    steps = {i: row_step(i) for i in rows}
+    done = []
+    while steps:
+        res, failed = _tables_run(bench, arcs, walk, steps)
         if res is not None:
-            return res
-        step *= 1.5
-        if step > 1000:
+            done.append(res)
+        steps = {i: steps[i] * 1.5 for i in failed}
+        if any(v > 1000 for v in steps.values()):
             raise BuildError(bench.work, f"{bench.cell.name}: outputs do not settle within 1 us steps")
+    return merge_tables(done, complete=False) if len(done) > 1 else done[0]
 
 
-def _tables_run(bench, arcs, walk, step, rows):
-    """One circuit with an instance per load; a .control loop re-runs it for every slew
-    (alterparam on the ramp time), all plots appended to one raw file."""
+def _tables_run(bench, arcs, walk, steps):
+    """One circuit with an instance per load; the transients for the slew rows of `steps`
+    ({row: step ns}) follow one another in one ngspice run (alter of the PWL sources between
+    them), all plots appended to one raw file. Returns (results of the rows that settled,
+    rows that did not)."""
     cell, vdd = bench.cell, bench.corner.vdd
     nS, nL = len(SLEWS_NS), len(LOADS_PF)
+    rows = sorted(steps)
     t0 = 0.2                       # ns before the first step (initial operating point settles)
-    tstop = t0 + (len(walk.steps) + 1) * step
+    tstop = {i: t0 + (len(walk.steps) + 1) * steps[i] for i in rows}
     lines = bench.header("NLDM tables, one instance per load, a run per slew (alter of the PWL sources)")
     saves = []
     for j, c in enumerate(LOADS_PF):
-        src = {p: walk_pwl(walk.levels(p), vdd, step, t0, ramp_ns(SLEWS_NS[rows[0]])) for p in cell.inputs}
+        src = {p: walk_pwl(walk.levels(p), vdd, steps[rows[0]], t0, ramp_ns(SLEWS_NS[rows[0]]))
+               for p in cell.inputs}
         lines += bench.instance(j, src, loads={o: c for o in cell.outputs})
         saves += [f"v({o.lower()}_{j})" for o in cell.outputs]
         for pin in [*cell.pg_pins, *cell.inputs]:
             meter, vec = bench.charge_meter(f"V{pin}_{j}")
             lines += meter
             saves.append(vec)
-    name = f"tables_{''.join(map(str, rows))}_{step:g}ns"
+    name = "tables_" + "_".join(f"{i}s{steps[i]:.3g}" for i in rows)
     (bench.work / f"{name}.raw").unlink(missing_ok=True)
     loop = ["set appendwrite"]
     for n, i in enumerate(rows):
-        s = SLEWS_NS[i]
         if n:
-            loop += [alter_pwl(f"V{p}_{j}", walk_points(walk.levels(p), vdd, step, t0, ramp_ns(s)))
+            loop += [alter_pwl(f"V{p}_{j}", walk_points(walk.levels(p), vdd, steps[i], t0,
+                                                        ramp_ns(SLEWS_NS[i])))
                      for j in range(nL) for p in cell.inputs]
-        loop += [f"tran 10p {tstop:g}n 0 {TMAX_PS}p", f"write {name}.raw " + " ".join(saves)]
+        loop += [f"tran 10p {tstop[i]:g}n 0 {TMAX_PS}p", f"write {name}.raw " + " ".join(saves)]
     plots = bench.run(name, lines, "\n".join(loop), None)
     if len(plots) != len(rows):
         raise BuildError(bench.work / f"{name}.log", f"expected {len(rows)} plots, got {len(plots)}")
     plots = dict(zip(rows, plots))
 
-    def window(si):                # step si (0-based): its edge starts at t0 + (si+1)*step
-        a = (t0 + (si + 1) * step) * 1e-9
-        return a, a + step * 1e-9
+    def window(i, si):             # row i, step si (0-based): its edge starts at t0 + (si+1)*step
+        a = (t0 + (si + 1) * steps[i]) * 1e-9
+        return a, a + steps[i] * 1e-9
 
     # every driven output must settle by the end of every step
-    for raw in plots.values():
+    failed = set()
+    for i, raw in plots.items():
         t = raw["time"]
         for j in range(nL):
             for o in cell.outputs:
@@ -213,18 +226,21 @@ def _tables_run(bench, arcs, walk, step, rows):
                 for si, (_, vec, st) in enumerate(walk.steps):
                     if st.get(o) is None or not cell.driven(o, vec, st):
                         continue
-                    _, b = window(si)
+                    _, b = window(i, si)
                     if abs(np.interp(b - 1e-12, t, v) - st[o] * vdd) > SETTLE_FRAC * vdd:
-                        return None
+                        failed.add(i)
+    rows = [i for i in rows if i not in failed]
+    if not rows:
+        return None, sorted(failed)
 
     out = []
     for ai, arc in enumerate(arcs):
         si = walk.arc_steps[ai]
-        a, b = window(si)
         same = [x for x in range(len(arcs)) if walk.arc_steps[x] == si]
         first = ai == min(same)
         delay, trans, energy = (np.full((nS, nL), np.nan) for _ in range(3))
         for i in rows:
+            a, b = window(i, si)
             s = SLEWS_NS[i]
             raw = plots[i]
             t = raw["time"]
@@ -251,15 +267,15 @@ def _tables_run(bench, arcs, walk, step, rows):
 
     caps = {p: {"rise": [], "fall": []} for p in cell.inputs}
     for si, (p, vec, _) in enumerate(walk.steps):
-        a, _ = window(si)
         edge = "rise" if vec[p] else "fall"
         for i in rows:
+            a, _ = window(i, si)
             s = SLEWS_NS[i]
             raw = plots[i]
             for j in range(nL):
                 q = _charge(raw, f"v{p.lower()}_{j}", a, a + 0.5 * ramp_ns(s) * 1e-9)
                 caps[p][edge].append(abs(q) / (0.5 * vdd) * 1e12)     # pF
-    return {"arcs": out, "caps": caps, "step_ns": step}
+    return {"arcs": out, "caps": caps, "step_ns": {i: steps[i] for i in rows}}, sorted(failed)
 
 
 def _rows(a):
@@ -267,9 +283,9 @@ def _rows(a):
     return [None if np.isnan(r).all() else [float(x) for x in r] for r in a]
 
 
-def merge_tables(parts):
-    """Combine table results of runs over disjoint slew rows."""
-    out = {"arcs": [], "caps": {}, "step_ns": max(p["step_ns"] for p in parts)}
+def merge_tables(parts, complete=True):
+    """Combine table results of runs over disjoint slew rows (complete: every row must be there)."""
+    out = {"arcs": [], "caps": {}, "step_ns": {i: v for p in parts for i, v in p["step_ns"].items()}}
     for k, arc in enumerate(parts[0]["arcs"]):
         m = dict(arc)
         for q in ("delay", "transition", "energy_pj"):
@@ -277,7 +293,7 @@ def merge_tables(parts):
                 continue
             rows = [next((p["arcs"][k][q][i] for p in parts if p["arcs"][k][q][i] is not None), None)
                     for i in range(len(SLEWS_NS))]
-            if any(r is None for r in rows):
+            if complete and any(r is None for r in rows):
                 raise BuildError(parts[0].get("work", "tables"), f"slew rows missing in {arc['pin']}->{arc['out']}")
             m[q] = rows
         out["arcs"].append(m)
