@@ -147,10 +147,12 @@ def interp_table(lib_text, cell, out_pin, related, table, slew, load):
     pin = next(g for g in c.get_groups("pin") if liberty._unq(g.args[0]) == out_pin)
     t = next(g for g in pin.get_groups("timing") if liberty._unq(g["related_pin"]) == related)
     g = t.get_groups(table)[0]
-    i1 = [float(x) for x in liberty._unq(g["index_1"]).split(",")]
-    i2 = [float(x) for x in liberty._unq(g["index_2"]).split(",")]
+    def floats(v):
+        parts = v if isinstance(v, list) else [v]
+        return [float(x) for p in parts for x in liberty._unq(p).split(",")]
+    i1, i2 = floats(g["index_1"]), floats(g["index_2"])
     rows = g["values"] if isinstance(g["values"], list) else [g["values"]]
-    v = np.array([[float(x) for x in liberty._unq(r).split(",")] for r in rows])
+    v = np.array([floats(r) for r in rows])
     a = int(np.searchsorted(i1, slew) - 1)
     b = int(np.searchsorted(i2, load) - 1)
     wa = (slew - i1[a]) / (i1[a + 1] - i1[a])
@@ -210,6 +212,8 @@ def test_off_grid_point_resimulated_within_10_percent(cell):
     sim_ns = float(m.group(1)) * 1e9
     table = interp_table(lib_path(TYP).read_text(), cell, arc.out, arc.pin, f"cell_{arc.out_edge}",
                          slew, load)
+    (d / "result.txt").write_text(f"{arc.pin} {arc.in_edge} -> {arc.out} {arc.out_edge}: fresh deck "
+                                  f"{sim_ns:.5f} ns, table {table:.5f} ns, {sim_ns / table - 1:+.2%}\n")
     assert abs(sim_ns / table - 1) <= OFF_GRID_TOL, (
         f"{cell} {arc.pin} {arc.in_edge} -> {arc.out} {arc.out_edge}: fresh deck {sim_ns:.4f} ns, "
         f"table {table:.4f} ns")
