@@ -26,4 +26,10 @@
 
 | quantity | tt 1.20 V, 25 C | ss 1.08 V, 125 C |
 |---|---|---|
-| delay, input capacitance, leakage | not characterised | not characterised |
+| delay A -> Y, rise / fall (ps) | 67.1 / 56.4 | 100.2 / 86.4 |
+| delay B -> Y, rise / fall (ps) | 74.4 / 59.8 | 109.8 / 90.6 |
+| input capacitance A (fF) | 2.88 | 2.71 |
+| input capacitance B (fF) | 2.80 | 2.67 |
+| leakage, mean over states (pW) | 38.7 | 241.3 |
+
+Source: tt 1.20 V, 25 C: msr_typ_1p20V_25C.lib; ss 1.08 V, 125 C: msr_slow_1p08V_125C.lib.

@@ -28,4 +28,14 @@
 
 | quantity | tt 1.20 V, 25 C | ss 1.08 V, 125 C |
 |---|---|---|
-| delay, input capacitance, leakage | not characterised | not characterised |
+| delay A -> Y, rise / fall (ps) | 127.8 / 102.3 | 194.5 / 161.9 |
+| delay B -> Y, rise / fall (ps) | 140.3 / 106.5 | 213.1 / 167.4 |
+| delay CLK -> Y, rise / fall (ps) | 118.6 / - | 179.0 / - |
+| delay CLKN -> Y, rise / fall (ps) | - / 93.6 | - / 146.9 |
+| input capacitance A (fF) | 2.86 | 2.70 |
+| input capacitance B (fF) | 2.88 | 2.72 |
+| input capacitance CLK (fF) | 1.58 | 1.54 |
+| input capacitance CLKN (fF) | 1.26 | 1.24 |
+| leakage, mean over states (pW) | 37.6 | 227.3 |
+
+Source: tt 1.20 V, 25 C: msr_typ_1p20V_25C.lib; ss 1.08 V, 125 C: msr_slow_1p08V_125C.lib.

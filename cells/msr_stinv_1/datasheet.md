@@ -25,4 +25,8 @@
 
 | quantity | tt 1.20 V, 25 C | ss 1.08 V, 125 C |
 |---|---|---|
-| delay, input capacitance, leakage | not characterised | not characterised |
+| delay A -> Y, rise / fall (ps) | 113.3 / 94.3 | 170.6 / 145.9 |
+| input capacitance A (fF) | 5.73 | 5.37 |
+| leakage, mean over states (pW) | 67.1 | 511.8 |
+
+Source: tt 1.20 V, 25 C: msr_typ_1p20V_25C.lib; ss 1.08 V, 125 C: msr_slow_1p08V_125C.lib.
