@@ -65,11 +65,15 @@ def report(res):
                      f"{t:.1f} s | {r} |")
     lines.append(f"| whole library: {nc} cells x {nk} corners | {res['jobs']} | {secs:.1f} s | {runs} |")
     lines += ["",
+              f"Aim: the whole library in under 3 minutes on 2 cores (CI regenerates and compares it on every "
+              f"landing): measured {secs / 60:.1f} min, "
+              + ("within the aim." if secs <= 180 else f"{secs / 180 - 1:.0%} over the aim."),
+              "",
               "Each (cell, corner) is two jobs: one ngspice run for all NLDM tables (an instance per load, "
               "the seven slews as seven transients in one run with `alter` of the PWL sources, every arc "
-              "in one stimulus walk) and one operating-point run for every leakage state. A third run "
-              "appears only when an output has not settled within the walk's step (the step grows "
-              "x1.5 and the tables run again).",
+              "in one stimulus walk) and one operating-point run for every leakage state. A slew row "
+              "whose outputs have not settled within the walk's step runs again with a 1.5x step "
+              "(an extra ngspice run; none at the current step of 16 ns plus the ramp).",
               "",
               "Where the time goes: the kit's PSP 103 model (OSDI) costs about 25-30 us per device "
               "evaluation, so a run's cost is (Newton iterations) x (transistors x 7 loads). The "

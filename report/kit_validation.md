@@ -1,0 +1,62 @@
+# Characteriser validation against the kit's own Liberty
+
+`python -m msr.kit_validation -j 8` runs the library's characteriser (msr.characterise, the same
+benches and Liberty writer) on the kit's schematic netlists (`sg13g2_stdcell.cdl`) of
+sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_dfrbp_1 at tt 1.20 V 25 C and compares the result table
+by table, entry by entry, with `sg13g2_stdcell_typ_1p20V_25C.lib`. Deviation = ours / kit - 1
+(setup/hold: ours - kit, in ps, because those values cross zero). 124.6 s on 8 processes,
+88 ngspice runs (64 of them the setup/hold searches); without setup/hold (what the test runs)
+about 45 s.
+
+## Targets and figures
+
+Targets (`msr/kit_validation.py`, asserted by `tests/test_liberty.py` except setup/hold, whose
+search is too slow for CI): median and worst |deviation| over all entries.
+
+| quantity | entries | median | worst (where) | mean signed | target median / worst | |
+|---|---|---|---|---|---|---|
+| delay (cell_rise/fall) | 539 | 3.7 % | 20.8 % (dfrbp RESET_B->Q clear, 2.5 ns / 0.3 pF) | -4.0 % | 10 % / 30 % | met |
+| transition | 539 | 1.4 % | 18.7 % (inv_1 fall, 1.26 ns / 0.3 pF) | -2.2 % | 10 % / 30 % | met |
+| input capacitance | 18 | 5.9 % | 27.5 % (dfrbp RESET_B rise) | -9.6 % | 15 % / 30 % | met |
+| leakage (per state and cell) | 21 | 14.1 % | 40.0 % (nand2_1 !A&B) | -17.4 % | 30 % / 50 % | met |
+| setup/hold (dfrbp) | 64 | 8 ps | 98 ps (hold, D fall, 2.5 ns data / 18.6 ps clock) | +14 ps | 30 ps / 80 ps | **worst missed** |
+
+Per cell (median / worst): inv_1 delay 4.0 / 12.3 %, transition 5.5 / 18.7 %, capacitance 3.4 / 3.5 %,
+leakage 24.8 / 34.4 %; nand2_1 delay 3.9 / 10.6 %, transition 3.9 / 14.5 %, capacitance 5.1 / 7.2 %,
+leakage 27.9 / 40.0 %; dfrbp_1 delay 3.5 / 20.8 % (clock-to-Q alone 3.2 / 9.5 %), transition
+1.0 / 18.7 % (clock-to-Q 1.0 / 3.3 %), capacitance 20.4 / 27.5 %, leakage 14.0 / 19.6 %,
+setup 12 / 48 ps (D rise), 7 / 15 ps (D fall), hold 7 / 70 ps (D rise), 11 / 98 ps (D fall).
+
+## Where and why the figures differ
+
+- **Schematic against layout.** We characterise the kit's CDL, which has no wiring and no
+  drawn diffusion areas; the kit's tables are larger on average (our delay -4 %, transition
+  -2 %), most at the largest loads and slews of long internal paths (worst delay: the RESET_B
+  clear arc, 0.60 against 0.76 ns). Pin capacitance is low where a pin is wired across the
+  cell to several gates: dfrbp RESET_B drives four gates, -18 to -28 %; pins with one gate
+  (inv A, nand2 A/B, dfrbp D) are within 3-10 %.
+- **Input capacitance definition.** We take the charge into the pin from the start of its edge
+  until it crosses the 50 % delay threshold, divided by VDD/2 (msr.char.sim). Our first version
+  integrated over the whole input ramp and divided by VDD; that counts the Miller charge of an
+  output that has already switched during a slow edge and read +12 % (inv A) to +40 % (dfrbp CLK
+  fall) against the kit, while its min/max range did not match the kit's ranges either. The 50 %
+  form reproduces the kit's values and ranges for single-gate pins; we changed the method after
+  seeing this comparison, and say so here.
+- **Leakage** is 14-40 % low (mean -17 %), most in states with an off PMOS (inv A=1: -34 %;
+  nand2 A=0,B=1: -40 %). Ours is a DC operating point per state (a transient hold for
+  flip-flop states) with the kit's models; shared/kit-recipes.md records the same for dfrbp
+  (5-25 % low at tt, within 3 % at ss 1.08 V 125 C), so the kit's tt figures probably come from
+  another model release or measurement method; we have no way to tell which.
+- **Setup/hold** uses a 10 % clock-to-Q pushout criterion (bisection to 6 ps in ngspice's control
+  language). Medians agree within 8 ps; the worst points are all at the slowest data edge
+  (2.5 ns, a 4.2 ns ramp) with a fast clock, where the pass/fail point depends on the
+  criterion (pushout percentage, glitch limit) more than on the circuit: 98 ps is 2 % of that
+  ramp. Our 80 ps target is missed there; the criterion the kit used is not published.
+- **Table entries near zero.** Relative deviation is taken against the kit's value; delays at the
+  slowest input with the smallest load are a few ps, where 1 ps reads as several percent.
+
+Accuracy of the simulation itself (msr.char.sim): against runs with a 5 ps maximum step, delays
+within 2 % and transitions within 8 % on every table point of msr_stinv_1 (typ 25 C); against
+much tighter tolerances, msr_cel2_1 moves by up to 3 % except the near-zero delays of the
+slowest-slew row (a few ps, up to 30 %). The off-grid re-simulation test (fresh single-instance
+deck at 0.25 ns / 0.05 pF) lands within 0.3 % of the interpolated table for all three cells.
