@@ -231,3 +231,30 @@ def test_kit_cells_within_validation_targets():
         assert s["n"] >= {"delay": 300, "transition": 300, "capacitance": 9, "leakage": 10}[q], q
         assert s["median"] <= med, f"{q}: median {s['median']:.1%} > {med:.0%}"
         assert s["worst"] <= worst, f"{q}: worst {s['worst']:.1%} > {worst:.0%} at {s['worst_at']}"
+
+
+def test_backup_power_pin_is_data_and_opensta_reads_it():
+    """A VDDAO backup supply is one more entry in a cell description's pg_pins: the writer gives
+    it a voltage_map and a pg_pin with pg_type backup_power, and OpenSTA reads that with the kit's
+    library and no warnings (placeholder tables: this checks the form, not the numbers)."""
+    cell = model.load_cell("msr_cel2_1", ROOT / "cells" / "msr_cel2_1" / "msr_cel2_1.spice", area=1.0)
+    cell.pg_pins = {"VDD": "primary_power", "VSS": "primary_ground", "VDDAO": "backup_power"}
+    n = len(liberty.SLEWS_NS)
+    tab = [[0.1] * len(liberty.LOADS_PF) for _ in range(n)]
+    arcs = [{"pin": a.pin, "in_edge": a.in_edge, "out": a.out, "out_edge": a.out_edge, "kind": a.kind,
+             "delay": tab, "transition": tab, "energy_pj": tab} for a in model.find_arcs(cell)]
+    data = {"arcs": arcs, "caps": {p: {"rise": [0.002], "fall": [0.002]} for p in cell.inputs},
+            "leakage": [{"when": liberty.when_string(cell, v, s), "power_pw": 1.0}
+                        for v, s in model.leakage_states(cell)], "constraints": []}
+    text = liberty.library_text("msr_backup_test", LIB_CORNERS[TYP], [(cell, data)])
+    assert "voltage_map (VDDAO, 1.2);" in text
+    assert re.search(r"pg_pin \(VDDAO\) \{\s+pg_type : backup_power;", text)
+    d = work("backup")
+    (d / "backup.lib").write_text(text)
+    (d / "sta.tcl").write_text(f"read_liberty {KIT_LIB}\nread_liberty {d / 'backup.lib'}\n"
+                               "report_lib_cell msr_backup_test/msr_cel2_1\nexit\n")
+    p = subprocess.run(["sta", "-no_init", "-exit", str(d / "sta.tcl")], capture_output=True, text=True,
+                       timeout=120)
+    out = p.stdout + p.stderr
+    assert p.returncode == 0 and not re.search(r"warning|error", out, re.I), out
+    assert re.search(r"^\s*VDDAO power", out, re.M), out

@@ -57,6 +57,7 @@ setup 12 / 48 ps (D rise), 7 / 15 ps (D fall), hold 7 / 70 ps (D rise), 11 / 98 
 
 Accuracy of the simulation itself (msr.char.sim): against runs with a 5 ps maximum step, delays
 within 2 % and transitions within 8 % on every table point of msr_stinv_1 (typ 25 C); against
-much tighter tolerances, msr_cel2_1 moves by up to 3 % except the near-zero delays of the
-slowest-slew row (a few ps, up to 30 %). The off-grid re-simulation test (fresh single-instance
+much tighter tolerances (reltol 3e-5, chgtol 1e-16), msr_cel2_1 moves by at most 3 % (delay) and
+6 % (transition) up to the 0.64 ns slew row, 9 % at 1.26 ns, and up to 30 % for the near-zero
+delays (a few ps) of the 2.5 ns row. The off-grid re-simulation test (fresh single-instance
 deck at 0.25 ns / 0.05 pF) lands within 0.3 % of the interpolated table for all three cells.
