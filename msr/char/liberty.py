@@ -9,7 +9,6 @@ Added to the kit's form: voltage_map and pg_pin groups (VDD primary_power, VSS
 primary_ground, VDDAO backup_power where a cell has it) with related_power_pin /
 related_ground_pin on signal pins, and statetable groups for the held (C-element) outputs.
 """
-import math
 import re
 
 from msr.char.sim import CONSTRAINT_SLEWS_NS, LOADS_PF, SLEWS_NS

@@ -19,7 +19,6 @@ instance. Measurement conventions follow the kit's Liberty header:
     output) in the DC operating point of each reachable state; cells with flip-flop state
     are walked into each state by a transient and held there instead.
 """
-import math
 from dataclasses import dataclass
 
 import numpy as np
