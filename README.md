@@ -20,6 +20,18 @@ OpenSTA are used where the machine has them. The Makefile sets `PDK=ihp-sg13g2` 
   pins klayout 0.29.12, while the kit's decks run on the machine's KLayout 0.30.
 - `lclayout`'s internal LVS is not used for sign-off: only the kit's DRC and LVS count.
 
+## What `make all` makes
+tech check (report/tech_check.md), layout and sign-off of every cell (report/signoff.md: kit DRC,
+kit LVS, Magic extraction, extracted-netlist simulation against the Verilog, XOR against the kit's
+cells, abutment array), LEF (cells/<cell>/<cell>.lef), Liberty at every corner (lib/, from ngspice on
+the extracted netlists; hot point 150 C, set in msr/corners.py), datasheets (cells/<cell>/datasheet.md)
+and the template picture (build/template/template.png). Single steps: `make layout drc lvs extract
+sim xor abut lef liberty datasheet`.
+
+Cell layouts come from LibreCell's lclayout; its router does not give the same wiring twice, so the
+chosen run of each cell is kept as a klayout.db script (cells/<cell>/<cell>_raw.py, FINISHING.md
+says why) and finished by msr/finish.py. `python -m msr.freeze CELL` records a new lclayout run.
+
 ## Layout of the repository
 See shared/design.md for the folder layout; docs/template.md fixes the cell template; tech/ holds the
 lclayout technology file; msr/ is the build (one module per step: layout, finish, drc, lvs, extract,
