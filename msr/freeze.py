@@ -11,10 +11,8 @@ import klayout.db as db
 
 from .common import BUILD, CELLS, write_atomic
 
-HEADER = '''"""{cell}: lclayout's routed layout (gate pitch {pitch} nm), frozen by msr.freeze as klayout.db source.
+HEADER = '''"""{cell}: lclayout's routed layout (gate pitch {pitch} nm), frozen by msr.freeze: the shapes msr.freeze.draw writes with klayout.db.
 Regenerate with `python -m msr.freeze {cell}` after an lclayout run; FINISHING.md says why it is frozen."""
-import klayout.db as db
-
 SHAPES = {{
 '''
 
@@ -31,25 +29,24 @@ def freeze(cell, pitch, lclayout_s):
         texts = [(s.text.string, s.text.x, s.text.y) for s in top.shapes(li).each() if s.is_text()]
         if polys or texts:
             out.append(f"    ({info.layer}, {info.datatype}): ({polys!r}, {texts!r}),\n")
-    out.append('''}
+    out.append('}\n')
+    out.insert(1, "")
+    text = "".join(out).replace('\nSHAPES = {', f'\nCELL = "{cell}"\nLCLAYOUT_S = {lclayout_s}  # lclayout wall time of the frozen run\n\nSHAPES = {{', 1)
+    write_atomic(CELLS / cell / f"{cell}_raw.py", text)
 
 
-def draw(path):
-    """Write the unfinished layout to `path` (GDS, 1 nm database unit)."""
+def draw(frozen, path):
+    """Write a frozen module's unfinished layout to `path` (GDS, 1 nm database unit)."""
     ly = db.Layout()
     ly.dbu = 0.001
-    top = ly.create_cell(CELL)
-    for (layer, datatype), (polys, texts) in SHAPES.items():
+    top = ly.create_cell(frozen.CELL)
+    for (layer, datatype), (polys, texts) in frozen.SHAPES.items():
         shapes = top.shapes(ly.layer(layer, datatype))
         for pts in polys:
             shapes.insert(db.Polygon([db.Point(x, y) for x, y in pts]))
         for s, x, y in texts:
             shapes.insert(db.Text(s, db.Trans(x, y)))
     ly.write(str(path))
-''')
-    out.insert(1, "")
-    text = "".join(out).replace('import klayout.db as db\n', f'import klayout.db as db\n\nCELL = "{cell}"\nLCLAYOUT_S = {lclayout_s}  # lclayout wall time of the frozen run\n', 1)
-    write_atomic(CELLS / cell / f"{cell}_raw.py", text)
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ import time
 from pathlib import Path
 
 from .common import BuildError, ROOT, build_dir, cell_dir, main_over_cells, tool_env, write_atomic
-from . import finish
+from . import finish, freeze
 
 TECH = ROOT / "tech" / "sg13g2_lclayout.py"
 LCLAYOUT = ROOT / ".venv" / "bin" / "lclayout"
@@ -52,7 +52,7 @@ def draw_frozen(cell, src, out_dir):
         spec = importlib.util.spec_from_file_location(f"{cell}_raw", script)
         mod = importlib.util.module_from_spec(spec)
         spec.loader.exec_module(mod)
-        mod.draw(raw)
+        freeze.draw(mod, raw)
     except Exception as e:
         raise BuildError(script, f"cannot draw the frozen layout: {e}")
     return raw, mod.LCLAYOUT_S, src

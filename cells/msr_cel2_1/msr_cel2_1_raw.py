@@ -1,7 +1,5 @@
-"""msr_cel2_1: lclayout's routed layout (gate pitch 840 nm), frozen by msr.freeze as klayout.db source.
+"""msr_cel2_1: lclayout's routed layout (gate pitch 840 nm), frozen by msr.freeze: the shapes msr.freeze.draw writes with klayout.db.
 Regenerate with `python -m msr.freeze msr_cel2_1` after an lclayout run; FINISHING.md says why it is frozen."""
-import klayout.db as db
-
 CELL = "msr_cel2_1"
 LCLAYOUT_S = 4.6  # lclayout wall time of the frozen run
 
@@ -15,17 +13,3 @@ SHAPES = {
     (8, 2): ([[(0, -220), (0, 220), (2520, 220), (2520, -220)], [(0, 3560), (0, 4000), (2520, 4000), (2520, 3560)], [(290, 850), (290, 2580), (550, 2580), (550, 850)], [(1130, 1880), (1130, 2140), (1390, 2140), (1390, 1880)], [(1550, 1400), (1550, 1660), (1810, 1660), (1810, 1400)]], []),
     (189, 4): ([[(0, 0), (0, 3780), (2520, 3780), (2520, 0)]], []),
 }
-
-
-def draw(path):
-    """Write the unfinished layout to `path` (GDS, 1 nm database unit)."""
-    ly = db.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell(CELL)
-    for (layer, datatype), (polys, texts) in SHAPES.items():
-        shapes = top.shapes(ly.layer(layer, datatype))
-        for pts in polys:
-            shapes.insert(db.Polygon([db.Point(x, y) for x, y in pts]))
-        for s, x, y in texts:
-            shapes.insert(db.Text(s, db.Trans(x, y)))
-    ly.write(str(path))

@@ -1,7 +1,5 @@
-"""msr_cgcel2_1: lclayout's routed layout (gate pitch 840 nm), frozen by msr.freeze as klayout.db source.
+"""msr_cgcel2_1: lclayout's routed layout (gate pitch 840 nm), frozen by msr.freeze: the shapes msr.freeze.draw writes with klayout.db.
 Regenerate with `python -m msr.freeze msr_cgcel2_1` after an lclayout run; FINISHING.md says why it is frozen."""
-import klayout.db as db
-
 CELL = "msr_cgcel2_1"
 LCLAYOUT_S = 7.2  # lclayout wall time of the frozen run
 
@@ -16,16 +14,3 @@ SHAPES = {
     (189, 4): ([[(0, 0), (0, 3780), (3360, 3780), (3360, 0)]], []),
 }
 
-
-def draw(path):
-    """Write the unfinished layout to `path` (GDS, 1 nm database unit)."""
-    ly = db.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell(CELL)
-    for (layer, datatype), (polys, texts) in SHAPES.items():
-        shapes = top.shapes(ly.layer(layer, datatype))
-        for pts in polys:
-            shapes.insert(db.Polygon([db.Point(x, y) for x, y in pts]))
-        for s, x, y in texts:
-            shapes.insert(db.Text(s, db.Trans(x, y)))
-    ly.write(str(path))
