@@ -29,6 +29,16 @@ class BuildError(Exception):
         return (BuildError, (self.path, self.what))
 
 
+class Result:
+    """A step's verdict for one cell: .ok, and the line printed for it."""
+
+    def __init__(self, ok, text):
+        self.ok, self.text = ok, text
+
+    def __repr__(self):
+        return self.text
+
+
 def tool_env():
     """Environment for the kit's tools: the project sets PDK itself ($PDK is sky130A here)."""
     env = dict(os.environ)

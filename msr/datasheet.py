@@ -18,7 +18,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import lef
-from .common import BUILD, KIT, KIT_STDCELL, ROOT, BuildError, build_dir, cell_dir, main_over_cells, write_atomic
+from .common import Result, BUILD, KIT, KIT_STDCELL, ROOT, BuildError, build_dir, cell_dir, main_over_cells, write_atomic
 from .specify_check import lib_cell, lib_files, parsed_lib, specify_arcs
 
 PEERS = {"msr_cel2_1": "sg13g2_nand2_1", "msr_cgcel2_1": "sg13g2_nand2_1", "msr_stinv_1": "sg13g2_inv_1",
@@ -350,14 +350,6 @@ def datasheet_md(cell, libs=None):
         src = [f"{l}: {char[l]['lib']}" for l in labels if char[l]]
         lines += ["", "Source: " + "; ".join(src) + "."]
     return "\n".join(lines) + "\n"
-
-
-class Result:
-    def __init__(self, ok, text):
-        self.ok, self.text = ok, text
-
-    def __repr__(self):
-        return self.text
 
 
 def build_pictures(cell):

@@ -13,7 +13,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from .common import BuildError, ROOT, build_dir, cell_dir, main_over_cells, tool_env, write_atomic
+from .common import Result, BuildError, ROOT, build_dir, cell_dir, main_over_cells, tool_env, write_atomic
 from . import finish, freeze
 
 TECH = ROOT / "tech" / "sg13g2_lclayout.py"
@@ -83,14 +83,6 @@ def run_lclayout(cell, tech=TECH, out_dir=None, frozen=True):
     if not raw.exists():
         raise BuildError(out_dir / "lclayout.log", f"lclayout produced no layout for {cell}")
     return raw, dt, src
-
-
-class Result:
-    def __init__(self, ok, text):
-        self.ok, self.text = ok, text
-
-    def __repr__(self):
-        return self.text
 
 
 def build(cell, tech=TECH, out_dir=None):

@@ -20,7 +20,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .common import BUILD, BuildError, build_dir, cell_dir, cell_names, main_over_cells, write_atomic
+from .common import Result, BUILD, BuildError, build_dir, cell_dir, cell_names, main_over_cells, write_atomic
 
 SITE_W, ROW_H = 480, 3780                # nm: CoreSite 0.48 x 3.78
 GRID = 5                                 # nm: MANUFACTURINGGRID 0.005 of sg13g2_tech.lef
@@ -302,14 +302,6 @@ def pins_off_layout(cell, lef_text_, gds):
         if (cell, pin) not in lef:
             problems.append(f"{cell} pin {pin}: labelled in the layout, no PORT in the LEF")
     return problems
-
-
-class Result:
-    def __init__(self, ok, text):
-        self.ok, self.text = ok, text
-
-    def __repr__(self):
-        return self.text
 
 
 def build(cell):

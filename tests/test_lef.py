@@ -5,15 +5,13 @@ import subprocess
 import pytest
 
 from msr import lef
-from msr.common import BUILD, KIT_STDCELL, BuildError, cell_names
+from msr.common import BUILD, KIT_STDCELL, BuildError, cell_names, build_dir
 
 CELLS = cell_names()
 
 
 def work(name):
-    d = BUILD / "tests" / "lef" / name
-    d.mkdir(parents=True, exist_ok=True)
-    return d
+    return build_dir("tests", "lef", name)
 
 
 @pytest.mark.parametrize("cell", CELLS)

@@ -4,7 +4,7 @@ import re
 import pytest
 
 from msr import specify_check as sc
-from msr.common import BUILD, CELLS as CELLS_DIR, KIT_STDCELL, cell_names
+from msr.common import BUILD, CELLS as CELLS_DIR, KIT_STDCELL, cell_names, build_dir
 
 CELLS = cell_names()
 KIT_V = KIT_STDCELL / "verilog" / "sg13g2_stdcell.v"
@@ -26,9 +26,7 @@ ARC_B = 'timing () { related_pin : "B" ; timing_sense : negative_unate ; timing_
 
 
 def work(name):
-    d = BUILD / "tests" / "specify" / name
-    d.mkdir(parents=True, exist_ok=True)
-    return d
+    return build_dir("tests", "specify", name)
 
 
 @pytest.mark.parametrize("cell", CELLS)
