@@ -4,7 +4,7 @@ import re
 import pytest
 
 from msr import specify_check as sc
-from msr.common import BUILD, CELLS as CELLS_DIR, KIT_STDCELL, cell_names, build_dir
+from msr.common import CELLS as CELLS_DIR, KIT_STDCELL, cell_names, build_dir
 
 CELLS = cell_names()
 KIT_V = KIT_STDCELL / "verilog" / "sg13g2_stdcell.v"
