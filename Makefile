@@ -67,9 +67,10 @@ lef: venv
 datasheet: lef
 	$(PY) -m msr.views.datasheet -j $(JOBS) $(CELLS)
 
-# Liberty, one file per corner in lib/, from ngspice on the extracted netlists (msr.char.characterise)
+# Liberty, one file per corner in lib/, from ngspice on the extracted netlists (msr.char.characterise;
+# a cell and corner whose data in build/char/ is newer than its netlist and .char.json is kept)
 liberty: extract
-	$(PY) -m msr.char.characterise -j $(JOBS)
+	$(PY) -m msr.char.characterise -j $(JOBS) --reuse
 .PHONY: liberty
 
 # Pin access at every placement phase (OpenROAD pin_access on the committed LEFs) and the access band

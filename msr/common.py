@@ -83,10 +83,15 @@ def write_atomic(path, text):
     tmp.replace(path)
 
 
+# The cores this process may run on (what `nproc` prints; os.cpu_count() ignores taskset and cgroups'
+# cpusets, and a 2-core CI run with 8 workers per step would thrash).
+NPROC = len(os.sched_getaffinity(0))
+
+
 def parallel(fn, items, jobs=None, label="job"):
     """Run fn over items on `jobs` processes, printing progress; return {item: result}."""
     items = list(items)
-    jobs = jobs or os.cpu_count()
+    jobs = jobs or NPROC
     results, t0 = {}, time.time()
     with cf.ProcessPoolExecutor(max_workers=max(1, min(jobs, len(items) or 1))) as ex:
         futs = {ex.submit(fn, it): it for it in items}
@@ -101,7 +106,7 @@ def main_over_cells(fn, label, argv=None):
     """Command-line entry shared by the per-cell steps: `-j N cell...`; exit 1 if any cell fails."""
     import argparse
     ap = argparse.ArgumentParser()
-    ap.add_argument("-j", type=int, default=os.cpu_count())
+    ap.add_argument("-j", type=int, default=NPROC)
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
     cells = a.cells or cell_names()

@@ -12,7 +12,7 @@ import time
 from msr.signoff import abut, drc, extract, lvs, simcheck, xorcheck
 
 from msr.layout import compose, generate as layout
-from msr.common import BUILD, KIT_STDCELL, ROOT, build_dir, cell_names, parallel, write_atomic
+from msr.common import NPROC, BUILD, KIT_STDCELL, ROOT, build_dir, cell_names, parallel, write_atomic
 
 # Kit peers from shared/design.md.
 PEERS = {"msr_cel2_1": "sg13g2_nand2_1", "msr_cgcel2_1": "sg13g2_nand2_1", "msr_cel2s_1": "sg13g2_nand2_1",
@@ -83,13 +83,13 @@ def render(rows, abut_res, wall):
                     f"{r['cell']} {r['switch_um']:.2f} um in {r['width'] * ROW_H_UM:.2f} um2 = "
                     f"{r['switch_per_um2']} um/um2" for r in hdr) + "."]
     out += ["", f"Abutment array (each cell between kit cells and beside itself, normal and mirrored rows): "
-            f"{abut_res}.", "", f"Sign-off wall time, all cells in parallel on {os.cpu_count()} cores: {wall:.0f} s.", ""]
+            f"{abut_res}.", "", f"Sign-off wall time, all cells in parallel on {NPROC} cores: {wall:.0f} s.", ""]
     return "\n".join(out)
 
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("-j", type=int, default=os.cpu_count())
+    ap.add_argument("-j", type=int, default=NPROC)
     a = ap.parse_args()
     t0 = time.time()
     cells = cell_names()

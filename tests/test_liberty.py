@@ -12,19 +12,21 @@ import subprocess
 import numpy as np
 import pytest
 
-from msr.char import characterise, kit_validation
+from msr.char import characterise, kit_validation, sample
 
 from msr import netlist
 from msr.char import liberty, model
-from msr.common import BUILD, KIT_STDCELL, ROOT, cell_dir, cell_names
+from msr.common import NPROC, BUILD, KIT_STDCELL, ROOT, cell_dir, cell_names
 from msr.corners import HOT_C, LIB_CORNERS, TYP
 from msr.spice import run_deck
 
 CELLS = characterise.characterised_cells()   # cells with "liberty_pending" in their .char.json are not in lib/
+SEQUENTIAL = [c for c in CELLS if characterise.sequential(c)]
+SMALL = [c for c in CELLS if c not in SEQUENTIAL]
 LIB = ROOT / "lib"
 KIT_LIB = KIT_STDCELL / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 OFF_GRID_TOL = 0.10
-JOBS = os.cpu_count()
+JOBS = NPROC
 
 
 def work(*name):
@@ -49,16 +51,28 @@ def test_one_file_per_corner_hot_point_from_one_place():
 
 
 def test_regenerated_liberty_equals_committed():
-    """Every corner regenerated from the extracted netlists into build/ and compared after parsing."""
+    """Every corner of the combinational and switch cells regenerated from the extracted netlists into
+    build/ and compared after parsing (the sequential cells' entries left out: next test)."""
     out = work("regen")
-    paths, secs, runs = characterise.run_all(CELLS, list(LIB_CORNERS), JOBS, out,
+    paths, secs, runs = characterise.run_all(SMALL, list(LIB_CORNERS), JOBS, out,
                                              work_root=work("regen_work"))
     assert len(paths) == len(LIB_CORNERS)
     for p in paths:
         committed = LIB / p.name
         assert committed.exists(), f"{committed} missing: run python -m msr.char.characterise"
-        diff = liberty.compare(committed, p)
+        diff = liberty.compare(committed, p, keep=lambda k: "(CONSTRAINT_4x4)" not in k
+                               and not any(f"/cell({c})/" in k for c in SEQUENTIAL))
         assert diff is None, f"first difference: {diff}"
+
+
+@pytest.mark.parametrize("cell", SEQUENTIAL)
+def test_sequential_cell_sample_regenerated_equals_committed(cell):
+    """A flop or latch at the typical corner (msr.char.sample: the fastest slew row of every table, every
+    leakage state, the fastest and slowest points of every setup/hold/recovery/removal table): equal
+    to the committed Liberty. `make liberty` regenerates every entry at every corner."""
+    committed, new = sample.regenerate(cell, TYP, JOBS, work("sample", cell))
+    diff = sample.compare(committed, new, cell)
+    assert diff is None, f"first difference: {diff}"
 
 
 def test_damaged_copy_is_caught():

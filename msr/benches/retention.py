@@ -82,7 +82,7 @@ SAVE_NS = RESTORE_NS = 2   # nominal save and restore pulse widths (RETN: low th
 TICK_PS = 100              # largest time step around the cycle's events (the long holds use TMAX)
 GAP_NS = 1                 # SAVE falls this long before the power-down starts
 SHORT_OFF_NS = 200         # save-time trials: a short off window (the collapse of the inputs is what they test)
-BISECT = 8                 # save time: 2 ns / 2**8 = 8 ps; setup/hold one more: 3 ns / 2**9 = 6 ps
+BISECT = 8                 # save time: 2 ns / 2**8 = 8 ps (setup/hold: sim.BISECT)
 T_CAPTURE_NS = 10          # setup/hold trials: capture edge
 # Temperatures of the retention-leakage curve of docs/temperature.md (sweep points, not corners of a view):
 # from the coldest bench corner past the hot point, at typ and fast (the leakiest process).
@@ -377,7 +377,7 @@ def constraint(cell, corner, check, d0, tag="good"):
     if passes(lo):
         raise BuildError(BUILD / "benches" / "retention" / tag / cell / corner,
                          f"{cell}: {check} passes at {lo} ns (widen the bracket)")
-    for _ in range(BISECT + 1):
+    for _ in range(sim.BISECT):
         mid = round((lo + hi) / 2, 5)
         lo, hi = (lo, mid) if passes(mid) else (mid, hi)
     return hi * 1e-9

@@ -29,7 +29,7 @@ import time
 from pathlib import Path
 
 from msr.char import liberty, model, sim
-from msr.common import BUILD, KIT_CDL, KIT_STDCELL, ROOT, BuildError, cell_dir, cell_names, parallel, write_atomic
+from msr.common import NPROC, BUILD, KIT_CDL, KIT_STDCELL, ROOT, BuildError, cell_dir, cell_names, parallel, write_atomic
 from msr.corners import LIB_CORNERS
 
 LIB_DIR = ROOT / "lib"
@@ -41,6 +41,13 @@ def pending(cell):
     """Why a cell has no Liberty yet (its .char.json's "liberty_pending"), or None. A pending cell is left
     out of lib/ and out of the Liberty tests; the reason is shown in its datasheet."""
     return model.description(cell)[1].get("liberty_pending")
+
+
+def sequential(cell):
+    """A flop or latch (an ff or latches group in its .char.json): CI regenerates a sample of its Liberty
+    (msr.char.sample), `make liberty` all of it."""
+    desc = model.description(cell)[1]
+    return bool(desc.get("ff") or desc.get("latches"))
 
 
 def characterised_cells():
@@ -196,12 +203,22 @@ class Done:
 
 
 def characterise_all(cells, corners, jobs, source="lib", netlist_root=None, work_root=None,
-                     split_rows=False, label="characterise", skip_constraints=False):
+                     split_rows=False, label="characterise", skip_constraints=False, reuse=False):
     """Every piece of every (cell, corner) in parallel; returns {(cell, corner): data}.
-    The per-cell data is also written to <work_root>/<corner>/<cell>.json."""
+    The per-cell data is also written to <work_root>/<corner>/<cell>.json; `reuse` keeps that data where
+    it is newer than the cell's netlist and .char.json."""
     work_root = Path(work_root) if work_root else BUILD / "char"
     models = {c: load(c, source, netlist_root) for c in cells}
-    items = [(c, k, p) for k in corners for c in cells
+    out = {}
+    if reuse:       # data newer than the netlist and the description: kept (make's rule, per cell and corner)
+        for k in corners:
+            for c in cells:
+                js = work_root / k / f"{c}.json"
+                srcs = [models[c].netlist, cell_dir(c) / f"{c}.char.json"]
+                if js.exists() and all(js.stat().st_mtime > Path(f).stat().st_mtime for f in srcs):
+                    out[(c, k)] = json.loads(js.read_text())
+                    print(f"[{label}] {c} {k}: kept {js}")
+    items = [(c, k, p) for k in corners for c in cells if (c, k) not in out
              for p in parts(models[c], split_rows, not skip_constraints)]
     # longest first, so that the pool does not end on one long job
     items.sort(key=lambda it: (it[2][0] != "tables", -len(it[2])))
@@ -209,9 +226,10 @@ def characterise_all(cells, corners, jobs, source="lib", netlist_root=None, work
     bad = [f"{c} {k} {'_'.join(map(str, p))}: {r}" for (c, k, p), r in res.items() if not r.ok]
     if bad:
         raise BuildError(work_root, "characterisation failed: " + "; ".join(bad))
-    out = {}
     for k in corners:
         for c in cells:
+            if (c, k) in out:
+                continue
             pieces = {p: r.result for (c2, k2, p), r in res.items() if (c2, k2) == (c, k)}
             out[(c, k)] = merge(models[c], LIB_CORNERS[k], pieces)
             write_atomic(work_root / k / f"{c}.json", json.dumps(out[(c, k)]) + "\n")
@@ -229,22 +247,24 @@ def write_libs(data, models, corners, out_dir, prefix=LIB_PREFIX):
     return paths
 
 
-def run_all(cells, corners, jobs, out_dir, netlist_root=None, work_root=None):
+def run_all(cells, corners, jobs, out_dir, netlist_root=None, work_root=None, reuse=False):
     """Characterise cells x corners in parallel and write the libraries; (paths, seconds, runs)."""
     t0 = time.time()
-    data, models = characterise_all(cells, corners, jobs, "lib", netlist_root, work_root)
+    data, models = characterise_all(cells, corners, jobs, "lib", netlist_root, work_root, reuse=reuse)
     paths = write_libs(data, models, corners, out_dir)
     return paths, time.time() - t0, sum(d["runs"] for d in data.values())
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("-j", type=int, default=os.cpu_count())
+    ap.add_argument("-j", type=int, default=NPROC)
     ap.add_argument("--out", default=str(LIB_DIR), help="directory for the .lib files (default lib/)")
     ap.add_argument("--corners", nargs="*", default=list(LIB_CORNERS), choices=list(LIB_CORNERS))
     ap.add_argument("--netlist-root", default=None,
                     help="where <cell>/extract/<cell>.pex.spice live (default build/); `schematic`: "
                          "the cells' schematics (a trial: --out must not be lib/)")
+    ap.add_argument("--reuse", action="store_true",
+                    help="keep build/char/<corner>/<cell>.json where newer than the netlist and .char.json")
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
     if a.netlist_root == "schematic" and Path(a.out).resolve() == LIB_DIR.resolve():
@@ -253,7 +273,7 @@ def main(argv=None):
     cells = a.cells or characterised_cells()
     try:
         work = BUILD / "char_schematic" if a.netlist_root == "schematic" else None
-        paths, secs, runs = run_all(cells, a.corners, a.j, a.out, a.netlist_root, work)
+        paths, secs, runs = run_all(cells, a.corners, a.j, a.out, a.netlist_root, work, a.reuse)
     except BuildError as e:
         print(f"error: {e}", file=sys.stderr)
         sys.exit(1)

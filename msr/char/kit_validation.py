@@ -22,7 +22,7 @@ from pathlib import Path
 
 from msr.char.characterise import characterise_all, write_libs
 from msr.char.liberty import _unq
-from msr.common import BUILD, KIT_STDCELL, ROOT, BuildError, write_atomic
+from msr.common import NPROC, BUILD, KIT_STDCELL, ROOT, BuildError, write_atomic
 from msr.corners import TYP
 
 KIT_LIB = KIT_STDCELL / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -178,7 +178,7 @@ def failures(res):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("-j", type=int, default=os.cpu_count())
+    ap.add_argument("-j", type=int, default=NPROC)
     ap.add_argument("--no-constraints", action="store_true", help="skip the setup/hold search (slow)")
     a = ap.parse_args(argv)
     try:

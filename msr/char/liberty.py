@@ -344,9 +344,12 @@ def flatten(path):
     return out
 
 
-def compare(ref_path, new_path, rel=REL, abs_=ABS):
-    """None when equal within the stated rounding; else a one-line description of the first difference."""
+def compare(ref_path, new_path, rel=REL, abs_=ABS, keep=None):
+    """None when equal within the stated rounding; else a one-line description of the first difference.
+    `keep(entry path)` limits the comparison to the entries it accepts (in both files)."""
     a, b = flatten(ref_path), flatten(new_path)
+    if keep:
+        a, b = [e for e in a if keep(e[0])], [e for e in b if keep(e[0])]
     da, db = dict(a), dict(b)
     for key, va in a:
         if key not in db:

@@ -33,8 +33,7 @@ Sequential and retention cells (issue 7; the Liberty form in msr.char.liberty):
     A retention latch on its own: {"latches": [{"state": ["IQ", "IQN"], "enable": "GATE&RETN",
     "data_in": "D", "power": "VDDAO"}], "outputs": {"Q": {"function": "IQ"}}}; the pins of an
     enable are clock pins (GATE -> Q a rising_edge arc, D checked against GATE's falling edge;
-    the check bench was tried on flops only: a transparent latch's output moves before the
-    gate closes, which its crossing criterion does not expect),
+    a latch's setup passes on Q's final value, since Q follows D before the gate closes),
 "pin_power": {"SAVE": "VDDAO"}   related_power_pin of single pins (default related_power),
 "forbidden": "RESTORE&CLK"       input states the cell must never see (the model does not walk
     into them: no arc, leakage state or stimulus uses them),

@@ -389,9 +389,11 @@ def _leakage_tran(bench, states, model):
 
 # ---------------------------------------------------------------- setup and hold
 
-X_LO, X_HI = -1.5, 1.5      # ns, the bracket of the search: X_LO must fail and X_HI pass
-# (checked from the outcome: a search that never moved one end is an error)
-BISECT = 9                  # halvings: (X_HI - X_LO) / 2**9 = 6 ps
+X_LO, X_HI = -3.0, 3.0      # ns, the bracket of the search: X_LO must fail and X_HI pass
+# (checked from the outcome: a search that never moved one end is an error). The DICE latch at a
+# 2.5 ns data slew needs more than 1.5 ns of setup: both nodes of a pair must be written.
+BISECT = 10                 # halvings: (X_HI - X_LO) / 2**10 = 6 ps
+BRACKET_SHIFTS_NS = (0.0, 0.0021, 0.0043)   # a search whose transient aborted runs again shifted
 PRE_STEP, PRE_RAMP = 2.0, 0.05   # ns, the walk that sets the flop's state before the test
 THEN_STEP = 1.5                  # ns between the moves that make a check visible (a spec's "then")
 
@@ -486,8 +488,10 @@ def constraint_point(bench, model, spec, case, i, j):
     out = cell.outputs[0].lower()
     check, edge, w, q_new, q_before = constraint_cases(cell, model, spec)[case]
     then = [tuple(m) for m in spec.get("then", [])]
-    steady = q_new == q_before and not then   # passes when the output stays put
-    final = bool(then)                # passes on the output's value after the `then` moves
+    # A latch's output follows the data before its enable closes, so a latch setup passes on the
+    # output's final value, as does a check made visible by `then` moves.
+    final = bool(then) or (cell.ff is None and check in EARLY)
+    steady = q_new == q_before and not final   # passes when the output stays put
     c0, c1 = (0.0, vdd) if related_edge(cell, spec) == "rising" else (vdd, 0.0)
     rd, rc = ramp_ns(CONSTRAINT_SLEWS_NS[i]), ramp_ns(CONSTRAINT_SLEWS_NS[j])
     x_ref = X_HI + rd + rc + 1.0
@@ -550,20 +554,28 @@ def constraint_point(bench, model, spec, case, i, j):
                 "let flag = 0", f"let lim = {PUSHOUT:g} * $ref", f"let eqlim = {0.1 * vdd:g}",
                 # (`<` in a control line is a redirection: only `<=` compares)
                 "if dq <= lim", "if qerr <= eqlim", "let flag = 1", "end", "end"]
-    ctl = [f"set lo = {X_LO:g}", f"set hi = {X_HI:g}", "set ref = 1"]
-    ctl += trial(f"{x_ref:g}") + ['set ref = "$&dq"', 'echo "REF $ref"']
-    if steady or final:                # the reference must pass (no time to compare with)
-        ctl += ["if flag eq 0", 'echo "REF 1"', "end"]
-    ctl += [f"repeat {BISECT}"] + trial("($lo + $hi) / 2") + \
-           ["if flag", 'set hi = "$xv"', "else", 'set lo = "$xv"', "end", "destroy all", "end",
-            'echo "RESULT $lo $hi"']
     name = f"{check}_{edge}_{i}{j}"
-    text = "\n".join(lines + [".control", *ctl, "quit", ".endc", ".end", ""])
-    bench.runs += 1
-    log = run_deck(bench.work, name, text)
-    aborted = [l for l in log.read_text(errors="replace").splitlines() if "simulation(s) aborted" in l]
-    if aborted:   # a trial that did not run would count as a failing offset
-        raise BuildError(log, f"{cell.name}: {check} {edge}: a transient of the search aborted")
+    # A transient that aborts (timestep too small: seen on the DICE latch, a trial edge landing on
+    # the gate's ramp or inside the data ramp) would count as a failing offset: the search runs again,
+    # the bracket and the reference offset shifted by a fraction of its 6 ps step, so that no trial
+    # lands on the same offset.
+    for shift in BRACKET_SHIFTS_NS:
+        lo0, hi0 = X_LO + shift, X_HI + shift
+        ctl = [f"set lo = {lo0:g}", f"set hi = {hi0:g}", "set ref = 1"]
+        ctl += trial(f"{x_ref + shift:g}") + ['set ref = "$&dq"', 'echo "REF $ref"']
+        if steady or final:                # the reference must pass (no time to compare with)
+            ctl += ["if flag eq 0", 'echo "REF 1"', "end"]
+        ctl += [f"repeat {BISECT}"] + trial("($lo + $hi) / 2") + \
+               ["if flag", 'set hi = "$xv"', "else", 'set lo = "$xv"', "end", "destroy all", "end",
+                'echo "RESULT $lo $hi"']
+        text = "\n".join(lines + [".control", *ctl, "quit", ".endc", ".end", ""])
+        bench.runs += 1
+        log = run_deck(bench.work, name, text)
+        if not any("simulation(s) aborted" in l for l in log.read_text(errors="replace").splitlines()):
+            break
+    else:
+        raise BuildError(log, f"{cell.name}: {check} {edge}: a transient of the search aborted "
+                              f"on {len(BRACKET_SHIFTS_NS)} shifted brackets")
     got = {}
     for line in log.read_text().splitlines():
         t = line.split()
@@ -572,10 +584,10 @@ def constraint_point(bench, model, spec, case, i, j):
     if "RESULT" not in got or got.get("REF", [1])[0] >= 0.5:
         raise BuildError(log, f"{cell.name}: {check} {edge} search did not finish (no reference capture?)")
     lo, hi = got["RESULT"]
-    if abs(hi - X_HI) < 1e-9 or abs(lo - X_LO) < 1e-9:     # never passed, or never failed
+    if abs(hi - hi0) < 1e-9 or abs(lo - lo0) < 1e-9:     # never passed, or never failed
         raise BuildError(log, f"{cell.name}: {check} {edge} at slews {CONSTRAINT_SLEWS_NS[i]}/"
-                              f"{CONSTRAINT_SLEWS_NS[j]} ns outside the bracket {X_LO}..{X_HI} ns")
-    return got["RESULT"][1]
+                              f"{CONSTRAINT_SLEWS_NS[j]} ns outside the bracket {lo0:g}..{hi0:g} ns")
+    return hi
 
 
 def constraint_tables(values, spec, cell=None):

@@ -21,7 +21,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from msr.common import BUILD, BuildError, Result, cell_dir, cell_names, parallel, write_atomic
+from msr.common import NPROC, BUILD, BuildError, Result, cell_dir, cell_names, parallel, write_atomic
 from msr.layout.finish import RAIL_HALF, ROW_H, SITE
 from msr.layout.generate import TECH
 from msr.views.lef import pin_rects, pin_use
@@ -182,7 +182,7 @@ def check(cell, band=None):
 def main(argv=None):
     import argparse
     ap = argparse.ArgumentParser()
-    ap.add_argument("-j", type=int, default=os.cpu_count())
+    ap.add_argument("-j", type=int, default=NPROC)
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
     try:

@@ -1,0 +1,128 @@
+"""A sample of a big cell's Liberty regenerated at one corner, for the CI check "committed equals regenerated".
+
+The sequential cells cost about 600 s (tables) plus 9 x 16 constraint bisections per corner on their
+extracted netlists: `make liberty` regenerates all of it; CI regenerates, at one corner, the slew rows
+ROWS of every NLDM and power table (all loads), the leakage of every state, and the constraint points
+POINTS (fastest and slowest slews) of every check, and compares those entries with the committed file
+at the same rounding as the whole-file comparison (msr.char.liberty.compare).
+
+    python -m msr.char.sample <cell> [corner]
+"""
+import re
+import sys
+from pathlib import Path
+
+from msr.char import characterise, liberty, sim
+from msr.common import BUILD, BuildError, parallel, write_atomic
+from msr.corners import LIB_CORNERS, TYP
+
+ROWS = (0,)                      # slew rows of SLEWS_NS: the fastest input edge
+_N = len(sim.CONSTRAINT_SLEWS_NS)
+POINTS = ((0, 0), (_N - 1, _N - 1))
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+
+
+def parts(cell):
+    pts = [p for p in characterise.parts(cell, split_rows=True)
+           if (p[0] == "tables" and p[1] in ROWS) or p[0] == "leakage"
+           or (p[0] == "constraint" and (p[3], p[4]) in POINTS)]
+    return pts
+
+
+def _fill(results):
+    """Complete the sampled results so that the Liberty writer can run: missing slew rows and constraint
+    points take a sampled value (placeholders: compared() leaves them out)."""
+    tabs = [r for p, r in results.items() if p[0] == "tables"]
+    merged = sim.merge_tables(tabs, complete=False)
+    for arc in merged["arcs"]:
+        for q in ("delay", "transition", "energy_pj"):
+            if arc.get(q) is not None:
+                first = next(r for r in arc[q] if r is not None)
+                arc[q] = [r if r is not None else first for r in arc[q]]
+    out = dict(results)
+    for p, r in results.items():
+        if p[0] == "constraint":
+            for i in range(_N):
+                for j in range(_N):
+                    q = (p[0], p[1], p[2], i, j)
+                    near = min(POINTS, key=lambda ij: abs(ij[0] - i) + abs(ij[1] - j))
+                    out.setdefault(q, results.get(p[:3] + near, r))
+    return merged, out
+
+
+def compared(key, cell):
+    """Whether a flattened Liberty entry (msr.char.liberty.flatten) is one the sample regenerates."""
+    if f"/cell({cell})/" not in key:
+        return False
+    if "leakage_power" in key:
+        return True
+    m = re.search(r"/(\w+)\([^)]*\)/values#(\d+)\[(\d+)\]$", key)
+    if not m:
+        return False
+    table, i, j = m.group(1), int(m.group(2)), int(m.group(3))
+    if table in TABLES:
+        return i in ROWS
+    return table in CONSTRAINT_TABLES and (i, j) in POINTS
+
+
+class _Job:
+    def __init__(self, cell, corner, work):
+        self.cell, self.corner, self.work = cell, corner, Path(work)
+
+    def __call__(self, part):
+        model = characterise.library_cell(self.cell)
+        return characterise.run_part(model, LIB_CORNERS[self.corner], part, self.work)
+
+
+def regenerate(cell, corner=TYP, jobs=None, work=None):
+    """Regenerate the sample into <work>/<lib>.lib; returns (committed path, regenerated path)."""
+    work = Path(work or BUILD / "char_sample" / corner / cell)
+    model = characterise.library_cell(cell)
+    res = parallel(_Job(cell, corner, work), parts(model), jobs, f"sample {cell}")
+    merged, full = _fill(res)
+    data = {**merged, "leakage": next(r for p, r in res.items() if p[0] == "leakage")["leakage"],
+            "constraints": []}
+    for k, spec in enumerate(model.desc.get("constraints", [])):
+        vals = {}
+        for p, r in full.items():
+            if p[0] == "constraint" and p[1] == k:
+                check, edge = sim.check_list(spec)[p[2]]
+                vals[(check, edge, p[3], p[4])] = r["value"]
+        data["constraints"].append(sim.constraint_tables(vals, spec, model))
+    name = characterise.lib_name(corner)
+    new = work / f"{name}.lib"
+    write_atomic(new, liberty.library_text(name, LIB_CORNERS[corner], [(model, data)]))
+    return characterise.LIB_DIR / f"{name}.lib", new
+
+
+def compare(committed, new, cell):
+    """None when every sampled entry equals the committed one; else the first difference. Also names a
+    sampled entry the committed file lacks."""
+    ref = {k: v for k, v in liberty.flatten(committed) if compared(k, cell)}
+    got = {k: v for k, v in liberty.flatten(new) if compared(k, cell)}
+    if not got:
+        raise BuildError(new, f"no sampled entry of {cell}")
+    for k, vb in got.items():
+        if k not in ref:
+            return f"{k}: in {new} only"
+        va = ref[k]
+        if isinstance(va, float) and isinstance(vb, float):
+            if abs(va - vb) > liberty.REL * max(abs(va), abs(vb)) + liberty.ABS:
+                return f"{k}: {va:g} in {committed}, {vb:g} in {new}"
+        elif va != vb:
+            return f"{k}: {va!r} in {committed}, {vb!r} in {new}"
+    return None
+
+
+if __name__ == "__main__":
+    cell = sys.argv[1]
+    corner = sys.argv[2] if len(sys.argv) > 2 else TYP
+    try:
+        c, n = regenerate(cell, corner)
+        diff = compare(c, n, cell)
+    except BuildError as e:
+        print(f"error: {e}", file=sys.stderr)
+        sys.exit(1)
+    print(diff or f"{cell} {corner}: sampled entries equal the committed {c.name}")
+    sys.exit(1 if diff else 0)

@@ -1,6 +1,6 @@
 # msr_dicedlhq_1: layout source, composition and finishing
 
-**Status: draft, outside the library (drafts/).** The layout is clean in the kit's DRC (alone and abutted), matches in LVS and keeps its state in all 24 power-down cycles on the extracted netlist, pin access valid at 112 of 112 placements, but the cell has no Liberty yet (its checks against GATE are not characterised): it is not a library cell yet. `python -m msr.layout.generate msr_dicedlhq_1` builds it into build/; the benches run its extracted netlist when it is there, else its schematic.
+**Status: library cell.** Clean in the kit's DRC (alone and abutted), LVS match, 24 of 24 power-down cycles kept on the extracted netlist, pin access valid at 112 of 112 placements, Liberty at every corner from its extracted netlist (setup/hold of D against GATE's falling edge included).
 
 An always-on cell (every device on VDDAO, CIRCUIT.md), composed into the template's VDDAO island like
 msr_isolo_1 (docs/template.md sections 4 and 5; msr/layout/compose.py), but drawn by lclayout in **pieces**
