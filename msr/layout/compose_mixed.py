@@ -217,22 +217,33 @@ def _pin_windows(pin_texts, m1, ys, ncols, rules, where, terminals, shifted):
     return kept, [b[2] for b in best.values()], near, on_m2
 
 
-def _left_tie(ao, island, rules):
+def _left_tie(ao, island, rules, path):
     """A second island tie left of the island's PMOS (compose.always_on draws one on the right): a long
-    island would leave its left PMOS more than LU.a from the tie. Returns the island grown over it."""
+    island would leave its left PMOS more than LU.a from the tie. It goes a site further left while its
+    Metal1 (contact pad and track landing) would come closer than M1.b to the parts' Metal1 (a part
+    mirrored in x can bring a net's Metal1 out left of the PMOS, where a tie's Metal1 would short it to
+    VDDAO) or its Activ closer than Act.b to theirs. Returns the island grown over it."""
     pmos = (ao[C.ACTIV] & island).bbox()
-    act_b = round(rules["Act_b"] * 1e3)
-    right = pmos.left - act_b
+    act_b, m1_b = round(rules["Act_b"] * 1e3), round(rules["M1_b"] * 1e3)
     bot = (C.ISLAND_BOT + C.ISLAND_TOP - C.TIE_H) // 2
-    activ = db.Box(right - C.TIE_W, bot, right, bot + C.TIE_H)
-    c, h = activ.center(), C.CONT_A // 2
-    cont = db.Box(c.x - h, c.y - h, c.x + h, c.y + h)
-    x = C.site_centre_at_or_after(c.x) - C.SITE            # the site centre left of the tie's middle
-    via, land = C.via_on_track(x)
-    pad = cont.enlarged(C.CONT_ENC_M1, C.CONT_ENC_M1)
+    h = C.CONT_A // 2
+    for k in range(8):
+        right = pmos.left - act_b - k * C.SITE
+        activ = db.Box(right - C.TIE_W, bot, right, bot + C.TIE_H)
+        c = activ.center()
+        cont = db.Box(c.x - h, c.y - h, c.x + h, c.y + h)
+        x = C.site_centre_at_or_after(c.x) - C.SITE            # the site centre left of the tie's middle
+        via, land = C.via_on_track(x)
+        pad = cont.enlarged(C.CONT_ENC_M1, C.CONT_ENC_M1)
+        m1 = db.Box(min(pad.left, land.left), land.bottom, max(pad.right, land.right), pad.top)
+        if (ao[C.METAL1] & C.box_region(m1).sized(m1_b)).is_empty() and \
+                (ao[C.ACTIV] & C.box_region(activ).sized(act_b)).is_empty():
+            break
+    else:
+        raise BuildError(path, f"no room for the island's left tie within 8 sites left of its PMOS at x {pmos.left}")
     ao[C.ACTIV].insert(activ)
     ao[C.CONT].insert(cont)
-    ao[C.METAL1].insert(db.Box(min(pad.left, land.left), land.bottom, max(pad.right, land.right), pad.top))
+    ao[C.METAL1].insert(m1)
     ao[C.VIA1].insert(via)
     bb = island.bbox()
     return C.box_region(db.Box(activ.left - C.NW_ENC_TIE, bb.bottom, bb.right, bb.top))
@@ -320,7 +331,7 @@ def compose(cell, src, raws, rules):
     ly, top, info = _side_by_side(raws, ao_names, cell, space, mirror)
     ao, ao_psd, island, trans, ao_w = C.always_on(top, ly, lambda ln: _region(ly, top, ln), rules, raws[ao_names[0]])
     if island.bbox().width() > LU_A // 2:
-        island = _left_tie(ao, island, rules)
+        island = _left_tie(ao, island, rules, where)
     shift = db.Trans(max(0, -(-(x_s + GAP - island.bbox().left) // C.SITE)) * C.SITE, 0)
     ao = {ln: r.transformed(shift) for ln, r in ao.items()}
     width = shift.disp.x + ao_w
@@ -368,14 +379,17 @@ def compose(cell, src, raws, rules):
     m2_kept, pin_texts, near, on_m2 = _pin_windows(pin_texts, all_m1, ys, ncols, rules, where, terminals, shifted)
     for net in terminals:
         terminals[net] = [{v for v in s - m2_kept if v not in near or (net, v) not in shifted} for s in terminals[net]]
+    # layout.json "metal3": true: Metal3 lanes on the same rows (route_m2), as msr.layout.compose_split draws them
+    metal3 = bool(src.get("metal3"))
     for _ in range(8):
-        routed = route_m2.route(terminals, ncols, ys, shifted, m1_free, m2_kept)
+        routed = route_m2.route(terminals, ncols, ys, shifted, m1_free, m2_kept,
+                                iterations=src.get("route_m2_iter", 200), metal3=metal3)
         if routed is None:
             break
         # Metal1 patches of different nets must keep M1.b from each other too
-        chosen = [(net, v, patches[(net, v)][1]) for net, (_, _, vs, _) in routed.items() for v in vs
+        chosen = [(net, v, patches[(net, v)][1]) for net, (_, _, vs, *_) in routed.items() for v in vs
                   if patches[(net, v)][1] is not None]
-        via_y = {(net, v): patches[(net, v)][0] for net, (_, _, vs, _) in routed.items() for v in vs}
+        via_y = {(net, v): patches[(net, v)][0] for net, (_, _, vs, *_) in routed.items() for v in vs}
         m2_wires, m1_wires, vias = route_m2.shapes(routed, ys, via_y, half, C.VIA_A // 2, pad, m1_pad,
                                                    -(-m2["Mn_b"] // 2))
         final = (all_m1 + m1_wires + C.box_region(*[p for _, _, p in chosen])).merged()
@@ -394,11 +408,22 @@ def compose(cell, src, raws, rules):
             else:
                 terminals[net] = [s - {v} for s in terminals[net]]
     if routed is None:
-        raise BuildError(where, f"no Metal2 routing of the shared nets {', '.join(terminals)}")
+        raise BuildError(where, f"no Metal{'2/3' if metal3 else '2'} routing of the shared nets {', '.join(terminals)}")
+    if metal3:
+        from msr.layout import compose_split as S   # (it imports this module)
+        m3_wires, v2_pads, vias2 = route_m2.shapes_m3(routed, ys, *S._via2_geometry(rules), -(-m2["Mn_b"] // 2))
+        area = round(rules["Mn_d"] * 1e6)
+        windows = C.box_region(*[db.Box(c * route_m2.COL - half, ys[r] - half, c * route_m2.COL + half, ys[r] + half)
+                                 for c, r in m2_kept])
+        # Via2 pads and short Metal2 stubs grown to Mn.d together with the parts' Metal2 and the track
+        m2_wires = route_m2.grow_to_area(m2_wires + v2_pads + regions[C.METAL2], area, half, m2["Mn_b"], avoid=windows)
+        regions[C.METAL2] = db.Region()
+        regions[S.METAL3] = route_m2.grow_to_area(m3_wires, area, half, m2["Mn_b"])
+        regions[S.VIA2] = C.box_region(*vias2)
     regions[C.METAL2] += m2_wires
     regions[C.METAL1] += m1_wires
     regions[C.VIA1] += C.box_region(*vias)
-    for net, (_, _, vs, _) in routed.items():
+    for net, (_, _, vs, *_) in routed.items():
         regions[C.METAL1] += C.box_region(*[patches[(net, v)][1] for v in vs if patches[(net, v)][1] is not None])
     # a pin whose net is routed between parts: its Metal2 is covered by no other net's and is part of the
     # pin (a label on it: the LEF takes the Metal2 into the pin's port), the block router reaches it there
