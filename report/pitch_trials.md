@@ -98,9 +98,14 @@ Compositions (kit DRC full deck and kit LVS on each result):
 | same, reset+lfb mirrored | 800 negotiation rounds instead of 200 (trial only); channels 3,3,3 / 5,8,5 / 5,5,8; VDD channel 3 after out | - | - | - | no routing (24 to 53 conflict points) |
 | same, lina with 4- and 5-column hand placements (crossing gates a column apart) | reset+lfb mirrored, channels 5 | - | - | - | lclayout routes each; no Metal2 routing (44 to 87 points) |
 | lin: both input fingers and their NMOS in one always-on part (6 devices, P4 internal) | hand 5 and 6 columns, meta | - | - | - | lclayout: no route (400 to 1000 iterations) |
+| same parts (one fresh lclayout run each, frozen), `"metal3": true` (lead's decision: Metal3 lanes in any cell that needs them; compose_mixed passes it to route_m2) | reset+lfb mirrored, channels 5 | 48.00 | 181.4 | 3.45 | routes; kit DRC clean; LVS: RETB shorted to VDDAO (the island's left tie drawn on a mirrored part's RETB Metal1; the tie now moves left until its Metal1 keeps M1.b): then 104 sites, DRC clean, LVS match |
+| same, Metal3 | channels 0/1/2/3 sites x mirrors none/reset/lfb/both (16) | 41.76 to 47.04 | 157.9 to 177.8 | 3.00 to 3.38 | all 16 route; no mirror and no channel the narrowest (87 sites); a mirrored reset costs 2 sites (its left tie further out) |
+| same, Metal3, no channels, no mirrors | 24 always-on orders with clk, master, out; 5 VDD orders with reset, gate, lina, lfb | 40.80 / 41.76 | 154.2 / 157.9 | 2.93 / 3.00 | 2 orders do not route (reset,lina,gate,lfb; lina,reset,gate,lfb); 12 orders give 85 sites, the rest 87; every VDD order 87 |
+| **chosen**: clk, master, out, reset, gate, lfb, lina, Metal3, no channels | - | 40.80 | 154.2 | 2.93 | the 85-site order with the least Metal2+Metal3 (43.1 um2 against 48 to 60): kit DRC clean, kit LVS match, abutment clean |
 
 Targets (balloon <= 1.5 x, live-slave <= 1.3 x sg13g2_dfrbp_1 = 52.62 um2) are missed: msr_bdfrbp_1 at 3.55 x
-is 2.37 x its target; msr_ldfrbp_1 (earlier schematic) at 3.31 x was 2.55 x its target.
+is 2.37 x its target; msr_ldfrbp_1 (earlier schematic) at 3.31 x was 2.55 x its target; msr_ldfrbp_1 with Metal3 lanes
+at 2.93 x (154.2 um2) is 2.25 x its target (68.4 um2).
 Where it goes: the template's clearance alone is 3.90 um (7 % of the cell); the VDD side at a 0.96 um pitch
 is 30 to 50 % wider than the kit's for the same devices, plus the edges of each separate part; the
 always-on parts come out of lclayout with their pins in a 0.4 um high band, and the 6 Metal2 rows of the

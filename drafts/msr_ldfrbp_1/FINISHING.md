@@ -1,15 +1,19 @@
-# msr_ldfrbp_1: layout source, composition and finishing — NOT YET BUILT (routing between parts open)
+# msr_ldfrbp_1: layout source, composition and finishing
 
-**Status: draft, outside the library (drafts/).** The layout does not close (below: the Metal2 routing between the lclayout parts), so the cell has no GDS, LEF or Liberty and is not in cells/; its schematic, Verilog and description are complete and the benches run it on its schematic (msr.common.cell_dir finds it here).
+**Status: draft, outside the library (drafts/).** The layout closes (2026-12-16, Metal3 lanes): kit DRC clean
+(alone and abutted), kit LVS match, LEF, OpenROAD pin access clean, Magic extraction, and the retention cycle
+keeps its state in all 24 bench runs on the extracted netlist. It has no Liberty yet and its clock-to-Q on the
+extracted netlist misses the 10 % target (below), so it stays in drafts/ until the lead moves it.
+`python -m msr.layout.generate msr_ldfrbp_1` builds it into build/ from the frozen parts (4 s).
 
-Layout source: `layout.json` (`"composer": "mixed"`), as cells/msr_bdfrbp_1/FINISHING.md describes: lclayout
-parts at a 0.96 um pitch, VDD parts `clk`, `master` (hierarchical placer), `out` in the 3.78 um row, always-on
-parts `reset` (slave reset gate and RETB inverter), `gate` (slave clock GN/G), `lina` (one finger of the slave
-input clocked inverter), `lfb` (slave feedback clocked inverter and the input stage's second PMOS fingers) in
-the 2.90 um island row, `lina` and `lfb` with hand placements (inline), routing channels of 5 sites after
-`reset`, `gate`, `lina`, `reset` and `lfb` mirrored in x; msr/layout/compose_mixed.py and route_m2.py compose and wire them,
-msr/layout/finish.py finishes the cell. No part is frozen yet: `python -m msr.layout.generate msr_ldfrbp_1`
-runs lclayout (about 1 min) and stops at blocker 2 below.
+Layout source: `layout.json` (`"composer": "mixed"`, `"metal3": true`), as drafts/msr_bdfrbp_1/FINISHING.md
+describes: lclayout parts at a 0.96 um pitch, VDD parts `clk`, `master` (hierarchical placer), `out` in the
+3.78 um row, always-on parts `reset` (slave reset gate and RETB inverter), `gate` (slave clock GN/G), `lfb`
+(slave feedback clocked inverter and the input stage's second PMOS fingers), `lina` (one finger of the slave
+input clocked inverter) in the 2.90 um island row, `lina` and `lfb` with hand placements (inline), no routing
+channels, no part mirrored; msr/layout/compose_mixed.py and route_m2.py compose and wire them,
+msr/layout/finish.py finishes the cell. Each part is frozen as `msr_ldfrbp_1_raw_<part>.py`
+(msr.layout.freeze; lclayout's runs of these parts differ from run to run).
 
 ## Why lclayout cannot close this cell whole
 - One supply, one NWell: the live slave (MA*) is on VDDAO, its PMOS in the template's NWell island
@@ -27,29 +31,62 @@ compose.always_on stops. **These four are now 0.74 um** (msr_ldfrbp_1.spice, the
 schematic tests still pass (`pytest tests/test_verilog_power.py tests/test_retention.py -k ldfrbp`: 12 passed,
 1 skipped: the retention cycle bench on the schematic keeps the state in every case).
 
-## Blocker 2 (open): no Metal2 routing between the parts
-Every part closes in lclayout with the 0.74 um NMOS (clk 1.9 s, master 28.9 s, out 3.7 s, reset 6.9 s,
-gate 3.8 s, lina 3.0 s, lfb 3.2 s), but msr.layout.route_m2 finds no conflict-free routing of the 11 shared
-nets (CLK, CN, CP, G, GN, M, P4, RESET_B, RETN, S, S2) in any of 38 compositions tried
-(report/pitch_trials.md, live-slave flop section): 12 always-on part orders, routing channels of 3, 5 and
-8 sites (VDD-side channels 2 and 3 sites too), parts mirrored in x (`"mirror": true`, added to
-msr/layout/compose_mixed.py for this: a part's pins in the reverse order), three other hand placements of
-`lina` (4 and 5 columns), and 800 instead of 200 negotiation rounds. A six-device `lin` part (both input
-fingers with their NMOS, which would make P4 internal) does not route in lclayout (three placements and
-the meta placer).
-Why: in the island row lclayout gives `lina` and `lfb` one Via1 site per net, two grid columns apart, on
-rows 0..2 (GN, P4, M, G, S in 16 columns); with six Metal2 rows and Metal1 only in channels, the nets from
-`lfb` (G, GN, M, P4, S) cannot pass `lina`'s sites to their other parts. The remaining conflicts are always
-there (G, GN, M around `lina`); the fewest (24 to 32 points in the last round) came with `reset` and `lfb`
-mirrored, which layout.json now holds. `python -m msr.layout.generate msr_ldfrbp_1` stops with "no Metal2
-routing of the shared nets ...".
-What would close it: fewer nets between `lina` and `lfb` (one part for the whole input stage makes P4
-internal, but lclayout did not route it in the 2.90 um row; single PMOS fingers cost clock-to-Q, see
-CIRCUIT.md), Metal3 lanes as in msr_cedlhq_1 (the
-template allows them for msr_cedlhq_1 only: a template decision for the lead), or a router that may move a
-part's Via1 onto lclayout's Metal1 at more than one site per net (lclayout's pins are short stubs).
-No sign-off, LEF, pin access, XOR, damaged-copy or extracted-netlist retention run was possible without a
-layout.
+## Blocker 2 (closed 2026-12-16 14:00): no Metal2 routing between the parts
+msr.layout.route_m2 found no Metal2 routing of the 11 shared nets (CLK, CN, CP, G, GN, M, P4, RESET_B, RETN,
+S, S2) in any of 38 compositions (report/pitch_trials.md): in the island row lclayout gives `lina` and `lfb`
+one Via1 site per net on rows 0..2, and with six Metal2 rows and Metal1 only in channels the nets from `lfb`
+could not pass `lina`'s sites.
+**Closed by Metal3 lanes** (lead's decision of 2026-12-16: Metal3 inside a cell for any cell that needs it, as
+msr_cedlhq_1): layout.json `"metal3": true`; msr.layout.compose_mixed now passes it (and `"route_m2_iter"`,
+default 200 as before) to route_m2 and draws Metal3, Via2 and their Metal2 pads as msr.layout.compose_split
+does (Via2 rules from the kit's deck through compose_split._via2_geometry; Metal2/Metal3 pieces grown to Mn.d,
+the pin windows kept free). Metal3 on the six Metal2 rows, y 1.015..2.855 here, a column in from both edges:
+5 Metal3 wires (11.98 um2), 12 Via2, 19 Metal2 polygons (31.12 um2, with the track), 37 Via1. In the LEF,
+Metal3 and Via2 are OBS (x 5.1..38.3 um): the block router crosses this cell on Metal4, or on Metal3 near the rails.
+With Metal3 every trial routed: routing channels 0..3 sites x mirrors none/reset/lfb/both (16 trials),
+22 of 24 always-on orders, every VDD order (report/pitch_trials.md). Chosen: no channels, no mirror, order
+reset, gate, lfb, lina (85 sites; of the twelve 85-site orders the one with the least Metal2+Metal3).
+
+## Blocker 3 (closed): the island's left tie shorted RETB to VDDAO
+The first Metal3 routing (reset and lfb still mirrored) was DRC clean but the kit's LVS found RETB merged
+with VDDAO: msr.layout.compose_mixed._left_tie (the second NWell tie of an island longer than LU.a / 2) was
+drawn at a fixed place left of the island's PMOS, and a mirrored `reset` brings RETB's Metal1 out there; the
+tie's Metal1 and its track Via1 joined it. The tie now moves left a site at a time until its Metal1 keeps M1.b
+from the parts' Metal1 and its Activ Act.b from theirs (a one-line BuildError after 8 sites). msr_bdfrbp_1,
+msr_cedlhq_1 and msr_dicedlhq_1 build to identical GDS (XOR empty on every layer, texts equal) before and
+after the change.
+
+## Sign-off (2026-12-16)
+kit DRC full deck: clean; kit LVS: match; abutment array (`python -m msr.signoff.abut msr_ldfrbp_1`: the cell
+between kit cells, beside itself, mirrored, with the VDDAO stripe): clean; Magic extraction: 51 devices (as the
+schematic), 171 C, 210 R; XOR against kit cells: smallest XOR area 0.384 um2 (12532 comparisons), equal: none;
+OpenROAD pin access (`python -m msr.signoff.pinaccess msr_ldfrbp_1`, the full sweep): 112 placements with
+access, every signal pin in the access band, 142 s. Damaged copies (msr.signoff.damage, as
+tests/test_signoff.py::test_shadow_latch_cut_from_track_fails_lvs does for cells/): all 8 PMOS source track
+Via1 removed, or both island ties' Via1 removed: the kit's LVS fails on each. That test covers cells/ only;
+it picks this cell up when it moves there.
+Retention cycle on the extracted netlist (`python -m msr.benches.retention -j 2 --cells msr_ldfrbp_1`, the 12
+bench corners x both values): kept in all 24; VDDAO leakage in retention 0.014 nA (ss -40 C) to 140 nA
+(ff 150 C); the same run's setup 117..422 ps and hold -111..-12 ps over the corners.
+
+## Area (target <= 1.3 x sg13g2_dfrbp_1 = 68.4 um2): missed
+85 sites, 40.80 x 3.78 = 154.22 um2, 2.93 x sg13g2_dfrbp_1 (52.62 um2), 2.25 x the target.
+Along x: VDD parts 17.28 um (clk 2.88, master 8.64, out 5.76), NW.b1 gap to the island, island 19.08 um
+(x 19.50..38.58: always-on parts 19.20 um of lclayout cells (reset 5.76, gate 4.80, lfb 4.80, lina 3.84) with
+the two NWell ties), right band 2.46 um (2.10 rounded up to the site). Metal3 saved the routing channels
+(5 sites after each of four parts before) and the mirrors (a mirrored `reset` costs 2 sites: its left tie goes
+further out).
+What would save more: a smaller pitch for the VDD parts (report/pitch_trials.md: 0.84 um leaves Via1 off the
+0.24 grid), fewer always-on parts (lclayout does not route larger ones in the 2.90 row).
+
+## Clock-to-Q on the extracted netlist: misses the 10 % target
+msr.benches.retention's normal bench (5 fF): ours extracted tt 25 C rise/fall 311 / 296 ps, ss 125 C
+496 / 474 ps; our schematic in the same bench 219 / 200 and 342 / 314 ps; sg13g2_dfrbp_1's CDL 194 / 177 and
+298 / 273 ps (sg13g2_dfrbp_1 extracted with the same Magic flow: 217 / 205 and 334 / 319 ps,
+drafts/msr_bdfrbp_1/FINISHING.md). Against the kit's extracted cell that is 1.43 / 1.44 x (tt) and
+1.49 / 1.49 x (ss). The wiring between parts: Magic's node capacitances (sum over the node's capacitors)
+M 8.4 fF, CLK 7.0 fF (input CLK 14.7 fF against 4.5 fF on the schematic: CLK runs from `clk` to `gate`
+across the cell), S 6.7 fF, RESET_B 6.2 fF. Not worked on in this step.
 
 ## Layout of the schematic of 09:00 (single 0.58/0.64 um slave devices), for the record
 Parts clk, master, out, reset, gate, lin (3-column hand placement), lfb; before the pin windows existed: kit
