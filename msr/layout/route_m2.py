@@ -9,7 +9,7 @@ away keep 0.48 - Mn.a >= Mn.b (and M1.b). A Via1 on its row has its Metal2 pad a
 another net's pad keeps three columns. A Via1 up to SHIFT off its row (where a part's Metal1 is reached
 only there) has its pad along y, joining the row: it also blocks the rows beside it within a column.
 Via1 of different nets are then at least two columns or a row apart (>= V1.b).
-With metal3=True (msr_cedlhq_1 only, docs/template.md section 4) a third layer runs on the same rows:
+With metal3=True (layout.json "metal3": true: msr_cedlhq_1, msr_ldfrbp_1) a third layer runs on the same rows:
 Metal3, reached from Metal2 through Via2 (pads along x on both layers, as a layer-change Via1), kept a
 column off the cell edges. Without it the router is the two-layer one, node for node.
 Nets are routed part by part (Dijkstra from the wire so far to any Via1 site of the next part) with
