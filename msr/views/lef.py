@@ -25,7 +25,7 @@ SITE_W, ROW_H = 480, 3780                # nm: CoreSite 0.48 x 3.78
 GRID = 5                                 # nm: MANUFACTURINGGRID 0.005 of sg13g2_tech.lef
 PRBOUNDARY = (189, 4)
 # (drawing layer, text layer, LEF name)
-# Metal3/Via2: only msr_cedlhq_1 joins its pieces on Metal3 (docs/template.md section 4); OBS for the block
+# Metal3/Via2: cells whose parts are joined on Metal3 lanes (docs/template.md section 4); OBS for the block
 METALS = [((8, 0), (8, 25), "Metal1"), ((10, 0), (10, 25), "Metal2"), ((30, 0), (30, 25), "Metal3")]
 CUTS = [((19, 0), "Via1"), ((29, 0), "Via2")]
 OBS_ORDER = ["Metal1", "Via1", "Metal2", "Via2", "Metal3"]

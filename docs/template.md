@@ -76,9 +76,10 @@ Consequence for the block: the horizontal Metal2 stripe on every row blocks vert
 row in the band 0.46 .. 0.76; the router crosses rows on Metal3/Metal4. This follows from design.md's choice of a
 Metal2 track and is recorded here so that the block configuration does not expect Metal2 crossings.
 
-Metal3 inside a cell: **only msr_cedlhq_1.** Its whole C-element ring is on VDDAO, so lclayout draws it in the
-2.90 um always-on row in nine pieces; the 15 nets between them (ring nodes I1..I8, G, GN, D and the Schmitt
-trigger's nodes) do not fit the six Metal2 rows of the band above (cells/msr_cedlhq_1/FINISHING.md). They are
+Metal3 inside a cell: **only where the nets between lclayout's parts do not fit the six Metal2 rows** (msr_cedlhq_1,
+whose whole C-element ring is drawn in nine pieces of the 2.90 um always-on row, 15 nets between them; msr_ldfrbp_1,
+whose live slave's parts `lina` and `lfb` leave 11 shared nets no Metal2 routing in 38 compositions: their
+FINISHING.md files). They are
 joined by msr.layout.route_m2 with `"metal3": true` in layout.json: Via1 on the pieces' Metal1, Metal2 inside
 y 0.97 .. 3.32 as above, Via2 (Vn.* of the kit's deck, read through msr.tech.deck_rules) and horizontal
 Metal3 on the same six rows, y 1.015 .. 3.265, a column (0.24) in from both cell edges. That is well clear of
