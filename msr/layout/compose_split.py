@@ -9,8 +9,9 @@ left, and after msr.layout.compose.always_on every net is joined again on Metal2
 (template section 4), and on Metal1 in free channels, by msr.layout.route_m2 with a Via1 on each piece's
 Metal1 (the Via1 sites of msr.layout.compose_mixed). A piece of VSS (a Schmitt trigger's feedback PMOS
 source) is strapped down to the rail on Metal1; a piece of VDDAO is routed to the lowest grid row and taken
-down onto the track on Metal2. A long island gets extra NWell ties (LU.a). The aliases are no pins of the
-finished cell.
+down onto the track by a Metal1 strap and a Via1 on the track (the VDDAO pin stays the track). A long
+island gets extra NWell ties (LU.a). The aliases are no pins of the finished cell; a routed cell pin's
+Metal2 over its own Metal1 is labelled a pin too.
 Where even the pieces' local wiring does not close in one row, layout.json's "pieces" ([{"name", "devices"}],
 left to right) has lclayout draw each group of devices as a cell of its own (ports: the cell's pins and the
 aliases it uses, every net that is a gate somewhere, the split nets), abutted into one raw row with
@@ -76,7 +77,7 @@ def supply_strap(regions, piece, all_m1, net, m1_space, path):
     """A device terminal on VSS the lclayout piece could not reach (a Schmitt trigger's feedback PMOS
     ties its source to the NMOS row's supply): a Metal1 strap from its Metal1 straight down to the VSS
     rail, M1.b from every other Metal1. (A VDDAO piece goes through join's router to the lowest Metal2
-    row and on down onto the track.)"""
+    row and on down to the track: _track_straps.)"""
     if piece.is_empty():
         raise BuildError(path, f"split piece of {net}: lclayout drew no labelled Metal1")
     bb = piece.bbox()
@@ -94,7 +95,8 @@ def supply_strap(regions, piece, all_m1, net, m1_space, path):
 def join(regions, raw, src_layout, trans, src, original, rules, path):
     """Metal2 (and free Metal1) wires and Via1 joining each split net's pieces (lclayout's Metal1 carrying
     the net's or an alias's label), in the composed frame, routed by msr.layout.route_m2 as the shared
-    nets of msr.layout.compose_mixed are; adds them to `regions`."""
+    nets of msr.layout.compose_mixed are; adds them to `regions`. Returns the Metal2 pin labels (db.Text)
+    of routed cell pins."""
     li = src_layout.find_layer(*C.METAL1)
     labels = [s.text.transformed(trans) for s in raw.shapes(li).each() if s.is_text()]
     m2 = {k: round(rules[k] * 1e3) for k in ("Mn_a", "Mn_b", "Mn_c1")}
@@ -109,12 +111,12 @@ def join(regions, raw, src_layout, trans, src, original, rules, path):
         if net.upper() == "VSS":   # a piece of VSS: a Metal1 strap straight down to the rail
             supply_strap(regions, M._net_m1(all_m1, labels, a), all_m1, net.upper(), m1_space, path)
             continue
-        if net.upper() == "VDDAO":   # routed like a net to the lowest row, then Metal2 down onto the track
+        if net.upper() == "VDDAO":   # routed like a net to the lowest row, then a Metal1 strap down to the track
             nets[f"VDDAO_{a.upper()}"] = [a.upper()]
             continue
         nets.setdefault(net.upper(), [net.upper()]).append(a.upper())
     all_m1 = regions[C.METAL1].merged()
-    terminals, patches = {}, {}
+    terminals, patches, straps = {}, {}, db.Region()
     for net, names in nets.items():
         terminals[net] = []
         for n in names:
@@ -127,23 +129,27 @@ def join(regions, raw, src_layout, trans, src, original, rules, path):
                 raise BuildError(path, f"split net {net}: the Metal1 of {n} takes no Via1 on a Metal2 grid row")
             terminals[net].append(set(sites))
             patches.update({(net, k): v for k, v in sites.items()})
-        if net.startswith("VDDAO_"):   # the second end: the lowest grid row near the piece
+        if net.startswith("VDDAO_"):   # the second end: the lowest grid row near the piece, over a track strap
             c0 = mine.bbox().center().x // route_m2.COL
             reach = src.get("vddao_reach", 2)   # columns either side (more where a Via1 sits right beside)
-            ends = {(c, 0) for c in range(c0 - reach, c0 + reach + 1)}
-            terminals[net].append(ends)
-            patches.update({(net, k): (ys[0], None) for k in ends})
+            ends = _track_straps(range(c0 - reach, c0 + reach + 1), all_m1, regions[C.VIA1], ys[0], m1_space,
+                                 round(rules["V1_b"] * 1e3))
+            if not ends:
+                raise BuildError(path, f"split net {net}: no Metal1 strap down to the VDDAO track fits near the piece")
+            terminals[net].append(set(ends))
+            patches.update({(net, k): (ys[0], strap) for k, strap in ends.items()})
+            straps += C.box_region(*ends.values())
     shifted = {k for k, (yv, _) in patches.items() if yv != ys[k[1][1]]}
     m1_pad = (C.VIA_A // 2 + C.VIA_M1_END, C.VIA_A // 2 + C.VIA_M1_SIDE)
-    keep = all_m1.sized(m1_space + 50)
+    keep = (all_m1 + straps).sized(m1_space + 50)   # (no other net's Metal1 wire beside a track strap)
     m1_free = {(c, r) for r, y in enumerate(ys) for c in range(ncols)
                if (keep & C.box_region(db.Box(c * route_m2.COL - m1_pad[0], y - m1_pad[1],
                                                 c * route_m2.COL + m1_pad[0], y + m1_pad[1]))).is_empty()}
     metal3 = bool(src.get("metal3"))   # Metal3 lanes on the same rows (template section 4: msr_cedlhq_1 only)
     m2_kept = frozenset()
+    lt = src_layout.find_layer(*M.M1_TEXT)   # the pin labels (lclayout's net labels are on Metal1)
+    pins = [s.text.transformed(trans) for s in raw.shapes(lt).each() if s.is_text()] if lt is not None else []
     if metal3:   # Metal2 over a routed pin (D) left the block router no access point: keep a window
-        lt = src_layout.find_layer(*M.M1_TEXT)   # the pin labels (lclayout's net labels are on Metal1)
-        pins = [s.text.transformed(trans) for s in raw.shapes(lt).each() if s.is_text()] if lt is not None else []
         m2_kept = _pin_windows(pins, all_m1, ys, ncols, rules, src, terminals, shifted, path)
     routed = route_m2.route(terminals, ncols, ys, shifted, m1_free, m2_kept, iterations=src.get("route_m2_iter", 200),
                             metal3=metal3)
@@ -152,12 +158,8 @@ def join(regions, raw, src_layout, trans, src, original, rules, path):
     via_y = {(net, v): patches[(net, v)][0] for net, (_, _, vs, *_) in routed.items() for v in vs}
     m2_wires, m1_wires, vias = route_m2.shapes(routed, ys, via_y, half, C.VIA_A // 2, pad, m1_pad, -(-m2["Mn_b"] // 2))
     for net, (_, _, vs, *_) in routed.items():
-        if net.startswith("VDDAO_"):   # no Via1 at the row end: Metal2 on down to the track
-            for c, r in vs:
-                if r == 0 and patches[(net, (c, r))][1] is None and (c, r) not in terminals[net][0]:
-                    x = c * route_m2.COL
-                    vias = [v for v in vias if v.center() != db.Point(x, ys[0])]
-                    m2_wires += C.box_region(db.Box(x - half, C.TRACK_BOT, x + half, ys[0] + half))
+        if net.startswith("VDDAO_"):   # the row end's strap takes a Via1 on the track, as an island tie does
+            vias += [C.via_on_track(c * route_m2.COL)[0] for c, r in vs if (c, r) in terminals[net][-1]]
     if metal3:
         m3_wires, pads, vias2 = route_m2.shapes_m3(routed, ys, *_via2_geometry(rules), -(-m2["Mn_b"] // 2))
         area = round(rules["Mn_d"] * 1e6)
@@ -172,7 +174,17 @@ def join(regions, raw, src_layout, trans, src, original, rules, path):
     regions[C.VIA1] += C.box_region(*vias)
     for net, (_, _, vs, *_) in routed.items():
         regions[C.METAL1] += C.box_region(*[patches[(net, v)][1] for v in vs if patches[(net, v)][1] is not None])
-    return routed
+    # a routed pin's Via1 pad over its own Metal1 would be an obstruction over the pin in the LEF (OpenROAD
+    # found no access point for msr_cedlhq_1's Q, DRT-0073): labelled on Metal2, the pad is part of the pin
+    m2_texts = []
+    for t in pins:
+        net = t.string.upper()
+        if net in routed and net not in ("VDD", "VSS", "VDDAO"):
+            own = M._net_m1(all_m1, [t], net)
+            at = [db.Point(v[0] * route_m2.COL, via_y[(net, v)]) for v in sorted(routed[net][2])]
+            at = [q for q in at if any(poly.inside(q) for poly in own.each())]
+            m2_texts += [db.Text(t.string, db.Trans(at[0]))] if at else []
+    return m2_texts
 
 
 def _pin_windows(pins, all_m1, ys, ncols, rules, src, terminals, shifted, path):
@@ -186,6 +198,23 @@ def _pin_windows(pins, all_m1, ys, ncols, rules, src, terminals, shifted, path):
     for net in terminals:
         terminals[net] = [{v for v in s - kept if v not in near or (net, v) not in shifted} for s in terminals[net]]
     return kept
+
+
+def _track_straps(cols, all_m1, via1, y_row, m1_space, v1_space):
+    """{(col, 0): Metal1 strap} for the columns where a Metal1 strap from a Via1 landing on the lowest
+    grid row y_row down to a Via1 landing on the VDDAO track keeps M1.b from all other Metal1 and the
+    track Via1 keeps V1.b from the track's other Via1: the VDDAO pin stays the track alone
+    (docs/template.md section 4), the strap joins it below the Metal2 band as the island ties do."""
+    track_vias = [b.center().x for b in (p.bbox() for p in via1.each()) if b.center().y == C.TRACK_Y]
+    out = {}
+    for c in cols:
+        x = c * route_m2.COL
+        via, land = C.via_on_track(x)
+        strap = db.Box(land.left, land.bottom, land.right, y_row + C.VIA_A // 2 + C.VIA_M1_END)
+        if (all_m1 & C.box_region(strap).sized(m1_space)).is_empty() and \
+                all(abs(x - v) >= C.VIA_A + v1_space for v in track_vias):
+            out[(c, 0)] = strap
+    return out
 
 
 def _off_band(sites, others, ys, m1_space):

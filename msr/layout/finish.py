@@ -114,6 +114,7 @@ def finish(cell_name, raw_gds, out_gds, tech_path, always_on=None, mixed=None):
     top = layout.create_cell(cell_name)
     L = {ln: layout.layer(*ln) for ln in COPIED + (PSD, M1_PIN, M1_TEXT, PRBOUNDARY)}
 
+    m2_texts = []   # pins labelled on their routed Metal2 too (compose_mixed, compose_split)
     if mixed:
         regions, mixed_psd, mixed_nwell, mixed_texts, width, m2_texts = mixed(rules)
         shift = db.Trans()
@@ -124,7 +125,7 @@ def finish(cell_name, raw_gds, out_gds, tech_path, always_on=None, mixed=None):
         if always_on.get("split"):  # nets lclayout drew in pieces, joined on Metal2
             from msr.layout import compose_split   # (it imports compose_mixed, which imports this module)
             island_psd = compose_split.channel_ties(regions, island_psd, island)
-            compose_split.join(regions, raw, src, shift, always_on,
+            m2_texts = compose_split.join(regions, raw, src, shift, always_on,
                                compose_split.original_nets(cell_name, always_on), rules, raw_gds)
     else:
         raw_box = _region(raw, src, PRBOUNDARY).bbox()
@@ -183,7 +184,7 @@ def finish(cell_name, raw_gds, out_gds, tech_path, always_on=None, mixed=None):
         track = compose.track(width)
         top.shapes(layout.layer(*M2_TEXT)).insert(db.Text("VDDAO", db.Trans(width // 2, track.center().y)))
         top.shapes(layout.layer(*M2_PIN)).insert(track)
-    for t in (m2_texts if mixed else []):  # a composed cell's pin on its routed Metal2 (compose_mixed)
+    for t in m2_texts:  # a composed cell's pin on its routed Metal2
         top.shapes(layout.layer(*M2_TEXT)).insert(t)
         top.shapes(layout.layer(*M2_PIN)).insert(_pin_box(regions[METAL2].merged(), t, raw_gds))
     texts += [db.Text("VDD", db.Trans(width // 2, ROW_H)), db.Text("VSS", db.Trans(width // 2, 0))]
