@@ -134,7 +134,7 @@ def cut_inner_node(cell, gds_in, gds_out, net, work):
     ly, top = _load(gds_in)
     lm = ly.find_layer(*METAL1)
     m1 = db.Region(top.shapes(lm)).merged()
-    wire = m1.interacting(db.Region([db.Box(t.x - 1, t.y - 1, t.x + 1, t.y + 1) for t in pts]))
+    wire = m1.interacting(db.Region([db.Polygon(db.Box(t.x - 1, t.y - 1, t.x + 1, t.y + 1)) for t in pts]))
     if not pts or wire.is_empty():
         raise ValueError(f"{gds_in}: no Metal1 of net {net} (lclayout labels {len(pts)})")
     bb = wire.bbox()
