@@ -1,17 +1,17 @@
 # msr_cedlhq_1: layout source, composition and finishing
 
-**Status: draft, outside the library (drafts/).** The layout is clean in the kit's DRC and matches in LVS, but OpenROAD finds no access point for Q at any of the 112 placements (DRT-0073), the Schmitt trigger's VDDAO source reaches the track on Metal2 (the LEF's VDDAO pin is more than the track), and the area is 6.59x sg13g2_dlhq_1: it does not count as a library cell yet. The benches run it on its schematic (msr.common.cell_dir finds it here); `python -m msr.layout.generate msr_cedlhq_1` still builds it into build/.
+**Status: every per-cell check passes (2026-12-16), ready to leave drafts/ (the lead moves it into cells/).**
+Kit DRC (full default deck): clean; abutment array with kit cells: clean; kit LVS: match; Magic extraction
+(60 devices) and simcheck on the extracted netlist (tt and ss, 0/25 mismatches each); OpenROAD pin access:
+112 of 112 placements (7 x phases x 8 row offsets x R0/MX) with access, every signal pin in the access band;
+the LEF's VDDAO pin is the Metal2 track alone; the damaged copy "ring node I1 cut" fails the kit's LVS.
+The area still misses the target (table below).
 
-Status: **layout closed with Metal3 inside the cell** (the lead's option 2 below). `layout.json` draws the cell
-in nine lclayout pieces (msr/layout/compose_split.py, as msr_dicedlhq_1), frozen in `msr_cedlhq_1_raw.py`
-(`python -m msr.layout.freeze msr_cedlhq_1`); `"metal3": true` lets msr.layout.route_m2 join the 15 split nets
-on Metal2 (y 0.97 .. 3.32) and on Metal3 lanes on the same six rows (y 1.015 .. 3.265, Via2 from Metal2,
-Vn.* values read from the kit's deck through msr.tech.deck_rules). Kit DRC (full default deck): clean; kit
-LVS: match; 112 sites = 53.76 x 3.78 um = 203.2 um2.
-Open (2026-12-16): pin access of Q (DRT-0073, table below); the LEF's VDDAO pin carries the Schmitt trigger's
-Metal2 drop onto the track (compose_split joins that VDDAO source on Metal2 down to the track, so the pin is
-more than the track rectangle: tests/test_lef.py::test_vddao_pin_is_the_metal2_track fails; a Via1 on the
-track under a Metal1 strap, as the island ties do, would keep the pin the track alone).
+`layout.json` draws the cell in nine lclayout pieces (msr/layout/compose_split.py, as msr_dicedlhq_1), frozen
+in `msr_cedlhq_1_raw.py` (`python -m msr.layout.freeze msr_cedlhq_1`); `"metal3": true` lets
+msr.layout.route_m2 join the 15 split nets on Metal2 (y 0.97 .. 3.32) and on Metal3 lanes on the same six
+rows (y 1.015 .. 3.265, Via2 from Metal2, Vn.* values read from the kit's deck through msr.tech.deck_rules).
+112 sites = 53.76 x 3.78 um = 203.2 um2.
 
 ## What klayout.db adds for the Metal3 join (besides what msr_dicedlhq_1's FINISHING.md lists)
 | step | why |
@@ -20,9 +20,10 @@ track under a Metal1 strap, as the island ties do, would keep the pin the track 
 | no Via2 straight on a piece's Via1 | the Metal2 between them would be the pad alone (0.058 um2), below Mn.d 0.144 |
 | Metal2/Metal3 pieces below Mn.d swept along x or y (route_m2.grow_to_area) clear of other nets and of the pin windows | short stubs between a Via1 and a Via2 |
 | a Via1 below the lowest row moved up onto the row with a Metal1 patch (compose_split._off_band) | its Metal2 pad along y reached y 0.92, Mn.b from the VDDAO track (template section 4) |
-| `"vddao_reach": 5` (columns either side for the Schmitt trigger's VDDAO source to drop onto the track) | at 2 the only reachable points sat beside NS1's Via1 |
+| `"vddao_reach": 5` (columns either side for the Schmitt trigger's VDDAO source to reach the track) | at 2 the only reachable points sat beside NS1's Via1 |
+| the Schmitt trigger's VDDAO source: routed to the lowest Metal2 row, a Via1 there on a Metal1 strap down to a Via1 on the track (compose_split._track_straps: M1.b from all other Metal1, V1.b from the track's other Via1; no other net's Metal1 channel beside a strap) | a Metal2 drop onto the track made the LEF's VDDAO pin more than the track (tests/test_lef.py::test_vddao_pin_is_the_metal2_track); the strap joins the track as the island ties do |
 | Metal2-free windows over the signal pins (compose_mixed._pin_windows) | D's Metal2 ran over its own pin: OpenROAD found no access point (DRT-0073) |
-| (open) Q: no access point (DRT-0073, 112 of 112 placements) | other nets' Metal2 runs 0.38 um left and right of Q's pin window and over it at row 2.345; tried: Q's window one column wider on the left (still DRT-0073), on both sides (no routing), LEF without the Metal3/Via2 OBS (still DRT-0073: Metal3 is not the cause). Next: Q's Metal2 labelled as a pin (compose_mixed's on_m2 route, needs finish.py to write the Metal2 pin for this composer too) or the Schmitt piece placed with Q at the cell's right end, as msr_dicedlhq_1 moved its pins out of the wires' span |
+| a routed pin's Via1 pad over its own Metal1 labelled a pin on Metal2 (compose_split.join returns the labels, finish writes them as for compose_mixed): Q and D | Q had no access point at any of the 112 placements (DRT-0073): its own Metal2 pad (46.56..47.28 x 1.015..1.215) was an OBS over its pin. Found by removing single OBS rectangles from the LEF: without that pad 0 problems, without Metal3/Via2 alone still DRT-0073. Tried before: Q's window one column wider on the left (DRT-0073), on both sides (no routing) |
 
 ## History: why it was hard
 The whole latch is on VDDAO (RECONSTRUCTION.md), so it must be drawn in lclayout's 2.90 um always-on row
