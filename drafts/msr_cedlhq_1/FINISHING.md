@@ -5,13 +5,14 @@ Kit DRC (full default deck): clean; abutment array with kit cells: clean; kit LV
 (60 devices) and simcheck on the extracted netlist (tt and ss, 0/25 mismatches each); OpenROAD pin access:
 112 of 112 placements (7 x phases x 8 row offsets x R0/MX) with access, every signal pin in the access band;
 the LEF's VDDAO pin is the Metal2 track alone; the damaged copy "ring node I1 cut" fails the kit's LVS.
-The area still misses the target (table below).
+Area: 90 sites = 43.20 x 3.78 um = 163.3 um2 = 5.29 x sg13g2_dlhq_1, still over the 59-site target
+(section "Area target" below).
 
 `layout.json` draws the cell in nine lclayout pieces (msr/layout/compose_split.py, as msr_dicedlhq_1), frozen
 in `msr_cedlhq_1_raw.py` (`python -m msr.layout.freeze msr_cedlhq_1`); `"metal3": true` lets
 msr.layout.route_m2 join the 15 split nets on Metal2 (y 0.97 .. 3.32) and on Metal3 lanes on the same six
 rows (y 1.015 .. 3.265, Via2 from Metal2, Vn.* values read from the kit's deck through msr.tech.deck_rules).
-112 sites = 53.76 x 3.78 um = 203.2 um2.
+The pieces abut without channels except two of 0.48 um (after s2, after gb; trials below).
 
 ## What klayout.db adds for the Metal3 join (besides what msr_dicedlhq_1's FINISHING.md lists)
 | step | why |
@@ -23,7 +24,7 @@ rows (y 1.015 .. 3.265, Via2 from Metal2, Vn.* values read from the kit's deck t
 | `"vddao_reach": 5` (columns either side for the Schmitt trigger's VDDAO source to reach the track) | at 2 the only reachable points sat beside NS1's Via1 |
 | the Schmitt trigger's VDDAO source: routed to the lowest Metal2 row, a Via1 there on a Metal1 strap down to a Via1 on the track (compose_split._track_straps: M1.b from all other Metal1, V1.b from the track's other Via1; no other net's Metal1 channel beside a strap) | a Metal2 drop onto the track made the LEF's VDDAO pin more than the track (tests/test_lef.py::test_vddao_pin_is_the_metal2_track); the strap joins the track as the island ties do |
 | Metal2-free windows over the signal pins (compose_mixed._pin_windows) | D's Metal2 ran over its own pin: OpenROAD found no access point (DRT-0073) |
-| a routed pin's Via1 pad over its own Metal1 labelled a pin on Metal2 (compose_split.join returns the labels, finish writes them as for compose_mixed): Q and D | Q had no access point at any of the 112 placements (DRT-0073): its own Metal2 pad (46.56..47.28 x 1.015..1.215) was an OBS over its pin. Found by removing single OBS rectangles from the LEF: without that pad 0 problems, without Metal3/Via2 alone still DRT-0073. Tried before: Q's window one column wider on the left (DRT-0073), on both sides (no routing) |
+| a routed pin's Via1 pad over its own Metal1 labelled a pin on Metal2 (compose_split.join returns the labels, finish writes them as for compose_mixed): Q and D | Q had no access point at any of the 112 placements (DRT-0073): its own Metal2 pad (46.56..47.28 x 1.015..1.215 in the 112-site layout) was an OBS over its pin. Found by removing single OBS rectangles from the LEF: without that pad 0 problems, without Metal3/Via2 alone still DRT-0073. Tried before: Q's window one column wider on the left (DRT-0073), on both sides (no routing) |
 
 ## History: why it was hard
 The whole latch is on VDDAO (RECONSTRUCTION.md), so it must be drawn in lclayout's 2.90 um always-on row
@@ -44,25 +45,41 @@ Device sizing already changed for the layout: the clock-gated CE NMOS and the TG
 with different PMOS and NMOS gates fits two gate contacts only over an NMOS of at most 0.35 um), and CE5..CE8
 read their inputs in the other stack order than CE1..CE4 (the same function).
 
-## What would close it (for the lead)
-1. A taller always-on lclayout row: the 2.90 um comes from keeping lclayout's ground rail as a Metal1 bar below
-   the VDD rail (M1.e). Cutting that rail like the supply rail and joining the NMOS sources to VSS through the
-   left PWell band would allow 3.34 um (five routing lines; NMOS Activ still below NW.d's 3.08). The DICE
-   storage that fails in 2.90 um routes in a 3.78 um row in 54 iterations.
-2. Or a second Metal2-capable layer inside the cell for the ring nets (Metal3), which docs/template.md does not
-   foresee.
-3. Or the Schmitt trigger on VDD (a mixed cell, msr.layout.compose_mixed, as the retention flops' output
-   drivers): Q then needs an isolation cell while VDD is off, as the flops' Q does.
+## How it was closed (the lead's choice among three options)
+Option 2 of the earlier list, a second routing layer (Metal3) inside the cell. Not taken: a taller always-on
+lclayout row (3.34 um, five routing lines, by cutting lclayout's ground rail), or the Schmitt trigger on VDD
+(a mixed cell; Q would then need an isolation cell while VDD is off).
 
 ## Area target (<= 3.5 x sg13g2_dlhq_1 = 107.9 um2, 59 sites) — missed
 Every attempt so far is wider than the target before routing: the hand-placed single row was 34 columns
 (~33 um + 4.2 um island bands + tie, ~79 sites); the pieces with 1.92 um channels ~51 um (~106 sites).
 
-Result: 112 sites, 53.76 x 3.78 = 203.2 um2 = **6.59 x sg13g2_dlhq_1** (30.84 um2): 53 sites (1.88 x) over the
-target. Why: 60 devices in lclayout's four-line always-on row, nine pieces with 1.92 um Metal1 channels
-between them (the channels are what the router needs to pass nets under each other), and the 2.10 um
-PMOS-free bands on both sides of the island (template section 5). Metal3 did not make the cell narrower: the
-piece placement is the one tried before; narrower channels are the next trial.
+Result: **90 sites**, 43.20 x 3.78 = 163.3 um2 = **5.29 x sg13g2_dlhq_1** (30.84 um2): 31 sites (1.53 x)
+over the target. Why: the nine lclayout pieces alone are 37.44 um (78 sites; 60 devices at 0.96 um gate pitch
+in lclayout's four-line always-on row), the 2.10 um PMOS-free bands on both sides of the island (template
+section 5) add 4.20 um, and LU.a wants an island tie inside the row. No channel arrangement reaches 59 sites:
+without any channel the cell is 88.
+
+Channel trials (2026-12-16): the frozen run's nine pieces cut out of the frozen row and abutted again with
+other "space" values (so the pieces' own wiring is the signed-off one; the 1.92 um row re-abutted this way is
+XOR-identical to the frozen build), then the Metal2/Metal3 join, finishing, kit DRC (full deck), kit LVS:
+
+| channels after s1, s2, ga, gb, s4, s3 (um) | sites | result |
+|---|---|---|
+| 1.92 each (before) | 112 | DRC clean, LVS match |
+| 1.44 each | 106 | DRC clean, LVS match |
+| 0.96 each | - | no Metal2/Metal3 routing of the 15 split nets (400 iterations) |
+| 0.48 each | 94 | DRC clean, LVS match |
+| none | 88 | LU.a x 4: no PMOS-free stretch for an island tie, the left PMOS are > 20 um from the right-end tie; LVS match |
+| 0.48 after s2 only | 89 | DRC clean, LVS match, pin access 112/112; but the same-valued pair I4 - I8 comes 0.66 um apart (gb abuts s4) |
+| 0.48 after ga only | 89 | DRC clean, LVS match, pin access 112/112; gb abuts s4 as above |
+| 0.48 after gb only | 89 | LU.a x 1 |
+| **0.48 after s2 and after gb** (kept) | **90** | DRC clean, LVS match, pin access 112/112; the same-valued pairs as far apart as at 112 sites |
+| s1..s4 at 0.84 um gate pitch (ga, gb, q at 0.96) | - | ga does not close at 0.84 (lclayout: minimum area fixing failed); s1..s4 do, but their PMOS source stubs then miss the site centres the track Via1 need (contact columns at 0.42 + 0.84k) |
+
+Fresh lclayout runs of the same pieces differ from the frozen run; on them every channel width left one M2.b
+(0.14 um) at the Schmitt piece, where a Via1-Via2 stub could not grow to Mn.d clear of its neighbour: the
+frozen pieces were kept.
 
 ## Ring-node placement and the spacing of struck pairs
 Piece order, left to right: s1 (CE1+CE5), s2 (CE2+CE6), gate generator + TG1/TG3, TG2/TG4, s4 (CE4+CE8),
@@ -72,10 +89,12 @@ nodes, so the nodes they drive (Ik and Ik+4, which hold the same value) are neig
 
 | pair | um | |
 |---|---|---|
+| I2 - I4, I2 - I5, I3 - I8 | 0.66 | abutted pieces (ga/gb, s1/s2, s4/s3); 2.58 with 1.92 um channels |
 | I2 - I6, I4 - I8 | 1.09 | the TG drains: TG1/TG3 (and TG2/TG4) share D between them, as in msr_dicedlhq_1 |
+| I2 - I8, I4 - I6 | 2.315 | |
 | I1 - I5, I3 - I7 | 3.01 | the two CEs of a stage, one piece |
-| I2 - I4, I2 - I5, I3 - I8 | 2.58 | |
-| every other pair | 4.2 .. 40.5 | I1 - I7 40.45 |
+| every other pair | 3.97 .. 31.8 | I1 - I7 31.81 |
 
-A strike that upsets two same-valued nodes (Ik, Ik+4) is the cell's weak point in this layout; splitting
+A strike that upsets two same-valued nodes (Ik, Ik+4) is the cell's weak point in this layout (the 0.48 um
+channel between gb and s4 keeps I4 - I8 at 1.09 um for one site); splitting
 each stage pair into two pieces (CEk left, CEk+4 right) would spread them, at the cost of more split nets.
