@@ -75,6 +75,24 @@ def test_sequential_cell_sample_regenerated_equals_committed(cell):
     assert diff is None, f"first difference: {diff}"
 
 
+def test_sample_comparison_catches_a_halved_constraint():
+    """The sample's comparison (no simulation here): the first constraint value of a sequential cell
+    halved in a copy of the committed file is named."""
+    cell = SEQUENTIAL[0]
+    src = lib_path(TYP)
+    text = src.read_text()
+    start = text.index(f"cell ({cell})")
+    m = re.compile(r"rise_constraint \(CONSTRAINT_4x4\) \{.*?values \( \\\s*\"([-\d.e]+)", re.S).search(text, start)
+    assert m, f"no constraint table of {cell}"
+    old = float(m.group(1))
+    bad = text[:m.start(1)] + liberty.fmt(old / 2) + text[m.end(1):]
+    dst = work("damaged_sample") / src.name
+    dst.write_text(bad)
+    assert sample.compare(src, src, cell) is None
+    diff = sample.compare(src, dst, cell)
+    assert diff is not None and "constraint" in diff and "values#0[0]" in diff, diff
+
+
 def test_damaged_copy_is_caught():
     """One delay value halved in a copy under build/: the same comparison names that entry."""
     src = lib_path(TYP)

@@ -224,15 +224,17 @@ def characterise_all(cells, corners, jobs, source="lib", netlist_root=None, work
     items.sort(key=lambda it: (it[2][0] != "tables", -len(it[2])))
     res = parallel(Job(source, netlist_root, work_root), items, jobs, label)
     bad = [f"{c} {k} {'_'.join(map(str, p))}: {r}" for (c, k, p), r in res.items() if not r.ok]
-    if bad:
-        raise BuildError(work_root, "characterisation failed: " + "; ".join(bad))
+    failed = {(c, k) for (c, k, p), r in res.items() if not r.ok}
     for k in corners:
         for c in cells:
-            if (c, k) in out:
+            if (c, k) in out or (c, k) in failed:
                 continue
+            # each complete (cell, corner) is kept even when another failed (--reuse picks it up)
             pieces = {p: r.result for (c2, k2, p), r in res.items() if (c2, k2) == (c, k)}
             out[(c, k)] = merge(models[c], LIB_CORNERS[k], pieces)
             write_atomic(work_root / k / f"{c}.json", json.dumps(out[(c, k)]) + "\n")
+    if bad:
+        raise BuildError(work_root, "characterisation failed: " + "; ".join(bad))
     return out, models
 
 

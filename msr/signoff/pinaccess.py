@@ -37,6 +37,9 @@ Y_ROWS = 8                           # row y offsets: row j at j * Y_STEP
 QUICK_ROWS = (0, 3, 4, 7)            # Metal1 phases 0, 300, 240, 60
 Y_STEP = 2 * ROW_H + 60              # mod 480 -> 420 j (all 8 Metal1 phases), mod 420 -> 60 j (all 7 Metal2)
 GAP_SITES = 2                        # free sites between instances
+# The detailed router's pin access runs its unique instances on threads: a big cell's sweep (msr_bdfrbp_1,
+# 56 placements of 103 sites) takes minutes on one.
+THREADS = 2
 
 
 def access_band():
@@ -113,6 +116,7 @@ def design_tcl(cell, lef, place, row_sites):
     lines += [
         f"source {P / 'make_tracks.tcl'}",
         f"set_routing_layers -signal {ROUTING_LAYERS}",
+        f"set_thread_count {THREADS}",
         "pin_access",
         "foreach i [$block getInsts] { set ok 0; set n 0\n"
         "  foreach t [$i getITerms] { if {[[$t getMTerm] getSigType] eq \"SIGNAL\"} {\n"

@@ -56,6 +56,8 @@ module msr_cedlhq_1 (Q, D, GATE, RETN
 	specify
 		(D => Q) = (0.0, 0.0);
 		(posedge GATE => (Q : D)) = (0.0, 0.0);
+		$setuphold (negedge GATE, posedge D, 0.0, 0.0);
+		$setuphold (negedge GATE, negedge D, 0.0, 0.0);
 	endspecify
 
 endmodule

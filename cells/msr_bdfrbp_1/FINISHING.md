@@ -1,6 +1,6 @@
 # msr_bdfrbp_1: layout source, composition and finishing
 
-**Status: draft, outside the library (drafts/).** The layout is clean in the kit's DRC (alone and abutted), matches in LVS and keeps its state in all 24 power-down cycles on the extracted netlist, but the cell has no Liberty yet (its constraint characterisation on the extracted netlist did not fit this release) and OpenROAD's pin-access sweep over its 103 sites takes more than 10 minutes, beyond the CI budget: it is not a library cell yet. `python -m msr.layout.generate msr_bdfrbp_1` builds it into build/; the benches run its extracted netlist when it is there, else its schematic.
+**Status: library cell.** Clean in the kit's DRC (alone and abutted), LVS match, 24 of 24 power-down cycles kept on the extracted netlist, pin access valid at every placement, Liberty at every corner from the extracted netlist (setup/hold, RESET_B recovery/removal, RESTORE setup and SAVE setup/hold against CLK).
 
 Layout source: `layout.json` (`"composer": "mixed"`): nine lclayout parts, each a subset of the schematic's
 devices drawn by lclayout with tech/sg13g2_lclayout.py at a 0.96 um gate pitch, in x order:

@@ -1,6 +1,6 @@
 # msr_cedlhq_1: layout source, composition and finishing
 
-**Status: every per-cell check passes (2026-12-16), ready to leave drafts/ (the lead moves it into cells/).**
+**Status: library cell.** Kit DRC clean (alone and abutted), LVS match, pin access at 112 of 112 placements, the VDDAO pin the Metal2 track alone, 90 sites (43.20 x 3.78 um = 163.3 um2, 5.29x sg13g2_dlhq_1), Liberty at every corner from the extracted netlist.
 Kit DRC (full default deck): clean; abutment array with kit cells: clean; kit LVS: match; Magic extraction
 (60 devices) and simcheck on the extracted netlist (tt and ss, 0/25 mismatches each); OpenROAD pin access:
 112 of 112 placements (7 x phases x 8 row offsets x R0/MX) with access, every signal pin in the access band;
