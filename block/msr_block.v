@@ -17,10 +17,10 @@ module msr_block (
     output q_cg,               // the clock-gated C-element of the datapath
     output q_ff                // kit flop: loses its state in a power-down
 `ifdef HAVE_msr_bdfrbp_1
-  , output q_bff
+  , output q_bff, q_bff_n
 `endif
 `ifdef HAVE_msr_ldfrbp_1
-  , output q_lff
+  , output q_lff, q_lff_n
 `endif
 `ifdef HAVE_msr_cedlhq_1
   , output q_ce
@@ -114,15 +114,17 @@ module msr_block (
 
   // Retention rivals.
 `ifdef HAVE_msr_bdfrbp_1
-  wire bff_q;
-  msr_bdfrbp_1 g_bff (.Q(bff_q), .Q_N(), .CLK(clk_g), .D(c0), .RESET_B(rst_n),
+  wire bff_q, bff_qn;
+  msr_bdfrbp_1 g_bff (.Q(bff_q), .Q_N(bff_qn), .CLK(clk_g), .D(c0), .RESET_B(rst_n),
                       .RESTORE(restore_b), .SAVE(save_b));
   msr_isolo_1 g_iso_bff (.X(q_bff), .A(bff_q), .ISO(iso_b));
+  msr_isolo_1 g_iso_bffn (.X(q_bff_n), .A(bff_qn), .ISO(iso_b));
 `endif
 `ifdef HAVE_msr_ldfrbp_1
-  wire lff_q;
-  msr_ldfrbp_1 g_lff (.Q(lff_q), .Q_N(), .CLK(clk_g), .D(c1), .RESET_B(rst_n), .RETN(retn_b));
+  wire lff_q, lff_qn;
+  msr_ldfrbp_1 g_lff (.Q(lff_q), .Q_N(lff_qn), .CLK(clk_g), .D(c1), .RESET_B(rst_n), .RETN(retn_b));
   msr_isolo_1 g_iso_lff (.X(q_lff), .A(lff_q), .ISO(iso_b));
+  msr_isolo_1 g_iso_lffn (.X(q_lff_n), .A(lff_qn), .ISO(iso_b));
 `endif
 `ifdef HAVE_msr_cedlhq_1
   wire ce_q;

@@ -77,6 +77,39 @@ module msr_block_tb;
     end
   endfunction
 
+  // Which of the four retention outputs are in the build (1: the cell is there).
+  function [3:0] present;
+    input dummy;
+    begin
+      present = 4'b0000;
+`ifdef HAVE_msr_bdfrbp_1
+      present[0] = 1'b1;
+`endif
+`ifdef HAVE_msr_ldfrbp_1
+      present[1] = 1'b1;
+`endif
+`ifdef HAVE_msr_cedlhq_1
+      present[2] = 1'b1;
+`endif
+`ifdef HAVE_msr_dicedlhq_1
+      present[3] = 1'b1;
+`endif
+    end
+  endfunction
+
+  // Every retention output of the build is 0 or 1.
+  function all_known;
+    input [3:0] v;
+    integer i;
+    reg [3:0] p;
+    begin
+      all_known = 1'b1;
+      p = present(0);
+      for (i = 0; i < 4; i = i + 1)
+        if (p[i] && v[i] !== 1'b0 && v[i] !== 1'b1) all_known = 1'b0;
+    end
+  endfunction
+
   reg [3:0] saved;
   reg clamp_ok;
   // Patterns: every datapath node takes both values (block/msr_block.v: s0 = !din[0], c0 = C(s0, din[1]), ...).
@@ -91,7 +124,7 @@ module msr_block_tb;
       check(q_cg === expect_q, "C-element output in the run state");
       check(q_ff === expect_q, "kit flop output in the run state");
       saved = retained(0);
-      check(^saved !== 1'bx || saved === 4'bxxxx, "retention outputs known before the power-down");
+      check(all_known(saved), "retention outputs known before the power-down");
       sleep_req = 1;
       @(negedge powered);
       #1;

@@ -9,9 +9,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 CELLS = ROOT / "cells"
-# A cell whose layout does not close yet: its sources (schematic, Verilog, description, FINISHING.md)
-# live in drafts/<cell>/, outside the library (cell_names), reachable by cell_dir for benches.
-DRAFTS = ROOT / "drafts"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2"
 KIT_PYTHON = os.environ.get("KIT_PYTHON") or os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python3"
@@ -55,8 +52,7 @@ def cell_names():
 
 
 def cell_dir(cell):
-    d = CELLS / cell
-    return d if d.exists() or not (DRAFTS / cell).exists() else DRAFTS / cell
+    return CELLS / cell
 
 
 def build_dir(cell, *sub):

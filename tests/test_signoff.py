@@ -80,8 +80,7 @@ def test_inner_node_cut_fails_lvs():
     assert not lvs.run_lvs(d / f"{cell}.gds", CELLS / cell / f"{cell}.spice", cell, d / "lvs").ok
 
 
-# msr_cedlhq_1 (ring node I1) joins when its layout leaves drafts/ (drafts/msr_cedlhq_1/FINISHING.md).
-LATCH_NODES = [(c, n) for c, n in [("msr_cedlhq_1", "I1"), ("msr_dicedlhq_1", "X1")] if c in cell_names()]
+LATCH_NODES = [("msr_cedlhq_1", "I1"), ("msr_dicedlhq_1", "X1")]
 
 
 @pytest.mark.parametrize("cell,node", LATCH_NODES)

@@ -16,7 +16,7 @@ import pytest
 from msr.benches import nodemap, spacing
 from msr.benches import pulse_filter as pf
 from msr.benches import strike as st
-from msr.common import BUILD, ROOT, BuildError, cell_names
+from msr.common import BUILD, ROOT, BuildError
 from msr.corners import HOT_C
 
 HOT = f"slow_1p08V_{HOT_C}C"
@@ -27,9 +27,8 @@ CASES = ROOT / "tests" / "cases"
 
 @functools.lru_cache(maxsize=None)
 def source(cell):
-    """A library cell's extracted netlist; a draft's schematic (drafts/ are not built by make test, so a
-    layout left in build/ must not change what the test measures)."""
-    return st.source_of(cell, schematic=cell not in cell_names())
+    """A library cell's extracted netlist."""
+    return st.source_of(cell)
 
 
 @functools.lru_cache(maxsize=None)
@@ -68,7 +67,7 @@ def pair_upsets(mode, d, cell=CED):
 
 
 # Measured, not waived: these two pairs do not recover at 75 fC with D = 0 (report/strikes.md). In the
-# reconstruction (drafts/msr_cedlhq_1/RECONSTRUCTION.md) I(k) and I(k+4) are together the only inputs of two
+# reconstruction (cells/msr_cedlhq_1/RECONSTRUCTION.md) I(k) and I(k+4) are together the only inputs of two
 # C-elements; issue 8 stays open on it. Strict: the test fails as soon as either pair recovers.
 KNOWN_UNRECOVERED = {("I2", "I6"), ("I4", "I8")}
 
@@ -111,9 +110,7 @@ def test_netlist_not_the_layouts_is_an_error():
         nodemap.extracted_map(CASES / "strike_mismatch_msr_cel2_1.spice", "msr_cel2_1")
 
 
-# The damaged copy needs a layout: msr_cedlhq_1 (ring node I1) while it is in drafts/ has none, so the same
-# bench is proven on the library's DICE latch (node X1); msr_cedlhq_1 joins when its layout is in cells/.
-CUT = [(c, n) for c, n in [(CED, "I1"), ("msr_dicedlhq_1", "X1")] if c in cell_names()]
+CUT = [(CED, "I1"), ("msr_dicedlhq_1", "X1")]
 
 
 @pytest.mark.parametrize("cell,node", CUT)

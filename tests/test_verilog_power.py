@@ -5,9 +5,9 @@ import re
 
 import pytest
 
-from msr.common import BUILD, CELLS, DRAFTS, cell_dir, run
+from msr.common import BUILD, CELLS, cell_dir, run
 
-VFILES = sorted(CELLS.glob("*/*.v")) + sorted(DRAFTS.glob("*/*.v"))
+VFILES = sorted(CELLS.glob("*/*.v"))
 
 
 def work(name):

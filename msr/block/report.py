@@ -83,7 +83,8 @@ def render():
         s = so[f"sta_{k}"]
         lines.append(f"| STA {s['corner']}: worst setup / hold slack | {s['wns_ns']:.3f} / {s['whs_ns']:.3f} ns "
                      f"({s['msr_pins']} msr pins, {len(s['unconstrained'])} unconstrained, "
-                     f"{len(s['unannotated'])} unannotated) |")
+                     f"{len(s['unannotated'])} unannotated; without timing in the Liberty, by design: "
+                     f"{', '.join(s.get('untimed', [])) or 'none'}) |")
     g = so["grid"]
     lines.append("| check_power_grid (final database) | " + ", ".join(f"{n} {v}" for n, v in g["nets"].items()) + " |")
     gl = so["gls"]

@@ -14,6 +14,7 @@ import time
 from pathlib import Path
 
 from msr.common import KIT_CDL, KIT_PYTHON, KIT_STDCELL, BuildError, parallel, run, write_atomic
+from msr.char import liberty
 from msr.block import cells
 from msr.block.flow import WORK, results_dir
 from msr.signoff.drc import run_drc
@@ -117,12 +118,28 @@ def check_sta(key):
     pins = re.findall(r"^PIN (\S+) (\S+) (\S+) (\S+) (\S+)$", text, re.M)
     if not pins:
         raise BuildError(log, "no msr instance found in the final netlist")
-    unconstrained = [p for p, _, _, smax, smin in pins if smax == "INF" or smin == "INF"]
+    # A pin that has a timing arc or check in our Liberty must get a constrained path; a retention pin
+    # with none (a latch's RETN: the Liberty standard's retention_pin) cannot, and is listed apart. A
+    # pin checked for setup only (a flop's RESTORE) has no hold slack: one finite slack is a path.
+    timed = timed_pins(cells.lib_path(corner))
+    unconstrained = [p for p, ref, _, smax, smin in pins
+                     if (ref, p.split("/")[-1]) in timed and smax == "INF" and smin == "INF"]
+    untimed = [p for p, ref, *_ in pins if (ref, p.split("/")[-1]) not in timed]
     # report_parasitic_annotation lists unannotated drivers by pin name
     unannotated = sorted({m for m in re.findall(r"^\s+(\S+/\S+)\s*$", text, re.M)
                           if m.split("/")[0] in {p.split("/")[0] for p, *_ in pins}})
     return {"corner": corner, "wns_ns": float(m1.group(1)) * 1e9, "whs_ns": float(m2.group(1)) * 1e9,
-            "msr_pins": len(pins), "unconstrained": unconstrained, "unannotated": unannotated}
+            "msr_pins": len(pins), "unconstrained": unconstrained, "untimed": untimed, "unannotated": unannotated}
+
+
+def timed_pins(lib):
+    """{(cell, pin)} of the pins with a timing group in `lib`, or named as a timing group's related_pin."""
+    out = set()
+    for key, v in liberty.flatten(lib):
+        m = re.search(r"/cell\((\w+)\)/pin\((\w+)\)/timing\(([^,)]*)", key)
+        if m:
+            out |= {(m.group(1), m.group(2)), (m.group(1), m.group(3))}
+    return out
 
 
 GRID_TCL = """read_db {odb}

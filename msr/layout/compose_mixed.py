@@ -14,7 +14,7 @@ in x order; "composer": "mixed"):
 - nets used by several parts are ports of each part's lclayout cell (so each draws a reachable Metal1
   pin) and are wired by msr.layout.route_m2 on Metal2 inside y 0.97..3.32 (template section 4), with
   Metal1 in free channels, from a Via1 on each part's Metal1 of the net; with layout.json "metal3": true
-  also on Metal3 lanes over the same rows (as msr.layout.compose_split; drafts/msr_ldfrbp_1/FINISHING.md);
+  also on Metal3 lanes over the same rows (as msr.layout.compose_split; cells/msr_ldfrbp_1/FINISHING.md);
 - every signal pin keeps a Metal2-free window for the block router inside the access band.
 msr.layout.finish then adds what every cell gets. FINISHING.md of each cell gives the reasons.
 """

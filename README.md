@@ -49,5 +49,3 @@ composition of always-on cells, finishing), msr/signoff (kit DRC and LVS, extrac
 simulation, abutment, XOR, pin access, current density, damaged copies), msr/char (characterisation and
 Liberty), msr/views (LEF, datasheets, Verilog specify checks, template picture), msr/benches (drivers of the
 SPICE benches in benches/), msr/tech (tech-file check); report/ holds the short committed reports.
-drafts/<cell>/ holds a cell whose layout does not close yet (schematic, Verilog, description and
-FINISHING.md with the reason): it is not part of the library, the benches can still run its schematic.

@@ -1,12 +1,9 @@
 # msr_ldfrbp_1: layout source, composition and finishing
 
-**Status: draft, outside the library (drafts/).** The layout closes (2026-12-16, Metal3 lanes): kit DRC clean
-(alone and abutted), kit LVS match, LEF, OpenROAD pin access clean, Magic extraction, and the retention cycle
-keeps its state in all 24 bench runs on the extracted netlist. It has no Liberty yet and its clock-to-Q on the
-extracted netlist misses the 10 % target (below), so it stays in drafts/ until the lead moves it.
+**Status: library cell.** Kit DRC clean (alone and abutted), LVS match, 85 sites (40.80 x 3.78 um = 154.2 um2, 2.93x sg13g2_dfrbp_1), pin access at every placement, 24 of 24 power-down cycles kept on the extracted netlist, Liberty at every corner from the extracted netlist (setup/hold of D, RESET_B recovery/removal, RETN setup/hold against CLK). Its clock-to-Q on the extracted netlist misses the 10 % target (below).
 `python -m msr.layout.generate msr_ldfrbp_1` builds it into build/ from the frozen parts (4 s).
 
-Layout source: `layout.json` (`"composer": "mixed"`, `"metal3": true`), as drafts/msr_bdfrbp_1/FINISHING.md
+Layout source: `layout.json` (`"composer": "mixed"`, `"metal3": true`), as cells/msr_bdfrbp_1/FINISHING.md
 describes: lclayout parts at a 0.96 um pitch, VDD parts `clk`, `master` (hierarchical placer), `out` in the
 3.78 um row, always-on parts `reset` (slave reset gate and RETB inverter), `gate` (slave clock GN/G), `lfb`
 (slave feedback clocked inverter and the input stage's second PMOS fingers), `lina` (one finger of the slave
@@ -83,7 +80,7 @@ What would save more: a smaller pitch for the VDD parts (report/pitch_trials.md:
 msr.benches.retention's normal bench (5 fF): ours extracted tt 25 C rise/fall 311 / 296 ps, ss 125 C
 496 / 474 ps; our schematic in the same bench 219 / 200 and 342 / 314 ps; sg13g2_dfrbp_1's CDL 194 / 177 and
 298 / 273 ps (sg13g2_dfrbp_1 extracted with the same Magic flow: 217 / 205 and 334 / 319 ps,
-drafts/msr_bdfrbp_1/FINISHING.md). Against the kit's extracted cell that is 1.43 / 1.44 x (tt) and
+cells/msr_bdfrbp_1/FINISHING.md). Against the kit's extracted cell that is 1.43 / 1.44 x (tt) and
 1.49 / 1.49 x (ss). The wiring between parts: Magic's node capacitances (sum over the node's capacitors)
 M 8.4 fF, CLK 7.0 fF (input CLK 14.7 fF against 4.5 fF on the schematic: CLK runs from `clk` to `gate`
 across the cell), S 6.7 fF, RESET_B 6.2 fF. Not worked on in this step.
