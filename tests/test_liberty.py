@@ -116,7 +116,7 @@ def sta_netlist(lib):
     through a kit buffer to a port."""
     from liberty.parser import parse_liberty
     parsed = parse_liberty(lib.read_text())
-    ins, outs, body, cells = [], [], [], []
+    ins, outs, body, cells, clocks = [], [], [], [], []
     for c in parsed.get_groups("cell"):
         name = liberty._unq(c.args[0])
         cells.append(name)
@@ -127,6 +127,8 @@ def sta_netlist(lib):
             conns.append(f".{pin}({net})")
             if liberty._unq(p["direction"]) == "input":
                 ins.append(net)
+                if p["clock"] is not None and liberty._unq(p["clock"]) == "true":
+                    clocks.append(net)
             else:
                 outs.append(f"{net}_o")
                 body.append(f"  sg13g2_buf_1 b_{net} (.A({net}), .X({net}_o));")
@@ -134,22 +136,25 @@ def sta_netlist(lib):
     wires = [o[:-2] for o in outs]
     text = "\n".join([f"module top ({', '.join(ins + outs)});", f"  input {', '.join(ins)};",
                       f"  output {', '.join(outs)};", f"  wire {', '.join(wires)};", *body, "endmodule", ""])
-    return text, cells
+    return text, cells, clocks
 
 
 @pytest.mark.parametrize("corner", list(LIB_CORNERS))
 def test_opensta_reads_with_kit_and_times_every_cell(corner):
     lib = lib_path(corner)
     d = work("sta", corner)
-    text, cells = sta_netlist(lib)
+    text, cells, clocks = sta_netlist(lib)
     (d / "top.v").write_text(text)
-    checks = "\n".join(f"report_checks -through [get_pins u_{c}/*] -format full -digits 4" for c in cells)
+    # each output pin of each cell (the worst path through a latch ends at its D setup check)
+    out_pins = re.findall(r"sg13g2_buf_1 b_(\S+) \(\.A\((\S+)\)", text)
+    checks = "\n".join(f"report_checks -through [get_pins u_{c}/{net[len(c) + 1:]}] -format full -digits 4"
+                       for c in cells for _, net in out_pins if net.startswith(c + "_"))
     (d / "sta.tcl").write_text(f"""read_liberty {KIT_LIB}
 read_liberty {lib}
 read_verilog {d / 'top.v'}
 link_design top
-create_clock -name vclk -period 10
-set_input_delay 0.2 -clock vclk [all_inputs]
+create_clock -name vclk -period 10 [get_ports {{{" ".join(clocks)}}}]
+set_input_delay 0.2 -clock vclk [delete_from_list [all_inputs] [get_ports {{{" ".join(clocks)}}}]]
 set_output_delay 0.2 -clock vclk [all_outputs]
 set_input_transition 0.1 [all_inputs]
 set_load 0.005 [all_outputs]
@@ -164,9 +169,12 @@ exit
     assert not re.search(r"warning|error", out, re.I), [l for l in out.splitlines()
                                                         if re.search(r"warning|error", l, re.I)]
     for c in cells:
-        rows = re.findall(rf"^\s*([-\d.]+)\s+([-\d.]+)\s+[v^]\s+u_{c}/\S+ \({c}\)", out, re.M)
-        assert rows, f"no timed path through {c}"
-        assert all(float(dl) > 0 for dl, _ in rows), f"{c}: {rows}"
+        # every timed arc of the cell ends on an output pin with a positive delay (a flop's clock
+        # pin shows its ideal clock arrival, 0)
+        rows = re.findall(rf"^\s*([-\d.]+)\s+([-\d.]+)\s+[v^]\s+u_{c}/(\S+) \({c}\)", out, re.M)
+        outs = [(dl, pin) for dl, _, pin in rows if f"b_{c}_{pin} " in text]
+        assert outs, f"no timed path through {c} to an output"
+        assert all(float(dl) > 0 for dl, _ in outs), f"{c}: {outs}"
     assert "No paths found" not in out
 
 
@@ -547,7 +555,7 @@ def test_retention_form_read_without_warnings_and_damaged_copies_caught():
 def sta_check_report(lib, d):
     """OpenSTA on one instance of each flop, every input from a port clocked by its CLK port: the
     library time of each check (setup, hold, recovery, removal) and clock-to-Q, as printed."""
-    text, cells = sta_netlist(lib)
+    text, cells, clocks = sta_netlist(lib)
     (d / "top.v").write_text(text)
     lines = [f"read_liberty {KIT_LIB}", f"read_liberty {lib}", f"read_verilog {d / 'top.v'}", "link_design top"]
     for c in cells:
