@@ -10,8 +10,9 @@ CELLS := $(notdir $(wildcard cells/*))
 
 .PHONY: all template test venv tech-check layout drc lvs extract sim xor abut report clean
 
-# Order matters: report builds and signs off the layouts the views are written from.
-all: tech-check report lef liberty cel-hold power-benches strikes pin-access datasheet template comparison block
+# Order matters: report builds and signs off the layouts the views are written from; the datasheets quote
+# the comparison report.
+all: tech-check report lef liberty cel-hold power-benches strikes pin-access comparison datasheet template block
 
 template: venv
 	$(PY) -m msr.views.template_png

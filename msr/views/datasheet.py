@@ -34,6 +34,7 @@ KIT_LEF = KIT_STDCELL / "lef" / "sg13g2_stdcell.lef"
 KIT_LYP = KIT / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 ANNOT = (1000, 0)                        # pin-name polygons drawn over the layout picture
 POWER_REPORT = ROOT / "report" / "power_benches.md"
+COMPARISON = ROOT / "report" / "comparison.md"
 # The header study (device choice) is one note for the three header widths.
 DEVICE_NOTE = {h: cell_dir("msr_hdr_1") / "DEVICE.md" for h in ("msr_hdr_1", "msr_hdr_2", "msr_hdr_4")}
 
@@ -369,7 +370,7 @@ def datasheet_md(cell, libs=None):
             lines.append(f"| leakage from {pg}, mean over states (pW) | " + " | ".join(row) + " |")
         src = [f"{l}: {char[l]['lib']}" for l in labels if char[l]]
         lines += ["", "Source: " + "; ".join(src) + "."]
-    lines += hold_md(cell) + power_md(cell)
+    lines += hold_md(cell) + power_md(cell) + retention_md(cell)
     return "\n".join(lines) + "\n"
 
 
@@ -420,6 +421,24 @@ def power_md(cell, path=POWER_REPORT):
     table = [l for l in body if l.startswith("|")]
     return ["", f"**Power benches** ({path.relative_to(ROOT)}, `make power-benches`, extracted netlist): "
             + " ".join([lines[start].split(":", 1)[1].strip() + "."] + prose), ""] + table
+
+
+def retention_md(cell, path=COMPARISON):
+    """The cell's rows of the every-corner table of report/comparison.md (the power-down cycle and
+    normal-operation figures, `make comparison`), under that table's header."""
+    if not path.exists():
+        return []
+    lines = path.read_text().splitlines()
+    start = next((i for i, l in enumerate(lines) if l.startswith("## Every corner")), None)
+    if start is None:
+        return []
+    end = next((i for i in range(start + 1, len(lines)) if lines[i].startswith("#")), len(lines))
+    table = [l for l in lines[start + 1:end] if l.startswith("|")]
+    rows = [l for l in table if l.startswith(f"| {cell} |")]
+    if not rows:
+        return []
+    return ["", f"**Retention** ({path.relative_to(ROOT)}, `make comparison`: power-down cycle through msr_hdr_1 "
+            "and normal operation, every bench corner; report/strikes.md has the strikes)", ""] + table[:2] + rows
 
 
 def build_pictures(cell):
