@@ -24,6 +24,7 @@ from msr.views import lef
 from msr.common import Result, KIT, KIT_STDCELL, ROOT, BuildError, build_dir, cell_dir, main_over_cells, write_atomic
 from msr.layout.compose import TRACK_BOT, TRACK_TOP
 from msr.benches import hold
+from msr.corners import BENCH_CHECKED, HOT_C
 from msr.report import PEERS  # the kit peers of shared/design.md, one table
 from msr.char.characterise import pending
 from msr.views.specify_check import lib_cell, lib_files, parsed_lib, specify_arcs
@@ -35,6 +36,8 @@ KIT_LYP = KIT / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 ANNOT = (1000, 0)                        # pin-name polygons drawn over the layout picture
 POWER_REPORT = ROOT / "report" / "power_benches.md"
 COMPARISON = ROOT / "report" / "comparison.md"
+# The comparison rows a datasheet quotes: the checked bench corners and the leakiest one.
+RETENTION_ROWS = BENCH_CHECKED + (f"fast_1p32V_{HOT_C}C",)
 # The header study (device choice) is one note for the three header widths.
 DEVICE_NOTE = {h: cell_dir("msr_hdr_1") / "DEVICE.md" for h in ("msr_hdr_1", "msr_hdr_2", "msr_hdr_4")}
 
@@ -434,11 +437,12 @@ def retention_md(cell, path=COMPARISON):
         return []
     end = next((i for i in range(start + 1, len(lines)) if lines[i].startswith("#")), len(lines))
     table = [l for l in lines[start + 1:end] if l.startswith("|")]
-    rows = [l for l in table if l.startswith(f"| {cell} |")]
+    rows = [l for l in table if l.startswith(f"| {cell} |") and l.split("|")[2].strip() in RETENTION_ROWS]
     if not rows:
         return []
     return ["", f"**Retention** ({path.relative_to(ROOT)}, `make comparison`: power-down cycle through msr_hdr_1 "
-            "and normal operation, every bench corner; report/strikes.md has the strikes)", ""] + table[:2] + rows
+            "and normal operation; every bench corner is in the report, report/strikes.md has the strikes)", ""] \
+        + table[:2] + rows
 
 
 def build_pictures(cell):

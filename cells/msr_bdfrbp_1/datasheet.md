@@ -48,19 +48,11 @@
 
 Source: tt 1.20 V, 25 C: msr_typ_1p20V_25C.lib; ss 1.08 V, 125 C: msr_slow_1p08V_125C.lib.
 
-**Retention** (report/comparison.md, `make comparison`: power-down cycle through msr_hdr_1 and normal operation, every bench corner; report/strikes.md has the strikes)
+**Retention** (report/comparison.md, `make comparison`: power-down cycle through msr_hdr_1 and normal operation; every bench corner is in the report, report/strikes.md has the strikes)
 
 | cell | corner | v=0/v=1 | rail floor mV, us | VDDAO leak off pW | whole leak on pW | save ps | restore ps | clk-to-Q ps | setup ps | hold ps | C_D fF | C_clk fF |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| msr_bdfrbp_1 | typ_1p20V_m40C | kept/kept | 2, 12.6 | 35.9 | 177 | 180 | 779 | 288 | 152 | 6 | 2.41 | 5.68 |
 | msr_bdfrbp_1 | typ_1p20V_25C | kept/kept | 2, 12.8 | 104 | 637 | 180 | 775 | 289 | 152 | 6 | 2.41 | 5.67 |
-| msr_bdfrbp_1 | typ_1p20V_125C | kept/kept | 33, 10.1 | 3.55e+03 | 2.55e+04 | 180 | 707 | 289 | 158 | 0 | 2.41 | 5.67 |
-| msr_bdfrbp_1 | typ_1p20V_150C | kept/kept | 54, 8.0 | 8.46e+03 | 6.07e+04 | 180 | 688 | 289 | 164 | 0 | 2.41 | 5.68 |
-| msr_bdfrbp_1 | slow_1p08V_m40C | kept/kept | 1, 12.4 | 8.02 | 29.6 | 312 | 1360 | 478 | 287 | 6 | 2.31 | 5.47 |
-| msr_bdfrbp_1 | slow_1p08V_25C | kept/kept | 2, 12.6 | 13.4 | 58.7 | 305 | 1360 | 474 | 281 | 0 | 2.31 | 5.47 |
 | msr_bdfrbp_1 | slow_1p08V_125C | kept/kept | 8, 12.4 | 420 | 3.21e+03 | 289 | 1137 | 456 | 281 | -6 | 2.32 | 5.48 |
 | msr_bdfrbp_1 | slow_1p08V_150C | kept/kept | 20, 11.5 | 1.32e+03 | 1.03e+04 | 289 | 1075 | 451 | 281 | -6 | 2.32 | 5.49 |
-| msr_bdfrbp_1 | fast_1p32V_m40C | kept/kept | 2, 12.8 | 221 | 1.24e+03 | 117 | 462 | 190 | 88 | 12 | 2.50 | 5.86 |
-| msr_bdfrbp_1 | fast_1p32V_25C | kept/kept | 11, 12.4 | 955 | 6.46e+03 | 125 | 473 | 194 | 94 | 12 | 2.50 | 5.84 |
-| msr_bdfrbp_1 | fast_1p32V_125C | kept/kept | 84, 6.5 | 2.38e+04 | 1.62e+05 | 125 | 435 | 201 | 105 | 6 | 2.49 | 5.85 |
 | msr_bdfrbp_1 | fast_1p32V_150C | kept/kept | 98, 4.7 | 4.94e+04 | 3.34e+05 | 125 | 434 | 203 | 111 | 6 | 2.49 | 5.85 |

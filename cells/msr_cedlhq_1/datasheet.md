@@ -41,19 +41,11 @@
 
 Source: tt 1.20 V, 25 C: msr_typ_1p20V_25C.lib; ss 1.08 V, 125 C: msr_slow_1p08V_125C.lib.
 
-**Retention** (report/comparison.md, `make comparison`: power-down cycle through msr_hdr_1 and normal operation, every bench corner; report/strikes.md has the strikes)
+**Retention** (report/comparison.md, `make comparison`: power-down cycle through msr_hdr_1 and normal operation; every bench corner is in the report, report/strikes.md has the strikes)
 
 | cell | corner | v=0/v=1 | rail floor mV, us | VDDAO leak off pW | whole leak on pW | save ps | restore ps | clk-to-Q ps | setup ps | hold ps | C_D fF | C_clk fF |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| msr_cedlhq_1 | typ_1p20V_m40C | kept/kept | 0, 11.1 | 190 | 193 | 0 | 0 | 860 | 35 | 100 | 5.43 | 2.45 |
 | msr_cedlhq_1 | typ_1p20V_25C | kept/kept | 1, 11.1 | 519 | 366 | 0 | 0 | 874 | 29 | 105 | 5.45 | 2.44 |
-| msr_cedlhq_1 | typ_1p20V_125C | kept/kept | 49, 10.7 | 1.64e+04 | 8.07e+03 | 0 | 0 | 905 | 23 | 111 | 5.51 | 2.44 |
-| msr_cedlhq_1 | typ_1p20V_150C | kept/kept | 111, 10.2 | 3.92e+04 | 2.12e+04 | 0 | 0 | 912 | 23 | 105 | 5.54 | 2.44 |
-| msr_cedlhq_1 | slow_1p08V_m40C | kept/kept | 0, 11.2 | 37.1 | 53.7 | 0 | 0 | 1437 | 94 | 123 | 5.65 | 2.32 |
-| msr_cedlhq_1 | slow_1p08V_25C | kept/kept | 0, 11.2 | 61.9 | 75.4 | 0 | 0 | 1429 | 76 | 135 | 5.69 | 2.32 |
 | msr_cedlhq_1 | slow_1p08V_125C | kept/kept | 7, 11.1 | 2.16e+03 | 1.59e+03 | 0 | 0 | 1418 | 70 | 135 | 5.74 | 2.33 |
 | msr_cedlhq_1 | slow_1p08V_150C | kept/kept | 23, 10.9 | 8.73e+03 | 6.07e+03 | 0 | 0 | 1414 | 70 | 135 | 5.75 | 2.33 |
-| msr_cedlhq_1 | fast_1p32V_m40C | kept/kept | 1, 11.1 | 1.17e+03 | 1.02e+03 | 0 | 0 | 573 | 6 | 82 | 5.32 | 2.56 |
-| msr_cedlhq_1 | fast_1p32V_25C | kept/kept | 10, 11.1 | 4.77e+03 | 2.78e+03 | 0 | 0 | 594 | 6 | 82 | 5.35 | 2.55 |
-| msr_cedlhq_1 | fast_1p32V_125C | kept/kept | 259, 9.2 | 1.07e+05 | 4.76e+04 | 0 | 0 | 635 | 6 | 82 | 5.42 | 2.54 |
 | msr_cedlhq_1 | fast_1p32V_150C | kept/kept | 466, 7.9 | 2.19e+05 | 1e+05 | 0 | 0 | 645 | 6 | 82 | 5.47 | 2.54 |

@@ -41,19 +41,11 @@
 
 Source: tt 1.20 V, 25 C: msr_typ_1p20V_25C.lib; ss 1.08 V, 125 C: msr_slow_1p08V_125C.lib.
 
-**Retention** (report/comparison.md, `make comparison`: power-down cycle through msr_hdr_1 and normal operation, every bench corner; report/strikes.md has the strikes)
+**Retention** (report/comparison.md, `make comparison`: power-down cycle through msr_hdr_1 and normal operation; every bench corner is in the report, report/strikes.md has the strikes)
 
 | cell | corner | v=0/v=1 | rail floor mV, us | VDDAO leak off pW | whole leak on pW | save ps | restore ps | clk-to-Q ps | setup ps | hold ps | C_D fF | C_clk fF |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| msr_dicedlhq_1 | typ_1p20V_m40C | kept/kept | 0, 11.0 | 55.2 | 57.5 | 0 | 0 | 659 | 322 | -76 | 1.84 | 2.41 |
 | msr_dicedlhq_1 | typ_1p20V_25C | kept/kept | 1, 11.0 | 232 | 164 | 0 | 0 | 624 | 281 | -70 | 1.85 | 2.41 |
-| msr_dicedlhq_1 | typ_1p20V_125C | kept/kept | 49, 10.6 | 9.72e+03 | 5.46e+03 | 0 | 0 | 546 | 193 | -76 | 1.88 | 2.41 |
-| msr_dicedlhq_1 | typ_1p20V_150C | kept/kept | 111, 10.1 | 2.29e+04 | 1.33e+04 | 0 | 0 | 533 | 176 | -76 | 1.89 | 2.41 |
-| msr_dicedlhq_1 | slow_1p08V_m40C | kept/kept | 0, 11.1 | 9.8 | 12.2 | 0 | 0 | 1512 | 996 | -182 | 1.89 | 2.30 |
-| msr_dicedlhq_1 | slow_1p08V_25C | kept/kept | 0, 11.1 | 20.3 | 20.4 | 0 | 0 | 1314 | 791 | -164 | 1.90 | 2.30 |
 | msr_dicedlhq_1 | slow_1p08V_125C | kept/kept | 7, 11.0 | 1.13e+03 | 755 | 0 | 0 | 959 | 422 | -158 | 1.93 | 2.31 |
 | msr_dicedlhq_1 | slow_1p08V_150C | kept/kept | 23, 10.8 | 3.52e+03 | 2.59e+03 | 0 | 0 | 901 | 369 | -164 | 1.94 | 2.31 |
-| msr_dicedlhq_1 | fast_1p32V_m40C | kept/kept | 1, 11.0 | 380 | 358 | 0 | 0 | 356 | 123 | -35 | 1.78 | 2.51 |
-| msr_dicedlhq_1 | fast_1p32V_25C | kept/kept | 10, 11.0 | 2.47e+03 | 1.6e+03 | 0 | 0 | 352 | 111 | -35 | 1.79 | 2.50 |
-| msr_dicedlhq_1 | fast_1p32V_125C | kept/kept | 259, 9.1 | 6.56e+04 | 3.67e+04 | 0 | 0 | 354 | 88 | -41 | 1.83 | 2.50 |
 | msr_dicedlhq_1 | fast_1p32V_150C | kept/kept | 466, 7.8 | 1.34e+05 | 7.54e+04 | 0 | 0 | 361 | 88 | -47 | 1.86 | 2.50 |

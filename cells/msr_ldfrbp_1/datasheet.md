@@ -46,19 +46,11 @@
 
 Source: tt 1.20 V, 25 C: msr_typ_1p20V_25C.lib; ss 1.08 V, 125 C: msr_slow_1p08V_125C.lib.
 
-**Retention** (report/comparison.md, `make comparison`: power-down cycle through msr_hdr_1 and normal operation, every bench corner; report/strikes.md has the strikes)
+**Retention** (report/comparison.md, `make comparison`: power-down cycle through msr_hdr_1 and normal operation; every bench corner is in the report, report/strikes.md has the strikes)
 
 | cell | corner | v=0/v=1 | rail floor mV, us | VDDAO leak off pW | whole leak on pW | save ps | restore ps | clk-to-Q ps | setup ps | hold ps | C_D fF | C_clk fF |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| msr_ldfrbp_1 | typ_1p20V_m40C | kept/kept | 1, 12.0 | 86.8 | 146 | 0 | 0 | 308 | 223 | -23 | 2.41 | 14.49 |
 | msr_ldfrbp_1 | typ_1p20V_25C | kept/kept | 2, 12.1 | 262 | 524 | 0 | 0 | 311 | 223 | -29 | 2.41 | 14.47 |
-| msr_ldfrbp_1 | typ_1p20V_125C | kept/kept | 42, 10.9 | 1.03e+04 | 2.08e+04 | 0 | 0 | 317 | 234 | -35 | 2.41 | 14.48 |
-| msr_ldfrbp_1 | typ_1p20V_150C | kept/kept | 83, 10.1 | 2.45e+04 | 4.95e+04 | 0 | 0 | 318 | 240 | -35 | 2.41 | 14.48 |
-| msr_ldfrbp_1 | slow_1p08V_m40C | kept/kept | 1, 11.9 | 17.1 | 25.2 | 0 | 0 | 511 | 422 | -35 | 2.31 | 14.23 |
-| msr_ldfrbp_1 | slow_1p08V_25C | kept/kept | 1, 12.0 | 30 | 49.4 | 0 | 0 | 507 | 416 | -41 | 2.31 | 14.23 |
 | msr_ldfrbp_1 | slow_1p08V_125C | kept/kept | 8, 12.0 | 1.32e+03 | 2.6e+03 | 0 | 0 | 496 | 398 | -47 | 2.31 | 14.24 |
 | msr_ldfrbp_1 | slow_1p08V_150C | kept/kept | 21, 11.5 | 4.24e+03 | 8.37e+03 | 0 | 0 | 492 | 398 | -47 | 2.31 | 14.25 |
-| msr_ldfrbp_1 | fast_1p32V_m40C | kept/kept | 2, 12.1 | 587 | 1.02e+03 | 0 | 0 | 206 | 135 | -12 | 2.51 | 14.71 |
-| msr_ldfrbp_1 | fast_1p32V_25C | kept/kept | 11, 11.9 | 2.71e+03 | 5.37e+03 | 0 | 0 | 211 | 141 | -12 | 2.50 | 14.70 |
-| msr_ldfrbp_1 | fast_1p32V_125C | kept/kept | 181, 9.3 | 6.83e+04 | 1.35e+05 | 0 | 0 | 223 | 158 | -18 | 2.49 | 14.69 |
 | msr_ldfrbp_1 | fast_1p32V_150C | kept/kept | 297, 7.6 | 1.4e+05 | 2.77e+05 | 0 | 0 | 225 | 164 | -18 | 2.49 | 14.69 |
