@@ -66,6 +66,13 @@ def test_every_library_cell_in_the_block(run):
     assert set(in_build) | set(missing) == set(cells.LIBRARY)
     # the nine first cells are never optional
     assert not set(cells.LIBRARY[:9]) & set(missing), f"missing views: {missing}"
+    assert set(missing) <= set(cells.NOT_ROUTED), f"missing views: {missing}"
+
+
+@pytest.mark.xfail(strict=True, reason="msr_ldfrbp_1 and msr_cedlhq_1 do not route in the block yet (msr.block.cells.NOT_ROUTED)")
+def test_whole_library_routes_in_the_block(run):
+    info = json.loads((flow.WORK / "cells.json").read_text())
+    assert info["missing"] == {}, info["missing"]
 
 
 def test_gls_catches_a_broken_clamp(run, tmp_path):

@@ -75,7 +75,7 @@ KNOWN_UNRECOVERED = {("I2", "I6"), ("I4", "I8")}
 @pytest.mark.xdist_group("ring_pairs")   # one worker: the batched pair runs (pair_upsets) are made once
 @pytest.mark.parametrize("mode", st.MODES)
 @pytest.mark.parametrize("pair", [pytest.param(p, marks=pytest.mark.xfail(
-    strict=True, reason="measured: not recovered at 75 fC, D=0 (issue 8)")) if tuple(p) in KNOWN_UNRECOVERED else p
+    strict=True, reason="measured on the extracted netlist: not recovered at 75 fC, D=0 and D=1 (issue 8)")) if tuple(p) in KNOWN_UNRECOVERED else p
     for p in st.LATCHES[CED].pairs], ids="/".join)
 def test_ring_pair_recovers(pair, mode):
     for d in (0, 1):
