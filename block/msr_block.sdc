@@ -12,3 +12,7 @@ set_driving_cell -lib_cell sg13g2_buf_1 -pin X $non_clk
 # slow_1p08V_125C) and its acknowledge goes through the synchroniser ack_sync: the sequencer waits
 # for it, so it gets three clock periods, not one. Still a constrained path, checked at every corner.
 set_max_delay [expr {3 * $clk_period}] -through [get_pins g_hdr1/SLEEP]
+# The latches' RETN has no check in their Liberty (a retention pin): the sequencer changes it while the
+# region's clock is gated, and it must still settle within one period like every control line.
+set retn_pins [get_pins -quiet g_*/RETN]
+if {[llength $retn_pins]} { set_max_delay $clk_period -to $retn_pins }

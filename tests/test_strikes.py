@@ -66,7 +66,7 @@ def pair_upsets(mode, d, cell=CED):
     return dict(zip(pairs, c.upsets([[(a, st.PAIR_MIN_FC), (b, st.PAIR_MIN_FC)] for a, b in pairs])))
 
 
-# Measured, not waived: these two pairs do not recover at 75 fC with D = 0 (report/strikes.md). In the
+# Measured, not waived: these two pairs do not recover at 75 fC (report/strikes.md: D = 0 and D = 1 on the extracted netlist). In the
 # reconstruction (cells/msr_cedlhq_1/RECONSTRUCTION.md) I(k) and I(k+4) are together the only inputs of two
 # C-elements; issue 8 stays open on it. Strict: the test fails as soon as either pair recovers.
 KNOWN_UNRECOVERED = {("I2", "I6"), ("I4", "I8")}

@@ -46,7 +46,7 @@ def announce():
     in_build, missing = cells.available()
     print(f"block: {len(in_build)} of {len(cells.LIBRARY)} library cells: {' '.join(in_build)}", flush=True)
     for c, why in missing.items():
-        print(f"block: MISSING {c} (no {', '.join(why)}): left out of the block", flush=True)
+        print(f"block: MISSING {c} ({', '.join(why)}): left out of the block", flush=True)
     return in_build, missing
 
 
@@ -54,7 +54,7 @@ def run_flow(stripes="gated", start="synth", work=WORK):
     in_build, missing = announce()
     for c in cells.LIBRARY[:9]:
         if c in missing:
-            raise BuildError(cells.views(c)["LEF"].parent, f"{c} lacks {', '.join(missing[c])}: run make layout lef liberty")
+            raise BuildError(cells.views(c)["LEF"].parent, f"{c}: {', '.join(missing[c])}: run make layout lef liberty")
     env = flow_env(in_build, stripes, work)
     work.mkdir(parents=True, exist_ok=True)
     for stale in ("cells.json", "signoff.json"):   # a failed run must not leave the last verdicts behind

@@ -41,6 +41,13 @@ RESTORE, RETN high, ISO low, clock on. The region holds the leaf cells in a smal
 (msr_stinv_1 -> msr_cel2_1 -> msr_cel2s_1 -> kit nand2 -> msr_cgcel2_1, which drives until SLEEP), a kit flop that loses its state, the retention rivals (each with an msr_isolo_1 on its Q),
 msr_isolo_1 on every output, msr_aobuf_1 on ISO and on SAVE / RESTORE / RETN.
 
+**Left out for now (measured 2026-12-16):** msr_ldfrbp_1 and msr_cedlhq_1 have every view, but with them the
+detailed router stalled at 12-14 violations past 20 iterations, all at their pins: their Metal3 lanes (OBS
+in the LEF between y 1.0 and 3.3 um over most of the cell) leave a pin's net only vertical Metal2 out of the
+cell, across the row's VDDAO Metal2 track (shorts to VDDAO) or against the cell's own Metal2/Metal3 (spacing).
+msr/block/cells.py (NOT_ROUTED) keeps them out with that reason, and tests/test_block.py holds a strict xfail
+on the whole library in the block. The fix is in the cells: Via2 windows in the Metal3 lanes above each pin.
+
 The four retention rivals (msr_bdfrbp_1, msr_ldfrbp_1, msr_cedlhq_1, msr_dicedlhq_1) enter through
 `HAVE_<cell>` defines: msr/block/cells.py lists the library (the one list), and every build prints the
 cells it leaves out and the views they lack. When the four exist, the block, its testbench and its

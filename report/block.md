@@ -13,50 +13,50 @@ VDDAO Metal2 stripes: **gated** rows.
 | msr_cgcel2_1 | 1 |
 | msr_stinv_1 | 1 |
 | msr_cel2s_1 | 1 |
-| msr_aobuf_1 | 1 |
-| msr_isolo_1 | 2 |
+| msr_aobuf_1 | 4 |
+| msr_isolo_1 | 5 |
 | msr_hdr_1 | 1 |
 | msr_hdr_2 | 1 |
 | msr_hdr_4 | 1 |
-| msr_bdfrbp_1 | 0 (missing: Liberty typ_1p20V_25C, Liberty slow_1p08V_125C, Liberty fast_1p32V_m40C) |
-| msr_ldfrbp_1 | 0 (missing: LEF, GDS, Liberty typ_1p20V_25C, Liberty slow_1p08V_125C, Liberty fast_1p32V_m40C) |
-| msr_cedlhq_1 | 0 (missing: LEF, GDS, Liberty typ_1p20V_25C, Liberty slow_1p08V_125C, Liberty fast_1p32V_m40C) |
-| msr_dicedlhq_1 | 0 (missing: Liberty typ_1p20V_25C, Liberty slow_1p08V_125C, Liberty fast_1p32V_m40C) |
+| msr_bdfrbp_1 | 1 |
+| msr_ldfrbp_1 | 0 (missing: does not route: its Metal3 lanes cover the cell between y 1.0 and 3.3 um, so a pin's net can leave it only on vertical Metal2, across the row's VDDAO track: with it the detailed router stalled at 12-14 violations (Metal2 shorts to VDDAO, Metal2/Metal3 against the cell's OBS) past 20 iterations) |
+| msr_cedlhq_1 | 0 (missing: does not route: its Metal3 lanes cover the cell between y 1.0 and 3.3 um, so a pin's net can leave it only on vertical Metal2, across the row's VDDAO track: with it the detailed router stalled at 12-14 violations (Metal2 shorts to VDDAO, Metal2/Metal3 against the cell's OBS) past 20 iterations) |
+| msr_dicedlhq_1 | 1 |
 
-Kit cells (without fill): 62.
+Kit cells (without fill): 85.
 
 ## Figures
 
 | item | value |
 |---|---|
 | core area | 5661 um^2 |
-| cell area / utilisation | 1517 um^2 / 26.8 % |
-| detailed routing | 7 s |
+| cell area / utilisation | 2426 um^2 / 42.9 % |
+| detailed routing | 13 s |
 | kit DRC (run_drc.py, default deck, --no_density) | 0 findings |
 | kit LVS (run_lvs.py --run_mode=deep) | Comparison mode: PASS (netlists match). |
-| STA typ_1p20V_25C: worst setup / hold slack | 4.892 / 0.096 ns (27 msr pins, 0 unconstrained, 0 unannotated) |
-| STA slow_1p08V_125C: worst setup / hold slack | 4.310 / 0.208 ns (27 msr pins, 0 unconstrained, 0 unannotated) |
-| STA fast_1p32V_m40C: worst setup / hold slack | 5.250 / 0.030 ns (27 msr pins, 0 unconstrained, 0 unannotated) |
+| STA typ_1p20V_25C: worst setup / hold slack | 0.000 / 0.093 ns (53 msr pins, 0 unconstrained, 0 unannotated; without timing in the Liberty, by design: g_dice/RETN) |
+| STA slow_1p08V_125C: worst setup / hold slack | 0.000 / 0.204 ns (53 msr pins, 0 unconstrained, 0 unannotated; without timing in the Liberty, by design: g_dice/RETN) |
+| STA fast_1p32V_m40C: worst setup / hold slack | 0.000 / 0.027 ns (53 msr pins, 0 unconstrained, 0 unannotated; without timing in the Liberty, by design: g_dice/RETN) |
 | check_power_grid (final database) | VDDAO OK, VSS OK, VDD OK |
-| gate-level power-down simulation | GLS PASS 24 (24 checks; retention cells checked: none in the build) |
+| gate-level power-down simulation | GLS PASS 24 (24 checks; retention cells checked: msr_bdfrbp_1, msr_dicedlhq_1) |
 | the same testbench on the RTL with every cell model (no supplies) | GLS PASS 18 (retention cells checked: msr_bdfrbp_1, msr_ldfrbp_1, msr_cedlhq_1, msr_dicedlhq_1) |
 
 ## Where the time goes
 
 | step | seconds |
 |---|---|
-| ORFS synth | 5.8 |
-| ORFS floorplan | 9.2 |
-| ORFS place | 19.7 |
-| ORFS cts | 9.8 |
-| ORFS route | 63.9 |
-| ORFS finish | 17.7 |
-| sign-off drc | 136.1 |
-| sign-off lvs | 23.4 |
-| sign-off grid | 0.4 |
-| sign-off gls | 0.7 |
+| ORFS synth | 4.6 |
+| ORFS floorplan | 7.8 |
+| ORFS place | 9.3 |
+| ORFS cts | 6.9 |
+| ORFS route | 50.1 |
+| ORFS finish | 14.7 |
+| sign-off drc | 88.9 |
+| sign-off lvs | 14.1 |
+| sign-off grid | 0.3 |
+| sign-off gls | 0.4 |
 | sign-off rtl | 0.1 |
-| sign-off sta_typ | 0.5 |
-| sign-off sta_slow | 0.4 |
-| sign-off sta_fast | 0.4 |
-| total, wall (the sign-off checks run in parallel: their longest counts) | 262 |
+| sign-off sta_typ | 1.2 |
+| sign-off sta_slow | 0.5 |
+| sign-off sta_fast | 0.6 |
+| total, wall (the sign-off checks run in parallel: their longest counts) | 182 |
