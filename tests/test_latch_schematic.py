@@ -1,6 +1,6 @@
 """The retention latches on their schematics (ngspice, kit models): a D-latch transparent while GATE=1
 and holding while GATE=0 (tt 25 C, ss 125 C), and hold forced by RETN=0 through a VDD power-down with
-D and GATE from the dead domain, at the extreme bench corners (slow and fast, -40 C and the hot point).
+D and GATE from the dead domain, at two extreme bench corners (slow at -40 C, fast at the hot point).
 Every bench corner, through a header, is msr.benches.retention's (`make retention`, report/comparison.md);
 this is the short check that fits CI."""
 import numpy as np
@@ -89,7 +89,9 @@ def test_latch_transparent_and_holding(cell, corner):
 T_STORE, T_RETN, T_OFF, T_GARBAGE, T_ON, T_REL, T_END = 1, 4, 6, 16, 26, 30, 34
 
 
-EXTREMES = [c for c in BENCH_CORNERS if c.split("_")[0] in ("slow", "fast") and c.endswith(("_m40C", f"_{HOT_C}C"))]
+# the weakest drive at the coldest and the leakiest at the hot point (every corner: make retention)
+EXTREMES = ["slow_1p08V_m40C", f"fast_1p32V_{HOT_C}C"]
+assert all(c in BENCH_CORNERS for c in EXTREMES)
 
 
 @pytest.mark.parametrize("inputs", ["driven", "float"])

@@ -2,9 +2,10 @@
 
 The sequential cells cost about 600 s (tables) plus 9 x 16 constraint bisections per corner on their
 extracted netlists: `make liberty` regenerates all of it; CI regenerates, at one corner, the slew rows
-ROWS of every NLDM and power table (all loads), the leakage of every state, and the constraint points
-POINTS (fastest and slowest slews) of every check, and compares those entries with the committed file
-at the same rounding as the whole-file comparison (msr.char.liberty.compare).
+ROWS of every NLDM and power table (all loads) and the constraint points POINTS (fastest and slowest
+slews) of every check, and compares those entries with the committed file at the same rounding as the
+whole-file comparison (msr.char.liberty.compare). The leakage is left out of the sample: one operating
+point over every state of a flop takes 90-190 s, and the small cells' regeneration checks the same bench.
 
     python -m msr.char.sample <cell> [corner]
 """
@@ -13,6 +14,7 @@ import sys
 from pathlib import Path
 
 from msr.char import characterise, liberty, sim
+from msr.char import model as model_mod
 from msr.common import BUILD, BuildError, parallel, write_atomic
 from msr.corners import LIB_CORNERS, TYP
 
@@ -25,7 +27,7 @@ CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 
 def parts(cell):
     pts = [p for p in characterise.parts(cell, split_rows=True)
-           if (p[0] == "tables" and p[1] in ROWS) or p[0] == "leakage"
+           if (p[0] == "tables" and p[1] in ROWS)
            or (p[0] == "constraint" and (p[3], p[4]) in POINTS)]
     return pts
 
@@ -55,8 +57,6 @@ def compared(key, cell):
     """Whether a flattened Liberty entry (msr.char.liberty.flatten) is one the sample regenerates."""
     if f"/cell({cell})/" not in key:
         return False
-    if "leakage_power" in key:
-        return True
     m = re.search(r"/(\w+)\([^)]*\)/values#(\d+)\[(\d+)\]$", key)
     if not m:
         return False
@@ -81,8 +81,10 @@ def regenerate(cell, corner=TYP, jobs=None, work=None):
     model = characterise.library_cell(cell)
     res = parallel(_Job(cell, corner, work), parts(model), jobs, f"sample {cell}")
     merged, full = _fill(res)
-    data = {**merged, "leakage": next(r for p, r in res.items() if p[0] == "leakage")["leakage"],
-            "constraints": []}
+    # leakage placeholders (not compared): the writer needs one entry per state
+    leak = [{"when": liberty.when_string(model, v, st), "power_pw": 0.0, "by_pg": {pg: 0.0 for pg in model.leakage_pins()}}
+            for v, st in model_mod.leakage_states(model)]
+    data = {**merged, "leakage": leak, "constraints": []}
     for k, spec in enumerate(model.desc.get("constraints", [])):
         vals = {}
         for p, r in full.items():
