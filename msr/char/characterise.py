@@ -150,19 +150,25 @@ def merge(cell, corner, results):
     data = {"cell": cell.name, "corner": corner.name, "netlist": str(cell.netlist),
             **sim.merge_tables(tabs),
             "leakage": next(r for p, r in results.items() if p[0] == "leakage")["leakage"],
-            "constraints": []}
+            "constraints": constraint_data(cell, results)}
+    data["runs"] = sum(r["runs"] for r in results.values())
+    data["seconds"] = round(sum(r.get("seconds", 0) for r in results.values()), 2)
+    return data
+
+
+def constraint_data(cell, results):
+    """The setup/hold/recovery/removal tables of the cell's "constraints" from the constraint pieces of
+    `results` ({part: result}); a spec with no piece is left out (msr.char.kit_validation --no-constraints)."""
+    out = []
     for k, spec in enumerate(cell.desc.get("constraints", [])):
-        if not any(p[0] == "constraint" and p[1] == k for p in results):
-            continue            # not characterised in this run (msr.char.kit_validation --no-constraints)
         vals = {}
         for p, r in results.items():
             if p[0] == "constraint" and p[1] == k:
                 check, edge = sim.check_list(spec)[p[2]]
                 vals[(check, edge, p[3], p[4])] = r["value"]
-        data["constraints"].append(sim.constraint_tables(vals, spec, cell))
-    data["runs"] = sum(r["runs"] for r in results.values())
-    data["seconds"] = round(sum(r.get("seconds", 0) for r in results.values()), 2)
-    return data
+        if vals:
+            out.append(sim.constraint_tables(vals, spec, cell))
+    return out
 
 
 def characterise(cell, corner, work, split_rows=False):

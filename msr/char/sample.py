@@ -84,14 +84,7 @@ def regenerate(cell, corner=TYP, jobs=None, work=None):
     # leakage placeholders (not compared): the writer needs one entry per state
     leak = [{"when": liberty.when_string(model, v, st), "power_pw": 0.0, "by_pg": {pg: 0.0 for pg in model.leakage_pins()}}
             for v, st in model_mod.leakage_states(model)]
-    data = {**merged, "leakage": leak, "constraints": []}
-    for k, spec in enumerate(model.desc.get("constraints", [])):
-        vals = {}
-        for p, r in full.items():
-            if p[0] == "constraint" and p[1] == k:
-                check, edge = sim.check_list(spec)[p[2]]
-                vals[(check, edge, p[3], p[4])] = r["value"]
-        data["constraints"].append(sim.constraint_tables(vals, spec, model))
+    data = {**merged, "leakage": leak, "constraints": characterise.constraint_data(model, full)}
     name = characterise.lib_name(corner)
     new = work / f"{name}.lib"
     write_atomic(new, liberty.library_text(name, LIB_CORNERS[corner], [(model, data)]))
