@@ -46,6 +46,9 @@ export PRE_FINAL_REPORT_TCL = $(BLOCK_DIR)/final_connect.tcl
 export PWR_NETS_VOLTAGES = VDDAO 1.2
 
 export PLACE_DENSITY ?= 0.55
+# Hold is repaired with margin before routing: with every rival in the region, routing alone moved the
+# RETN-to-CLK hold check of msr_ldfrbp_1 from met to -0.04 ns at fast (2026-12-16).
+export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
 # One lean pass of each step: the block is small and CI time counts (timing- and routability-driven
 # global placement took 50 s of the 2-core budget for ~100 cells and changed nothing: slack 4.9 ns).

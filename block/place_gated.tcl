@@ -26,18 +26,31 @@ proc by_kind {a b} {
 }
 set insts [lsort -command by_kind $insts]
 
+# Cells with Metal3 inside (OBS in their LEF: msr_ldfrbp_1, msr_cedlhq_1) leave their pins' nets little
+# Metal3 above themselves, so those nets climb on Metal2 within the row pair between two VDDAO stripes
+# (an R0 row and the MX row above it). Two such cells in one row pair left 13 violations that the
+# detailed router did not clear (Metal2 shorts to VDDAO, Metal3 against the cells' OBS, 2026-12-16):
+# each gets a row pair of its own.
+proc has_metal3 {master} {
+  foreach o [$master getObstructions] { if {[[$o getTechLayer] getName] eq "Metal3"} { return 1 } }
+  return 0
+}
 set used {}
+set m3pair {}     ;# row pairs (index / 2) that hold a cell with Metal3
 foreach r $rows { lappend used [expr {[[$r getBBox] xMin] + $gap}] }
 foreach i $insts {
   set w [[$i getMaster] getWidth]
+  set m3 [has_metal3 [$i getMaster]]
   # the emptiest row that still has room
   set best -1
   for {set k 0} {$k < [llength $rows]} {incr k} {
     set r [lindex $rows $k]
     if {[lindex $used $k] + $w > [[$r getBBox] xMax]} { continue }
+    if {$m3 && [expr {$k / 2}] in $m3pair} { continue }
     if {$best < 0 || [lindex $used $k] < [lindex $used $best]} { set best $k }
   }
   if {$best < 0} { error "block: gated region full, [$i getName] ([[$i getMaster] getName]) does not fit: raise GATED_ROWS" }
+  if {$m3} { lappend m3pair [expr {$best / 2}] }
   set r [lindex $rows $best]
   $i setOrient [$r getOrient]
   $i setLocation [lindex $used $best] [[$r getBBox] yMin]

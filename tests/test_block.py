@@ -58,21 +58,12 @@ def test_gate_level_power_down(run):
 
 
 def test_every_library_cell_in_the_block(run):
+    """Every cell of the library is an instance of the routed netlist (a cell without its views fails here)."""
     info = json.loads((flow.WORK / "cells.json").read_text())
-    in_build, missing = info["in_build"], info["missing"]
+    assert info["missing"] == {}, f"left out of the block: {info['missing']}"
     counts = report.cell_counts()
-    absent = [c for c in in_build if counts.get(c, 0) == 0]
-    assert absent == [], f"cells with views but not in the routed netlist: {absent}"
-    assert set(in_build) | set(missing) == set(cells.LIBRARY)
-    # the nine first cells are never optional
-    assert not set(cells.LIBRARY[:9]) & set(missing), f"missing views: {missing}"
-    assert set(missing) <= set(cells.NOT_ROUTED), f"missing views: {missing}"
-
-
-@pytest.mark.xfail(strict=True, reason="msr_ldfrbp_1 and msr_cedlhq_1 do not route in the block yet (msr.block.cells.NOT_ROUTED)")
-def test_whole_library_routes_in_the_block(run):
-    info = json.loads((flow.WORK / "cells.json").read_text())
-    assert info["missing"] == {}, info["missing"]
+    absent = [c for c in cells.LIBRARY if counts.get(c, 0) == 0]
+    assert absent == [], f"library cells not in the routed netlist: {absent}"
 
 
 def test_gls_catches_a_broken_clamp(run, tmp_path):

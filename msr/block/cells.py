@@ -37,19 +37,9 @@ def missing_views(cell):
     return miss
 
 
-# Cells with every view that the block leaves out, and why (measured; the test of the whole library in
-# the block is a strict xfail while this is not empty).
-NOT_ROUTED = {
-    c: "does not route: its Metal3 lanes cover the cell between y 1.0 and 3.3 um, so a pin's net can leave it only on "
-       "vertical Metal2, across the row's VDDAO track: with it the detailed router stalled at 12-14 "
-       "violations (Metal2 shorts to VDDAO, Metal2/Metal3 against the cell's OBS) past 20 iterations"
-    for c in ("msr_ldfrbp_1", "msr_cedlhq_1")}
-
-
 def available():
-    """(cells in the build, {missing cell: [missing views, or why it is left out]})."""
-    miss = {c: m for c in LIBRARY
-            if (m := [f"no {v}" for v in missing_views(c)] or ([NOT_ROUTED[c]] if c in NOT_ROUTED else []))}
+    """(cells in the build, {missing cell: [missing views]})."""
+    miss = {c: m for c in LIBRARY if (m := [f"no {v}" for v in missing_views(c)])}
     return [c for c in LIBRARY if c not in miss], miss
 
 

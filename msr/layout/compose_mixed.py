@@ -419,7 +419,7 @@ def compose(cell, src, raws, rules):
         # Via2 pads and short Metal2 stubs grown to Mn.d together with the parts' Metal2 and the track
         m2_wires = route_m2.grow_to_area(m2_wires + v2_pads + regions[C.METAL2], area, half, m2["Mn_b"], avoid=windows)
         regions[C.METAL2] = db.Region()
-        regions[S.METAL3] = route_m2.grow_to_area(m3_wires, area, half, m2["Mn_b"])
+        regions[S.METAL3] = route_m2.grow_to_area(m3_wires, area, half, m2["Mn_b"], avoid=windows)
         regions[S.VIA2] = C.box_region(*vias2)
     regions[C.METAL2] += m2_wires
     regions[C.METAL1] += m1_wires

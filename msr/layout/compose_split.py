@@ -167,7 +167,7 @@ def join(regions, raw, src_layout, trans, src, original, rules, path):
                                  for c, r in m2_kept])
         m2_wires = route_m2.grow_to_area(m2_wires + pads + regions[C.METAL2], area, half, m2["Mn_b"], avoid=windows)
         regions[C.METAL2] = db.Region()   # (grown together with the pieces' Metal2 and the track)
-        regions[METAL3] = route_m2.grow_to_area(m3_wires, area, half, m2["Mn_b"])
+        regions[METAL3] = route_m2.grow_to_area(m3_wires, area, half, m2["Mn_b"], avoid=windows)
         regions[VIA2] = C.box_region(*vias2)
     regions[C.METAL2] += m2_wires
     regions[C.METAL1] += m1_wires

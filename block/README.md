@@ -41,12 +41,15 @@ RESTORE, RETN high, ISO low, clock on. The region holds the leaf cells in a smal
 (msr_stinv_1 -> msr_cel2_1 -> msr_cel2s_1 -> kit nand2 -> msr_cgcel2_1, which drives until SLEEP), a kit flop that loses its state, the retention rivals (each with an msr_isolo_1 on its Q),
 msr_isolo_1 on every output, msr_aobuf_1 on ISO and on SAVE / RESTORE / RETN.
 
-**Left out for now (measured 2026-12-16):** msr_ldfrbp_1 and msr_cedlhq_1 have every view, but with them the
-detailed router stalled at 12-14 violations past 20 iterations, all at their pins: their Metal3 lanes (OBS
-in the LEF between y 1.0 and 3.3 um over most of the cell) leave a pin's net only vertical Metal2 out of the
-cell, across the row's VDDAO Metal2 track (shorts to VDDAO) or against the cell's own Metal2/Metal3 (spacing).
-msr/block/cells.py (NOT_ROUTED) keeps them out with that reason, and tests/test_block.py holds a strict xfail
-on the whole library in the block. The fix is in the cells: Via2 windows in the Metal3 lanes above each pin.
+**Cells with Metal3 inside (msr_ldfrbp_1, msr_cedlhq_1).** Their Metal3 lanes cover most of the cell
+between y 1.0 and 3.3 um. As first drawn (lanes over GATE and RETN of msr_cedlhq_1 and Q of msr_ldfrbp_1),
+their pins' nets could leave only on vertical Metal2 and the detailed router stalled at 11-13 violations
+past 20 iterations (Metal2 shorts to the VDDAO stripes, Metal3 against the cells' OBS). Two fixes:
+- in the cells (msr.layout.route_m2): the pin windows kept free of Metal2 are kept free of Metal3 too, so
+  the block router stacks Via1, Via2 and Via3 over each pin;
+- in the block (place_gated.tcl): each such cell gets a row pair of its own (an R0 row and the MX row above
+  it, between two VDDAO stripes), since their pins' nets climb within that pair.
+With both, the region routes to 0 violations (report/block.md).
 
 The four retention rivals (msr_bdfrbp_1, msr_ldfrbp_1, msr_cedlhq_1, msr_dicedlhq_1) enter through
 `HAVE_<cell>` defines: msr/block/cells.py lists the library (the one list), and every build prints the
