@@ -244,22 +244,44 @@ def characterise_all(cells, corners, jobs, source="lib", netlist_root=None, work
     return out, models
 
 
-def write_libs(data, models, corners, out_dir, prefix=LIB_PREFIX):
-    """One Liberty file per corner from characterise_all's data; returns the paths."""
+_CELL_GROUP = re.compile(r"^  cell \((\w+)\) \{$", re.M)
+
+
+def _split_library(text):
+    """(header, {cell: its group's text}) of a library written by liberty.library_text."""
+    starts = list(_CELL_GROUP.finditer(text))
+    end = text.rindex("}")
+    groups = {m.group(1): text[m.start():(starts[i + 1].start() if i + 1 < len(starts) else end)]
+              for i, m in enumerate(starts)}
+    return text[:starts[0].start() if starts else end], groups
+
+
+def write_libs(data, models, corners, out_dir, prefix=LIB_PREFIX, merge=False):
+    """One Liberty file per corner from characterise_all's data; returns the paths. merge: the cells of
+    `data` replace their groups in the existing files, the other cells' groups are kept (a run of some
+    cells of the library); the header must come out the same, else the whole library is to be run."""
     paths = []
     for cn in corners:
         entries = [(models[c], d) for (c, k), d in data.items() if k == cn]
         path = Path(out_dir) / f"{lib_name(cn, prefix)}.lib"
-        write_atomic(path, liberty.library_text(lib_name(cn, prefix), LIB_CORNERS[cn], entries))
+        text = liberty.library_text(lib_name(cn, prefix), LIB_CORNERS[cn], entries)
+        if merge and path.exists():
+            head, groups = _split_library(text)
+            old_head, old_groups = _split_library(path.read_text())
+            if head != old_head:
+                raise BuildError(path, "library header differs from a new run's: characterise every cell")
+            groups = {**old_groups, **groups}
+            text = head + "".join(groups[c] for c in sorted(groups)) + "}\n"
+        write_atomic(path, text)
         paths.append(path)
     return paths
 
 
-def run_all(cells, corners, jobs, out_dir, netlist_root=None, work_root=None, reuse=False):
+def run_all(cells, corners, jobs, out_dir, netlist_root=None, work_root=None, reuse=False, merge=False):
     """Characterise cells x corners in parallel and write the libraries; (paths, seconds, runs)."""
     t0 = time.time()
     data, models = characterise_all(cells, corners, jobs, "lib", netlist_root, work_root, reuse=reuse)
-    paths = write_libs(data, models, corners, out_dir)
+    paths = write_libs(data, models, corners, out_dir, merge=merge)
     return paths, time.time() - t0, sum(d["runs"] for d in data.values())
 
 
@@ -281,7 +303,9 @@ def main(argv=None):
     cells = a.cells or characterised_cells()
     try:
         work = BUILD / "char_schematic" if a.netlist_root == "schematic" else None
-        paths, secs, runs = run_all(cells, a.corners, a.j, a.out, a.netlist_root, work, a.reuse)
+        # some cells named: their groups replace the old ones, the other cells' stay
+        merge = set(cells) != set(characterised_cells())
+        paths, secs, runs = run_all(cells, a.corners, a.j, a.out, a.netlist_root, work, a.reuse, merge)
     except BuildError as e:
         print(f"error: {e}", file=sys.stderr)
         sys.exit(1)
