@@ -54,7 +54,7 @@ report: venv
 test: venv
 	@mkdir -p build && date +%s > build/test_t0
 	$(PY) -m msr.layout.generate -j $(JOBS)
-	$(PY) -m pytest -q -n $(JOBS) --dist loadgroup tests
+	$(PY) -m pytest -q -n $(JOBS) --dist loadgroup --durations=25 tests
 
 clean:
 	rm -rf build

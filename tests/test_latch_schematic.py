@@ -15,6 +15,7 @@ LATCHES = ["msr_cedlhq_1", "msr_dicedlhq_1"]
 STEP_NS = 4          # per vector: a write through the ring settles within 1 ns at ss 125 C
 EDGE_PS = 50
 LOAD_FF = 5
+TMAX_PS = 100        # ngspice's largest step: PWL corners are breakpoints, the edges are resolved by its error control
 MARGIN = 0.1         # a node counts as 0 / 1 within 10 % of the rail
 # The internal nodes that must keep their state too (the storage), as the schematics name them.
 STORAGE = {"msr_cedlhq_1": {f"I{k}": k % 2 == 0 for k in range(1, 9)},      # even nodes = D
@@ -53,7 +54,7 @@ def run(cell, corner, name, sources, vdd_wave, t_stop_ns, extra=""):
         f"XDUT {' '.join(conn[p.upper()] for p in ports)} {cell}",
         f"CL q 0 {LOAD_FF}f",
         ".control", "set wr_singlescale",
-        f"tran 5p {t_stop_ns}n 0 20p",
+        f"tran 5p {t_stop_ns}n 0 {TMAX_PS}p",
         f"wrdata {name}.txt v(q) " + " ".join(f"v(xdut.{n.lower()})" for n in nodes),
         "quit", ".endc", ".end", ""])
     d = ngspice(work, name, deck)

@@ -243,7 +243,7 @@ def test_off_grid_point_resimulated_within_10_percent(cell):
         *src,
         f"X1 {' '.join(conn[pin_of[q.upper()]] for q in ports)} {cell}",
         f"CL n_{arc.out} 0 {load}p",
-        f".tran 1p {t_edge + full + 12}n 0 5p",
+        f".tran 1p {t_edge + full + 12}n 0 100p",   # (the edge's steps come from the tolerances)
         f".meas tran dly TRIG v(n_{arc.pin}) VAL={vdd / 2} {in_dir}=LAST "
         f"TARG v(n_{arc.out}) VAL={vdd / 2} {out_dir}=LAST",
         ".end", ""])

@@ -36,6 +36,9 @@ STEP_PS = 2000        # per vector: a 3-stack at ss 125 C settles in well under 
 SLOW_STEP_PS = {"msr_hdr_1": 20000, "msr_hdr_2": 20000, "msr_hdr_4": 20000}
 EDGE_PS = 30
 SAMPLE_BEFORE_PS = 20  # sample the outputs this long before the next step's edge
+# ngspice's largest time step: the PWL corners are breakpoints and the truncation error control resolves
+# the edges; between them the outputs only settle (10 ps made a flop's run 6 min on a CI core)
+TMAX_PS = 100
 MIN_COMPARED = 0.5    # fraction of the steps with a known (0/1/z) model output, per output
 LOAD_FF = 5
 SCHMITT_CELLS = {"msr_stinv_1"}
@@ -182,7 +185,7 @@ def check_corner(cell, ins, outs, cell_ports, vectors, expect, corner, work):
     step = step_ps(cell)
     sources = {p: pwl([(v >> i) & 1 for v in vectors], vdd, step) for i, p in enumerate(ins)}
     d = ngspice(work, "logic", deck(cell, cell_ports, corner, sources, len(vectors) * step,
-                                    10, "logic.txt", outs))
+                                    TMAX_PS, "logic.txt", outs))
     times = (np.arange(len(vectors)) + 1) * step * 1e-12 - SAMPLE_BEFORE_PS * 1e-12
     mism, margins, problems = [], [], []
     for j, out in enumerate(outs):
