@@ -88,6 +88,8 @@ def _conflicts(occ, net, q, is_shifted, own=None, via=None):
     c, r, l = q
     if via is None:
         via = own is not None and l in (M2, M3) and (q[:2] in own[1] or q[:2] in _via2_points(own[2]))
+    # a Via2 here: entering Metal3 from Metal2, or one of the net's Via2 in `own`
+    via2 = (l == M3 and via) if own is None else q[:2] in _via2_points(own[2])
     n = 0
     for dc in (-2, -1, 0, 1, 2):
         for dr in (-1, 0, 1):
@@ -95,6 +97,10 @@ def _conflicts(occ, net, q, is_shifted, own=None, via=None):
                 n += len(wires.get((c + dc, r, l), set()) - {net})
             if l == M3:   # Via2 pads along x on their row
                 n += sum(dr == 0 and (abs(dc) < 2 or via) for o in vias2.get((c + dc, r + dr), ()) if o != net)
+            if via2 and dr != 0 and abs(dc) < 2:
+                # Via2 of two nets on adjacent rows are 0.22 um apart (V2.b, legal), but Magic's cifin
+                # merges such cuts into one net (msr_cedlhq_1's extraction lost a net to it)
+                n += sum(o != net for o in vias2.get((c + dc, r + dr), ()))
             if l != M2:
                 continue
             for other, sh in vias.get((c + dc, r + dr), []):

@@ -14,49 +14,49 @@ VDDAO Metal2 stripes: **gated** rows.
 | msr_stinv_1 | 1 |
 | msr_cel2s_1 | 1 |
 | msr_aobuf_1 | 4 |
-| msr_isolo_1 | 5 |
+| msr_isolo_1 | 8 |
 | msr_hdr_1 | 1 |
 | msr_hdr_2 | 1 |
 | msr_hdr_4 | 1 |
 | msr_bdfrbp_1 | 1 |
-| msr_ldfrbp_1 | 0 (missing: does not route: its Metal3 lanes cover the cell between y 1.0 and 3.3 um, so a pin's net can leave it only on vertical Metal2, across the row's VDDAO track: with it the detailed router stalled at 12-14 violations (Metal2 shorts to VDDAO, Metal2/Metal3 against the cell's OBS) past 20 iterations) |
-| msr_cedlhq_1 | 0 (missing: does not route: its Metal3 lanes cover the cell between y 1.0 and 3.3 um, so a pin's net can leave it only on vertical Metal2, across the row's VDDAO track: with it the detailed router stalled at 12-14 violations (Metal2 shorts to VDDAO, Metal2/Metal3 against the cell's OBS) past 20 iterations) |
+| msr_ldfrbp_1 | 1 |
+| msr_cedlhq_1 | 1 |
 | msr_dicedlhq_1 | 1 |
 
-Kit cells (without fill): 85.
+Kit cells (without fill): 91.
 
 ## Figures
 
 | item | value |
 |---|---|
 | core area | 5661 um^2 |
-| cell area / utilisation | 2426 um^2 / 42.9 % |
-| detailed routing | 13 s |
+| cell area / utilisation | 2952 um^2 / 52.1 % |
+| detailed routing | 186 s |
 | kit DRC (run_drc.py, default deck, --no_density) | 0 findings |
 | kit LVS (run_lvs.py --run_mode=deep) | Comparison mode: PASS (netlists match). |
-| STA typ_1p20V_25C: worst setup / hold slack | 0.000 / 0.093 ns (53 msr pins, 0 unconstrained, 0 unannotated; without timing in the Liberty, by design: g_dice/RETN) |
-| STA slow_1p08V_125C: worst setup / hold slack | 0.000 / 0.204 ns (53 msr pins, 0 unconstrained, 0 unannotated; without timing in the Liberty, by design: g_dice/RETN) |
-| STA fast_1p32V_m40C: worst setup / hold slack | 0.000 / 0.027 ns (53 msr pins, 0 unconstrained, 0 unannotated; without timing in the Liberty, by design: g_dice/RETN) |
+| STA typ_1p20V_25C: worst setup / hold slack | 0.000 / 0.132 ns (72 msr pins, 0 unconstrained, 0 unannotated; without timing in the Liberty, by design: g_ce/RETN, g_dice/RETN) |
+| STA slow_1p08V_125C: worst setup / hold slack | 0.000 / 0.262 ns (72 msr pins, 0 unconstrained, 0 unannotated; without timing in the Liberty, by design: g_ce/RETN, g_dice/RETN) |
+| STA fast_1p32V_m40C: worst setup / hold slack | 0.000 / 0.053 ns (72 msr pins, 0 unconstrained, 0 unannotated; without timing in the Liberty, by design: g_ce/RETN, g_dice/RETN) |
 | check_power_grid (final database) | VDDAO OK, VSS OK, VDD OK |
-| gate-level power-down simulation | GLS PASS 24 (24 checks; retention cells checked: msr_bdfrbp_1, msr_dicedlhq_1) |
+| gate-level power-down simulation | GLS PASS 24 (24 checks; retention cells checked: msr_bdfrbp_1, msr_ldfrbp_1, msr_cedlhq_1, msr_dicedlhq_1) |
 | the same testbench on the RTL with every cell model (no supplies) | GLS PASS 18 (retention cells checked: msr_bdfrbp_1, msr_ldfrbp_1, msr_cedlhq_1, msr_dicedlhq_1) |
 
 ## Where the time goes
 
 | step | seconds |
 |---|---|
-| ORFS synth | 4.6 |
-| ORFS floorplan | 7.8 |
-| ORFS place | 9.3 |
-| ORFS cts | 6.9 |
-| ORFS route | 50.1 |
-| ORFS finish | 14.7 |
-| sign-off drc | 88.9 |
-| sign-off lvs | 14.1 |
-| sign-off grid | 0.3 |
-| sign-off gls | 0.4 |
+| ORFS synth | 4.5 |
+| ORFS floorplan | 7.4 |
+| ORFS place | 37.4 |
+| ORFS cts | 6.1 |
+| ORFS route | 241.8 |
+| ORFS finish | 13.1 |
+| sign-off drc | 202.1 |
+| sign-off lvs | 11.8 |
+| sign-off grid | 0.4 |
+| sign-off gls | 0.5 |
 | sign-off rtl | 0.1 |
-| sign-off sta_typ | 1.2 |
-| sign-off sta_slow | 0.5 |
-| sign-off sta_fast | 0.6 |
-| total, wall (the sign-off checks run in parallel: their longest counts) | 182 |
+| sign-off sta_typ | 1.8 |
+| sign-off sta_slow | 0.6 |
+| sign-off sta_fast | 0.8 |
+| total, wall (the sign-off checks run in parallel: their longest counts) | 512 |
