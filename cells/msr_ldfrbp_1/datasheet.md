@@ -32,15 +32,15 @@
 
 | quantity | tt 1.20 V, 25 C | ss 1.08 V, 125 C |
 |---|---|---|
-| delay CLK -> Q, rise / fall (ps) | 310.0 / 293.7 | 494.2 / 472.5 |
-| delay CLK -> Q_N, rise / fall (ps) | 247.3 / 241.1 | 398.3 / 382.2 |
-| delay RESET_B -> Q, rise / fall (ps) | - / 502.5 | - / 819.8 |
-| delay RESET_B -> Q_N, rise / fall (ps) | 448.8 / - | 733.4 / - |
-| input capacitance CLK (fF) | 13.40 | 13.17 |
+| delay CLK -> Q, rise / fall (ps) | 322.2 / 304.7 | 514.2 / 490.5 |
+| delay CLK -> Q_N, rise / fall (ps) | 257.5 / 251.9 | 415.2 / 399.8 |
+| delay RESET_B -> Q, rise / fall (ps) | - / 516.4 | - / 844.1 |
+| delay RESET_B -> Q_N, rise / fall (ps) | 461.9 / - | 756.1 / - |
+| input capacitance CLK (fF) | 11.14 | 10.91 |
 | input capacitance D (fF) | 1.92 | 1.85 |
-| input capacitance RESET_B (fF) | 13.17 | 12.91 |
-| input capacitance RETN (fF) | 5.75 | 5.60 |
-| leakage, mean over states (pW) | 537.3 | 2667.0 |
+| input capacitance RESET_B (fF) | 10.28 | 10.02 |
+| input capacitance RETN (fF) | 6.08 | 5.93 |
+| leakage, mean over states (pW) | 537.2 | 2667.0 |
 | leakage from VDD, mean over states (pW) | 317.3 | 1546.3 |
 | leakage from VDDAO, mean over states (pW) | 219.9 | 1120.7 |
 
