@@ -74,7 +74,7 @@ def write_atomic(path, text):
     """Write through a temporary file so a failure leaves no half-written output."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(path.name + ".tmp")
+    tmp = path.with_name(f"{path.name}.{os.getpid()}.tmp")   # (two processes may write the same file)
     tmp.write_text(text)
     tmp.replace(path)
 

@@ -68,7 +68,7 @@ def test_regenerated_liberty_equals_committed():
 @pytest.mark.parametrize("cell", SEQUENTIAL)
 def test_sequential_cell_sample_regenerated_equals_committed(cell):
     """A flop or latch at the typical corner (msr.char.sample: the fastest slew row of every table, the
-    fastest and slowest points of every setup/hold/recovery/removal table): equal
+    fastest-slew point of every setup/hold/recovery/removal table): equal
     to the committed Liberty. `make liberty` regenerates every entry at every corner."""
     committed, new = sample.regenerate(cell, TYP, JOBS, work("sample", cell))
     diff = sample.compare(committed, new, cell)

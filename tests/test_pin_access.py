@@ -1,6 +1,6 @@
 """Pin access as the block's router sees it (msr.signoff.pinaccess): OpenROAD finds a valid access pattern for
 every cell at every placement phase, and every signal pin reaches the template's access band.
-The sweep here is the lean one (QUICK_ROWS: 4 row offsets); `make pin-access` runs all 8."""
+The sweep here is the lean one (QUICK_ROWS: 2 row offsets, one per row class); `make pin-access` runs all 8."""
 import pytest
 
 from msr.signoff import pinaccess
@@ -23,7 +23,7 @@ def shown(problems):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_access_pattern_at_every_placement(cell):
-    """R0 and MX, 7 x phases against the Metal2 pitch, 4 row y offsets: zero instances without a
+    """R0 and MX, 7 x phases against the Metal2 pitch, 2 row y offsets: zero instances without a
     valid access pattern (DRT-0085) and zero signal pins without an access point (DRT-0073)."""
     problems = pinaccess.access_problems(cell, rows=pinaccess.QUICK_ROWS)
     assert problems == [], shown(problems)

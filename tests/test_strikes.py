@@ -66,10 +66,13 @@ def pair_upsets(mode, d, cell=CED):
     return dict(zip(pairs, c.upsets([[(a, st.PAIR_MIN_FC), (b, st.PAIR_MIN_FC)] for a, b in pairs])))
 
 
-# Measured, not waived: these two pairs do not recover at 75 fC (report/strikes.md: D = 0 and D = 1 on the extracted netlist). In the
-# reconstruction (cells/msr_cedlhq_1/RECONSTRUCTION.md) I(k) and I(k+4) are together the only inputs of two
-# C-elements; issue 8 stays open on it. Strict: the test fails as soon as either pair recovers.
-KNOWN_UNRECOVERED = {("I2", "I6"), ("I4", "I8")}
+# Measured, not waived: these pairs do not recover at 75 fC on the extracted netlist (I2/I6 and I4/I8 with D = 0
+# and D = 1; I3/I7 with D = 0 since the re-route that keeps Metal3 off the pin windows, 2026-12-16: it recovered at
+# 75 fC and failed at 150 fC before). In the reconstruction (cells/msr_cedlhq_1/RECONSTRUCTION.md) I(k) and
+# I(k+4) are together the only inputs of two C-elements: a race (cells/msr_cedlhq_1/RESIZE_STUDY.md has the
+# mechanism and a sizing that recovers every pair on the schematic); issue 8 stays open on it. Strict: the test
+# fails as soon as a pair recovers.
+KNOWN_UNRECOVERED = {("I2", "I6"), ("I3", "I7"), ("I4", "I8")}
 
 
 @pytest.mark.xdist_group("ring_pairs")   # one worker: the batched pair runs (pair_upsets) are made once

@@ -159,6 +159,12 @@ def run(cell, path, source, corner, mode, d, sets, probes, tag, like=None):
     desc = "_".join("+".join(f"{n}{p}{q:g}" for n, p, q in st) or "base" for st in sets)
     key = desc if len(desc) < 60 else f"{len(sets)}sets_{hashlib.md5(desc.encode()).hexdigest()[:10]}"
     work = build_dir("benches", "strike", tag, cell, source, corner, mode, f"d{d}", key)
+    with open(work / ".lock", "w") as lock:   # two test workers may ask for the same run (a Case's baseline)
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        return _run_locked(cell, path, nm, c, mode, d, sets, probes, work)
+
+
+def _run_locked(cell, path, nm, c, mode, d, sets, probes, work):
     net, ports = deck.prepare(cell, work, Path(path))
     i0 = 1e-15 / ((TAU_FALL_PS - TAU_RISE_PS) * 1e-12)      # A per fC
     t_s, t_e = T_STRIKE * 1000, (T_STRIKE + WINDOW_NS) * 1000   # ps

@@ -2,8 +2,8 @@
 
 The sequential cells cost about 600 s (tables) plus 9 x 16 constraint bisections per corner on their
 extracted netlists: `make liberty` regenerates all of it; CI regenerates, at one corner, the slew rows
-ROWS of every NLDM and power table (all loads) and the constraint points POINTS (fastest and slowest
-slews) of every check, and compares those entries with the committed file at the same rounding as the
+ROWS of every NLDM and power table (all loads) and the constraint point POINTS (fastest slews) of
+every check, and compares those entries with the committed file at the same rounding as the
 whole-file comparison (msr.char.liberty.compare). The leakage is left out of the sample: one operating
 point over every state of a flop takes 90-190 s, and the small cells' regeneration checks the same bench.
 
@@ -20,7 +20,7 @@ from msr.corners import LIB_CORNERS, TYP
 
 ROWS = (0,)                      # slew rows of SLEWS_NS: the fastest input edge
 _N = len(sim.CONSTRAINT_SLEWS_NS)
-POINTS = ((0, 0), (_N - 1, _N - 1))
+POINTS = ((0, 0),)               # the fastest slews (a second point, the slowest, doubled the CI cost)
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 

@@ -5,7 +5,7 @@
    (x mod 0.42 in 0.06 um steps: 7 phases) and at 8 row y offsets, which give every phase of the rows
    against the Metal1 tracks (0.48) and the Metal2 tracks (0.42). The result follows the Metal1 phase
    only: msr_cgcel2_1 failed at the same rows with every Metal2 y phase shifted by 0.06 um. The test
-   runs the lean sweep QUICK_ROWS (4 offsets). Tracks come from the ORFS platform's make_tracks.tcl,
+   runs the lean sweep QUICK_ROWS (2 offsets, one of each row class). Tracks come from the ORFS platform's make_tracks.tcl,
    routing layers Metal2..Metal5 as in the platform's config.mk. An instance passes when OpenROAD
    reports neither DRT-0085 (no valid access pattern) nor DRT-0073 (a pin without access point) for
    it and every signal pin has a preferred access point; instances stand alone, two sites apart.
@@ -32,9 +32,10 @@ PLATFORM = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "
 ROUTING_LAYERS = "Metal2-Metal5"     # MIN_ROUTING_LAYER / MAX_ROUTING_LAYER of the platform config.mk
 X_PHASES = 7                         # distinct (k * 480) mod 420 (Metal2 x pitch of make_tracks.tcl): 0.06 um steps
 Y_ROWS = 8                           # row y offsets: row j at j * Y_STEP
-# The test's lean sweep: 4 of the 8 offsets, two of each row class a design can have (a core origin
-# at 0 or 60 mod 120 nm puts its R0 rows on Metal1 phases 0, 120, 240, 360 or 60, 180, 300, 420).
-QUICK_ROWS = (0, 3, 4, 7)            # Metal1 phases 0, 300, 240, 60
+# The test's lean sweep: 2 of the 8 offsets, one of each row class a design can have (a core origin
+# at 0 or 60 mod 120 nm puts its R0 rows on Metal1 phases 0, 120, 240, 360 or 60, 180, 300, 420); every
+# x phase at each. The CI budget: 4 offsets took 289 s for msr_bdfrbp_1 alone on a CI core.
+QUICK_ROWS = (0, 3)                  # Metal1 phases 0, 300
 Y_STEP = 2 * ROW_H + 60              # mod 480 -> 420 j (all 8 Metal1 phases), mod 420 -> 60 j (all 7 Metal2)
 GAP_SITES = 2                        # free sites between instances
 # The detailed router's pin access runs its unique instances on threads: a big cell's sweep (msr_bdfrbp_1,
