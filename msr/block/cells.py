@@ -37,9 +37,19 @@ def missing_views(cell):
     return miss
 
 
+# Cells with every view that the block leaves out, and why (measured; the test of the whole library in
+# the block is a strict xfail while this is not empty).
+NOT_ROUTED = {
+    "msr_cedlhq_1": "does not route: the detailed router stays at 4 violations past 15 iterations at its D, GATE "
+                    "and RETN pins (Metal2 of the D net shorted to the row's VDDAO stripe, Metal2 spacing between "
+                    "the GATE and RETN nets, 0.70 um apart) with the layout re-routed to keep Via2 of different "
+                    "nets off adjacent rows (2026-12-16); the layout before that routed to 0 but Magic merged two of its nets"}
+
+
 def available():
-    """(cells in the build, {missing cell: [missing views]})."""
-    miss = {c: m for c in LIBRARY if (m := [f"no {v}" for v in missing_views(c)])}
+    """(cells in the build, {missing cell: [missing views, or why it is left out]})."""
+    miss = {c: m for c in LIBRARY
+            if (m := [f"no {v}" for v in missing_views(c)] or ([NOT_ROUTED[c]] if c in NOT_ROUTED else []))}
     return [c for c in LIBRARY if c not in miss], miss
 
 

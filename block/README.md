@@ -49,7 +49,11 @@ past 20 iterations (Metal2 shorts to the VDDAO stripes, Metal3 against the cells
   the block router stacks Via1, Via2 and Via3 over each pin;
 - in the block (place_gated.tcl): each such cell gets a row pair of its own (an R0 row and the MX row above
   it, between two VDDAO stripes), since their pins' nets climb within that pair.
-With both, the region routes to 0 violations (report/block.md).
+With both, the region routed to 0 violations with msr_cedlhq_1 in it, until Magic was found to merge two of
+msr_cedlhq_1's nets (two Via2 of different nets 0.22 um apart on adjacent rows): re-routed without such
+pairs, the cell leaves the detailed router at 4 violations past 15 iterations at its D, GATE and RETN pins, so
+msr/block/cells.py (NOT_ROUTED) keeps msr_cedlhq_1 out with that reason and tests/test_block.py holds a strict
+xfail on the whole library in the block. msr_ldfrbp_1 routes (12 of 13 cells).
 
 The four retention rivals (msr_bdfrbp_1, msr_ldfrbp_1, msr_cedlhq_1, msr_dicedlhq_1) enter through
 `HAVE_<cell>` defines: msr/block/cells.py lists the library (the one list), and every build prints the
