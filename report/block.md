@@ -14,49 +14,49 @@ VDDAO Metal2 stripes: **gated** rows.
 | msr_stinv_1 | 1 |
 | msr_cel2s_1 | 1 |
 | msr_aobuf_1 | 4 |
-| msr_isolo_1 | 8 |
+| msr_isolo_1 | 7 |
 | msr_hdr_1 | 1 |
 | msr_hdr_2 | 1 |
 | msr_hdr_4 | 1 |
 | msr_bdfrbp_1 | 1 |
 | msr_ldfrbp_1 | 1 |
-| msr_cedlhq_1 | 1 |
+| msr_cedlhq_1 | 0 (missing: does not route: the detailed router stays at 4 violations past 15 iterations at its D, GATE and RETN pins (Metal2 of the D net shorted to the row's VDDAO stripe, Metal2 spacing between the GATE and RETN nets, 0.70 um apart) with the layout re-routed to keep Via2 of different nets off adjacent rows (2026-12-16); the layout before that routed to 0 but Magic merged two of its nets) |
 | msr_dicedlhq_1 | 1 |
 
-Kit cells (without fill): 91.
+Kit cells (without fill): 90.
 
 ## Figures
 
 | item | value |
 |---|---|
 | core area | 5661 um^2 |
-| cell area / utilisation | 2952 um^2 / 52.1 % |
-| detailed routing | 186 s |
+| cell area / utilisation | 2707 um^2 / 47.8 % |
+| detailed routing | 46 s |
 | kit DRC (run_drc.py, default deck, --no_density) | 0 findings |
 | kit LVS (run_lvs.py --run_mode=deep) | Comparison mode: PASS (netlists match). |
-| STA typ_1p20V_25C: worst setup / hold slack | 0.000 / 0.132 ns (72 msr pins, 0 unconstrained, 0 unannotated; without timing in the Liberty, by design: g_ce/RETN, g_dice/RETN) |
-| STA slow_1p08V_125C: worst setup / hold slack | 0.000 / 0.262 ns (72 msr pins, 0 unconstrained, 0 unannotated; without timing in the Liberty, by design: g_ce/RETN, g_dice/RETN) |
-| STA fast_1p32V_m40C: worst setup / hold slack | 0.000 / 0.053 ns (72 msr pins, 0 unconstrained, 0 unannotated; without timing in the Liberty, by design: g_ce/RETN, g_dice/RETN) |
+| STA typ_1p20V_25C: worst setup / hold slack | 0.000 / 0.137 ns (65 msr pins, 0 unconstrained, 0 unannotated; without timing in the Liberty, by design: g_dice/RETN) |
+| STA slow_1p08V_125C: worst setup / hold slack | 0.000 / 0.272 ns (65 msr pins, 0 unconstrained, 0 unannotated; without timing in the Liberty, by design: g_dice/RETN) |
+| STA fast_1p32V_m40C: worst setup / hold slack | 0.000 / 0.056 ns (65 msr pins, 0 unconstrained, 0 unannotated; without timing in the Liberty, by design: g_dice/RETN) |
 | check_power_grid (final database) | VDDAO OK, VSS OK, VDD OK |
-| gate-level power-down simulation | GLS PASS 24 (24 checks; retention cells checked: msr_bdfrbp_1, msr_ldfrbp_1, msr_cedlhq_1, msr_dicedlhq_1) |
+| gate-level power-down simulation | GLS PASS 24 (24 checks; retention cells checked: msr_bdfrbp_1, msr_ldfrbp_1, msr_dicedlhq_1) |
 | the same testbench on the RTL with every cell model (no supplies) | GLS PASS 18 (retention cells checked: msr_bdfrbp_1, msr_ldfrbp_1, msr_cedlhq_1, msr_dicedlhq_1) |
 
 ## Where the time goes
 
 | step | seconds |
 |---|---|
-| ORFS synth | 4.5 |
-| ORFS floorplan | 7.4 |
-| ORFS place | 37.4 |
-| ORFS cts | 6.1 |
-| ORFS route | 241.8 |
-| ORFS finish | 13.1 |
-| sign-off drc | 202.1 |
-| sign-off lvs | 11.8 |
-| sign-off grid | 0.4 |
-| sign-off gls | 0.5 |
+| ORFS synth | 5.1 |
+| ORFS floorplan | 7.1 |
+| ORFS place | 8.4 |
+| ORFS cts | 5.0 |
+| ORFS route | 80.3 |
+| ORFS finish | 10.7 |
+| sign-off drc | 88.5 |
+| sign-off lvs | 12.1 |
+| sign-off grid | 0.3 |
+| sign-off gls | 0.3 |
 | sign-off rtl | 0.1 |
-| sign-off sta_typ | 1.8 |
-| sign-off sta_slow | 0.6 |
-| sign-off sta_fast | 0.8 |
-| total, wall (the sign-off checks run in parallel: their longest counts) | 512 |
+| sign-off sta_typ | 1.0 |
+| sign-off sta_slow | 0.4 |
+| sign-off sta_fast | 0.5 |
+| total, wall (the sign-off checks run in parallel: their longest counts) | 205 |
