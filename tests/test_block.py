@@ -66,6 +66,8 @@ def test_every_library_cell_in_the_block(run):
     absent = [c for c in in_build if counts.get(c, 0) == 0]
     assert absent == [], f"cells with views but not in the routed netlist: {absent}"
     assert set(in_build) | set(missing) == set(cells.LIBRARY)
+    # the nine first cells are never optional
+    assert not set(cells.LIBRARY[:9]) & set(missing), f"missing views: {missing}"
     assert set(missing) <= set(cells.NOT_ROUTED), f"missing views: {missing}"
 
 
