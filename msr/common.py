@@ -82,12 +82,16 @@ def write_atomic(path, text):
 # The cores this process may run on (what `nproc` prints; os.cpu_count() ignores taskset and cgroups'
 # cpusets, and a 2-core CI run with 8 workers per step would thrash).
 NPROC = len(os.sched_getaffinity(0))
+# The processes (or tool threads) one process of this run may start at once: the cores shared by the
+# pytest-xdist workers running side by side (PYTEST_XDIST_WORKER_COUNT), so workers x JOBS <= nproc.
+WORKERS = int(os.environ.get("PYTEST_XDIST_WORKER_COUNT", "1"))
+JOBS = max(1, NPROC // WORKERS)
 
 
 def parallel(fn, items, jobs=None, label="job"):
     """Run fn over items on `jobs` processes, printing progress; return {item: result}."""
     items = list(items)
-    jobs = jobs or NPROC
+    jobs = min(jobs or JOBS, JOBS)      # never past this process's share of the cores
     results, t0 = {}, time.time()
     with cf.ProcessPoolExecutor(max_workers=max(1, min(jobs, len(items) or 1))) as ex:
         futs = {ex.submit(fn, it): it for it in items}

@@ -10,14 +10,14 @@ import sys
 
 from msr.benches import retention as ret
 from msr.char.characterise import KIT_LEF, lef_area
+from msr.report import AREA_MAX
 from msr.common import BUILD, BuildError, ROOT, cell_dir, write_atomic
 from msr.corners import BENCH_CORNERS, HOT_C
 
 REPORT = ROOT / "report" / "comparison.md"
 PNG = BUILD / "comparison" / "retention_leakage.png"
-# Targets of issue 7 (area: <= x the peer; clock-to-Q: within 10 % of the peer at these corners;
-# VDDAO leakage during power-down at ss 125 C <= 25 % of the peer's whole leakage).
-AREA_MAX = {"msr_bdfrbp_1": 1.5, "msr_ldfrbp_1": 1.3, "msr_cedlhq_1": 3.5}
+# Targets of issue 7 (clock-to-Q: within 10 % of the peer at these corners; VDDAO leakage during power-down
+# at ss 125 C <= 25 % of the peer's whole leakage); the area limits are msr.report.AREA_MAX.
 C2Q_CORNERS, C2Q_MAX = ("typ_1p20V_25C", "slow_1p08V_125C"), 1.10
 LEAK_CORNER, LEAK_MAX = "slow_1p08V_125C", 0.25
 TIMING_PEERS = ("sg13g2_dfrbp_1",)     # issue 7's clock-to-Q and leakage targets are the flops'; issue 8 sets none

@@ -20,7 +20,17 @@ PEERS = {"msr_cel2_1": "sg13g2_nand2_1", "msr_cgcel2_1": "sg13g2_nand2_1", "msr_
          "msr_hdr_1": None, "msr_hdr_2": None, "msr_hdr_4": None, "msr_aobuf_1": "sg13g2_buf_1",
          "msr_isolo_1": "sg13g2_and2_1", "msr_bdfrbp_1": "sg13g2_dfrbp_1", "msr_ldfrbp_1": "sg13g2_dfrbp_1",
          "msr_cedlhq_1": "sg13g2_dlhq_1", "msr_dicedlhq_1": "sg13g2_dlhq_1"}
+# Area limits, x the kit peer's area (issues 6, 7, 8); for the cells of AREA_NET (issue 6) on the area
+# without the PWell bands beside the VDDAO island (island_apart).
+AREA_MAX = {"msr_aobuf_1": 1.3, "msr_isolo_1": 1.3, "msr_bdfrbp_1": 1.5, "msr_ldfrbp_1": 1.3, "msr_cedlhq_1": 3.5}
+AREA_NET = ("msr_aobuf_1", "msr_isolo_1")
 ROW_H_UM = 3.78
+
+
+def island_apart(cell):
+    """Width (um) of the PWell bands beside an always-on cell's VDDAO island (docs/template.md section 5),
+    counted apart from its area against the kit peer; 0 for any other cell."""
+    return 2 * compose.EDGE_BAND / 1000 if layout.layout_source(cell).get("always_on") else 0
 
 
 def kit_width(cell):
@@ -47,7 +57,7 @@ def signoff(cell):
                wall_s=round(time.time() - t0, 1))
     # An always-on cell pays for the PWell bands beside its VDDAO island (docs/template.md section 5):
     # shown apart, and the ratio to the peer given without them too.
-    island_w = 2 * compose.EDGE_BAND / 1000 if layout.layout_source(cell).get("always_on") else 0
+    island_w = island_apart(cell)
     row.update(island_w=island_w)
     if layout.layout_source(cell).get("lclayout_devices"):  # a header: switch width per cell area
         from msr.layout.compose_header import devices

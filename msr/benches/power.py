@@ -23,6 +23,7 @@ HEADERS = ("msr_hdr_1", "msr_hdr_2", "msr_hdr_4")
 # Rated current: the switch keeps VDDAO - VDD <= 5 % of VDDAO up to this load at
 # slow 1.08 V 150 C (the worst corner, measured: report/header_device.md, cells/msr_hdr_1/DEVICE.md).
 I_RATED_UA = {"msr_hdr_1": 40, "msr_hdr_2": 80, "msr_hdr_4": 160}
+SWITCH_W_PER_AREA_MIN = 0.30  # um of switch width per um2 of cell area, msr_hdr_4 (issue 6)
 DROP_MAX = 0.05           # of VDDAO, at the rated current: the on-resistance limit
 # VDDAO leakage limit with SLEEP = 1, per um of switch width (switch and buffer together):
 # about twice the switch finger's own I_off/um of report/header_device.md, so a second

@@ -1,0 +1,135 @@
+"""The one list of the figures the library does not yet meet.
+
+    python -m msr.unmet          # prints the list (make test prints it at the end of every run)
+
+A row per figure: an id, what is measured, the limit, the value last measured, where it is measured, and
+the tests that check it. A test of an unmet figure is a strict xfail that reads its row (`xfail(id)`), so a
+figure that becomes met fails the run (XPASS) until its row goes. Nothing else in tests/ or msr/ is skipped
+or xfailed, and `make release` refuses while a row is here. The limits are the constants of the code that
+measures the figure: a row quotes them, it never holds a second copy.
+"""
+import sys
+from dataclasses import dataclass
+
+from msr.benches import pulse_filter, strike
+from msr.char import kit_validation
+from msr.benches.power import SWITCH_W_PER_AREA_MIN
+from msr.compare import C2Q_CORNERS, C2Q_MAX, LEAK_CORNER, LEAK_MAX
+from msr.report import AREA_MAX, AREA_NET, PEERS
+
+
+@dataclass(frozen=True)
+class Row:
+    id: str
+    figure: str          # what is measured
+    limit: str           # the limit, from the constant that the test asserts
+    measured: str        # the value last measured, and when
+    where: str           # the bench or step that measures it, and its report
+    tests: tuple         # the tests that check it (pytest node ids, a parametrized test by its prefix)
+
+    def line(self):
+        return (f"{self.id}: {self.figure}: limit {self.limit}; measured {self.measured} "
+                f"[{self.where}; {', '.join(self.tests)}]")
+
+
+def _area(cell):
+    apart = " (the VDDAO island's PWell bands counted apart)" if cell in AREA_NET else ""
+    return f"<= {AREA_MAX[cell]} x {PEERS[cell]}{apart}"
+
+
+_PAIR_TEST = "tests/test_strikes.py::test_ring_pair_recovers"
+_C2Q = f"<= {C2Q_MAX} x sg13g2_dfrbp_1 from the same bench at {' and '.join(C2Q_CORNERS)}"
+
+ROWS = (
+    Row("ced_pair_I2_I6", f"msr_cedlhq_1 ring pair I2/I6 struck at {strike.PAIR_MIN_FC} fC per node recovers "
+        "(hold and retention, D = 0 and 1)", f"recovers at >= {strike.PAIR_MIN_FC} fC",
+        "not recovered, D = 0 and 1, hold and retention (ss 1.08 V 150 C, extracted netlist, 2026-12-16)",
+        "msr.benches.strike on the extracted netlist, report/strikes.md", (f"{_PAIR_TEST}[I2/I6-",)),
+    Row("ced_pair_I3_I7", f"msr_cedlhq_1 ring pair I3/I7 struck at {strike.PAIR_MIN_FC} fC per node recovers "
+        "(hold and retention, D = 0 and 1)", f"recovers at >= {strike.PAIR_MIN_FC} fC",
+        "not recovered with D = 0, hold and retention (ss 1.08 V 150 C, extracted netlist, 2026-12-16)",
+        "msr.benches.strike on the extracted netlist, report/strikes.md", (f"{_PAIR_TEST}[I3/I7-",)),
+    Row("ced_pair_I4_I8", f"msr_cedlhq_1 ring pair I4/I8 struck at {strike.PAIR_MIN_FC} fC per node recovers "
+        "(hold and retention, D = 0 and 1)", f"recovers at >= {strike.PAIR_MIN_FC} fC",
+        "not recovered, D = 0 and 1, hold and retention (ss 1.08 V 150 C, extracted netlist, 2026-12-16)",
+        "msr.benches.strike on the extracted netlist, report/strikes.md", (f"{_PAIR_TEST}[I4/I8-",)),
+    Row("ced_pairs_aim", f"every msr_cedlhq_1 ring pair and ring-node/Q pair struck at {strike.PAIR_AIM_FC} fC per "
+        "node recovers (the aim), hold and retention, D = 0 and 1",
+        f"all {len(strike.LATCHES['msr_cedlhq_1'].pairs)} pairs recover at {strike.PAIR_AIM_FC} fC",
+        "I2/I6, I3/I7, I4/I8 not recovered (they fail at 75 fC already; ss 1.08 V 150 C, 2026-12-16)",
+        "msr.benches.strike on the extracted netlist, report/strikes.md",
+        ("tests/test_strikes.py::test_ring_pairs_recover_at_the_aim",)),
+    Row("ced_spfa", "msr_cedlhq_1 SPFA: widest D pulse that does not reach Q over the D-to-Q delay, both "
+        "polarities", f">= {pulse_filter.SPFA_TARGET:.1%} (the paper's)",
+        "62.4 .. 63.7 % over the strike corners; tt 1.20 V 25 C 281 ps / 450 ps (2026-12-16)",
+        "msr.benches.pulse_filter on the extracted netlist, report/strikes.md",
+        ("tests/test_strikes.py::test_c_element_latch_spfa",)),
+    Row("ced_in_block", "msr_cedlhq_1 routes in the power-gated block (detailed router violations)", "0 violations",
+        "4 violations past 15 iterations at its D, GATE and RETN pins (Metal2 of the D net shorted to the row's "
+        "VDDAO stripe, Metal2 spacing between the GATE and RETN nets, 0.70 um apart), 2026-12-16: left out of the "
+        "block (msr/block/cells.py)", "msr.block.flow, report/block.md",
+        ("tests/test_block.py::test_whole_library_routes_in_the_block",)),
+    Row("area_bdfrbp", "msr_bdfrbp_1 area (LEF SIZE) over sg13g2_dfrbp_1's", _area("msr_bdfrbp_1"),
+        "186.88 um2 = 3.55 x", "cells/msr_bdfrbp_1/msr_bdfrbp_1.lef, report/comparison.md",
+        ("tests/test_targets.py::test_area_against_the_kit_peer[msr_bdfrbp_1]",)),
+    Row("area_ldfrbp", "msr_ldfrbp_1 area (LEF SIZE) over sg13g2_dfrbp_1's", _area("msr_ldfrbp_1"),
+        "154.22 um2 = 2.93 x", "cells/msr_ldfrbp_1/msr_ldfrbp_1.lef, report/comparison.md",
+        ("tests/test_targets.py::test_area_against_the_kit_peer[msr_ldfrbp_1]",)),
+    Row("area_cedlhq", "msr_cedlhq_1 area (LEF SIZE) over sg13g2_dlhq_1's", _area("msr_cedlhq_1"),
+        "163.30 um2 = 5.29 x", "cells/msr_cedlhq_1/msr_cedlhq_1.lef, report/comparison.md",
+        ("tests/test_targets.py::test_area_against_the_kit_peer[msr_cedlhq_1]",)),
+    Row("area_aobuf", "msr_aobuf_1 area (LEF SIZE) over sg13g2_buf_1's", _area("msr_aobuf_1"),
+        "1.81 x without the island cost (29.03 um2 with it)", "cells/msr_aobuf_1/msr_aobuf_1.lef, report/signoff.md",
+        ("tests/test_targets.py::test_area_against_the_kit_peer[msr_aobuf_1]",)),
+    Row("area_isolo", "msr_isolo_1 area (LEF SIZE) over sg13g2_and2_1's", _area("msr_isolo_1"),
+        "2.25 x without the island cost (36.29 um2 with it)", "cells/msr_isolo_1/msr_isolo_1.lef, report/signoff.md",
+        ("tests/test_targets.py::test_area_against_the_kit_peer[msr_isolo_1]",)),
+    Row("c2q_bdfrbp", "msr_bdfrbp_1 clock-to-Q over sg13g2_dfrbp_1's", _C2Q,
+        "1.49 x at tt 25 C, 1.53 x at ss 125 C (2026-12-16)", "msr.benches.retention.normal, report/comparison.md",
+        ("tests/test_retention.py::test_clock_to_q_against_dfrbp[msr_bdfrbp_1]",)),
+    Row("c2q_ldfrbp", "msr_ldfrbp_1 clock-to-Q over sg13g2_dfrbp_1's", _C2Q,
+        "1.61 x at tt 25 C, 1.66 x at ss 125 C (2026-12-16)", "msr.benches.retention.normal, report/comparison.md",
+        ("tests/test_retention.py::test_clock_to_q_against_dfrbp[msr_ldfrbp_1]",)),
+    Row("leak_ldfrbp", f"msr_ldfrbp_1 VDDAO leakage with VDD off over sg13g2_dfrbp_1's whole leakage, {LEAK_CORNER}",
+        f"<= {LEAK_MAX:.0%} from the same cycle bench", "1323 pW / 2618 pW = 51 % (2026-12-16)",
+        "msr.benches.retention.cycle, report/comparison.md",
+        ("tests/test_retention.py::test_vddao_leakage_off_against_dfrbp[msr_ldfrbp_1]",)),
+    Row("hdr4_width_per_area", "msr_hdr_4 switch width (schematic) per cell area (LEF SIZE)",
+        f">= {SWITCH_W_PER_AREA_MIN} um/um2", "9.28 um / 83.46 um2 = 0.111 um/um2",
+        "cells/msr_hdr_4/msr_hdr_4.spice and .lef, report/power_benches.md",
+        ("tests/test_targets.py::test_header_switch_width_per_area",)),
+    Row("kitval_setup_hold", "the characteriser's setup/hold on sg13g2_dfrbp_1's schematic against the kit's typ "
+        "Liberty, |ours - kit| over every entry",
+        f"median <= {kit_validation.SETUP_HOLD_TARGET_PS[0]} ps, worst <= {kit_validation.SETUP_HOLD_TARGET_PS[1]} ps",
+        "median 8 ps, worst 98 ps (hold, D fall, 2.5 ns data / 18.6 ps clock)",
+        "msr.char.kit_validation, report/kit_validation.md",
+        ("tests/test_kit_validation.py::test_setup_hold_within_target",)),
+)
+
+BY_ID = {r.id: r for r in ROWS}
+assert len(BY_ID) == len(ROWS), "two rows with one id"
+
+
+def row(id):
+    return BY_ID[id]
+
+
+def xfail(id):
+    """The mark of a test of an unmet figure: strict, so that the run fails once the figure is met."""
+    import pytest
+    return pytest.mark.xfail(strict=True, reason=f"unmet {row(id).line()}")
+
+
+def summary(rows=ROWS):
+    """The list as printed at the end of make test and by make release."""
+    head = f"Unmet figures (msr/unmet.py): {len(rows)}"
+    return "\n".join([head] + [f"  {k}. {r.line()}" for k, r in enumerate(rows, 1)])
+
+
+def main():
+    print(summary())
+    sys.exit(0)
+
+
+if __name__ == "__main__":
+    main()
