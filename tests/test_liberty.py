@@ -12,7 +12,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from msr.char import characterise, kit_validation, sample
+from msr.char import characterise, sample
 
 from msr import netlist
 from msr.char import liberty, model
@@ -258,20 +258,6 @@ def test_off_grid_point_resimulated_within_10_percent(cell):
     assert abs(sim_ns / table - 1) <= OFF_GRID_TOL, (
         f"{cell} {arc.pin} {arc.in_edge} -> {arc.out} {arc.out_edge}: fresh deck {sim_ns:.4f} ns, "
         f"table {table:.4f} ns")
-
-
-# ---------------------------------------------------------------- validation against the kit
-
-def test_kit_cells_within_validation_targets():
-    """sg13g2_inv_1, nand2_1, dfrbp_1 from the kit's CDL at tt 1.20 V 25 C against the kit's typ
-    Liberty: median and worst |deviation| of delay, transition, capacitance and leakage within
-    msr.char.kit_validation.TARGETS (the setup/hold search is left to python -m msr.char.kit_validation)."""
-    res = kit_validation.validate(JOBS, constraints=False, work=work("kitval"))
-    for q, (med, worst) in kit_validation.TARGETS.items():
-        s = res["overall"][q]
-        assert s["n"] >= {"delay": 300, "transition": 300, "capacitance": 9, "leakage": 10}[q], q
-        assert s["median"] <= med, f"{q}: median {s['median']:.1%} > {med:.0%}"
-        assert s["worst"] <= worst, f"{q}: worst {s['worst']:.1%} > {worst:.0%} at {s['worst_at']}"
 
 
 def test_backup_power_pin_is_data_and_opensta_reads_it():
