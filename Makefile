@@ -8,7 +8,7 @@ PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 CELLS := $(notdir $(wildcard cells/*))
 
-.PHONY: all template test venv tech-check layout drc lvs extract sim xor abut report clean
+.PHONY: all template test release venv tech-check layout drc lvs extract sim xor abut report clean
 
 # Order matters: report builds and signs off the layouts the views are written from; the datasheets quote
 # the comparison report.
@@ -54,10 +54,15 @@ report: venv
 test: venv
 	@mkdir -p build && date +%s > build/test_t0
 	$(PY) -m msr.layout.generate -j $(JOBS)
-	$(PY) -m pytest -q -n $(JOBS) --dist loadgroup --durations=25 tests
+	$(PY) -m pytest -q -ra -n $(JOBS) --dist loadgroup --durations=25 tests
 
 clean:
 	rm -rf build
+
+# A versioned tarball of lib/ and every cell's LEF, Verilog, schematic and datasheet with its checksums, into
+# build/release/; refused while msr/unmet.py lists a figure not yet met.
+release: venv
+	$(PY) -m msr.release
 
 # Views from the finished layout (regenerated only when build/<cell>/<cell>.gds is missing):
 # LEF into cells/<cell>/<cell>.lef, datasheets into cells/<cell>/datasheet.md (pictures in build/<cell>/).
