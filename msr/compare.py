@@ -23,6 +23,12 @@ LEAK_CORNER, LEAK_MAX = "slow_1p08V_125C", 0.25
 TIMING_PEERS = ("sg13g2_dfrbp_1",)     # issue 7's clock-to-Q and leakage targets are the flops'; issue 8 sets none
 
 
+def ratio_problem(what, ours, peer, limit):
+    """One line when ours / peer is past `limit` (the clock-to-Q and leakage targets), else None."""
+    r = ours / peer
+    return f"{what}: {ours:.4g} / {peer:.4g} = {r:.3f} x the peer > {limit}" if r > limit else None
+
+
 def area(cell):
     """um^2 from the cell's LEF (the kit's LEF for a kit cell); None while there is no LEF."""
     lef = KIT_LEF if cell.startswith("sg13g2_") else cell_dir(cell) / f"{cell}.lef"

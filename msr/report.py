@@ -8,11 +8,12 @@ import json
 import os
 import re
 import time
+from pathlib import Path
 
 from msr.signoff import abut, drc, extract, lvs, simcheck, xorcheck
 
 from msr.layout import compose, generate as layout
-from msr.common import NPROC, BUILD, KIT_STDCELL, ROOT, build_dir, cell_names, parallel, write_atomic
+from msr.common import NPROC, BUILD, KIT_STDCELL, ROOT, BuildError, build_dir, cell_dir, cell_names, parallel, write_atomic
 
 # Kit peers from shared/design.md.
 PEERS = {"msr_cel2_1": "sg13g2_nand2_1", "msr_cgcel2_1": "sg13g2_nand2_1", "msr_cel2s_1": "sg13g2_nand2_1",
@@ -37,6 +38,30 @@ def kit_width(cell):
     text = (KIT_STDCELL / "lef" / "sg13g2_stdcell.lef").read_text()
     m = re.search(rf"MACRO {cell}\b.*?SIZE ([\d.]+) BY", text, re.S)
     return float(m.group(1))
+
+
+def lef_width(cell, lef=None):
+    """The cell's width in um from the SIZE of its LEF (cells/<cell>/<cell>.lef, or another copy)."""
+    lef = Path(lef or cell_dir(cell) / f"{cell}.lef")
+    m = re.search(rf"MACRO {cell}\b.*?SIZE ([\d.]+) BY", lef.read_text(), re.S)
+    if not m:
+        raise BuildError(lef, f"no SIZE for MACRO {cell}")
+    return float(m.group(1))
+
+
+def area_ratio(cell, lef=None):
+    """The cell's area over its kit peer's, both from their LEF (one row height): the area that
+    AREA_MAX bounds (without the island bands for the cells of AREA_NET)."""
+    net = island_apart(cell) if cell in AREA_NET else 0
+    return (lef_width(cell, lef) - net) / kit_width(PEERS[cell])
+
+
+def area_problem(cell, lef=None):
+    """One line when the cell's area is past its limit (AREA_MAX), else None."""
+    r = area_ratio(cell, lef)
+    if r > AREA_MAX[cell]:
+        return f"{cell}: area {r:.3f} x {PEERS[cell]} > {AREA_MAX[cell]}" + (" (island bands apart)" if cell in AREA_NET else "")
+    return None
 
 
 def signoff(cell):

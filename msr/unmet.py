@@ -117,7 +117,7 @@ def row(id):
 def xfail(id):
     """The mark of a test of an unmet figure: strict, so that the run fails once the figure is met."""
     import pytest
-    return pytest.mark.xfail(strict=True, reason=f"unmet {row(id).line()}")
+    return pytest.mark.xfail(strict=True, reason=f"unmet {id} (msr/unmet.py): limit {row(id).limit}")
 
 
 def summary(rows=ROWS):

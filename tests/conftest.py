@@ -1,8 +1,11 @@
-"""Where `make test`'s time goes: a per-step table (one step = one test module) printed at the end and written
-to build/test_times.md. `make test` stamps its start into build/test_t0 so the layout step before pytest counts.
-Durations are the summed time of a module's tests (on -n workers they overlap, so the sum exceeds the wall)."""
+"""What every run prints at its end: where `make test`'s time went (a per-step table, one step = one test module,
+also written to build/test_times.md; `make test` stamps its start into build/test_t0 so the layout step before
+pytest counts; durations are the summed time of a module's tests, which on -n workers overlap), then the one
+list of figures not yet met (msr/unmet.py), its count and its rows, whether or not every test passed."""
 import time
 from collections import defaultdict
+
+import pytest
 
 from msr.common import BUILD, write_atomic
 
@@ -18,9 +21,18 @@ def pytest_runtest_logreport(report):
         _n[step] += 1
 
 
-def pytest_sessionfinish(session):
-    if hasattr(session.config, "workerinput") or not _t:   # only the controller writes the table
+@pytest.hookimpl(wrapper=True, tryfirst=True)    # outermost: after pytest's short summary, before its last line
+def pytest_terminal_summary(terminalreporter, config):
+    yield
+    if hasattr(config, "workerinput"):      # only the controller prints
         return
+    from msr import unmet
+    if _t:
+        terminalreporter.write_line("\n" + times_table())
+    terminalreporter.write_line("\n" + unmet.summary())
+
+
+def times_table():
     end = time.time()
     rows = ["| step | tests | summed time s |", "|---|---|---|"]
     t0_file = BUILD / "test_t0"
@@ -33,4 +45,4 @@ def pytest_sessionfinish(session):
         wall += f", make test wall time {end - float(t0_file.read_text()):.0f} s"
     text = "\n".join(["# Where make test's time goes", "", wall + ".", ""] + rows) + "\n"
     write_atomic(BUILD / "test_times.md", text)
-    session.config.get_terminal_writer().line("\n" + text)
+    return text

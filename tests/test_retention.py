@@ -6,16 +6,20 @@ corner (1.08 V: the weakest save/restore drivers against the keepers, and the sl
 and the hot point is where the leakage target and Liberty's slow corners sit), both stored values,
 each flop; the kit's sg13g2_dfrbp_1 loses the state in the same sequence (the bench tells kept from
 lost); the damaged copies of issue 7 item 9 fail the same check."""
+import functools
 import shutil
 
 import pytest
 
+from msr import unmet
 from msr.benches import retention as ret
+from msr.compare import C2Q_CORNERS, C2Q_MAX, LEAK_CORNER, LEAK_MAX, ratio_problem
 from msr.common import BUILD, BuildError, ROOT
 from msr.signoff import damage
 from msr.corners import BENCH_CORNERS
 
 FLOPS = ("msr_bdfrbp_1", "msr_ldfrbp_1")
+PEER = "sg13g2_dfrbp_1"
 SS = [c for c, k in BENCH_CORNERS.items() if k.section == "mos_ss"]
 TYP = "typ_1p20V_25C"
 
@@ -48,8 +52,7 @@ def test_shadow_latch_cut_from_vddao_caught(cell):
     """The shadow latch's track Via1 to its PMOS sources removed (msr.signoff.damage.remove_track_via, every
     via of the always-on part's source stubs), extracted with Magic: the cycle loses the state. Needs the
     cell's layout (the LVS half of this damage is in the sign-off tests)."""
-    if not ret.has_layout(cell):
-        pytest.skip(f"{cell} has no layout source yet (cells/{cell}/layout.json and {cell}_raw*.py)")
+    assert ret.has_layout(cell), f"{cell} has no layout source (cells/{cell}/layout.json and {cell}_raw*.py)"
     from msr.signoff import extract
     from msr.views import lef
     d = BUILD / "tests" / "retention" / "track_via" / cell
@@ -66,3 +69,43 @@ def test_missing_pin_is_one_line_error():
         ret.cycle("msr_bdfrbp_1", TYP, 0, tag="bad", netlist=p)
     msg = str(e.value)
     assert str(p) in msg and "RESTORE" in msg and "\n" not in msg
+
+
+# ---------------------------------------------------------------- targets against sg13g2_dfrbp_1 (issue 7)
+
+@functools.lru_cache(maxsize=None)
+def clock_to_q(cell, corner):
+    """The worse of clock-to-Q rise and fall (s) from the normal-operation bench, as report/comparison.md."""
+    n = ret.normal(cell, corner, tag="target")
+    return max(n["c2q_rise"], n["c2q_fall"])
+
+
+@pytest.mark.xdist_group("retention_c2q")     # the peer's runs once, in one run folder
+@pytest.mark.parametrize("cell", [pytest.param(c, marks=unmet.xfail(f"c2q_{c[4:-2]}")) for c in FLOPS])
+def test_clock_to_q_against_dfrbp(cell):
+    probs = [ratio_problem(f"{cell} clock-to-Q {cn}", clock_to_q(cell, cn), clock_to_q(PEER, cn), C2Q_MAX)
+             for cn in C2Q_CORNERS]
+    assert not any(probs), [p for p in probs if p]
+
+
+@functools.lru_cache(maxsize=None)
+def leakage(cell):
+    """(VDDAO leakage with VDD off, worse stored value; whole leakage powered, mean of both) in W at
+    LEAK_CORNER from the cycle bench, as report/comparison.md."""
+    cyc = [ret.cycle(cell, LEAK_CORNER, v, tag="target") for v in (0, 1)]
+    return max(c["leak_ao"] for c in cyc), sum(c["leak_on"] for c in cyc) / 2
+
+
+@pytest.mark.xdist_group("retention_leak")
+@pytest.mark.parametrize("cell", [pytest.param(c, marks=unmet.xfail("leak_ldfrbp")) if c == "msr_ldfrbp_1" else c
+                                  for c in FLOPS])
+def test_vddao_leakage_off_against_dfrbp(cell):
+    p = ratio_problem(f"{cell} VDDAO leakage off, {LEAK_CORNER}", leakage(cell)[0], leakage(PEER)[1], LEAK_MAX)
+    assert p is None, p
+
+
+@pytest.mark.parametrize("limit", (C2Q_MAX, LEAK_MAX))
+def test_ratio_gate_just_past_its_limit(limit):
+    """The check of both targets: a figure 1 % past the limit is refused, 1 % inside it passes."""
+    assert ratio_problem("past", limit * 1.01, 1.0, limit) is not None
+    assert ratio_problem("inside", limit * 0.99, 1.0, limit) is None

@@ -72,6 +72,12 @@ def switch_width_um(cell):
     return w
 
 
+def width_per_area(cell, lef=None):
+    """Switch width (um, schematic) per cell area (um2, the LEF's SIZE, or another copy's)."""
+    from msr.report import ROW_H_UM, lef_width
+    return switch_width_um(cell) / (lef_width(cell, lef) * ROW_H_UM)
+
+
 def _si(text):
     """A SPICE length as written in the schematics (580.00n, 0.58u, 5.8e-07) in metres."""
     scale = {"n": 1e-9, "u": 1e-6}

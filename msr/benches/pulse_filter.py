@@ -102,6 +102,14 @@ def measure(cell, path, corner):
     return out
 
 
+def spfa_problem(m):
+    """One line when a measurement's SPFA (measure()) is below SPFA_TARGET, else None."""
+    if m["spfa"] < SPFA_TARGET:
+        return (f"SPFA {m['spfa']:.1%} < {SPFA_TARGET:.1%}: filters {fmt_ps(m['width'])} ps of "
+                f"D-to-Q {m['delay']:.0f} ps")
+    return None
+
+
 def cases(cells, sources, corners=CORNERS):
     return [(cell, *sources[cell], corner) for cell in cells for corner in corners]
 
