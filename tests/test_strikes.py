@@ -13,6 +13,7 @@ import shutil
 
 import pytest
 
+from msr import unmet
 from msr.benches import nodemap, spacing
 from msr.benches import pulse_filter as pf
 from msr.benches import strike as st
@@ -58,37 +59,68 @@ def test_single_storage_node_strikes_recover(cell, mode):
 
 
 @functools.lru_cache(maxsize=None)
-def pair_upsets(mode, d, cell=CED):
-    """{pair: upset} for every ring pair at PAIR_MIN_FC per node (one batched run per worker and case)."""
+def pair_upsets(mode, d, cell=CED, q=st.PAIR_MIN_FC):
+    """{pair: upset} for every ring pair at q fC per node (one batched run per worker and case)."""
     c = case(cell, mode, d)
     assert c.latched, f"{cell} does not hold D={d} in {mode} mode"
     pairs = st.LATCHES[cell].pairs
-    return dict(zip(pairs, c.upsets([[(a, st.PAIR_MIN_FC), (b, st.PAIR_MIN_FC)] for a, b in pairs])))
+    return dict(zip(pairs, c.upsets([[(a, q), (b, q)] for a, b in pairs])))
 
 
-# Measured, not waived: these pairs do not recover at 75 fC on the extracted netlist (I2/I6 and I4/I8 with D = 0
-# and D = 1; I3/I7 with D = 0 since the re-route that keeps Metal3 off the pin windows, 2026-12-16: it recovered at
-# 75 fC and failed at 150 fC before). In the reconstruction (cells/msr_cedlhq_1/RECONSTRUCTION.md) I(k) and
-# I(k+4) are together the only inputs of two C-elements: a race (cells/msr_cedlhq_1/RESIZE_STUDY.md has the
-# mechanism and a sizing that recovers every pair on the schematic); issue 8 stays open on it. Strict: the test
-# fails as soon as a pair recovers.
-KNOWN_UNRECOVERED = {("I2", "I6"), ("I3", "I7"), ("I4", "I8")}
+def pair_row(pair):
+    """The unmet row of a pair that does not yet recover at PAIR_MIN_FC (msr/unmet.py), or None."""
+    return unmet.BY_ID.get(f"ced_pair_{pair[0]}_{pair[1]}")
 
 
 @pytest.mark.xdist_group("ring_pairs")   # one worker: the batched pair runs (pair_upsets) are made once
 @pytest.mark.parametrize("mode", st.MODES)
-@pytest.mark.parametrize("pair", [pytest.param(p, marks=pytest.mark.xfail(
-    strict=True, reason="measured on the extracted netlist: not recovered at 75 fC, D=0 and D=1 (issue 8)")) if tuple(p) in KNOWN_UNRECOVERED else p
-    for p in st.LATCHES[CED].pairs], ids="/".join)
+@pytest.mark.parametrize("pair", [pytest.param(p, marks=unmet.xfail(pair_row(p).id)) if pair_row(p) else p
+                                  for p in st.LATCHES[CED].pairs], ids="/".join)
 def test_ring_pair_recovers(pair, mode):
     for d in (0, 1):
         assert not pair_upsets(mode, d)[pair], f"{'/'.join(pair)} at {st.PAIR_MIN_FC} fC per node, D={d}: not recovered"
 
 
+@pytest.mark.xdist_group("ring_pairs")
+@unmet.xfail("ced_pairs_aim")
+def test_ring_pairs_recover_at_the_aim():
+    """Every pair at PAIR_AIM_FC per node, hold and retention, D = 0 and 1. A pair that does not recover at
+    PAIR_MIN_FC does not at the larger charge either (the same strike, more charge per node): the aim's runs
+    are made once every pair recovers at PAIR_MIN_FC."""
+    for mode in st.MODES:
+        for d in (0, 1):
+            low = [p for p, up in pair_upsets(mode, d).items() if up]
+            assert not low, f"{mode} D={d}: not recovered at {st.PAIR_MIN_FC} fC already: {low}"
+    bad = [f"{mode} D={d} {'/'.join(p)}" for mode in st.MODES for d in (0, 1)
+           for p, up in pair_upsets(mode, d, q=st.PAIR_AIM_FC).items() if up]
+    assert not bad, f"not recovered at {st.PAIR_AIM_FC} fC per node: {bad}"
+
+
+@functools.lru_cache(maxsize=None)
+def pulse(cell):
+    """msr.benches.pulse_filter.measure at the typical corner (the lowest SPFA of report/strikes.md)."""
+    return pf.measure(cell, source(cell)[0], TYP)
+
+
+@pytest.mark.xdist_group("pulse_filter")   # one worker: each cell's pulse runs once, in one run folder
 def test_c_element_latch_filters_wider_pulses_than_the_kit_latch():
-    w = {cell: min(pf.filtered_width(cell, source(cell)[0], TYP, p) for p in pf.POLARITIES)
-         for cell in ("sg13g2_dlhq_1", CED)}
+    w = {cell: pulse(cell)["width"] for cell in ("sg13g2_dlhq_1", CED)}
     assert w[CED] > w["sg13g2_dlhq_1"], w
+
+
+@pytest.mark.xdist_group("pulse_filter")
+@unmet.xfail("ced_spfa")
+def test_c_element_latch_spfa():
+    p = pf.spfa_problem(pulse(CED))
+    assert p is None, p
+
+
+def test_spfa_gate_just_past_its_limit():
+    """The SPFA check on figures 1 % below the limit (refused) and 1 % above it (passed)."""
+    def fig(r):
+        return {"width": r * 400.0, "delay": 400.0, "spfa": r}
+    assert pf.spfa_problem(fig(pf.SPFA_TARGET * 0.99)) is not None
+    assert pf.spfa_problem(fig(pf.SPFA_TARGET * 1.01)) is None
 
 
 def cel2_lvsdb():
