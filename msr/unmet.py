@@ -26,6 +26,7 @@ class Row:
     measured: str        # the value last measured, and when
     where: str           # the bench or step that measures it, and its report
     tests: tuple         # the tests that check it (pytest node ids, a parametrized test by its prefix)
+    left_out: str = ""   # a cell the power-gated block leaves out while this row stands (msr/block/cells.py)
 
     def line(self):
         return (f"{self.id}: {self.figure}: limit {self.limit}; measured {self.measured} "
@@ -67,8 +68,8 @@ ROWS = (
     Row("ced_in_block", "msr_cedlhq_1 routes in the power-gated block (detailed router violations)", "0 violations",
         "4 violations past 15 iterations at its D, GATE and RETN pins (Metal2 of the D net shorted to the row's "
         "VDDAO stripe, Metal2 spacing between the GATE and RETN nets, 0.70 um apart), 2026-12-16: left out of the "
-        "block (msr/block/cells.py)", "msr.block.flow, report/block.md",
-        ("tests/test_block.py::test_whole_library_routes_in_the_block",)),
+        "block", "msr.block.flow, report/block.md",
+        ("tests/test_block.py::test_whole_library_routes_in_the_block",), left_out="msr_cedlhq_1"),
     Row("area_bdfrbp", "msr_bdfrbp_1 area (LEF SIZE) over sg13g2_dfrbp_1's", _area("msr_bdfrbp_1"),
         "186.88 um2 = 3.55 x", "cells/msr_bdfrbp_1/msr_bdfrbp_1.lef, report/comparison.md",
         ("tests/test_targets.py::test_area_against_the_kit_peer[msr_bdfrbp_1]",)),

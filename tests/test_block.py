@@ -14,6 +14,7 @@ import re
 
 import pytest
 
+from msr import unmet
 from msr.block import cells, flow, report, signoff
 from msr.common import ROOT, cell_dir
 
@@ -59,7 +60,7 @@ def test_gate_level_power_down(run):
 
 def test_every_library_cell_in_the_block(run):
     """Every cell with its views is an instance of the routed netlist; a cell is left out only with its
-    measured reason (msr.block.cells.NOT_ROUTED)."""
+    measured reason (a row of msr/unmet.py that names it, msr.block.cells.NOT_ROUTED)."""
     info = json.loads((flow.WORK / "cells.json").read_text())
     in_build, missing = info["in_build"], info["missing"]
     counts = report.cell_counts()
@@ -71,7 +72,7 @@ def test_every_library_cell_in_the_block(run):
     assert set(missing) <= set(cells.NOT_ROUTED), f"missing views: {missing}"
 
 
-@pytest.mark.xfail(strict=True, reason="msr_cedlhq_1 does not route in the block yet (msr.block.cells.NOT_ROUTED)")
+@unmet.xfail("ced_in_block")
 def test_whole_library_routes_in_the_block(run):
     info = json.loads((flow.WORK / "cells.json").read_text())
     assert info["missing"] == {}, info["missing"]

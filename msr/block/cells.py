@@ -4,6 +4,7 @@ Every cell of the library appears in block/msr_block.v. The nine first cells are
 retention rival enters the build (Verilog define HAVE_<cell>) only once its LEF, GDS, Liberty,
 schematic and power-pin Verilog exist, and every build says which are missing.
 """
+from msr import unmet
 from msr.common import BUILD, ROOT, cell_dir
 from msr.corners import LIB_CORNERS
 
@@ -37,13 +38,9 @@ def missing_views(cell):
     return miss
 
 
-# Cells with every view that the block leaves out, and why (measured; the test of the whole library in
-# the block is a strict xfail while this is not empty).
-NOT_ROUTED = {
-    "msr_cedlhq_1": "does not route: the detailed router stays at 4 violations past 15 iterations at its D, GATE "
-                    "and RETN pins (Metal2 of the D net shorted to the row's VDDAO stripe, Metal2 spacing between "
-                    "the GATE and RETN nets, 0.70 um apart) with the layout re-routed to keep Via2 of different "
-                    "nets off adjacent rows (2026-12-16); the layout before that routed to 0 but Magic merged two of its nets"}
+# Cells with every view that the block leaves out, and why: the rows of the unmet list that name them
+# (the test of the whole library in the block is a strict xfail that reads that row).
+NOT_ROUTED = {r.left_out: f"{r.figure}: {r.measured} (msr/unmet.py {r.id})" for r in unmet.ROWS if r.left_out}
 
 
 def available():
