@@ -1,6 +1,6 @@
 """Area targets against the kit peers (msr.report.AREA_MAX) and the header's switch width per area
 (msr.benches.power.SWITCH_W_PER_AREA_MIN), measured on the committed LEFs; a figure not yet met is a row
-of msr/unmet.py (its test a strict xfail). Each gate has a LEF copy just past its limit (1 %) that the same
+of msr/unmet.py, and its test reads the row. Each gate has a LEF copy just past its limit (1 %) that the same
 check must refuse and one just inside that it must pass."""
 import re
 

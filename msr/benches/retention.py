@@ -420,7 +420,7 @@ def _job(item):
 
 
 def run_all(cells, corners, jobs_n, curve=False, keep=False, kinds=None):
-    """Run the jobs (keep: skip those with a result from an earlier run; kinds: only these benches);
+    """Run the jobs (keep: reuse the result of a job that an earlier run left; kinds: only these benches);
     each writes its result into JOBS_DIR."""
     todo = [j for j in jobs(cells, corners, curve) if not (keep and _job_file(j).exists())
             and (not kinds or j[0] in kinds)]
@@ -449,7 +449,7 @@ def main(argv=None):
                                                    (cell_dir(c) / f"{c}.spice").exists()])
     ap.add_argument("--corners", nargs="*", default=list(BENCH_CORNERS))
     ap.add_argument("--curve", action="store_true", help="also the leakage-temperature curve points")
-    ap.add_argument("--keep", action="store_true", help="skip jobs that have a result from an earlier run")
+    ap.add_argument("--keep", action="store_true", help="reuse the results an earlier run left")
     ap.add_argument("--kinds", nargs="*", help="only these benches (cycle normal setup hold save)")
     ap.add_argument("--schematic", nargs="*", default=[], help="run these cells on their schematic even if a "
                     "layout exists (while its extraction is in doubt; said in every result)")

@@ -39,7 +39,7 @@ def missing_views(cell):
 
 
 # Cells with every view that the block leaves out, and why: the rows of the unmet list that name them
-# (the test of the whole library in the block is a strict xfail that reads that row).
+# (the test of the whole library in the block reads that row).
 NOT_ROUTED = {r.left_out: f"{r.figure}: {r.measured} (msr/unmet.py {r.id})" for r in unmet.ROWS if r.left_out}
 
 

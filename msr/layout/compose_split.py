@@ -190,8 +190,8 @@ def join(regions, raw, src_layout, trans, src, original, rules, path):
 def _pin_windows(pins, all_m1, ys, ncols, rules, src, terminals, shifted, path):
     """Grid points kept free of Metal2 over the cell's signal pins (msr.layout.compose_mixed._pin_windows);
     the split nets lose the Via1 sites inside them (in place in `terminals`)."""
-    skip = {"VDD", "VSS", "VDDAO"} | {a.upper() for a in src.get("split", {})}
-    pins = [t for t in pins if t.string.upper() not in skip]
+    not_pins = {"VDD", "VSS", "VDDAO"} | {a.upper() for a in src.get("split", {})}
+    pins = [t for t in pins if t.string.upper() not in not_pins]
     kept, _, near, on_m2 = M._pin_windows(pins, all_m1, ys, ncols, rules, path, terminals, shifted)
     if on_m2:
         raise BuildError(path, f"pins {' '.join(sorted(on_m2))}: no Metal2-free access window leaves their nets routable")
