@@ -121,6 +121,48 @@ def xfail(id):
     return pytest.mark.xfail(strict=True, reason=f"unmet {id} (msr/unmet.py): limit {row(id).limit}")
 
 
+def marks_of(items):
+    """{node id: [row ids its unmet marks read]} of collected pytest items."""
+    return {it.nodeid: [m.kwargs["reason"].split()[1] for m in it.iter_markers("xfail")
+                        if m.kwargs.get("reason", "").startswith("unmet ")] for it in items}
+
+
+def problems(marks, rows=ROWS):
+    """What ties the list to the tests, one line per defect. `marks`: {test node id: [row ids its unmet
+    marks read]} of the collected suite. Every row is read by a test that its `tests` names, and every
+    test that reads a row is named there."""
+    out = []
+    for r in rows:
+        readers = [n for n, ids in marks.items() if r.id in ids]
+        if not readers:
+            out.append(f"{r.id}: no test reads the row")
+        for pre in r.tests:
+            if not any(n.startswith(pre) for n in readers):
+                out.append(f"{r.id}: {pre} does not read the row")
+        out += [f"{r.id}: {n} reads the row and is not in its tests" for n in readers
+                if not any(n.startswith(pre) for pre in r.tests)]
+    known = {r.id for r in rows}
+    out += [f"{n}: reads {i}, which is no row" for n, ids in marks.items() for i in ids if i not in known]
+    return out
+
+
+# The words that mark a skipped or expected-to-fail test; outside this mechanism they may not stand in msr/ or tests/.
+SKIP_WORDS = r"skip|xfail"
+MECHANISM = ("msr/unmet.py", "tests/test_unmet.py", "tests/cases/unmet_plain_skip.py")
+
+
+def scan(root, files):
+    """Lines of `files` (paths relative to root) that say skip or xfail other than through this list's mark
+    (the files of MECHANISM are this list's own: the caller leaves them out)."""
+    import re
+    out = []
+    for f in files:
+        for k, line in enumerate((root / f).read_text().splitlines(), 1):
+            if re.search(SKIP_WORDS, line, re.I) and not re.search(r"\bunmet\.xfail\(", line):
+                out.append(f"{f}:{k}: {line.strip()}")
+    return out
+
+
 def summary(rows=ROWS):
     """The list as printed at the end of make test and by make release."""
     head = f"Unmet figures (msr/unmet.py): {len(rows)}"

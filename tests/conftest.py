@@ -46,3 +46,14 @@ def times_table():
     text = "\n".join(["# Where make test's time goes", "", wall + ".", ""] + rows) + "\n"
     write_atomic(BUILD / "test_times.md", text)
     return text
+
+
+def pytest_collection_modifyitems(config, items):
+    """With MSR_UNMET_MARKS set (tests/test_unmet.py), write {node id: [unmet row ids]} of the collected suite there."""
+    import json
+    import os
+    dump = os.environ.get("MSR_UNMET_MARKS")
+    if dump:
+        from msr import unmet
+        marks = unmet.marks_of(items)
+        write_atomic(dump, json.dumps(marks))
