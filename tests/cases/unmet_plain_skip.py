@@ -1,4 +1,4 @@
-"""A damaged test module (tests/test_unmet.py): a skip and an xfail that do not read the unmet list."""
+"""A damaged test module for tests/test_unmet.py: two marks that do not read the unmet list."""
 import pytest
 
 
