@@ -90,17 +90,18 @@ def targets(data):
     lt = st.LATCHES[cell]
     if cell not in data["sources"] or not data["pairs"]:
         return []
-    L = ["## Targets (msr_cedlhq_1)", ""]
+    L = ["## Targets (msr_cedlhq_1)", "", "The figures of this run against the targets; a target not yet met is a row of "
+         "msr/unmet.py (ced_pair_*, ced_pairs_aim, ced_spfa), which make test prints.", ""]
     for qv in (st.PAIR_MIN_FC, st.PAIR_AIM_FC):
         bad = [f"{a}/{b}" for a, b in lt.pairs
                if not all(_recovers(data, cell, a, b, qv, k) for k in cases_of(data, cell))]
-        L.append(f"- every pair recovers at {qv} fC per node, hold and retention, every corner: "
-                 + ("met" if not bad else f"missed by {len(bad)} of {len(lt.pairs)} pairs ({', '.join(bad)})"))
+        L.append(f"- pairs recovered at {qv} fC per node, hold and retention, every corner: "
+                 f"{len(lt.pairs) - len(bad)} of {len(lt.pairs)}" + (f" (not: {', '.join(bad)})" if bad else ""))
     f = [r for r in data["filter"] if r["cell"] == cell]
     if f:
         lo = min(f, key=lambda r: r["spfa"])
-        L.append(f"- SPFA >= {pf.SPFA_TARGET:.1%}: " + ("met" if lo["spfa"] >= pf.SPFA_TARGET else "missed")
-                 + f", {min(r['spfa'] for r in f):.1%} .. {max(r['spfa'] for r in f):.1%} over the corners "
+        L.append(f"- SPFA (target {pf.SPFA_TARGET:.1%})"
+                 + f": {min(r['spfa'] for r in f):.1%} .. {max(r['spfa'] for r in f):.1%} over the corners "
                  f"(lowest {_short(lo['corner'])}: {pf.fmt_ps(lo['width'])} ps filtered / {lo['delay']:.0f} ps D-to-Q)")
     return L
 

@@ -103,9 +103,9 @@ Compositions (kit DRC full deck and kit LVS on each result):
 | same, Metal3, no channels, no mirrors | 24 always-on orders with clk, master, out; 5 VDD orders with reset, gate, lina, lfb | 40.80 / 41.76 | 154.2 / 157.9 | 2.93 / 3.00 | 2 orders do not route (reset,lina,gate,lfb; lina,reset,gate,lfb); 12 orders give 85 sites, the rest 87; every VDD order 87 |
 | **chosen**: clk, master, out, reset, gate, lfb, lina, Metal3, no channels | - | 40.80 | 154.2 | 2.93 | the 85-site order with the least Metal2+Metal3 (43.1 um2 against 48 to 60): kit DRC clean, kit LVS match, abutment clean |
 
-Targets (balloon <= 1.5 x, live-slave <= 1.3 x sg13g2_dfrbp_1 = 52.62 um2) are missed: msr_bdfrbp_1 at 3.55 x
-is 2.37 x its target; msr_ldfrbp_1 (earlier schematic) at 3.31 x was 2.55 x its target; msr_ldfrbp_1 with Metal3 lanes
-at 2.93 x (154.2 um2) is 2.25 x its target (68.4 um2).
+Against the area limits (msr/unmet.py rows area_bdfrbp, area_ldfrbp: 1.5 x and 1.3 x sg13g2_dfrbp_1 = 52.62 um2):
+msr_bdfrbp_1 at 3.55 x is 2.37 x its limit; msr_ldfrbp_1 (earlier schematic) at 3.31 x was 2.55 x its limit; msr_ldfrbp_1 with Metal3 lanes
+at 2.93 x (154.2 um2) is 2.25 x its limit (68.4 um2).
 Where it goes: the template's clearance alone is 3.90 um (7 % of the cell); the VDD side at a 0.96 um pitch
 is 30 to 50 % wider than the kit's for the same devices, plus the edges of each separate part; the
 always-on parts come out of lclayout with their pins in a 0.4 um high band, and the 6 Metal2 rows of the
@@ -151,5 +151,5 @@ Via1 site on a Metal2 row; MN9 at 1.0u: lclayout does not route the slave part (
 **msr_cedlhq_1: closed with Metal3 inside the cell** (lead's decision, option 2 of its FINISHING.md): the same
 nine pieces, the 15 split nets joined by msr.layout.route_m2 on Metal2 and on Metal3 lanes over the same six
 rows (`"metal3": true`; closes in about 10 router iterations where Metal2 alone failed after 400). 112 sites,
-203.2 um2, **6.59 x sg13g2_dlhq_1** (target 3.5 x = 59 sites: missed by 53 sites, 1.88 x): 1.92 um
+203.2 um2, **6.59 x sg13g2_dlhq_1** (53 sites, 1.88 x past the limit of msr/unmet.py row area_cedlhq, 3.5 x = 59 sites): 1.92 um
 channels between nine pieces and the island's 2.10 um bands. Kit DRC clean, LVS match.

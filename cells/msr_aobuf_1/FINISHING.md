@@ -39,7 +39,7 @@ shapes as the frozen one.
 At 0.72 and 0.84 um gate pitch lclayout did not close the cell in the 2.90 um row (its minimum-area step
 reports UNSAT and its LVS fails, meta, flat and hierarchical placers); 0.96 um closes it in 3 to 6 s.
 
-## Area (target: 1.3 x sg13g2_buf_1 with the island cost counted apart) — missed
+## Area (not yet met: msr/unmet.py row area_aobuf)
 16 sites, 7.68 x 3.78 = 29.03 um2 against sg13g2_buf_1's 1.92 x 3.78 = 7.26 um2 (ratio 4.00). The island
 cost, 2 x 2.10 um of PMOS-free PWell (15.88 um2), leaves 3.48 um: 1.81 x the peer, 0.39 over 1.3. Where it
 goes: lclayout's 0.96 um pitch puts the two PMOS on 2.22 um of Activ (the template's contacted minimum is

@@ -46,7 +46,7 @@ DRT-0085, 7 min wall time (the full 8-offset sweep of `make pin-access` outruns 
 (covered by the wires of other nets, SAVE by its own). Extracted-netlist simulation against the Verilog:
 msr.signoff.simcheck handles cells with exactly one output (BuildError on this flop).
 
-## Area (target <= 1.5 x sg13g2_dfrbp_1 = 78.93 um2): missed
+## Area (not yet met: msr/unmet.py row area_bdfrbp)
 103 sites, 49.44 x 3.78 = 186.88 um2, 3.55 x sg13g2_dfrbp_1 (52.62 um2), 2.37 x the target.
 Along x: VDD parts 32.64 um (clk 4.80, master 8.64, slave 5.76, out 6.72, ren 3.84, rdrv 2.88: lclayout at a
 0.96 um pitch, one column per device pair, 30 to 50 % wider than the kit's at the same devices, plus the

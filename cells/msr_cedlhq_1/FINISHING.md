@@ -50,7 +50,7 @@ Option 2 of the earlier list, a second routing layer (Metal3) inside the cell. N
 lclayout row (3.34 um, five routing lines, by cutting lclayout's ground rail), or the Schmitt trigger on VDD
 (a mixed cell; Q would then need an isolation cell while VDD is off).
 
-## Area target (<= 3.5 x sg13g2_dlhq_1 = 107.9 um2, 59 sites) — missed
+## Area (not yet met: msr/unmet.py row area_cedlhq)
 Every attempt so far is wider than the target before routing: the hand-placed single row was 34 columns
 (~33 um + 4.2 um island bands + tie, ~79 sites); the pieces with 1.92 um channels ~51 um (~106 sites).
 

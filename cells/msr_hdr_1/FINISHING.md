@@ -33,7 +33,7 @@ Via1 bus to track 4 x 14.4 = 57.8 uA; Metal1 bus 0.29 um = 290 uA; drain columns
 Metal2 track 0.30 um = 600 uA. The kit gives no figure for Cont (one per source/drain column). The wake-up
 peaks of DEVICE.md (up to VDDAO / R_on for a few ns) are transients, not DC averages.
 
-## Area: 34 sites, 16.32 x 3.78 = 61.69 um2; switch 2.32 um: 0.038 um/um2 (target 0.30 for msr_hdr_4: missed)
+## Area: 34 sites, 16.32 x 3.78 = 61.69 um2; switch 2.32 um: 0.038 um/um2 (the target is msr_hdr_4's: msr/unmet.py row hdr4_width_per_area)
 Along x: 2 x 2.10 um PWell bands (NW.b1 + kit overhang), the buffer's island part 1.57 um, 1.82 um of clearance
 between lclayout's Metal1 and MPB0's drain column, MPB0 4.82 um (its 4 um gate), the switch array, and the
 island tie 0.75 um. The finger array alone reaches 0.58 um per 0.51 um of x, 0.30 um/um2 of row: the

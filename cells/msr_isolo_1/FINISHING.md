@@ -39,7 +39,7 @@ shapes as the frozen one.
 At 0.72 and 0.84 um gate pitch lclayout did not close the cell in the 2.90 um row (its minimum-area step
 reports UNSAT and its LVS fails, meta, flat and hierarchical placers); 0.96 um closes it in 3 to 6 s.
 
-## Area (target: 1.3 x sg13g2_and2_1 with the island cost counted apart) — missed
+## Area (not yet met: msr/unmet.py row area_isolo)
 20 sites, 9.60 x 3.78 = 36.29 um2 against sg13g2_and2_1's 2.40 x 3.78 = 9.07 um2 (ratio 4.00). The island
 cost, 2 x 2.10 um of PMOS-free PWell (15.88 um2), leaves 5.40 um: 2.25 x the peer, 0.95 over 1.3. Where it
 goes: the cell has 8 devices against the and2's 6 (the NOR-NOR form that keeps the input stage free of

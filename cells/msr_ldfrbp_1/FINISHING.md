@@ -66,7 +66,7 @@ Retention cycle on the extracted netlist (`python -m msr.benches.retention -j 2 
 bench corners x both values): kept in all 24; VDDAO leakage in retention 0.014 nA (ss -40 C) to 140 nA
 (ff 150 C); the same run's setup 117..422 ps and hold -111..-12 ps over the corners.
 
-## Area (target <= 1.3 x sg13g2_dfrbp_1 = 68.4 um2): missed
+## Area (not yet met: msr/unmet.py row area_ldfrbp)
 85 sites, 40.80 x 3.78 = 154.22 um2, 2.93 x sg13g2_dfrbp_1 (52.62 um2), 2.25 x the target.
 Along x: VDD parts 17.28 um (clk 2.88, master 8.64, out 5.76), NW.b1 gap to the island, island 19.08 um
 (x 19.50..38.58: always-on parts 19.20 um of lclayout cells (reset 5.76, gate 4.80, lfb 4.80, lina 3.84) with
@@ -88,4 +88,4 @@ across the cell), S 6.7 fF, RESET_B 6.2 fF. Not worked on in this step.
 ## Layout of the schematic of 09:00 (single 0.58/0.64 um slave devices), for the record
 Parts clk, master, out, reset, gate, lin (3-column hand placement), lfb; before the pin windows existed: kit
 DRC full deck clean, kit LVS match against that schematic, 96 sites, 46.08 x 3.78 = 174.2 um2, 3.31 x
-sg13g2_dfrbp_1 (target 1.3 x = 68.4 um2: missed, 2.55 x the target). Attempts in report/pitch_trials.md.
+sg13g2_dfrbp_1 (msr/unmet.py row area_ldfrbp). Attempts in report/pitch_trials.md.
