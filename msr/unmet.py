@@ -99,6 +99,12 @@ ROWS = (
         f">= {SWITCH_W_PER_AREA_MIN} um/um2", "9.28 um / 83.46 um2 = 0.111 um/um2",
         "cells/msr_hdr_4/msr_hdr_4.spice and .lef, report/power_benches.md",
         ("tests/test_targets.py::test_header_switch_width_per_area",)),
+    Row("liberty_sequential_regen", "entries of the sequential cells' committed Liberty (msr_bdfrbp_1, msr_ldfrbp_1, "
+        "msr_cedlhq_1, msr_dicedlhq_1, every corner) that CI regenerates and compares",
+        "all of them (the small cells': all, every corner)",
+        "403 of 30233 (1.3 %): typ 25 C only, the fastest slew row of each table, the fastest-slew point of each "
+        "constraint, no leakage (tables about 600 s per cell and corner; make liberty regenerates all)",
+        "msr.char.sample, tests/test_liberty.py", ("tests/test_liberty.py::test_every_sequential_entry_regenerated_in_ci",)),
     Row("kitval_setup_hold", "the characteriser's setup/hold on sg13g2_dfrbp_1's schematic against the kit's typ "
         "Liberty, |ours - kit| over every entry",
         f"median <= {kit_validation.SETUP_HOLD_TARGET_PS[0]} ps, worst <= {kit_validation.SETUP_HOLD_TARGET_PS[1]} ps",

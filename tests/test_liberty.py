@@ -12,6 +12,7 @@ import subprocess
 import numpy as np
 import pytest
 
+from msr import unmet
 from msr.char import characterise, sample
 
 from msr import netlist
@@ -52,7 +53,9 @@ def test_one_file_per_corner_hot_point_from_one_place():
 
 def test_regenerated_liberty_equals_committed():
     """Every corner of the combinational and switch cells regenerated from the extracted netlists into
-    build/ and compared after parsing (the sequential cells' entries left out: next test)."""
+    build/ and compared after parsing. The sequential cells' groups, and the constraint template only they
+    use, are not in this run: their sample is the next test, and what CI does not regenerate of them is the
+    unmet row liberty_sequential_regen."""
     out = work("regen")
     paths, secs, runs = characterise.run_all(SMALL, list(LIB_CORNERS), JOBS, out,
                                              work_root=work("regen_work"))
@@ -73,6 +76,13 @@ def test_sequential_cell_sample_regenerated_equals_committed(cell):
     committed, new = sample.regenerate(cell, TYP, JOBS, work("sample", cell))
     diff = sample.compare(committed, new, cell)
     assert diff is None, f"first difference: {diff}"
+
+
+@unmet.xfail("liberty_sequential_regen")
+def test_every_sequential_entry_regenerated_in_ci():
+    """The sequential cells' Liberty in CI: the sample above against every numeric entry of lib/."""
+    done, total = sample.coverage(SEQUENTIAL)
+    assert done == total, f"CI regenerates {done} of {total} entries of {', '.join(SEQUENTIAL)} ({done / total:.1%})"
 
 
 def test_sample_comparison_catches_a_halved_constraint():

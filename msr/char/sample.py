@@ -66,6 +66,18 @@ def compared(key, cell):
     return table in CONSTRAINT_TABLES and (i, j) in POINTS
 
 
+def coverage(cells, corner=TYP):
+    """(entries CI regenerates, numeric entries of the committed Liberty) of `cells` over every corner of
+    lib/: the sample regenerates the entries compared() takes, at `corner` only."""
+    done = total = 0
+    for cn in LIB_CORNERS:
+        for k, v in liberty.flatten(characterise.LIB_DIR / f"{characterise.lib_name(cn)}.lib"):
+            if isinstance(v, float) and any(f"/cell({c})/" in k for c in cells):
+                total += 1
+                done += cn == corner and any(compared(k, c) for c in cells)
+    return done, total
+
+
 class _Job:
     def __init__(self, cell, corner, work):
         self.cell, self.corner, self.work = cell, corner, Path(work)
