@@ -112,14 +112,14 @@ def load(cell, source, netlist_root=None):
     return kit_cell(cell) if source == "kit" else library_cell(cell, netlist_root)
 
 
-def parts(cell, split_rows=False, constraints=True):
+def parts(cell, split_rows=False):
     """The independent pieces of one cell's characterisation at one corner (each one job):
     the tables (one piece, or one per slew row for big cells), the leakage, and every
     (check, slew, slew) point of every setup/hold table."""
     rows = [(i,) for i in range(len(sim.SLEWS_NS))] if split_rows else [tuple(range(len(sim.SLEWS_NS)))]
     out = [("tables",) + r for r in rows] + [("leakage",)]
     n = len(sim.CONSTRAINT_SLEWS_NS)
-    for k, spec in enumerate(cell.desc.get("constraints", []) if constraints else []):
+    for k, spec in enumerate(cell.desc.get("constraints", [])):
         out += [("constraint", k, case, i, j) for case in range(len(sim.check_list(spec)))
                 for i in range(n) for j in range(n)]
     return out
@@ -158,7 +158,7 @@ def merge(cell, corner, results):
 
 def constraint_data(cell, results):
     """The setup/hold/recovery/removal tables of the cell's "constraints" from the constraint pieces of
-    `results` ({part: result}); a spec with no piece is left out (msr.char.kit_validation --no-constraints)."""
+    `results` ({part: result})."""
     out = []
     for k, spec in enumerate(cell.desc.get("constraints", [])):
         vals = {}
@@ -166,8 +166,7 @@ def constraint_data(cell, results):
             if p[0] == "constraint" and p[1] == k:
                 check, edge = sim.check_list(spec)[p[2]]
                 vals[(check, edge, p[3], p[4])] = r["value"]
-        if vals:
-            out.append(sim.constraint_tables(vals, spec, cell))
+        out.append(sim.constraint_tables(vals, spec, cell))
     return out
 
 
@@ -209,7 +208,7 @@ class Done:
 
 
 def characterise_all(cells, corners, jobs, source="lib", netlist_root=None, work_root=None,
-                     split_rows=False, label="characterise", skip_constraints=False, reuse=False):
+                     split_rows=False, label="characterise", reuse=False):
     """Every piece of every (cell, corner) in parallel; returns {(cell, corner): data}.
     The per-cell data is also written to <work_root>/<corner>/<cell>.json; `reuse` keeps that data where
     it is newer than the cell's netlist and .char.json."""
@@ -225,7 +224,7 @@ def characterise_all(cells, corners, jobs, source="lib", netlist_root=None, work
                     out[(c, k)] = json.loads(js.read_text())
                     print(f"[{label}] {c} {k}: kept {js}")
     items = [(c, k, p) for k in corners for c in cells if (c, k) not in out
-             for p in parts(models[c], split_rows, not skip_constraints)]
+             for p in parts(models[c], split_rows)]
     # longest first, so that the pool does not end on one long job
     items.sort(key=lambda it: (it[2][0] != "tables", -len(it[2])))
     res = parallel(Job(source, netlist_root, work_root), items, jobs, label)

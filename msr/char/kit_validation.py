@@ -1,15 +1,18 @@
 """Validate the characteriser against a library nobody here wrote: the kit's typ Liberty.
 
-    python -m msr.char.kit_validation [-j N] [--no-constraints] [--report report/kit_validation.md]
+    python -m msr.char.kit_validation [-j N]
 
 runs msr.char.characterise's machinery (same benches, same writer) on the kit's schematic netlists
 (sg13g2_stdcell.cdl) of sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_dfrbp_1 at tt 1.20 V 25 C,
 writes build/kitval/msr_kitval_typ_1p20V_25C.lib, and compares it table by table with
 sg13g2_stdcell_typ_1p20V_25C.lib: every entry of every cell_rise/cell_fall (delay) and
-rise/fall_transition table of the arcs both files have, every input pin's capacitance,
-rise_capacitance and fall_capacitance, every leakage state and cell_leakage_power, and
-(unless --no-constraints) every setup/hold table entry (absolute difference: the values
-cross zero). Deviation = ours / kit - 1.
+rise/fall_transition table, every input pin's capacitance, rise_capacitance and fall_capacitance,
+every leakage state and cell_leakage_power, and every setup/hold table entry (absolute difference:
+the values cross zero). Deviation = ours / kit - 1. Every one of those kit entries that ours lacks (a
+pin, an arc, a table, an attribute, a leakage state matched by none or several of ours), and every
+other constraint table of the kit's timing groups (recovery, removal, min_pulse_width: no target
+here), is listed as missing. The kit's internal_power, *_capacitance_range, max_capacitance and
+max_transition are not compared.
 """
 import argparse
 import json
@@ -18,17 +21,17 @@ import re
 import statistics
 import sys
 import time
+from collections import namedtuple
 from pathlib import Path
 
 from msr.char.characterise import characterise_all, write_libs
 from msr.char.liberty import _unq
-from msr.common import NPROC, BUILD, KIT_STDCELL, ROOT, BuildError, write_atomic
+from msr.common import NPROC, BUILD, KIT_STDCELL, BuildError, write_atomic
 from msr.corners import TYP
 
 KIT_LIB = KIT_STDCELL / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_dfrbp_1"]
 WORK = BUILD / "kitval"
-REPORT = ROOT / "report" / "kit_validation.md"
 # The targets we hold the characteriser to (median and worst |ours / kit - 1| over all entries).
 TARGETS = {
     "delay": (0.10, 0.30),
@@ -37,6 +40,15 @@ TARGETS = {
     "leakage": (0.30, 0.50),
 }
 SETUP_HOLD_TARGET_PS = (30, 80)    # median and worst |ours - kit| of setup/hold entries
+QUANTITIES = (*TARGETS, "setup_hold")
+CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
+
+
+class Missing(namedtuple("Missing", "pin related timing_type table")):
+    """A kit entry ours has no counterpart for (leakage: timing_type "leakage_power", table its `when`)."""
+
+    def __str__(self):
+        return " ".join(x for x in self if x)
 
 
 def cell_blocks(path, cells):
@@ -68,9 +80,9 @@ def parse_cells(path, cells):
     return {_unq(c.args[0]): c for c in lib.get_groups("cell")}
 
 
-def _vals(group):
-    rows = group["values"]
-    rows = rows if isinstance(rows, list) else [rows]
+def _vals(group, attr="values"):
+    rows = group[attr]
+    rows = [] if rows is None else rows if isinstance(rows, list) else [rows]
     return [float(x) for r in rows for x in _unq(r).replace("\\", "").split(",") if x.strip()]
 
 
@@ -83,34 +95,58 @@ def _same_state(ours, kit, outputs):
     return kit <= ours and all(l.lstrip("!") in outputs for l in ours - kit)
 
 
+def _quantity(timing_type, table):
+    """The quantity a kit table of a timing group is compared under; None for the constraints with no target."""
+    if table in ("cell_rise", "cell_fall"):
+        return "delay"
+    if table in ("rise_transition", "fall_transition"):
+        return "transition"
+    if table in ("rise_constraint", "fall_constraint") and timing_type.startswith(("setup_", "hold_")):
+        return "setup_hold"
+    return None
+
+
+def _arcs(pin, where):
+    """{(related pin, timing_type): timing group} of one pin."""
+    arcs = {}
+    for t in pin.get_groups("timing") if pin is not None else []:
+        key = (_unq(t["related_pin"]), _unq(t["timing_type"]) if t["timing_type"] else "combinational")
+        if key in arcs:
+            raise BuildError(where, f"pin {_unq(pin.args[0])}: two timing groups {key}")
+        arcs[key] = t
+    return arcs
+
+
 def compare_cell(ours, kit):
-    """{quantity: [(where, ours, kit)]} for one cell."""
-    out = {"delay": [], "transition": [], "capacitance": [], "leakage": [], "setup_hold": []}
+    """({quantity: [(where, ours, kit)]}, [Missing]) for one cell: every kit entry of the module docstring
+    is compared or missing."""
+    out = {q: [] for q in QUANTITIES}
+    missing = []
+    mine_pins = {_unq(p.args[0]): p for p in ours.get_groups("pin")}
     for pin in kit.get_groups("pin"):
         name = _unq(pin.args[0])
-        mine = next((p for p in ours.get_groups("pin") if _unq(p.args[0]) == name), None)
-        if mine is None:
-            continue
+        mine = mine_pins.get(name)
         if _unq(pin["direction"]) == "input":
-            for attr in ("capacitance", "rise_capacitance", "fall_capacitance"):
-                if pin[attr] is not None and mine[attr] is not None:
-                    out["capacitance"].append((f"{name}.{attr}", float(mine[attr]), float(pin[attr])))
-        for t in pin.get_groups("timing"):
-            key = (_unq(t["related_pin"]), _unq(t["timing_type"]) if t["timing_type"] else "combinational")
-            m = next((x for x in mine.get_groups("timing")
-                      if (_unq(x["related_pin"]), _unq(x["timing_type"]) if x["timing_type"] else
-                          "combinational") == key), None)
-            if m is None:
-                continue
-            for tab, q in (("cell_rise", "delay"), ("cell_fall", "delay"), ("rise_transition", "transition"),
-                           ("fall_transition", "transition"), ("rise_constraint", "setup_hold"),
-                           ("fall_constraint", "setup_hold")):
-                a, b = m.get_groups(tab), t.get_groups(tab)
-                if not a or not b:
+            for attr in CAPACITANCES:
+                if pin[attr] is None:
                     continue
-                va, vb = _vals(a[0]), _vals(b[0])
-                if len(va) != len(vb):
-                    raise BuildError(KIT_LIB, f"{name} {key} {tab}: table sizes differ")
+                if mine is None or mine[attr] is None:
+                    missing.append(Missing(name, "", "", attr))
+                else:
+                    out["capacitance"].append((f"{name}.{attr}", float(mine[attr]), float(pin[attr])))
+        mine_arcs = _arcs(mine, "ours")
+        for key, t in _arcs(pin, KIT_LIB).items():
+            m = mine_arcs.get(key)
+            for g in t.groups:
+                tab = g.group_name
+                q = _quantity(key[1], tab)
+                a = m.get_groups(tab) if m is not None else []
+                if q is None or not a:
+                    missing.append(Missing(name, key[0], key[1], tab))
+                    continue
+                va, vb = _vals(a[0]), _vals(g)
+                if len(va) != len(vb) or any(_vals(a[0], i) != _vals(g, i) for i in ("index_1", "index_2")):
+                    raise BuildError(KIT_LIB, f"{name} {key} {tab}: table indices differ from ours")
                 for k, (x, y) in enumerate(zip(va, vb)):
                     out[q].append((f"{key[0]}->{name} {key[1]} {tab}[{k}]", x, y))
     outputs = {_unq(p.args[0]) for p in kit.get_groups("pin") if _unq(p["direction"]) == "output"}
@@ -120,9 +156,14 @@ def compare_cell(ours, kit):
         hit = [v for m, v in mine_leak if _same_state(m, w, outputs)]
         if len(hit) == 1:
             out["leakage"].append(("leakage " + "&".join(sorted(w)), hit[0], float(g["value"])))
-    out["leakage"].append(("cell_leakage_power", float(ours["cell_leakage_power"]),
-                           float(kit["cell_leakage_power"])))
-    return out
+        else:
+            missing.append(Missing("", "", "leakage_power", "&".join(sorted(w))))
+    if ours["cell_leakage_power"] is None:
+        missing.append(Missing("", "", "cell_leakage_power", ""))
+    else:
+        out["leakage"].append(("cell_leakage_power", float(ours["cell_leakage_power"]),
+                               float(kit["cell_leakage_power"])))
+    return out, missing
 
 
 def stats(entries, absolute=False):
@@ -136,69 +177,76 @@ def stats(entries, absolute=False):
             "mean_signed": statistics.mean((a - b) * 1000 if absolute else a / b - 1 for _, a, b in entries)}
 
 
-def validate(jobs=None, constraints=True, work=WORK):
-    """Characterise the kit cells and compare; returns {'overall': {q: stats}, 'cells': ..., 'seconds', 'runs'}."""
-    t0 = time.time()
-    cells = CELLS
-    data, models = characterise_all(cells, [TYP], jobs, "kit", work_root=work, split_rows=True,
-                                    label="kit validation", skip_constraints=not constraints)
-    lib = write_libs(data, models, [TYP], work, prefix="msr_kitval_")[0]
+def compare(lib, cells=CELLS):
+    """Our Liberty file `lib` against the kit's (no simulation):
+    {'overall': {quantity: stats}, 'cells': {cell: {quantity: stats}}, 'missing': ["cell entry"]}."""
     ours = parse_cells(lib, cells)
     kit = parse_cells(KIT_LIB, cells)
     per_cell = {c: compare_cell(ours[c], kit[c]) for c in cells}
-    overall = {}
-    for q in ("delay", "transition", "capacitance", "leakage", "setup_hold"):
-        entries = [e for c in cells for e in per_cell[c][q]]
-        overall[q] = stats(entries, absolute=q == "setup_hold")
-    res = {"overall": overall,
-           "cells": {c: {q: stats(v, absolute=q == "setup_hold") for q, v in per_cell[c].items()}
-                     for c in cells},
-           "seconds": round(time.time() - t0, 1), "runs": sum(d["runs"] for d in data.values()),
-           "lib": str(lib)}
-    write_atomic(work / "validation.json", json.dumps(res, indent=1) + "\n")
+    return {"overall": {q: stats([e for c in cells for e in per_cell[c][0][q]], absolute=q == "setup_hold")
+                        for q in QUANTITIES},
+            "cells": {c: {q: stats(v, absolute=q == "setup_hold") for q, v in per_cell[c][0].items()}
+                      for c in cells},
+            "missing": [f"{c} {m}" for c in cells for m in per_cell[c][1]]}
+
+
+def validate(jobs=None, work=WORK):
+    """Characterise the kit cells (tables, leakage and setup/hold points in one pool) and compare:
+    compare()'s result with 'seconds', 'runs' (ngspice) and 'lib'."""
+    t0 = time.time()
+    data, models = characterise_all(CELLS, [TYP], jobs, "kit", work_root=work, split_rows=True,
+                                    label="kit validation")
+    lib = write_libs(data, models, [TYP], work, prefix="msr_kitval_")[0]
+    res = {**compare(lib), "seconds": round(time.time() - t0, 1),
+           "runs": sum(d["runs"] for d in data.values()), "lib": str(lib)}
+    write_atomic(Path(work) / "validation.json", json.dumps(res, indent=1) + "\n")
     return res
 
 
 def failures(res):
-    """Quantities outside their targets, as one-line strings."""
-    bad = []
-    for q, (med, worst) in TARGETS.items():
+    """{quantity: one line} for each quantity outside its target or with no entries."""
+    bad = {}
+    for q in QUANTITIES:
         s = res["overall"][q]
+        if s is None:
+            bad[q] = f"{q}: no entries compared"
+            continue
+        if q == "setup_hold":
+            med, worst = SETUP_HOLD_TARGET_PS
+            if s["median"] > med or s["worst"] > worst:
+                bad[q] = (f"setup/hold: median {s['median']:.0f} ps (target {med}), worst {s['worst']:.0f} ps "
+                          f"(target {worst}) at {s['worst_at']}")
+            continue
+        med, worst = TARGETS[q]
         if s["median"] > med or s["worst"] > worst:
-            bad.append(f"{q}: median {s['median']:.1%} (target {med:.0%}), worst {s['worst']:.1%} "
-                       f"(target {worst:.0%}) at {s['worst_at']}")
-    s = res["overall"].get("setup_hold")
-    if s:
-        med, worst = SETUP_HOLD_TARGET_PS
-        if s["median"] > med or s["worst"] > worst:
-            bad.append(f"setup/hold: median {s['median']:.0f} ps (target {med}), worst {s['worst']:.0f} ps "
-                       f"(target {worst}) at {s['worst_at']}")
+            bad[q] = (f"{q}: median {s['median']:.1%} (target {med:.0%}), worst {s['worst']:.1%} "
+                      f"(target {worst:.0%}) at {s['worst_at']}")
     return bad
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("-j", type=int, default=NPROC)
-    ap.add_argument("--no-constraints", action="store_true", help="skip the setup/hold search (slow)")
     a = ap.parse_args(argv)
     try:
-        res = validate(a.j, not a.no_constraints)
+        res = validate(a.j)
     except BuildError as e:
         print(f"error: {e}", file=sys.stderr)
         sys.exit(1)
     for q, s in res["overall"].items():
         if s is None:
             continue
-        unit = "ps" if q == "setup_hold" else ""
-        f = (lambda x: f"{x:.0f} ps") if unit else (lambda x: f"{x:.1%}")
+        f = (lambda x: f"{x:.0f} ps") if q == "setup_hold" else (lambda x: f"{x:.1%}")
         print(f"{q:12s} n={s['n']:4d} median {f(s['median'])}  worst {f(s['worst'])} at {s['worst_at']} "
               f"(ours {s['worst_ours']:.4g}, kit {s['worst_kit']:.4g}); mean signed "
               f"{s['mean_signed']:+.3g}")
     print(f"{res['runs']} ngspice runs, {res['seconds']} s")
     bad = failures(res)
-    for b in bad:
+    for b in bad.values():
         print("OUTSIDE TARGET: " + b)
-    sys.exit(1 if bad else 0)
+    for m in res["missing"]:
+        print("MISSING: " + m)
+    sys.exit(1 if bad or res["missing"] else 0)
 
 
 if __name__ == "__main__":

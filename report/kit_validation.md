@@ -1,37 +1,51 @@
 # Characteriser validation against the kit's own Liberty
 
-`python -m msr.char.kit_validation -j 8` runs the library's characteriser (msr.char.characterise, the same
-benches and Liberty writer) on the kit's schematic netlists (`sg13g2_stdcell.cdl`) of
-sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_dfrbp_1 at tt 1.20 V 25 C and compares the result table
-by table, entry by entry, with `sg13g2_stdcell_typ_1p20V_25C.lib`. Deviation = ours / kit - 1
-(setup/hold: ours - kit, in ps, because those values cross zero). 124.6 s on 8 processes,
-88 ngspice runs (64 of them the setup/hold searches); without setup/hold (what the test runs)
-about 45 s.
+`python -m msr.char.kit_validation` (and `tests/test_kit_validation.py`, one run shared by its tests) runs the
+library's characteriser (msr.char.characterise, the same benches and Liberty writer) on the kit's schematic
+netlists (`sg13g2_stdcell.cdl`) of sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_dfrbp_1 at tt 1.20 V 25 C and
+compares the result table by table, entry by entry, with `sg13g2_stdcell_typ_1p20V_25C.lib`. Deviation =
+ours / kit - 1 (setup/hold: ours - kit, in ps, because those values cross zero). Every kit entry ours has no
+counterpart for is listed as missing. The setup/hold search is part of the run and of the test: 77 to
+106 s on 3 processes (`taskset -c 0,1,2 pytest -n 1`, two runs on a shared machine), 88 ngspice runs
+(21 table rows, 3 leakage runs and 64 setup/hold searches, all in one pool).
 
 ## Targets and figures
 
-Targets (`msr/char/kit_validation.py`, asserted by `tests/test_liberty.py` except setup/hold, whose
-search is too slow for CI): median and worst |deviation| over all entries.
+Targets (`msr/char/kit_validation.py`, asserted by `tests/test_kit_validation.py`): median and worst
+|deviation| over all entries. Whether a target is met: `msr/unmet.py` lists the ones that are not.
 
-| quantity | entries | median | worst (where) | mean signed | target median / worst | |
-|---|---|---|---|---|---|---|
-| delay (cell_rise/fall) | 539 | 3.7 % | 20.8 % (dfrbp RESET_B->Q clear, 2.5 ns / 0.3 pF) | -4.0 % | 10 % / 30 % | met |
-| transition | 539 | 1.4 % | 18.7 % (inv_1 fall, 1.26 ns / 0.3 pF) | -2.2 % | 10 % / 30 % | met |
-| input capacitance | 18 | 5.9 % | 27.5 % (dfrbp RESET_B rise) | -9.6 % | 15 % / 30 % | met |
-| leakage (per state and cell) | 21 | 14.1 % | 40.0 % (nand2_1 !A&B) | -17.4 % | 30 % / 50 % | met |
-| setup/hold (dfrbp) | 64 | 8 ps | 98 ps (hold, D fall, 2.5 ns data / 18.6 ps clock) | +14 ps | 30 ps / 80 ps | **worst missed** |
+| quantity | entries | median | worst (where) | mean signed | target median / worst |
+|---|---|---|---|---|---|
+| delay (cell_rise/fall) | 539 | 3.7 % | 20.8 % (dfrbp RESET_B->Q clear, 2.5 ns / 1 fF) | -4.0 % | 10 % / 30 % |
+| transition | 539 | 1.4 % | 18.7 % (inv_1 fall, 1.26 ns / 0.18 pF) | -2.2 % | 10 % / 30 % |
+| input capacitance | 18 | 5.9 % | 27.5 % (dfrbp RESET_B rise) | -9.6 % | 15 % / 30 % |
+| leakage (per state and cell) | 21 | 14.1 % | 40.0 % (nand2_1 !A&B) | -17.4 % | 30 % / 50 % |
+| setup/hold (dfrbp) | 64 | 8 ps | 98 ps (hold, D fall, 2.5 ns data / 18.6 ps clock) | +14 ps | 30 ps / 80 ps |
 
 Per cell (median / worst): inv_1 delay 4.0 / 12.3 %, transition 5.5 / 18.7 %, capacitance 3.4 / 3.5 %,
 leakage 24.8 / 34.4 %; nand2_1 delay 3.9 / 10.6 %, transition 3.9 / 14.5 %, capacitance 5.1 / 7.2 %,
 leakage 27.9 / 40.0 %; dfrbp_1 delay 3.5 / 20.8 % (clock-to-Q alone 3.2 / 9.5 %), transition
 1.0 / 18.7 % (clock-to-Q 1.0 / 3.3 %), capacitance 20.4 / 27.5 %, leakage 14.0 / 19.6 %,
-setup 12 / 48 ps (D rise), 7 / 15 ps (D fall), hold 7 / 70 ps (D rise), 11 / 98 ps (D fall).
+setup 12 / 48 ps (D rise), 7 / 15 ps (D fall), hold 5 / 70 ps (D rise), 11 / 98 ps (D fall).
+
+## Kit entries not compared (missing in ours)
+
+All in sg13g2_dfrbp_1 (pin, related pin, timing_type, table):
+- Q_N RESET_B preset cell_rise, rise_transition: ours writes this arc as `timing_type : clear` (Liberty's
+  clear asserts a 0; Q_N rises), so it matches no kit arc;
+- CLK CLK min_pulse_width rise_constraint, fall_constraint; RESET_B RESET_B min_pulse_width fall_constraint;
+- RESET_B CLK recovery_rising rise_constraint; RESET_B CLK removal_rising rise_constraint: the kit
+  description (msr/char/kit_cells.json) asks for no recovery/removal, and the characteriser has no
+  min_pulse_width.
+
+Every leakage state of the kit matched exactly one of ours. Not compared by design: internal_power,
+*_capacitance_range, max_capacitance, max_transition.
 
 ## Where and why the figures differ
 
 - **Schematic against layout.** We characterise the kit's CDL, which has no wiring and no
   drawn diffusion areas; the kit's tables are larger on average (our delay -4 %, transition
-  -2 %), most at the largest loads and slews of long internal paths (worst delay: the RESET_B
+  -2 %), most at the largest input slews of long internal paths (worst delay: the RESET_B
   clear arc, 0.60 against 0.76 ns). Pin capacitance is low where a pin is wired across the
   cell to several gates: dfrbp RESET_B drives four gates, -18 to -28 %; pins with one gate
   (inv A, nand2 A/B, dfrbp D) are within 3-10 %.
@@ -51,7 +65,7 @@ setup 12 / 48 ps (D rise), 7 / 15 ps (D fall), hold 7 / 70 ps (D rise), 11 / 98 
   language). Medians agree within 8 ps; the worst points are all at the slowest data edge
   (2.5 ns, a 4.2 ns ramp) with a fast clock, where the pass/fail point depends on the
   criterion (pushout percentage, glitch limit) more than on the circuit: 98 ps is 2 % of that
-  ramp. Our 80 ps target is missed there; the criterion the kit used is not published.
+  ramp against our 80 ps target; the criterion the kit used is not published.
 - **Table entries near zero.** Relative deviation is taken against the kit's value; delays at the
   slowest input with the smallest load are a few ps, where 1 ps reads as several percent.
 
