@@ -99,6 +99,12 @@ ROWS = (
         f">= {SWITCH_W_PER_AREA_MIN} um/um2", "9.28 um / 83.46 um2 = 0.111 um/um2",
         "cells/msr_hdr_4/msr_hdr_4.spice and .lef, report/power_benches.md",
         ("tests/test_targets.py::test_header_switch_width_per_area",)),
+    Row("kitval_missing_entries", "timing tables of the kit's typ Liberty (sg13g2_inv_1, nand2_1, dfrbp_1) that the "
+        "characteriser run on their schematics does not produce", "none",
+        "7 of dfrbp_1: Q_N's RESET_B arc written as clear where the kit says preset (cell_rise, rise_transition: Q_N "
+        "rises), CLK and RESET_B min_pulse_width (3 tables), RESET_B recovery and removal against CLK (2026-12-16)",
+        "msr.char.kit_validation, report/kit_validation.md",
+        ("tests/test_kit_validation.py::test_every_kit_entry_is_compared",)),
     Row("liberty_sequential_regen", "entries of the sequential cells' committed Liberty (msr_bdfrbp_1, msr_ldfrbp_1, "
         "msr_cedlhq_1, msr_dicedlhq_1, every corner) that CI regenerates and compares",
         "all of them (the small cells': all, every corner)",

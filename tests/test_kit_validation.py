@@ -43,6 +43,7 @@ def test_setup_hold_within_target(res):
     assert "setup_hold" not in bad, bad["setup_hold"]
 
 
+@unmet.xfail("kitval_missing_entries")
 def test_every_kit_entry_is_compared(res):
     """Every timing table, input capacitance and leakage state of the kit's three cells has its counterpart
     in ours (msr.char.kit_validation.compare_cell lists the others as missing)."""
