@@ -21,7 +21,7 @@ from msr.common import NPROC, BUILD, KIT_STDCELL, ROOT, cell_dir, cell_names
 from msr.corners import HOT_C, LIB_CORNERS, TYP
 from msr.spice import run_deck
 
-CELLS = characterise.characterised_cells()   # cells with "liberty_pending" in their .char.json are not in lib/
+CELLS = cell_names()
 SEQUENTIAL = [c for c in CELLS if characterise.sequential(c)]
 SMALL = [c for c in CELLS if c not in SEQUENTIAL]
 LIB = ROOT / "lib"

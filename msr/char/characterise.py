@@ -37,22 +37,11 @@ LIB_PREFIX = "msr_"
 KIT_LEF = KIT_STDCELL / "lef" / "sg13g2_stdcell.lef"
 
 
-def pending(cell):
-    """Why a cell has no Liberty yet (its .char.json's "liberty_pending"), or None. A pending cell is left
-    out of lib/ and out of the Liberty tests; the reason is shown in its datasheet."""
-    return model.description(cell)[1].get("liberty_pending")
-
-
 def sequential(cell):
     """A flop or latch (an ff or latches group in its .char.json): CI regenerates a sample of its Liberty
     (msr.char.sample), `make liberty` all of it."""
     desc = model.description(cell)[1]
     return bool(desc.get("ff") or desc.get("latches"))
-
-
-def characterised_cells():
-    """The cells lib/ holds: every cell of cells/ that is not pending."""
-    return [c for c in cell_names() if not pending(c)]
 
 
 def lib_name(corner_name, prefix=LIB_PREFIX):
@@ -299,11 +288,11 @@ def main(argv=None):
     if a.netlist_root == "schematic" and Path(a.out).resolve() == LIB_DIR.resolve():
         print("error: schematic Liberty is a trial: give --out under build/", file=sys.stderr)
         sys.exit(1)
-    cells = a.cells or characterised_cells()
+    cells = a.cells or cell_names()
     try:
         work = BUILD / "char_schematic" if a.netlist_root == "schematic" else None
         # some cells named: their groups replace the old ones, the other cells' stay
-        merge = set(cells) != set(characterised_cells())
+        merge = set(cells) != set(cell_names())
         paths, secs, runs = run_all(cells, a.corners, a.j, a.out, a.netlist_root, work, a.reuse, merge)
     except BuildError as e:
         print(f"error: {e}", file=sys.stderr)

@@ -26,7 +26,6 @@ from msr.layout.compose import TRACK_BOT, TRACK_TOP
 from msr.benches import hold
 from msr.corners import BENCH_CHECKED, HOT_C
 from msr.report import PEERS  # the kit peers of shared/design.md, one table
-from msr.char.characterise import pending
 from msr.views.specify_check import lib_cell, lib_files, parsed_lib, specify_arcs
 
 CORNERS = [("tt 1.20 V, 25 C", 1.20, 25.0), ("ss 1.08 V, 125 C", 1.08, 125.0)]
@@ -348,9 +347,6 @@ def datasheet_md(cell, libs=None):
     lines += ["| quantity | " + " | ".join(labels) + " |", "|---|" + "---|" * len(labels)]
     if all(v is None for v in char.values()):
         lines.append("| delay, input capacitance, leakage | " + " | ".join("not characterised" for _ in labels) + " |")
-        why = pending(cell)
-        if why:
-            lines += ["", f"Liberty pending: {why}"]
     else:
         spec_pairs = sorted(specify_arcs(cell_dir(cell) / f"{cell}.v", cell)[0])
         arcs = sorted({a for v in char.values() if v for a in v["delay"]}) or spec_pairs
