@@ -24,21 +24,30 @@ SS = [c for c, k in BENCH_CORNERS.items() if k.section == "mos_ss"]
 TYP = "typ_1p20V_25C"
 
 
+@functools.lru_cache(maxsize=None)
+def cycle(cell, corner, v):
+    """One power-down cycle (msr.benches.retention.cycle), run once per worker: the tests that read the same
+    cycle share one xdist group, so one run folder."""
+    return ret.cycle(cell, corner, v, tag="test")
+
+
+@pytest.mark.xdist_group("retention_cycles")
 @pytest.mark.parametrize("v", (0, 1))
 @pytest.mark.parametrize("corner", SS)
 @pytest.mark.parametrize("cell", FLOPS)
 def test_cycle_keeps_state(cell, corner, v):
-    r = ret.cycle(cell, corner, v, tag="test")
+    r = cycle(cell, corner, v)
     vdd = BENCH_CORNERS[corner].vdd
     assert r["kept"], f"{cell} {corner} v={v}: Q {r['q']:.3f} V, Q_N {r['qn']:.3f} V (VDD {vdd})"
     # the rail really went down: its floor is far below the level a CMOS latch on VDD needs
     assert r["floor_v"] <= 0.1 * vdd, r
 
 
+@pytest.mark.xdist_group("retention_cycles")
 @pytest.mark.parametrize("v", (0, 1))
 def test_kit_flop_loses_state(v):
     """The same sequence on sg13g2_dfrbp_1 (no retention): the check that passes the rivals fails."""
-    assert not ret.cycle("sg13g2_dfrbp_1", TYP, v, tag="test")["kept"]
+    assert not cycle(PEER, TYP, v)["kept"]
 
 
 @pytest.mark.parametrize("v", (0, 1))
@@ -92,11 +101,11 @@ def test_clock_to_q_against_dfrbp(cell):
 def leakage(cell):
     """(VDDAO leakage with VDD off, worse stored value; whole leakage powered, mean of both) in W at
     LEAK_CORNER from the cycle bench, as report/comparison.md."""
-    cyc = [ret.cycle(cell, LEAK_CORNER, v, tag="target") for v in (0, 1)]
+    cyc = [cycle(cell, LEAK_CORNER, v) for v in (0, 1)]
     return max(c["leak_ao"] for c in cyc), sum(c["leak_on"] for c in cyc) / 2
 
 
-@pytest.mark.xdist_group("retention_leak")
+@pytest.mark.xdist_group("retention_cycles")   # the flops' cycles at LEAK_CORNER are test_cycle_keeps_state's
 @pytest.mark.parametrize("cell", [pytest.param(c, marks=unmet.xfail("leak_ldfrbp")) if c == "msr_ldfrbp_1" else c
                                   for c in FLOPS])
 def test_vddao_leakage_off_against_dfrbp(cell):
