@@ -9,13 +9,23 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 CELLS = ROOT / "cells"
+PDK = "ihp-sg13g2"            # the only kit (the Makefile sets $PDK to it; msr.preflight checks it)
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT = PDK_ROOT / "ihp-sg13g2"
+KIT = PDK_ROOT / PDK
 KIT_PYTHON = os.environ.get("KIT_PYTHON") or os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python3"
 KIT_STDCELL = KIT / "libs.ref" / "sg13g2_stdcell"
+KIT_TECH_LEF = KIT_STDCELL / "lef" / "sg13g2_tech.lef"
+KIT_LEF = KIT_STDCELL / "lef" / "sg13g2_stdcell.lef"
 KIT_GDS = KIT_STDCELL / "gds" / "sg13g2_stdcell.gds"
 KIT_CDL = KIT_STDCELL / "cdl" / "sg13g2_stdcell.cdl"
 KIT_SPICE = KIT_STDCELL / "spice" / "sg13g2_stdcell.spice"
+KIT_RCX_RULES = KIT / "libs.tech" / "librelane" / "openrcx" / "IHP_rcx_patterns.rules"
+KIT_MODELS = KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"   # `.lib cornerMOSlv.lib` of every deck
+
+
+def kit_lib(corner):
+    """The kit's Liberty file of a corner name of msr.corners (typ_1p20V_25C ...)."""
+    return KIT_STDCELL / "lib" / f"sg13g2_stdcell_{corner}.lib"
 
 
 class BuildError(Exception):
@@ -43,7 +53,7 @@ def tool_env():
     """Environment for the kit's tools: the project sets PDK itself ($PDK is sky130A here)."""
     env = dict(os.environ)
     env["PDK_ROOT"] = str(PDK_ROOT)
-    env["PDK"] = "ihp-sg13g2"
+    env["PDK"] = PDK
     return env
 
 

@@ -3,25 +3,29 @@
     python -m msr.block.flow [--stripes gated|all] [--from STEP] [--work DIR]
 
 Prints which library cells are in the build and which are missing (and why), then each step's time;
-the times go to build/block/times.json for the report.
+the times go to build/block/times.json for the report. Before the first step, the variables the flow
+will use are read back from ORFS (flow_variables) and every kit view they name must be the kit's
+(msr.kit.check_flow): a flow that would read the platform's copy stops with one line.
 """
 import argparse
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
 
-from msr.common import BUILD, ROOT, BuildError, tool_env, write_atomic
+from msr import kit
+from msr.common import BUILD, JOBS, ROOT, BuildError, tool_env, write_atomic
 from msr.block import cells
 
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+PLATFORM_DIR = FLOW_HOME / "platforms" / "ihp-sg13g2"
+CONFIG = ROOT / "block" / "config.mk"
 WORK = BUILD / "block"
 STEPS = ("synth", "floorplan", "place", "cts", "route", "finish")
-# At most 4 threads (the machine is shared), fewer where fewer cores are ours (taskset, CI on 2 cores).
-NUM_CORES = int(os.environ.get("BLOCK_CORES", min(4, len(os.sched_getaffinity(0)))))
 
 
 def results_dir(work=WORK):
@@ -34,12 +38,35 @@ def logs_dir(work=WORK):
 
 def flow_env(in_build, stripes, work=WORK):
     env = tool_env()
-    env.update(FLOW_HOME=str(FLOW_HOME), WORK_HOME=str(work), NUM_CORES=str(NUM_CORES),
+    env.update(FLOW_HOME=str(FLOW_HOME), WORK_HOME=str(work), NUM_CORES=str(JOBS),
                BLOCK_CELLS=" ".join(in_build), MSR_DEFINES=" ".join(cells.defines(in_build)),
                VDDAO_STRIPES=stripes)
     for key, corner in cells.SIGNOFF_CORNERS.items():
         env[f"MSR_{key.upper()}_LIB"] = str(cells.lib_path(corner))
+    env.update({f"KIT_{var}": str(path) for var, path in kit.FLOW_FILES.items() if var != "LIB_FILES"})
     return env
+
+
+def make_command(config=CONFIG):
+    return ["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={config}"]
+
+
+def flow_variables(in_build, stripes="gated", work=WORK, config=CONFIG):
+    """{variable: value} of every variable ORFS sets from its makefiles and ours (its ISSUE_VARIABLES),
+    as the flow's steps will see them."""
+    p = subprocess.run(make_command(config) + ["print-ISSUE_VARIABLES"], cwd=FLOW_HOME,
+                       env=flow_env(in_build, stripes, work), capture_output=True, text=True)
+    if p.returncode:
+        raise BuildError(config, f"ORFS cannot read it: {(p.stderr.strip().splitlines() or ['exit %d' % p.returncode])[-1]}")
+    values = dict(re.findall(r"^\s+([A-Za-z_]\w*)=(.*)$", p.stdout, re.M))
+    if "TECH_LEF" not in values:
+        raise BuildError(config, "ORFS printed no TECH_LEF: cannot check the flow's kit files")
+    return values
+
+
+def check_kit(in_build, stripes="gated", work=WORK, config=CONFIG):
+    """The flow reads the kit's views from $PDK_ROOT/ihp-sg13g2 only (msr.kit.check_flow)."""
+    kit.check_flow(flow_variables(in_build, stripes, work, config), config, own=(ROOT, work))
 
 
 def announce():
@@ -55,6 +82,7 @@ def run_flow(stripes="gated", start="synth", work=WORK):
     for c in cells.LIBRARY[:9]:
         if c in missing:
             raise BuildError(cells.views(c)["LEF"].parent, f"{c}: {', '.join(missing[c])}: run make layout lef liberty")
+    check_kit(in_build, stripes, work)
     env = flow_env(in_build, stripes, work)
     work.mkdir(parents=True, exist_ok=True)
     for stale in ("cells.json", "signoff.json"):   # a failed run must not leave the last verdicts behind
@@ -62,7 +90,7 @@ def run_flow(stripes="gated", start="synth", work=WORK):
     times_file = work / "times.json"
     times = json.loads(times_file.read_text()) if start != "synth" and times_file.exists() else {}
     todo = STEPS[STEPS.index(start):]
-    make = ["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={ROOT / 'block' / 'config.mk'}"]
+    make = make_command()
     if start == "synth":
         for sub in ("results", "logs", "objects", "reports"):
             shutil.rmtree(work / sub, ignore_errors=True)

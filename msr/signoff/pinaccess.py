@@ -5,8 +5,10 @@
    (x mod 0.42 in 0.06 um steps: 7 phases) and at 8 row y offsets, which give every phase of the rows
    against the Metal1 tracks (0.48) and the Metal2 tracks (0.42). The result follows the Metal1 phase
    only: msr_cgcel2_1 failed at the same rows with every Metal2 y phase shifted by 0.06 um. The test
-   runs the lean sweep QUICK_ROWS (2 offsets, one of each row class). Tracks come from the ORFS platform's make_tracks.tcl,
-   routing layers Metal2..Metal5 as in the platform's config.mk. An instance passes when OpenROAD
+   runs the lean sweep QUICK_ROWS (2 offsets, one of each row class). The tech LEF and the kit's cell LEF
+   (its site CoreSite) come from the kit ($PDK_ROOT/ihp-sg13g2, as in the block); the tracks from the flow's
+   script, the ORFS platform's make_tracks.tcl that the block's floorplan sources too, and the routing
+   layers Metal2..Metal5 as in the platform's config.mk. An instance passes when OpenROAD
    reports neither DRT-0085 (no valid access pattern) nor DRT-0073 (a pin without access point) for
    it and every signal pin has a preferred access point; instances stand alone, two sites apart.
 2. The access band of docs/template.md section 3: every signal pin of the LEF covers a point with y in
@@ -15,20 +17,20 @@
 
     python -m msr.signoff.pinaccess [-j N] [cells]    # design scripts and logs in build/pinaccess/
 """
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-from msr.common import NPROC, BUILD, BuildError, Result, cell_dir, cell_names, parallel, write_atomic
+from msr.block.flow import PLATFORM_DIR
+from msr.common import (NPROC, BUILD, JOBS, KIT_LEF, KIT_TECH_LEF, BuildError, Result, cell_dir, cell_names,
+                        parallel, write_atomic)
 from msr.layout.finish import RAIL_HALF, ROW_H, SITE
 from msr.layout.generate import TECH
 from msr.views.lef import pin_rects, pin_use
 from msr.tech.techcheck import load_tech
 from msr.views.template_png import VDDAO_W, VDDAO_Y
 
-PLATFORM = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2"
 ROUTING_LAYERS = "Metal2-Metal5"     # MIN_ROUTING_LAYER / MAX_ROUTING_LAYER of the platform config.mk
 X_PHASES = 7                         # distinct (k * 480) mod 420 (Metal2 x pitch of make_tracks.tcl): 0.06 um steps
 Y_ROWS = 8                           # row y offsets: row j at j * Y_STEP
@@ -38,9 +40,6 @@ Y_ROWS = 8                           # row y offsets: row j at j * Y_STEP
 QUICK_ROWS = (0, 3)                  # Metal1 phases 0, 300
 Y_STEP = 2 * ROW_H + 60              # mod 480 -> 420 j (all 8 Metal1 phases), mod 420 -> 60 j (all 7 Metal2)
 GAP_SITES = 2                        # free sites between instances
-# The detailed router's pin access runs its unique instances on threads: a big cell's sweep (msr_bdfrbp_1,
-# 56 placements of 103 sites) takes minutes on one.
-THREADS = 2
 
 
 def access_band():
@@ -93,12 +92,11 @@ def placements(cell, lef, rows=range(Y_ROWS)):
     return out, n
 
 
-def design_tcl(cell, lef, place, row_sites):
-    P = PLATFORM
+def design_tcl(cell, lef, place, row_sites, threads=1):
     rows = sorted({(y, orient) for _, orient, _, y in place})
     lines = [
-        f"read_lef {P / 'lef' / 'sg13g2_tech.lef'}",
-        f"read_lef {P / 'lef' / 'sg13g2_stdcell.lef'}",
+        f"read_lef {KIT_TECH_LEF}",
+        f"read_lef {KIT_LEF}",
         f"read_lef {lef}",
         "set db [ord::get_db]",
         "set block [odb::dbBlock_create [odb::dbChip_create $db [$db getTech]] pa]",
@@ -115,9 +113,9 @@ def design_tcl(cell, lef, place, row_sites):
                  "    $t connect [odb::dbNet_create $::block ${name}/[[$t getMTerm] getName]] } } }")
     lines += [f"put {n} {o} {x} {y}" for n, o, x, y in place]
     lines += [
-        f"source {P / 'make_tracks.tcl'}",
+        f"source {PLATFORM_DIR / 'make_tracks.tcl'}",
         f"set_routing_layers -signal {ROUTING_LAYERS}",
-        f"set_thread_count {THREADS}",
+        f"set_thread_count {threads}",
         "pin_access",
         "foreach i [$block getInsts] { set ok 0; set n 0\n"
         "  foreach t [$i getITerms] { if {[[$t getMTerm] getSigType] eq \"SIGNAL\"} {\n"
@@ -127,10 +125,12 @@ def design_tcl(cell, lef, place, row_sites):
     return "\n".join(lines) + "\n"
 
 
-def access_problems(cell, lef=None, only=None, rows=range(Y_ROWS), work=None):
+def access_problems(cell, lef=None, only=None, rows=range(Y_ROWS), work=None, threads=JOBS):
     """Problem lines of OpenROAD's pin access on the cell's placements (empty list: every instance
     has a valid access pattern). `lef` checks another copy of the LEF, `rows` picks the row
-    offsets (index j of Y_ROWS), `only` keeps the named placements."""
+    offsets (index j of Y_ROWS), `only` keeps the named placements. The detailed router's pin access
+    runs the unique instances on `threads` (a big cell's sweep, msr_bdfrbp_1's 56 placements of 103
+    sites, takes minutes on one)."""
     lef = Path(lef or lef_path(cell))
     if not lef.exists():
         return [f"{lef}: no LEF (run python -m msr.views.lef {cell})"]
@@ -140,9 +140,8 @@ def access_problems(cell, lef=None, only=None, rows=range(Y_ROWS), work=None):
     if only is not None:
         place = [p for p in place if p[0] in only]
     script = work / f"{lef.stem}.tcl"
-    write_atomic(script, design_tcl(cell, lef, place, row_sites))
-    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
-                       capture_output=True, text=True, timeout=600)
+    write_atomic(script, design_tcl(cell, lef, place, row_sites, threads))
+    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
     out = p.stdout + p.stderr
     log = work / f"{lef.stem}.log"
     write_atomic(log, out)
@@ -173,9 +172,9 @@ def access_problems(cell, lef=None, only=None, rows=range(Y_ROWS), work=None):
     return problems
 
 
-def check(cell, band=None):
+def check(cell, band=None, threads=JOBS):
     """Both checks on one cell, as a Result that carries its problem lines."""
-    problems = access_problems(cell)
+    problems = access_problems(cell, threads=threads)
     if lef_path(cell).exists():
         problems += band_problems(cell, band)
     res = Result(not problems, f"{len(problems)} problems" if problems else
@@ -186,12 +185,15 @@ def check(cell, band=None):
 
 def main(argv=None):
     import argparse
+    import functools
     ap = argparse.ArgumentParser()
     ap.add_argument("-j", type=int, default=NPROC)
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
+    cells = a.cells or cell_names()
+    jobs = max(1, min(a.j, JOBS, len(cells)))      # cells side by side, the JOBS budget shared among them
     try:
-        res = parallel(check, a.cells or cell_names(), a.j, "pin access")
+        res = parallel(functools.partial(check, threads=max(1, JOBS // jobs)), cells, jobs, "pin access")
     except BuildError as e:
         print(f"error: {e}", file=sys.stderr)
         sys.exit(1)
