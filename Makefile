@@ -1,5 +1,6 @@
 # The two commands of the README: `make all` builds every cell, view and report; `make test` runs the tests.
-# Both create the venv with pinned packages first. Everything generated lands in build/.
+# Both install first what a package manager serves (venv: apt packages, the pinned venv), then check the kit
+# and the machine's EDA tools (preflight). Everything generated lands in build/.
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export KIT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
@@ -8,21 +9,31 @@ PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 CELLS := $(notdir $(wildcard cells/*))
 
-.PHONY: all template test release venv tech-check layout drc lvs extract sim xor abut report clean
+.PHONY: all template test release venv preflight tech-check layout drc lvs extract sim xor abut report clean
 
 # Order matters: report builds and signs off the layouts the views are written from; the datasheets quote
 # the comparison report.
-all: tech-check report lef liberty cel-hold power-benches strikes pin-access comparison datasheet template block
+all: preflight tech-check report lef liberty cel-hold power-benches strikes pin-access comparison datasheet template block
 
 template: venv
 	$(PY) -m msr.views.template_png
 
+# What the build and the tests call that apt serves, as command:package (installed when missing; make
+# itself is installed by .ci/run before it calls make), and python3's venv module (python3-venv).
+APT_NEEDS := git:git time:time iverilog:iverilog vvp:iverilog
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt
-	@command -v iverilog >/dev/null || (apt-get update -qq && apt-get install -y -qq iverilog)
+	@missing="$$(for n in $(APT_NEEDS); do command -v $${n%%:*} >/dev/null || echo $${n#*:}; done; \
+	  python3 -c 'import venv, ensurepip' 2>/dev/null || echo python3-venv)"; \
+	if [ -n "$$missing" ]; then apt-get update -qq && apt-get install -y -qq $$(echo $$missing | tr ' ' '\n' | sort -u); fi
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
+
+# The kit under $(PDK_ROOT) and the EDA tools (ngspice 45, Magic, Netgen, KLayout and $$PYTHON_EXE's klayout
+# module, OpenROAD, OpenSTA, Yosys, Icarus Verilog, ORFS): one line naming what is missing, nothing written.
+preflight: venv
+	@$(PY) -m msr.preflight
 
 tech-check: venv
 	$(PY) -m msr.tech.techcheck
@@ -51,7 +62,7 @@ abut: layout
 report: venv
 	$(PY) -m msr.report -j $(JOBS)
 
-test: venv
+test: preflight
 	@mkdir -p build && date +%s > build/test_t0
 	$(PY) -m msr.layout.generate -j $(JOBS)
 	$(PY) -m pytest -q -ra -n $(JOBS) --dist loadgroup --durations=25 tests
