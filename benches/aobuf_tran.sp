@@ -12,6 +12,7 @@ Va a 0 PWL(0 0 1n 0 {1n + $EDGE_PS * 1p} {vao} 3n {vao} {3n + $EDGE_PS * 1p} 0)
 Cx x 0 ${LOAD_FF}f
 $X_DUT
 .control
+set num_threads=1
 tran 5p 5n
 wrdata $OUT v(a) v(x)
 .endc

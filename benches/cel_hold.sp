@@ -16,6 +16,7 @@ $X_DUT
 * operating point near VDD/2, which the solver may otherwise pick.
 .ic v(y)=$Y0
 .control
+set num_threads=1
 tran 10p $WINDOW_NS 0 $TMAX_NS
 wrdata $OUT v(y)
 .endc

@@ -21,6 +21,7 @@ Crail_a rail_a 0 ${C_RAIL_FF}f
 Rblk_a rail_a 0 {$R_BLOCK_MEG * 1meg / $N}
 $DUTS
 .control
+set num_threads=1
 tran 50p ${T_STOP_NS}n
 wrdata $OUT i(vao_d) i(vao_a) v(rail_d) v(rail_a)
 .endc

@@ -23,6 +23,7 @@ Vsl_lk sl_lk 0 {vao}
 Vdd_lk vdd_lk 0 0
 $X_LEAK
 .control
+set num_threads=1
 op
 let iload = v(vdd_ron) * $I_LOAD_UA * 1e-6 / (0.95 * $VDD)
 let ron = ($VDD - v(vdd_ron)) / iload

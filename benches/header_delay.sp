@@ -12,6 +12,7 @@ Vsl sl 0 PWL(0 {vao} 1n {vao} {1n + $EDGE_PS * 1p} 0 ${T_RISE_NS}n 0 {${T_RISE_N
 $X_DUT
 $X_NEXT
 .control
+set num_threads=1
 tran 20p ${T_STOP_NS}n
 wrdata $OUT v(sl) v(slo)
 .endc

@@ -19,6 +19,7 @@ Xhv_on  don2 gon ao ao sg13_hv_pmos w=$W l=$L_HV ng=1 m=1
 Xlv_off 0 aolv aolv aolv sg13_lv_pmos w=$W l=$L_LV ng=1 m=1
 Xhv_off 0 aohv aohv aohv sg13_hv_pmos w=$W l=$L_HV ng=1 m=1
 .control
+set num_threads=1
 op
 echo "RESULT lv_ion $$&i(vdon) hv_ion $$&i(vdon2) lv_ioff $$&i(vaolv) hv_ioff $$&i(vaohv)"
 .endc

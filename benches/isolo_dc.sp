@@ -14,6 +14,7 @@ Va a 0 0
 Cx x 0 5f
 $X_DUT
 .control
+set num_threads=1
 dc Va 0 $VDD $VSTEP
 let iao = -i(vao)
 wrdata $OUT v(x) iao

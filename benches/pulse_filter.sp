@@ -15,6 +15,7 @@ $SOURCES
 $X_DUT
 Cload q 0 ${LOAD_FF}f
 .control
+set num_threads=1
 tran 1p $TSTOP 0 $TMAX
 $MEASURES
 .endc

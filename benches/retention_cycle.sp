@@ -7,7 +7,7 @@
 * VDD-domain inputs fall to 0 while the rail is off, the save/restore controls stay driven.
 * Filled in by msr/benches/retention.py (string.Template: $$$$ is a literal $$).
 .lib cornerMOSlv.lib $SECTION
-.options temp=$TEMP method=gear num_threads=1
+.options temp=$TEMP method=gear
 .include $NETLIST
 .include $HEADER
 .param vdd=$VDD
@@ -22,6 +22,7 @@ $X_HDR
 $X_DUT
 $LOADS
 .control
+set num_threads=1
 tran 10p $TSTOP 0 $TMAX
 wrdata $OUT v(vrail) v(q) v(qn) i(vao) i(vmvdd)
 .endc

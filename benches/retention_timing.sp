@@ -3,7 +3,7 @@
 * sources deliver over their edges (input capacitance), or one trial of a setup/hold bisection.
 * Outputs loaded as msr/benches/retention.py says (LOAD_FF). Filled in by msr/benches/retention.py.
 .lib cornerMOSlv.lib $SECTION
-.options temp=$TEMP method=gear num_threads=1
+.options temp=$TEMP method=gear
 .include $NETLIST
 .param vdd=$VDD
 Vss vss 0 0
@@ -13,6 +13,7 @@ $SOURCES
 $X_DUT
 $LOADS
 .control
+set num_threads=1
 tran 2p $TSTOP 0 $TMAX
 wrdata $OUT v(clk) v(d) v(q) i(vd) i(vclk)
 .endc

@@ -19,6 +19,7 @@ $SOURCES
 $X_DUT
 $STRIKES
 .control
+set num_threads=1
 tran $TSTEP $TSTOP 0 $TMAX
 $MEASURES
 .endc

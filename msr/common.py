@@ -1,5 +1,6 @@
 """Paths, tool locations and the small helpers every build step shares."""
 import concurrent.futures as cf
+import fcntl
 import os
 import subprocess
 import sys
@@ -71,13 +72,32 @@ def build_dir(cell, *sub):
     return d
 
 
-def run(cmd, log, cwd=None, timeout=1800):
-    """Run a tool, its output to `log`; return the completed process (no check on exit code)."""
+def run(cmd, log, cwd=None, env=None):
+    """Run a tool, its output to `log`; return the completed process (no check on exit code). `env`: variables
+    set over tool_env(). No limit by time: a tool's own limits are by count."""
     log = Path(log)
     log.parent.mkdir(parents=True, exist_ok=True)
     with open(log, "w") as fh:
         return subprocess.run([str(c) for c in cmd], stdout=fh, stderr=subprocess.STDOUT,
-                              cwd=cwd, env=tool_env(), timeout=timeout, stdin=subprocess.DEVNULL)
+                              cwd=cwd, env={**tool_env(), **(env or {})}, stdin=subprocess.DEVNULL)
+
+
+def once(out, make, after=()):
+    """`out`, made by make() when it is missing or older than a file of `after`. Several processes (xdist
+    workers, parallel jobs) may ask for it at once: one makes it under an fcntl lock beside it
+    (.<name>.lock), the others wait and find it made."""
+    out = Path(out)
+
+    def fresh():
+        return out.exists() and all(out.stat().st_mtime >= Path(a).stat().st_mtime for a in after)
+
+    if not fresh():
+        out.parent.mkdir(parents=True, exist_ok=True)
+        with open(out.with_name(f".{out.name}.lock"), "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            if not fresh():
+                make()
+    return out
 
 
 def write_atomic(path, text):

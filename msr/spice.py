@@ -1,23 +1,30 @@
-"""ngspice helpers shared by the simulation steps (msr.signoff.simcheck, msr.char).
+"""ngspice helpers shared by the simulation steps (msr.signoff.simcheck, msr.char, msr.benches).
 
-A deck runs in its own directory with the kit's .spiceinit beside it (it sets the model
-search path and compatibility mode); PDK_ROOT and PDK come from msr.common.tool_env().
+run_deck is the one way the project starts ngspice. A deck runs in its own directory with the kit's
+.spiceinit beside it (model search path, the kit's OSDI models) plus `set num_threads=1`, and with
+OMP_NUM_THREADS=1: one thread per run, the parallel jobs (msr.common.JOBS) fill the cores. (Unset,
+ngspice 45 runs its OpenMP device evaluation on 2 threads whatever OMP_NUM_THREADS says.) PDK_ROOT and
+PDK come from msr.common.tool_env().
 """
-import shutil
-
 import numpy as np
 
 from msr.common import KIT, BuildError, run, write_atomic
 
 SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
+ONE_THREAD = "set num_threads=1"
 
 
-def run_deck(work, name, text, timeout=1800):
-    """Write `name`.sp in `work` and run ngspice in batch mode; raise BuildError on failure."""
+def spiceinit_text():
+    """The .spiceinit written beside every deck: the kit's, then one thread."""
+    return SPICEINIT.read_text() + f"\n* msr.spice: one thread per run (the jobs fill the cores)\n{ONE_THREAD}\n"
+
+
+def run_deck(work, name, text):
+    """Write `name`.sp in `work` and run ngspice in batch mode, single-threaded; raise BuildError on failure."""
     write_atomic(work / f"{name}.sp", text)
-    shutil.copy(SPICEINIT, work / ".spiceinit")
+    write_atomic(work / ".spiceinit", spiceinit_text())
     log = work / f"{name}.log"
-    p = run(["ngspice", "-b", f"{name}.sp"], log, cwd=work, timeout=timeout)
+    p = run(["ngspice", "-b", f"{name}.sp"], log, cwd=work, env={"OMP_NUM_THREADS": "1"})
     if p.returncode:
         raise BuildError(log, f"ngspice failed (exit {p.returncode})")
     return log

@@ -24,7 +24,7 @@ pytestmark = pytest.mark.xdist_group("block")
 @pytest.fixture(scope="module")
 def run():
     flow.run_flow()
-    return signoff.signoff(jobs=3)
+    return signoff.signoff()
 
 
 def test_kit_drc_clean(run):

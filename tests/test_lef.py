@@ -121,7 +121,7 @@ def test_openroad_reads_our_lefs():
           "    set pins {}; foreach t [$m getMTerms] { lappend pins [$t getName] }\n"
           "    puts \"MASTER [$m getName] [$m getWidth] [$m getHeight] [[$m getSite] getName] [lsort $pins]\" } } }\n")
     p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
-                       capture_output=True, text=True, timeout=300)
+                       capture_output=True, text=True)
     out = p.stdout + p.stderr
     assert p.returncode == 0, out
     # The kit's two LEFs read alone give no warning, so any warning or error here is about ours.

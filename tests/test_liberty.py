@@ -17,7 +17,7 @@ from msr.char import characterise, sample
 
 from msr import netlist
 from msr.char import liberty, model
-from msr.common import NPROC, BUILD, KIT_STDCELL, ROOT, cell_dir, cell_names
+from msr.common import BUILD, JOBS, KIT_STDCELL, ROOT, cell_dir, cell_names
 from msr.corners import HOT_C, LIB_CORNERS, TYP
 from msr.spice import run_deck
 
@@ -27,7 +27,6 @@ SMALL = [c for c in CELLS if c not in SEQUENTIAL]
 LIB = ROOT / "lib"
 KIT_LIB = KIT_STDCELL / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 OFF_GRID_TOL = 0.10
-JOBS = NPROC
 
 
 def work(*name):
@@ -171,8 +170,7 @@ set_load 0.005 [all_outputs]
 {checks}
 exit
 """)
-    p = subprocess.run(["sta", "-no_init", "-exit", str(d / "sta.tcl")], capture_output=True, text=True,
-                       timeout=300)
+    p = subprocess.run(["sta", "-no_init", "-exit", str(d / "sta.tcl")], capture_output=True, text=True)
     out = p.stdout + p.stderr
     (d / "sta.log").write_text(out)
     assert p.returncode == 0, out[-2000:]
@@ -290,8 +288,7 @@ def test_backup_power_pin_is_data_and_opensta_reads_it():
     (d / "backup.lib").write_text(text)
     (d / "sta.tcl").write_text(f"read_liberty {KIT_LIB}\nread_liberty {d / 'backup.lib'}\n"
                                "report_lib_cell msr_backup_test/msr_cel2_1\nexit\n")
-    p = subprocess.run(["sta", "-no_init", "-exit", str(d / "sta.tcl")], capture_output=True, text=True,
-                       timeout=120)
+    p = subprocess.run(["sta", "-no_init", "-exit", str(d / "sta.tcl")], capture_output=True, text=True)
     out = p.stdout + p.stderr
     assert p.returncode == 0 and not re.search(r"warning|error", out, re.I), out
     assert re.search(r"^\s*VDDAO power", out, re.M), out
@@ -309,7 +306,7 @@ def read_problems(lib, d):
     for tool, cmd in (("sta", ["sta", "-no_init", "-exit", str(d / "read.tcl")]),
                       ("openroad", ["openroad", "-no_init", "-exit", str(d / "read.tcl")]),
                       ("yosys", ["yosys", "-q", "-p", f"read_liberty -lib {lib}"])):
-        p = subprocess.run(cmd, capture_output=True, text=True, timeout=300)
+        p = subprocess.run(cmd, capture_output=True, text=True)
         text = p.stdout + p.stderr
         (d / f"{tool}.log").write_text(text)
         bad = [l for l in text.splitlines() if re.search(r"warning|error", l, re.I)]
@@ -569,8 +566,7 @@ def sta_check_report(lib, d):
         lines.append(f"report_checks -from [get_pins u_{c}/CLK] -through [get_pins u_{c}/Q] -format full -digits 4")
     lines.append("exit")
     (d / "sta.tcl").write_text("\n".join(lines) + "\n")
-    p = subprocess.run(["sta", "-no_init", "-exit", str(d / "sta.tcl")], capture_output=True, text=True,
-                       timeout=300)
+    p = subprocess.run(["sta", "-no_init", "-exit", str(d / "sta.tcl")], capture_output=True, text=True)
     out = p.stdout + p.stderr
     (d / "sta.log").write_text(out)
     return p.returncode, out

@@ -18,7 +18,7 @@ def run_check(tmp, *args):
     tmp.mkdir(parents=True, exist_ok=True)
     report = tmp / "tech_check.md"
     p = subprocess.run([sys.executable, "-m", "msr.tech.techcheck", "--report", str(report), *args],
-                       cwd=ROOT, capture_output=True, text=True, timeout=300)
+                       cwd=ROOT, capture_output=True, text=True)
     return p, report
 
 

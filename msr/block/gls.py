@@ -59,7 +59,7 @@ def run_tb(d, sources, defines, retention):
     if p.returncode:
         raise BuildError(d / "iverilog.log", f"iverilog failed (exit {p.returncode})")
     log = d / "vvp.log"
-    run(["vvp", "-n", exe], log, cwd=d, timeout=600)
+    run(["vvp", "-n", exe], log, cwd=d)
     text = log.read_text(errors="replace")
     m = re.search(r"^GLS (PASS|FAIL)\b.*$", text, re.M)
     if not m:

@@ -66,7 +66,7 @@ def check_lvs():
     cdl = write_cdl(d)
     log = d / "lvs.log"
     run([KIT_PYTHON, RUN_LVS, f"--layout={final('6_final.gds')}", f"--netlist={cdl}", f"--topcell={TOP}",
-         f"--run_dir={d}", "--run_mode=deep"], log, timeout=1800)
+         f"--run_dir={d}", "--run_mode=deep"], log)
     text = log.read_text(errors="replace")
     if "| Outcome" not in text:
         raise BuildError(log, "run_lvs.py gave no verdict")
@@ -186,7 +186,8 @@ def one(name):
     return r
 
 
-def signoff(jobs=3):
+def signoff(jobs=None):
+    """Every check of CHECKS on `jobs` processes (default and at most msr.common.JOBS)."""
     res = parallel(one, list(CHECKS), jobs, "block signoff")
     out = {k: res[k] for k in CHECKS}
     write_atomic(WORK / "signoff.json", json.dumps(out, indent=1))
@@ -195,7 +196,7 @@ def signoff(jobs=3):
 
 def main(argv=None):
     ap = argparse.ArgumentParser()
-    ap.add_argument("-j", type=int, default=3)
+    ap.add_argument("-j", type=int, default=None)
     a = ap.parse_args(argv)
     try:
         signoff(a.j)

@@ -29,7 +29,7 @@ import time
 from pathlib import Path
 
 from msr.char import liberty, model, sim
-from msr.common import NPROC, BUILD, KIT_CDL, KIT_STDCELL, ROOT, BuildError, cell_dir, cell_names, parallel, write_atomic
+from msr.common import BUILD, JOBS, KIT_CDL, KIT_STDCELL, ROOT, BuildError, cell_dir, cell_names, once, parallel, write_atomic
 from msr.corners import LIB_CORNERS
 
 LIB_DIR = ROOT / "lib"
@@ -59,19 +59,11 @@ def lef_area(lef, cell):
 
 def ensure_extracted(cell):
     """build/<cell>/extract/<cell>.pex.spice, made (msr.views.lef.ensure_gds, msr.signoff.extract) when it is
-    missing or older than the layout; one process builds while concurrent ones wait."""
-    import fcntl
+    missing or older than the layout; one process builds while concurrent ones wait (msr.common.once)."""
     from msr.signoff import extract
     from msr.views import lef
     gds = lef.ensure_gds(cell)
-    net = BUILD / cell / "extract" / f"{cell}.pex.spice"
-    if net.exists() and net.stat().st_mtime >= gds.stat().st_mtime:
-        return net
-    with open(BUILD / cell / ".extract.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not net.exists() or net.stat().st_mtime < gds.stat().st_mtime:
-            extract.extract_cell(cell)
-    return net
+    return once(BUILD / cell / "extract" / f"{cell}.pex.spice", lambda: extract.extract_cell(cell), after=[gds])
 
 
 def library_cell(cell, netlist_root=None):
@@ -275,7 +267,7 @@ def run_all(cells, corners, jobs, out_dir, netlist_root=None, work_root=None, re
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("-j", type=int, default=NPROC)
+    ap.add_argument("-j", type=int, default=JOBS)
     ap.add_argument("--out", default=str(LIB_DIR), help="directory for the .lib files (default lib/)")
     ap.add_argument("--corners", nargs="*", default=list(LIB_CORNERS), choices=list(LIB_CORNERS))
     ap.add_argument("--netlist-root", default=None,
@@ -305,6 +297,4 @@ def main(argv=None):
 
 if __name__ == "__main__":
     os.environ["PDK"] = "ihp-sg13g2"
-    # ngspice's device evaluation is OpenMP-threaded; the jobs already fill the cores.
-    os.environ.setdefault("OMP_NUM_THREADS", "1")
     main(sys.argv[1:])

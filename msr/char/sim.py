@@ -57,7 +57,7 @@ class Bench:
         return [f"* {title}: {self.cell.name} {c.name}",
                 f".lib cornerMOSlv.lib {c.section}",
                 f".include {self.cell.name}.ngspice.spice",
-                f".options temp={c.temp:g} method=gear num_threads=1 {SIM_OPTIONS}"]
+                f".options temp={c.temp:g} method=gear {SIM_OPTIONS}"]
 
     def prepare(self):
         self.work.mkdir(parents=True, exist_ok=True)

@@ -111,7 +111,7 @@ def lclayout(name, netlist, src, out_dir, tech, row_h, src_dir, log):
     raw.unlink(missing_ok=True)  # never finish a stale layout
     t0 = time.time()
     with open(log, "w") as fh:
-        subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, env=env, timeout=1800)
+        subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, env=env)
     dt = time.time() - t0
     if not raw.exists():
         raise BuildError(log, f"lclayout produced no layout for {name}")

@@ -228,7 +228,7 @@ def iverilog_problem(vfile, workdir):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     p = subprocess.run([exe, "-g2012", "-o", str(workdir / "compile.vvp"), str(vfile)],
-                       capture_output=True, text=True, timeout=120)
+                       capture_output=True, text=True)
     msg = (p.stdout + p.stderr).strip()
     if p.returncode != 0:
         return f"{vfile}: iverilog -g2012 failed: {msg.splitlines()[0] if msg else p.returncode}"
