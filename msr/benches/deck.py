@@ -63,9 +63,10 @@ def instance(name, cell, ports, nodes, path):
 
 
 def main(label, job, jobs, render_report, report_path, argv=None):
-    """Command line of a bench driver: run `job` over `jobs` in parallel (-j), write the report."""
+    """Command line of a bench driver: run `job` over `jobs` in parallel (-j, default and at most
+    msr.common.JOBS), write the report."""
     ap = argparse.ArgumentParser()
-    ap.add_argument("-j", type=int, default=3)
+    ap.add_argument("-j", type=int, default=None)
     a = ap.parse_args(argv)
     try:
         res = parallel(job, jobs, a.j, label)
