@@ -10,10 +10,18 @@ and LVS decks, extracted with Magic and simulated with ngspice 45 on the kit's c
     make all     # build everything: cells, sign-off, views, reports (into build/, git-ignored)
     make test    # run the test suite
 
-Both create `.venv` with the pinned packages of `requirements.txt` first, and install Icarus Verilog
-with apt if it is missing. The kit (`$PDK_ROOT/ihp-sg13g2`, default /opt/pdk), KLayout with its
-Python (`$PYTHON_EXE`, for the kit's run_drc.py / run_lvs.py), Magic, ngspice 45, OpenROAD and
-OpenSTA are used where the machine has them. The Makefile sets `PDK=ihp-sg13g2` itself.
+Both first install what a package manager serves: with apt, whichever of git, time (GNU time, for
+OpenROAD-flow-scripts), Icarus Verilog (iverilog, vvp) and python3-venv is missing (`.ci/run` installs
+make itself before it calls `make test`), then `.venv` with the pinned packages of `requirements.txt`.
+Then `make preflight` (python -m msr.preflight) checks, before the first step or test, what the machine
+must provide: `PDK` is ihp-sg13g2 (the Makefile sets it over the environment), `$PDK_ROOT/ihp-sg13g2`
+(default /opt/pdk) holds every kit file the project reads, and the EDA tools are on PATH: ngspice 45,
+Magic, Netgen, KLayout and `$PYTHON_EXE` with its klayout module (for the kit's run_drc.py /
+run_lvs.py), OpenROAD, OpenSTA (sta), Yosys, Icarus Verilog and OpenROAD-flow-scripts (`$FLOW_HOME`). A
+missing one stops the run with one line naming it. Nothing needs a file in `$HOME` (the preflight, the
+kit tests and the block flow were run with HOME set to an empty folder). Every flow reads the kit's
+views (tech and cell LEF, Liberty, GDS, CDL, RC rules) from `$PDK_ROOT/ihp-sg13g2`, never from the ORFS
+platform's copies (msr/kit.py).
 
 ## Packages that differ from the statement of work
 - LibreCell's `lclayout` 0.0.18 needs `klayout<0.30` (0.30.x crashes its notch-fill step): the venv

@@ -109,6 +109,15 @@ way (the flow's detailed routing reports it as a Metal2 short with VDDAO). Segme
 the core width; this one does.
 
 ## Other choices
+- The kit's views, not the platform's copies: config.mk sets TECH_LEF, SC_LEF, the three *_LIB_FILES, GDS_FILES,
+  CDL_FILE and RCX_RULES to the files of `$PDK_ROOT/ihp-sg13g2` (msr/kit.py FLOW_FILES, passed by the driver as
+  KIT_<variable>), and msr.block.flow reads back every variable ORFS resolves (its ISSUE_VARIABLES) and stops in
+  one line if a LEF, Liberty, GDS, CDL or RC-rules file lies outside the kit and our folders. The platform's
+  copies differ (typ Liberty revision 0.1.3 against the kit's 0.1.4; tech LEF: TopMetal1 pitch 2.28 against 3.28,
+  no TopMetal2 spacing table, other via-rule enclosures; CDL). The kit's cell LEF defines the site CoreSite
+  (0.48 x 3.78 um), so nothing is written for it. With the kit's views the block routed to 0 violations and kept
+  kit DRC 0, LVS match and the same slacks (2026-12-16). Still the platform's: its scripts (make_tracks.tcl,
+  tapcell.tcl, fastroute.tcl, setRC.tcl, the Yosys latch/clock-gate maps, the KLayout tech file and layer map).
 - Two pdngen artefacts at the region's edge, both found by the kit's DRC and fixed in pdn.tcl / gated.tcl:
   with the domain area on the rows alone, the gated grid centred its vias on the half of the edge VSS rail
   it owns, 0.11 um off the rail, and their Metal2 pads came 0.205 um from the VDDAO stripe (M2.b 0.21): the
