@@ -23,6 +23,18 @@ kit tests and the block flow were run with HOME set to an empty folder). Every f
 views (tech and cell LEF, Liberty, GDS, CDL, RC rules) from `$PDK_ROOT/ihp-sg13g2`, never from the ORFS
 platform's copies (msr/kit.py).
 
+## What the library does not yet meet, and the release
+`msr/unmet.py` is the one list of the figures not yet met: a row per figure with its limit, the value last
+measured, where it is measured and the tests that check it (`python -m msr.unmet` prints it). `make test`
+prints the list, its count and its rows, at the end of every run. A test of an unmet figure is a strict
+xfail that reads its row, so a figure that becomes met fails the run until its row goes; nothing else in
+msr/ or tests/ is skipped or xfailed (tests/test_unmet.py checks both).
+
+    make release   # build/release/msr-<version>.tar.gz: lib/ and every cell's LEF, Verilog, schematic
+                   # and datasheet, with SHA256SUMS inside and msr-<version>.sha256 beside it
+
+`make release` refuses, printing the list, while it holds a row; the version is `msr.__version__`.
+
 ## Packages that differ from the statement of work
 - LibreCell's `lclayout` 0.0.18 needs `klayout<0.30` (0.30.x crashes its notch-fill step): the venv
   pins klayout 0.29.12, while the kit's decks run on the machine's KLayout 0.30.
