@@ -57,12 +57,12 @@ ROWS = (
     Row("ced_pairs_aim", f"every msr_cedlhq_1 ring pair and ring-node/Q pair struck at {strike.PAIR_AIM_FC} fC per "
         "node recovers (the aim), hold and retention, D = 0 and 1",
         f"all {len(strike.LATCHES['msr_cedlhq_1'].pairs)} pairs recover at {strike.PAIR_AIM_FC} fC",
-        "I2/I6, I3/I7, I4/I8 not recovered (they fail at 75 fC already; ss 1.08 V 150 C, 2026-12-16)",
+        "33 of 36 recover at every strike corner; I2/I6, I3/I7, I4/I8 do not (they fail at 75 fC already; make strikes, 2026-12-16)",
         "msr.benches.strike on the extracted netlist, report/strikes.md",
         ("tests/test_strikes.py::test_ring_pairs_recover_at_the_aim",)),
     Row("ced_spfa", "msr_cedlhq_1 SPFA: widest D pulse that does not reach Q over the D-to-Q delay, both "
         "polarities", f">= {pulse_filter.SPFA_TARGET:.1%} (the paper's)",
-        "62.4 .. 63.7 % over the strike corners; tt 1.20 V 25 C 281 ps / 450 ps (2026-12-16)",
+        "62.0 .. 63.2 % over the strike corners; tt 1.20 V 25 C 277 ps / 447 ps (make strikes, 2026-12-16)",
         "msr.benches.pulse_filter on the extracted netlist, report/strikes.md",
         ("tests/test_strikes.py::test_c_element_latch_spfa",)),
     Row("ced_in_block", "msr_cedlhq_1 routes in the power-gated block (detailed router violations)", "0 violations",

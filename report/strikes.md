@@ -8,9 +8,11 @@ Strike: double-exponential current I0 (exp(-t/3 ps) - exp(-t/0.1 ps)) at a drain
 
 ## Targets (msr_cedlhq_1)
 
-- every pair recovers at 75 fC per node, hold and retention, every corner: missed by 2 of 36 pairs (I2/I6, I4/I8)
-- every pair recovers at 150 fC per node, hold and retention, every corner: missed by 3 of 36 pairs (I2/I6, I3/I7, I4/I8)
-- SPFA >= 72.5%: missed, 62.4% .. 63.7% over the corners (lowest tt 25 C: 281 ps filtered / 450 ps D-to-Q)
+The figures of this run against the targets; a target not yet met is a row of msr/unmet.py (ced_pair_*, ced_pairs_aim, ced_spfa), which make test prints.
+
+- pairs recovered at 75 fC per node, hold and retention, every corner: 33 of 36 (not: I2/I6, I3/I7, I4/I8)
+- pairs recovered at 150 fC per node, hold and retention, every corner: 33 of 36 (not: I2/I6, I3/I7, I4/I8)
+- SPFA (target 72.5%): 62.0% .. 63.2% over the corners (lowest tt 25 C: 277 ps filtered / 447 ps D-to-Q)
 
 ## Critical charge per storage node (fC)
 
@@ -54,7 +56,7 @@ Both nodes struck at the same instant with the same charge per node, at 75 fC (t
 | msr_cedlhq_1 | I1/I2 | 4.235 | ok | ok |
 | msr_cedlhq_1 | I1/I3 | 28.235 | ok | ok |
 | msr_cedlhq_1 | I1/I4 | 18.155 | ok | ok |
-| msr_cedlhq_1 | I1/I5 | 3.01 | ok | ok |
+| msr_cedlhq_1 | I1/I5 | 3.01 | fails at 300 fC: ss 150 C D=0, tt -40 C D=0, tt 125 C D=0, tt 150 C D=0, tt 25 C D=0 | fails at 300 fC: ss 150 C D=0, tt -40 C D=0, tt 125 C D=0, tt 150 C D=0, tt 25 C D=0 |
 | msr_cedlhq_1 | I1/I6 | 9.73 | ok | ok |
 | msr_cedlhq_1 | I1/I7 | 31.81 | ok | ok |
 | msr_cedlhq_1 | I1/I8 | 19.81 | ok | ok |
@@ -67,7 +69,7 @@ Both nodes struck at the same instant with the same charge per node, at 75 fC (t
 | msr_cedlhq_1 | I3/I4 | 6.155 | ok | ok |
 | msr_cedlhq_1 | I3/I5 | 24.66 | ok | ok |
 | msr_cedlhq_1 | I3/I6 | 12.395 | ok | ok |
-| msr_cedlhq_1 | I3/I7 | 3.01 | fails at 150 fC: ss 150 C D=0, tt -40 C D=0, tt 125 C D=0, tt 150 C D=0, tt 25 C D=0 | fails at 150 fC: ss 150 C D=0, tt -40 C D=0, tt 125 C D=0, tt 150 C D=0, tt 25 C D=0 |
+| msr_cedlhq_1 | I3/I7 | 3.01 | fails at 75 fC: ss 150 C D=0, tt -40 C D=0, tt 125 C D=0, tt 150 C D=0, tt 25 C D=0 | fails at 75 fC: ss 150 C D=0, tt -40 C D=0, tt 125 C D=0, tt 150 C D=0, tt 25 C D=0 |
 | msr_cedlhq_1 | I3/I8 | 0.66 | ok | ok |
 | msr_cedlhq_1 | I4/I5 | 14.58 | ok | ok |
 | msr_cedlhq_1 | I4/I6 | 2.315 | ok | ok |
@@ -98,12 +100,13 @@ Both nodes struck at the same instant with the same charge per node, at 75 fC (t
 | msr_dicedlhq_1 | X3/Q | 11.915 | ok | ok |
 | msr_dicedlhq_1 | X4/Q | 15.755 | ok | ok |
 
+- msr_cedlhq_1 I1/I5 fails somewhere: both struck nodes are the inputs of the stacks driving I2 and I6 (schematic), which then see no correct input and can flip as well; whether the loop comes back depends on which wave wins.
 - msr_cedlhq_1 I2/I6 fails somewhere: both struck nodes are the inputs of the stacks driving I3 and I7 (schematic), which then see no correct input and can flip as well; whether the loop comes back depends on which wave wins.
 - msr_cedlhq_1 I3/I7 fails somewhere: both struck nodes are the inputs of the stacks driving I4 and I8 (schematic), which then see no correct input and can flip as well; whether the loop comes back depends on which wave wins.
 - msr_cedlhq_1 I4/I8 fails somewhere: both struck nodes are the inputs of the stacks driving I1 and I5 (schematic), which then see no correct input and can flip as well; whether the loop comes back depends on which wave wins.
-- msr_cedlhq_1: 34 of 36 pairs recover at 75 fC per node in every mode, corner and D.
+- msr_cedlhq_1: 33 of 36 pairs recover at 75 fC per node in every mode, corner and D.
 - msr_cedlhq_1: 33 of 36 pairs recover at 150 fC per node in every mode, corner and D (struck at 150 fC only where 300 fC fails).
-- msr_cedlhq_1: 33 of 36 pairs recover at 300 fC per node in every mode, corner and D.
+- msr_cedlhq_1: 32 of 36 pairs recover at 300 fC per node in every mode, corner and D.
 - msr_dicedlhq_1 X1/X3 fails somewhere: both struck nodes are the inputs of the stacks driving X2 and X4 (schematic), which then see no correct input and can flip as well; whether the loop comes back depends on which wave wins.
 - msr_dicedlhq_1 X2/X4 fails somewhere: both struck nodes are the inputs of the stacks driving X1 and X3 (schematic), which then see no correct input and can flip as well; whether the loop comes back depends on which wave wins.
 - msr_dicedlhq_1: 4 of 10 pairs recover at 75 fC per node in every mode, corner and D.
@@ -121,11 +124,11 @@ Widest D pulse (50 % width, 10 ps edges, to 1 ps) whose Q excursion stays on its
 | sg13g2_dlhq_1 | tt 125 C | 112 | 88 | 184 | 163 | 174 | 50.7% |
 | sg13g2_dlhq_1 | tt 150 C | 113 | 90 | 185 | 165 | 175 | 51.4% |
 | sg13g2_dlhq_1 | ss 150 C | 168 | 133 | 277 | 244 | 260 | 51.1% |
-| msr_cedlhq_1 | tt -40 C | 276 | 321 | 430 | 452 | 441 | 62.6% |
-| msr_cedlhq_1 | tt 25 C | 281 | 331 | 439 | 462 | 450 | 62.4% |
-| msr_cedlhq_1 | tt 125 C | 296 | 343 | 453 | 481 | 467 | 63.4% |
-| msr_cedlhq_1 | tt 150 C | 300 | 346 | 457 | 485 | 471 | 63.7% |
-| msr_cedlhq_1 | ss 150 C | 459 | 528 | 707 | 744 | 725 | 63.3% |
+| msr_cedlhq_1 | tt -40 C | 272 | 325 | 424 | 451 | 437 | 62.2% |
+| msr_cedlhq_1 | tt 25 C | 277 | 334 | 432 | 462 | 447 | 62.0% |
+| msr_cedlhq_1 | tt 125 C | 292 | 347 | 448 | 481 | 464 | 62.9% |
+| msr_cedlhq_1 | tt 150 C | 296 | 351 | 451 | 485 | 468 | 63.2% |
+| msr_cedlhq_1 | ss 150 C | 453 | 532 | 697 | 741 | 719 | 63.0% |
 | msr_dicedlhq_1 | tt -40 C | 445 | 272 | 545 | 363 | 454 | 59.9% |
 | msr_dicedlhq_1 | tt 25 C | 404 | 272 | 507 | 364 | 436 | 62.4% |
 | msr_dicedlhq_1 | tt 125 C | 318 | 280 | 424 | 377 | 400 | 70.0% |
