@@ -13,7 +13,7 @@ from pathlib import Path
 from msr.signoff import abut, drc, extract, lvs, simcheck, xorcheck
 
 from msr.layout import compose, generate as layout
-from msr.common import NPROC, BUILD, KIT_STDCELL, ROOT, BuildError, build_dir, cell_dir, cell_names, parallel, write_atomic
+from msr.common import NPROC, BUILD, KIT_LEF, ROOT, BuildError, build_dir, cell_dir, cell_names, parallel, write_atomic
 
 # Kit peers from shared/design.md.
 PEERS = {"msr_cel2_1": "sg13g2_nand2_1", "msr_cgcel2_1": "sg13g2_nand2_1", "msr_cel2s_1": "sg13g2_nand2_1",
@@ -35,7 +35,7 @@ def island_apart(cell):
 
 
 def kit_width(cell):
-    text = (KIT_STDCELL / "lef" / "sg13g2_stdcell.lef").read_text()
+    text = KIT_LEF.read_text()
     m = re.search(rf"MACRO {cell}\b.*?SIZE ([\d.]+) BY", text, re.S)
     return float(m.group(1))
 

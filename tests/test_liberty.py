@@ -17,7 +17,7 @@ from msr.char import characterise, sample
 
 from msr import netlist
 from msr.char import liberty, model
-from msr.common import BUILD, JOBS, KIT_STDCELL, ROOT, cell_dir, cell_names
+from msr.common import BUILD, JOBS, ROOT, cell_dir, cell_names, kit_lib
 from msr.corners import HOT_C, LIB_CORNERS, TYP
 from msr.spice import run_deck
 
@@ -25,7 +25,7 @@ CELLS = cell_names()
 SEQUENTIAL = [c for c in CELLS if characterise.sequential(c)]
 SMALL = [c for c in CELLS if c not in SEQUENTIAL]
 LIB = ROOT / "lib"
-KIT_LIB = KIT_STDCELL / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+KIT_LIB = kit_lib(TYP)
 OFF_GRID_TOL = 0.10
 
 

@@ -4,11 +4,12 @@ import re
 import pytest
 
 from msr.views import specify_check as sc
-from msr.common import CELLS as CELLS_DIR, KIT_STDCELL, build_dir, cell_dir, cell_names
+from msr.corners import TYP
+from msr.common import CELLS as CELLS_DIR, KIT_STDCELL, build_dir, cell_dir, cell_names, kit_lib
 
 CELLS = cell_names()
 KIT_V = KIT_STDCELL / "verilog" / "sg13g2_stdcell.v"
-KIT_LIB = KIT_STDCELL / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+KIT_LIB = kit_lib(TYP)
 
 LIB_CEL2 = """library (tiny) {
   time_unit : "1ns" ;

@@ -13,7 +13,7 @@ import sys
 import time
 from pathlib import Path
 
-from msr.common import KIT_CDL, KIT_PYTHON, KIT_STDCELL, BuildError, parallel, run, write_atomic
+from msr.common import KIT_CDL, KIT_PYTHON, BuildError, kit_lib, parallel, run, write_atomic
 from msr.char import liberty
 from msr.block import cells
 from msr.block.flow import WORK, results_dir
@@ -73,10 +73,6 @@ def check_lvs():
     line = next((l.rstrip(" |").split("|")[-1].strip() for l in text.splitlines()
                  if "netlists" in l and ("PASS" in l or "FAIL" in l)), "")
     return {"ok": MATCH in text, "line": line or "no match line", "log": str(log)}
-
-
-def kit_lib(corner):
-    return KIT_STDCELL / "lib" / f"sg13g2_stdcell_{corner}.lib"
 
 
 STA_TCL = """read_liberty {kit}

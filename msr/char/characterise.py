@@ -29,12 +29,11 @@ import time
 from pathlib import Path
 
 from msr.char import liberty, model, sim
-from msr.common import BUILD, JOBS, KIT_CDL, KIT_STDCELL, ROOT, BuildError, cell_dir, cell_names, once, parallel, write_atomic
+from msr.common import BUILD, JOBS, KIT_CDL, KIT_LEF, ROOT, BuildError, cell_dir, cell_names, once, parallel, write_atomic
 from msr.corners import LIB_CORNERS
 
 LIB_DIR = ROOT / "lib"
 LIB_PREFIX = "msr_"
-KIT_LEF = KIT_STDCELL / "lef" / "sg13g2_stdcell.lef"
 
 
 def sequential(cell):

@@ -26,10 +26,10 @@ from pathlib import Path
 
 from msr.char.characterise import characterise_all, write_libs
 from msr.char.liberty import _unq
-from msr.common import NPROC, BUILD, KIT_STDCELL, BuildError, write_atomic
+from msr.common import NPROC, BUILD, BuildError, kit_lib, write_atomic
 from msr.corners import TYP
 
-KIT_LIB = KIT_STDCELL / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+KIT_LIB = kit_lib(TYP)
 CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_dfrbp_1"]
 WORK = BUILD / "kitval"
 # The targets we hold the characteriser to (median and worst |ours / kit - 1| over all entries).

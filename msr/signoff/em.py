@@ -9,7 +9,7 @@ import re
 
 import klayout.db as db
 
-from msr.common import KIT_STDCELL
+from msr.common import KIT_TECH_LEF
 
 ACTIV, CONT, METAL1, VIA1, PSD, METAL2 = (1, 0), (6, 0), (8, 0), (19, 0), (14, 0), (10, 0)
 TRACK_Y, RAIL_BOT = 610, 3560
@@ -17,7 +17,7 @@ TRACK_Y, RAIL_BOT = 610, 3560
 
 def kit_densities():
     """{layer: DCCURRENTDENSITY AVERAGE} from the kit's technology LEF."""
-    text = (KIT_STDCELL / "lef" / "sg13g2_tech.lef").read_text()
+    text = KIT_TECH_LEF.read_text()
     out = {}
     for m in re.finditer(r"^LAYER (\S+)(.*?)^END \1", text, re.S | re.M):
         d = re.search(r"DCCURRENTDENSITY AVERAGE ([\d.]+)", m.group(2))

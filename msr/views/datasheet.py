@@ -21,7 +21,7 @@ from pathlib import Path
 import klayout.db as db
 
 from msr.views import lef
-from msr.common import Result, KIT, KIT_STDCELL, ROOT, BuildError, build_dir, cell_dir, main_over_cells, write_atomic
+from msr.common import Result, KIT, KIT_LEF, KIT_STDCELL, ROOT, BuildError, build_dir, cell_dir, main_over_cells, write_atomic
 from msr.layout.compose import TRACK_BOT, TRACK_TOP
 from msr.benches import hold
 from msr.corners import BENCH_CHECKED, HOT_C
@@ -30,7 +30,6 @@ from msr.views.specify_check import lib_cell, lib_files, parsed_lib, specify_arc
 
 CORNERS = [("tt 1.20 V, 25 C", 1.20, 25.0), ("ss 1.08 V, 125 C", 1.08, 125.0)]
 SLEW_NS, LOAD_PF = 0.030, 0.005          # datasheet operating point: 30 ps input edge, 5 fF load
-KIT_LEF = KIT_STDCELL / "lef" / "sg13g2_stdcell.lef"
 KIT_LYP = KIT / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 ANNOT = (1000, 0)                        # pin-name polygons drawn over the layout picture
 POWER_REPORT = ROOT / "report" / "power_benches.md"
