@@ -136,7 +136,7 @@ def main_over_cells(fn, label, argv=None):
     """Command-line entry shared by the per-cell steps: `-j N cell...`; exit 1 if any cell fails."""
     import argparse
     ap = argparse.ArgumentParser()
-    ap.add_argument("-j", type=int, default=NPROC)
+    ap.add_argument("-j", type=int, default=JOBS)
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
     cells = a.cells or cell_names()

@@ -92,7 +92,7 @@ ROWS = (
         "1.67 x at tt 25 C (323 ps / 194 ps), 1.73 x at ss 125 C (516 / 298 ps) (2026-12-16)", "msr.benches.retention.normal, report/comparison.md",
         ("tests/test_retention.py::test_clock_to_q_against_dfrbp[msr_ldfrbp_1]",)),
     Row("leak_ldfrbp", f"msr_ldfrbp_1 VDDAO leakage with VDD off over sg13g2_dfrbp_1's whole leakage, {LEAK_CORNER}",
-        f"<= {LEAK_MAX:.0%} from the same cycle bench", "1323 pW / 2618 pW = 51 % (2026-12-16)",
+        f"<= {LEAK_MAX:.0%} from the same cycle bench", "1323 pW / 2618 pW = 51 % (msr_bdfrbp_1: 420 pW, 16 %; 2026-12-16)",
         "msr.benches.retention.cycle, report/comparison.md",
         ("tests/test_retention.py::test_vddao_leakage_off_against_dfrbp[msr_ldfrbp_1]",)),
     Row("hdr4_width_per_area", "msr_hdr_4 switch width (schematic) per cell area (LEF SIZE)",

@@ -9,7 +9,7 @@ import pytest
 from msr.signoff import abut, damage, drc, em, extract, lvs, simcheck, xorcheck
 
 from msr.layout import generate as layout
-from msr.common import BUILD, CELLS, ROOT, cell_names
+from msr.common import BUILD, CELLS, JOBS, ROOT, cell_names
 
 ALL = cell_names()
 
@@ -55,7 +55,7 @@ def test_extracted_netlist_matches_verilog(cell):
 def test_abutment_array_clean():
     d = work("abut")
     array = abut.build_array(ALL, d / "msr_abut.gds")
-    res = drc.run_drc(array, "msr_abut", d / "drc")
+    res = drc.run_drc(array, "msr_abut", d / "drc", threads=JOBS)
     assert res.total == 0, res
 
 

@@ -17,7 +17,7 @@ from msr import unmet
 from msr.benches import nodemap, spacing
 from msr.benches import pulse_filter as pf
 from msr.benches import strike as st
-from msr.common import BUILD, ROOT, BuildError, once
+from msr.common import BUILD, ROOT, BuildError
 from msr.corners import HOT_C
 
 HOT = f"slow_1p08V_{HOT_C}C"
@@ -127,11 +127,7 @@ def cel2_lvsdb():
     """msr_cel2_1's KLayout LVS database (the kit's LVS run when it is missing or older than the layout; two
     tests on two workers may ask at once: msr.common.once runs it in one)."""
     from msr.signoff import lvs
-    from msr.views import lef
-
-    def make():
-        assert lvs.lvs_cell("msr_cel2_1").ok
-    once(BUILD / "msr_cel2_1" / "lvs" / "msr_cel2_1.lvsdb", make, after=[lef.ensure_gds("msr_cel2_1")])
+    lvs.ensure_lvsdb("msr_cel2_1")
 
 
 def test_spacing_across_one_gate_is_the_gate_length():

@@ -94,13 +94,7 @@ def source_of(cell, schematic=False):
     from msr.char.characterise import ensure_extracted
     from msr.signoff import lvs
     net = ensure_extracted(cell)
-    db = BUILD / cell / "lvs" / f"{cell}.lvsdb"
-    with open(BUILD / cell / ".lvs.lock", "w") as lock:      # one process runs LVS, the others wait
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not db.exists() or db.stat().st_mtime < gds.stat().st_mtime:
-            r = lvs.lvs_cell(cell)
-            if not r.ok:
-                raise BuildError(r.log, f"{cell} does not match its schematic: its nodes cannot be named")
+    lvs.ensure_lvsdb(cell)
     return str(net), "extracted"
 
 

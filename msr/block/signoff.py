@@ -13,7 +13,7 @@ import sys
 import time
 from pathlib import Path
 
-from msr.common import KIT_CDL, KIT_PYTHON, BuildError, kit_lib, parallel, run, write_atomic
+from msr.common import JOBS, KIT_CDL, KIT_PYTHON, BuildError, kit_lib, parallel, run, write_atomic
 from msr.char import liberty
 from msr.block import cells
 from msr.block.flow import WORK, results_dir
@@ -39,7 +39,8 @@ def in_build():
 
 
 def check_drc():
-    d = run_drc(final("6_final.gds"), TOP, WORK / "drc")
+    # the block's DRC takes the cores the other checks, one process each, leave
+    d = run_drc(final("6_final.gds"), TOP, WORK / "drc", threads=max(1, JOBS - len(CHECKS) + 1))
     return {"ok": d.ok, "count": d.total, "by_rule": d.counts, "report": str(d.report)}
 
 

@@ -26,7 +26,7 @@ from pathlib import Path
 
 from msr.char.characterise import characterise_all, write_libs
 from msr.char.liberty import _unq
-from msr.common import NPROC, BUILD, BuildError, kit_lib, write_atomic
+from msr.common import JOBS, BUILD, BuildError, kit_lib, write_atomic
 from msr.corners import TYP
 
 KIT_LIB = kit_lib(TYP)
@@ -226,7 +226,7 @@ def failures(res):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("-j", type=int, default=NPROC)
+    ap.add_argument("-j", type=int, default=JOBS)
     a = ap.parse_args(argv)
     try:
         res = validate(a.j)
@@ -251,5 +251,4 @@ def main(argv=None):
 
 if __name__ == "__main__":
     os.environ["PDK"] = "ihp-sg13g2"
-    os.environ.setdefault("OMP_NUM_THREADS", "1")
     main(sys.argv[1:])

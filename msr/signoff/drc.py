@@ -31,13 +31,16 @@ def findings(lyrdb):
     return dict(counts)
 
 
-def run_drc(gds, topcell, run_dir):
+def run_drc(gds, topcell, run_dir, threads=1):
+    """The kit's deck on one GDS with `threads` KLayout threads (run_drc.py's --density_thr sets every deck's
+    threads(), and defaults to all the machine's cores): 1 for a cell, whose runs go side by side; a big
+    layout run alone may take msr.common.JOBS."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.lyrdb"):
         old.unlink()
     proc = run([KIT_PYTHON, RUN_DRC, f"--path={gds}", f"--topcell={topcell}", "--no_density",
-                f"--run_dir={run_dir}"], run_dir / "drc.log")
+                f"--density_thr={threads}", f"--run_dir={run_dir}"], run_dir / "drc.log")
     dbs = list(run_dir.glob("*_full.lyrdb")) or list(run_dir.glob("*.lyrdb"))
     if not dbs:
         raise BuildError(run_dir / "drc.log", f"run_drc.py wrote no report (exit {proc.returncode})")

@@ -5,7 +5,7 @@ run_lvs.py exits 0 even when the netlists differ: the verdict is its own match l
 import re
 from pathlib import Path
 
-from msr.common import BuildError, KIT, KIT_PYTHON, build_dir, cell_dir, main_over_cells, run
+from msr.common import BuildError, KIT, KIT_PYTHON, build_dir, cell_dir, main_over_cells, once, run
 
 RUN_LVS = KIT / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
 MATCH = "PASS (netlists match)"
@@ -35,6 +35,18 @@ def run_lvs(gds, schematic, topcell, run_dir):
 
 def lvs_cell(cell):
     return run_lvs(build_dir(cell) / f"{cell}.gds", cell_dir(cell) / f"{cell}.spice", cell, build_dir(cell, "lvs"))
+
+
+def ensure_lvsdb(cell):
+    """build/<cell>/lvs/<cell>.lvsdb of a matching LVS run, made (once, under a lock) when missing or older
+    than the layout: the node names of the benches come from it."""
+    from msr.views import lef
+
+    def make():
+        r = lvs_cell(cell)
+        if not r.ok:
+            raise BuildError(r.log, f"{cell} does not match its schematic: its nodes cannot be named")
+    return once(build_dir(cell, "lvs") / f"{cell}.lvsdb", make, after=[lef.ensure_gds(cell)])
 
 
 if __name__ == "__main__":

@@ -19,7 +19,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from msr.common import Result, BUILD, BuildError, build_dir, cell_dir, main_over_cells, write_atomic
+from msr.common import Result, BUILD, BuildError, build_dir, cell_dir, main_over_cells, once, write_atomic
 
 SITE_W, ROW_H = 480, 3780                # nm: CoreSite 0.48 x 3.78
 GRID = 5                                 # nm: MANUFACTURINGGRID 0.005 of sg13g2_tech.lef
@@ -180,17 +180,8 @@ def gds_path(cell):
 
 def ensure_gds(cell):
     """The finished layout; generate it (msr.layout.generate, a few minutes) only when it is missing."""
-    gds = gds_path(cell)
-    if gds.exists():
-        return gds
-    import fcntl
     from msr.layout import generate as layout
-    # Several test workers may ask for the same cell at once: one builds, the others wait.
-    with open(build_dir(cell) / ".layout.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not gds.exists():
-            layout.build(cell)
-    return gds
+    return once(gds_path(cell), lambda: layout.build(cell))   # several test workers may ask at once
 
 
 def committed_lef(cell):
