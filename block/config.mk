@@ -70,5 +70,8 @@ export TNS_END_PERCENT = 100
 export SKIP_LAST_GASP = 1
 export GPL_TIMING_DRIVEN = 0
 export GPL_ROUTABILITY_DRIVEN = 0
+# The detailed router stops by count: the block closes at 0 violations by its 11th iteration (2026-12-16);
+# a stalled one (a few stubborn violations, up to 15 minutes an iteration) stops at this count, not at a time.
+export DETAILED_ROUTE_END_ITERATION = 30
 # Seeds: none to fix. ORFS has no seed variable for placement (global and detailed placement take none);
 # detailed routing's only one, OR_SEED (drt -or_seed, a developer option), stays unset: drt's default.
