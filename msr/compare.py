@@ -259,7 +259,8 @@ def report(res):
           f"ideal supplies, {ret.EDGE_PS} ps ramps, {ret.LOAD_FF} fF on each output: clock-to-Q (worse Q edge; a "
           "latch: GATE-to-Q), setup and hold (worse data edge; bisection to 6 ps, pass: Q captures with clock-to-Q "
           "<= 110 % of its long-margin value), C_D and C_clk (charge of the source over a rise and a fall, over VDD).",
-          "", "## Targets", ""]
+          "", "## Targets", "", "The figures of this run against the targets; a target not yet met is a row of "
+          "msr/unmet.py, which make test prints.", ""]
     L += targets(res, cells)
     L += ["", "## Area", "", "| cell | area um^2 | peer | peer um^2 | ratio |", "|---|---|---|---|---|"]
     for c in cells:

@@ -45,7 +45,7 @@ Source: tt 1.20 V, 25 C: msr_typ_1p20V_25C.lib; ss 1.08 V, 125 C: msr_slow_1p08V
 
 | cell | corner | v=0/v=1 | rail floor mV, us | VDDAO leak off pW | whole leak on pW | save ps | restore ps | clk-to-Q ps | setup ps | hold ps | C_D fF | C_clk fF |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| msr_cedlhq_1 | typ_1p20V_25C | kept/kept | 1, 11.1 | 519 | 366 | 0 | 0 | 874 | 29 | 105 | 5.45 | 2.44 |
-| msr_cedlhq_1 | slow_1p08V_125C | kept/kept | 7, 11.1 | 2.16e+03 | 1.59e+03 | 0 | 0 | 1418 | 70 | 135 | 5.74 | 2.33 |
-| msr_cedlhq_1 | slow_1p08V_150C | kept/kept | 23, 10.9 | 8.73e+03 | 6.07e+03 | 0 | 0 | 1414 | 70 | 135 | 5.75 | 2.33 |
-| msr_cedlhq_1 | fast_1p32V_150C | kept/kept | 466, 7.9 | 2.19e+05 | 1e+05 | 0 | 0 | 645 | 6 | 82 | 5.47 | 2.54 |
+| msr_cedlhq_1 | typ_1p20V_25C | kept/kept | 1, 11.1 | 519 | 366 | 0 | 0 | 860 | 18 | 111 | 5.72 | 2.44 |
+| msr_cedlhq_1 | slow_1p08V_125C | kept/kept | 7, 11.1 | 2.16e+03 | 1.59e+03 | 0 | 0 | 1396 | 53 | 146 | 5.97 | 2.32 |
+| msr_cedlhq_1 | slow_1p08V_150C | kept/kept | 23, 10.9 | 8.73e+03 | 6.07e+03 | 0 | 0 | 1393 | 53 | 141 | 5.99 | 2.33 |
+| msr_cedlhq_1 | fast_1p32V_150C | kept/kept | 466, 7.9 | 2.19e+05 | 1e+05 | 0 | 0 | 639 | 0 | 88 | 5.74 | 2.54 |

@@ -50,7 +50,7 @@ Source: tt 1.20 V, 25 C: msr_typ_1p20V_25C.lib; ss 1.08 V, 125 C: msr_slow_1p08V
 
 | cell | corner | v=0/v=1 | rail floor mV, us | VDDAO leak off pW | whole leak on pW | save ps | restore ps | clk-to-Q ps | setup ps | hold ps | C_D fF | C_clk fF |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| msr_ldfrbp_1 | typ_1p20V_25C | kept/kept | 2, 12.1 | 262 | 524 | 0 | 0 | 311 | 223 | -29 | 2.41 | 14.47 |
-| msr_ldfrbp_1 | slow_1p08V_125C | kept/kept | 8, 12.0 | 1.32e+03 | 2.6e+03 | 0 | 0 | 496 | 398 | -47 | 2.31 | 14.24 |
-| msr_ldfrbp_1 | slow_1p08V_150C | kept/kept | 21, 11.5 | 4.24e+03 | 8.37e+03 | 0 | 0 | 492 | 398 | -47 | 2.31 | 14.25 |
-| msr_ldfrbp_1 | fast_1p32V_150C | kept/kept | 297, 7.6 | 1.4e+05 | 2.77e+05 | 0 | 0 | 225 | 164 | -18 | 2.49 | 14.69 |
+| msr_ldfrbp_1 | typ_1p20V_25C | kept/kept | 2, 12.2 | 263 | 524 | 0 | 0 | 323 | 229 | -29 | 2.41 | 12.23 |
+| msr_ldfrbp_1 | slow_1p08V_125C | kept/kept | 8, 12.0 | 1.32e+03 | 2.6e+03 | 0 | 0 | 516 | 410 | -53 | 2.31 | 12.00 |
+| msr_ldfrbp_1 | slow_1p08V_150C | kept/kept | 21, 11.5 | 4.24e+03 | 8.37e+03 | 0 | 0 | 512 | 410 | -53 | 2.31 | 12.01 |
+| msr_ldfrbp_1 | fast_1p32V_150C | kept/kept | 297, 7.6 | 1.4e+05 | 2.77e+05 | 0 | 0 | 233 | 170 | -18 | 2.49 | 12.45 |
