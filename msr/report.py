@@ -35,13 +35,11 @@ def island_apart(cell):
 
 
 def kit_width(cell):
-    text = KIT_LEF.read_text()
-    m = re.search(rf"MACRO {cell}\b.*?SIZE ([\d.]+) BY", text, re.S)
-    return float(m.group(1))
+    return lef_width(cell, KIT_LEF)
 
 
 def lef_width(cell, lef=None):
-    """The cell's width in um from the SIZE of its LEF (cells/<cell>/<cell>.lef, or another copy)."""
+    """The cell's width in um from the SIZE of its LEF (cells/<cell>/<cell>.lef, the kit's, or another copy)."""
     lef = Path(lef or cell_dir(cell) / f"{cell}.lef")
     m = re.search(rf"MACRO {cell}\b.*?SIZE ([\d.]+) BY", lef.read_text(), re.S)
     if not m:
