@@ -42,6 +42,16 @@ def run(work, name, template, wants_result=True, **values):
     return found
 
 
+def ticks(times_s, per_line=8):
+    """Lines of a source that carries no signal: its PWL corners, at times_s (increasing), are breakpoints,
+    and ngspice steps onto every one, so no step spans two of them. A bench bounds its step by time this way
+    (fine through the edges, coarse over long holds), which one TMAX cannot."""
+    pts = [f"{t:.12g} {k % 2}" for k, t in enumerate(times_s)]
+    lines = ["Vtick tick 0 PWL(" + " ".join(pts[:per_line])]
+    lines += ["+ " + " ".join(pts[i:i + per_line]) for i in range(per_line, len(pts), per_line)]
+    return lines + ["+ )", "Rtick tick 0 1meg"]
+
+
 def netlist_of(cell):
     """The cell's extracted netlist: the benches run on nothing else (extracted first when missing or stale)."""
     return ensure_extracted(cell)

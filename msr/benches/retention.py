@@ -253,14 +253,9 @@ def cycle(cell, corner, v, tag="good", swap=(), save_ns=SAVE_NS, short=False, ne
 
 
 def _ticks(windows, step_ps=TICK_PS):
-    """A dummy source whose PWL corners are breakpoints every step_ps inside the windows (ns): ngspice
-    steps on them, so the edges there are resolved while the long holds between run at the coarse TMAX."""
-    pts, lv = [], 0
-    for a, b in windows:
-        for t in np.arange(max(a, 0) * 1000, b * 1000, step_ps):
-            pts.append(f"{t * 1e-12:.12g} {lv}")
-            lv = 1 - lv
-    return [f"Vtick tick 0 PWL({' '.join(pts)})", "Rtick tick 0 1meg"]
+    """Breakpoints every step_ps inside the windows (ns) (deck.ticks): the edges there are resolved while the
+    long holds between run at the coarse TMAX."""
+    return deck.ticks([t * 1e-12 for a, b in windows for t in np.arange(max(a, 0) * 1000, b * 1000, step_ps)])
 
 
 def _avg(t, y, a, b):

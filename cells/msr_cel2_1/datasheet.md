@@ -38,5 +38,5 @@ Source: tt 1.20 V, 25 C: msr_typ_1p20V_25C.lib; ss 1.08 V, 125 C: msr_slow_1p08V
 
 | held | typ_1p20V_m40C | typ_1p20V_25C | typ_1p20V_125C | typ_1p20V_150C | slow_1p08V_m40C | slow_1p08V_25C | slow_1p08V_125C | slow_1p08V_150C | fast_1p32V_m40C | fast_1p32V_25C | fast_1p32V_125C | fast_1p32V_150C |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| high | 93.7 us | 44.4 us | > 1000 us | > 1000 us | 443 us | 243 us | > 1000 us | > 1000 us | 20.8 us | > 1000 us | > 1000 us | > 1000 us |
-| low | 75.4 us | 14.1 us | 1.17 ns | 1.15 ns | 577 us | 181 us | 1.08 ns | 1.09 ns | 9.83 us | 1.52 us | 1.25 ns | 1.11 ns |
+| high | 93.4 us | 44.4 us | > 1000 us | > 1000 us | 147 us | 33.9 us | > 1000 us | > 1000 us | 20.8 us | > 1000 us | > 1000 us | > 1000 us |
+| low | 2.13 ns | 1.34 ns | 1.16 ns | 1.15 ns | 1.65 ns | 1.18 ns | 1.08 ns | 1.09 ns | 3.16 ns | 1.73 ns | 1.25 ns | 1.11 ns |

@@ -44,5 +44,5 @@ Source: tt 1.20 V, 25 C: msr_typ_1p20V_25C.lib; ss 1.08 V, 125 C: msr_slow_1p08V
 
 | held | typ_1p20V_m40C | typ_1p20V_25C | typ_1p20V_125C | typ_1p20V_150C | slow_1p08V_m40C | slow_1p08V_25C | slow_1p08V_125C | slow_1p08V_150C | fast_1p32V_m40C | fast_1p32V_25C | fast_1p32V_125C | fast_1p32V_150C |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| high | > 1000 us | 187 us | > 1000 us | > 1000 us | > 1000 us | > 1000 us | > 1000 us | > 1000 us | 181 us | > 1000 us | > 1000 us | > 1000 us |
-| low | 898 us | 66.7 us | 1.16 us | 448 ns | > 1000 us | 869 us | 4.25 us | 928 ns | 138 us | 7.64 us | 246 ns | 115 ns |
+| high | > 1000 us | 170 us | > 1000 us | > 1000 us | > 1000 us | > 1000 us | > 1000 us | > 1000 us | 181 us | > 1000 us | > 1000 us | > 1000 us |
+| low | 885 us | 59.3 us | 1.07 us | 412 ns | > 1000 us | 760 us | 3.64 us | 863 ns | 121 us | 6.87 us | 228 ns | 107 ns |

@@ -12,6 +12,7 @@ tests/test_cases.py checks that each file below is here and each file here is be
 | always_on_minus_one.tcl | ours: a step hook that runs flow/msr_always_on.tcl, then lifts its protection from one msr_aobuf_1 | tests/test_always_on.py |
 | bad_layout_source/msr_bad_1/layout.json | ours: a layout source with a gate pitch off the 0.12 um grid | tests/test_layout_source.py |
 | block_platform_tech_lef.mk | ours: block/config.mk with the ORFS platform's tech LEF instead of the kit's | tests/test_kit.py |
+| cel_hold_fixed_step.sp | ours: an independent deck of issue 25's case (msr_cel2_1 held low, B moved) on one fixed maximum step, measured by ngspice's .meas | tests/test_cel_hold.py |
 | cel_hold_no_table.md | ours: a hold-time report without its table | tests/test_cel_hold.py |
 | kitpins_band_edge.lef | ours: two kit-like cells whose pin A ends 5 nm below and 5 nm above the lowest y a Via1 pad clears the VDDAO stripe (1.115) | tests/test_kitpins.py |
 | msr_cel2s_1_strong_keeper.spice | ours: cells/msr_cel2s_1/msr_cel2s_1.spice with the keeper as strong as the stacks | tests/test_cel_hold.py |
