@@ -398,7 +398,9 @@ def hold_md(cell):
     return ["", f"**Hold time** ({hold.REPORT.relative_to(ROOT)}, `make cel-hold`): Y within "
             f"{hold.HOLD_FRACTION:.0%} of its rail after the inputs stop driving it, no load, extracted netlist; "
             f"\"> {hold.WINDOW_US:g} us\" = the whole bench window; without a keeper that means Y's leakage balance "
-            "point lies near the held rail at that corner, and the other level is the one lost.", "",
+            "point lies near the held rail at that corner, and the other level is the one lost. Each figure is the "
+            "shortest hold state; one near 1 ns is charge sharing, not leakage: the input that moved connects Y to a "
+            "stack node still at the other rail.", "",
             "| held | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)] + \
         [f"| {lv} | " + " | ".join(found[lv][c] for c in corners) + " |" for lv in found]
 

@@ -34,7 +34,7 @@
 
 Source: tt 1.20 V, 25 C: msr_typ_1p20V_25C.lib; ss 1.08 V, 125 C: msr_slow_1p08V_125C.lib.
 
-**Hold time** (report/cel_hold.md, `make cel-hold`): Y within 10% of its rail after the inputs stop driving it, no load, extracted netlist; "> 1000 us" = the whole bench window; without a keeper that means Y's leakage balance point lies near the held rail at that corner, and the other level is the one lost.
+**Hold time** (report/cel_hold.md, `make cel-hold`): Y within 10% of its rail after the inputs stop driving it, no load, extracted netlist; "> 1000 us" = the whole bench window; without a keeper that means Y's leakage balance point lies near the held rail at that corner, and the other level is the one lost. Each figure is the shortest hold state; one near 1 ns is charge sharing, not leakage: the input that moved connects Y to a stack node still at the other rail.
 
 | held | typ_1p20V_m40C | typ_1p20V_25C | typ_1p20V_125C | typ_1p20V_150C | slow_1p08V_m40C | slow_1p08V_25C | slow_1p08V_125C | slow_1p08V_150C | fast_1p32V_m40C | fast_1p32V_25C | fast_1p32V_125C | fast_1p32V_150C |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
