@@ -8,6 +8,7 @@ nanoseconds at every corner of the case; the bench finds it, agrees with an inde
 import re
 from string import Template
 
+import numpy as np
 import pytest
 
 from msr.benches import deck, hold
@@ -143,3 +144,31 @@ def test_time_grid_bounds_the_step():
     gaps = [(b - a, a) for a, b in zip([0.0] + g, g)]
     assert all(d <= max(hold.FINE_PS * 1e-12, hold.RESOLUTION * (a - t0)) * (1 + 1e-9) for d, a in gaps)
     assert g[-1] >= t0 + hold.WINDOW_US * 1e-6 and g[-2] < t0 + hold.WINDOW_US * 1e-6
+
+
+def _run_file(tmp_path, t, y):
+    path = tmp_path / "y.txt"
+    np.savetxt(path, np.column_stack([t, y]))
+    return path
+
+
+@pytest.mark.parametrize("cut", ["none", "ends_early", "coarse"])
+def test_a_run_reads_lost_held_or_refused(tmp_path, cut):
+    """hold._lost on a run of Y held low at 1.2 V rising through 10 % of VDD 1.34 ns after the hold edge: on the
+    bench's grid it reads the crossing; a run that ends before the window's end, or whose samples are wider
+    than the grid at the crossing, is refused, never read as held."""
+    window = 1e-6
+    t = np.array([0.0] + hold.time_grid(window))
+    t0, t_x = hold.T_HOLD_NS * 1e-9, hold.T_HOLD_NS * 1e-9 + 1.34e-9
+    y = np.clip((t - t0) / (t_x - t0), 0, None) * 0.12
+    if cut == "none":
+        assert abs(hold._lost(_run_file(tmp_path, t, y), "x", "low", 1.2, t[-1]) / 1.34e-9 - 1) < 1e-6
+        assert hold._lost(_run_file(tmp_path, t, 0 * y), "x", "low", 1.2, t[-1]) == float("inf")
+    elif cut == "ends_early":
+        keep = t <= t0 + window / 2
+        with pytest.raises(BuildError, match="before the window's end"):
+            hold._lost(_run_file(tmp_path, t[keep], 0 * y[keep]), "x", "low", 1.2, t[-1])
+    else:
+        keep = (t < t0) | (np.arange(len(t)) % 3 == 0)
+        with pytest.raises(BuildError, match="wider than the time grid"):
+            hold._lost(_run_file(tmp_path, t[keep], y[keep]), "x", "low", 1.2, t[-1])

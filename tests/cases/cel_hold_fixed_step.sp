@@ -13,6 +13,7 @@ Vb b 0 PWL(0 0 200p 0 230p {vdd} 2000p {vdd} 2030p 0)
 $X_DUT
 .ic v(y)={vdd}
 .control
+set num_threads=1
 tran $STEP $STOP 0 $STEP
 meas tran tlost when v(y)=$LIMIT rise=1 from=2n
 echo RESULT tlost $$&tlost
