@@ -55,7 +55,7 @@ def fixed_step_hold(corner):
     x_dut = deck.instance("dut", "msr_cel2_1", ports, {"Y": "y", "A": "a", "B": "b", "VDD": "vdd", "VSS": "vss"}, path)
     text = Template(FIXED_STEP.read_text()).substitute(
         SECTION=c.section, TEMP=c.temp, NETLIST=net, VDD=c.vdd, X_DUT=x_dut, STEP=f"{FIXED_STEP_PS}p",
-        STOP=f"{hold.T_HOLD_NS + 4 * case_limits()[1] * 1e9:g}n", LIMIT=f"{hold.HOLD_FRACTION * c.vdd:g}")
+        STOP=f"{hold.T_HOLD_NS + 2 * case_limits()[1] * 1e9:g}n", LIMIT=f"{hold.HOLD_FRACTION * c.vdd:g}")
     log = run_deck(work, "fixed_step", text)
     m = re.search(r"^RESULT tlost (\S+)", log.read_text(), re.M)
     try:
