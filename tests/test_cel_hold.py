@@ -6,7 +6,6 @@ Issue 25's case (tests/fixtures/c-celhold.md): msr_cel2_1 held low with B moved 
 nanoseconds at every corner of the case; the bench finds it, agrees with an independent fixed-step deck
 (tests/cases/cel_hold_fixed_step.sp), and report/cel_hold.md's row says so."""
 import re
-from string import Template
 
 import numpy as np
 import pytest
@@ -14,7 +13,6 @@ import pytest
 from msr.benches import deck, hold
 from msr.common import ROOT, BuildError, build_dir
 from msr.corners import BENCH_CORNERS
-from msr.spice import run_deck
 
 CASE = ROOT / "tests" / "fixtures" / "c-celhold.md"
 FIXED_STEP = ROOT / "tests" / "cases" / "cel_hold_fixed_step.sp"
@@ -47,21 +45,17 @@ def agrees(s, ref):
 
 
 def fixed_step_hold(corner):
-    """The case's hold time from the independent deck (seconds after the hold edge; inf: no crossing)."""
+    """The case's hold time from the independent deck (seconds after the hold edge); a deck whose .meas finds
+    no crossing prints no number, which deck.run refuses."""
     c = BENCH_CORNERS[corner]
     work = build_dir("benches", "hold", "test_fixed", corner)
     path = deck.netlist_of("msr_cel2_1")
     net, ports = deck.prepare("msr_cel2_1", work, path)
     x_dut = deck.instance("dut", "msr_cel2_1", ports, {"Y": "y", "A": "a", "B": "b", "VDD": "vdd", "VSS": "vss"}, path)
-    text = Template(FIXED_STEP.read_text()).substitute(
-        SECTION=c.section, TEMP=c.temp, NETLIST=net, VDD=c.vdd, X_DUT=x_dut, STEP=f"{FIXED_STEP_PS}p",
-        STOP=f"{hold.T_HOLD_NS + 2 * case_limits()[1] * 1e9:g}n", LIMIT=f"{hold.HOLD_FRACTION * c.vdd:g}")
-    log = run_deck(work, "fixed_step", text)
-    m = re.search(r"^RESULT tlost (\S+)", log.read_text(), re.M)
-    try:
-        return float(m[1]) - hold.T_HOLD_NS * 1e-9
-    except (TypeError, ValueError):
-        return float("inf")        # .meas found no crossing
+    found = deck.run(work, "fixed_step", FIXED_STEP, SECTION=c.section, TEMP=c.temp, NETLIST=net, VDD=c.vdd,
+                     X_DUT=x_dut, STEP=f"{FIXED_STEP_PS}p", STOP=f"{hold.T_HOLD_NS + 2 * case_limits()[1] * 1e9:g}n",
+                     LIMIT=f"{hold.HOLD_FRACTION * c.vdd:g}")
+    return found["tlost"] - hold.T_HOLD_NS * 1e-9
 
 
 def shortest_hold(cell, corner):

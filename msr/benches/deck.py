@@ -16,6 +16,7 @@ BENCHES = ROOT / "benches"
 
 
 def render(template, **values):
+    """benches/<template> (or the template at an absolute path) with its placeholders filled."""
     path = BENCHES / template
     try:
         return Template(path.read_text()).substitute(values)
