@@ -100,7 +100,7 @@ def parts(cell, split_rows=False):
     out = [("tables",) + r for r in rows] + [("leakage",)]
     n = len(sim.CONSTRAINT_SLEWS_NS)
     for k, spec in enumerate(cell.desc.get("constraints", [])):
-        out += [("constraint", k, case, i, j) for case in range(len(sim.check_list(spec)))
+        out += [("constraint", k, case, i, j) for case in range(len(sim.constraint_cases(cell, model, spec)))
                 for i in range(n) for j in range(n)]
     return out
 
@@ -138,15 +138,24 @@ def merge(cell, corner, results):
 
 def constraint_data(cell, results):
     """The setup/hold/recovery/removal tables of the cell's "constraints" from the constraint pieces of
-    `results` ({part: result})."""
+    `results` ({part: result}): each point the larger of the check's cases (its data polarities,
+    msr.char.sim.constraint_cases), each case's own table under "cases" ("<check> <edge> Q=<value>")."""
     out = []
     for k, spec in enumerate(cell.desc.get("constraints", [])):
-        vals = {}
+        cases = sim.constraint_cases(cell, model, spec)
+        vals, each = {}, {}
         for p, r in results.items():
             if p[0] == "constraint" and p[1] == k:
-                check, edge = sim.check_list(spec)[p[2]]
-                vals[(check, edge, p[3], p[4])] = r["value"]
-        out.append(sim.constraint_tables(vals, spec, cell))
+                check, edge, _, q, _ = cases[p[2]]
+                key = (check, edge, p[3], p[4])
+                vals[key] = max(vals.get(key, r["value"]), r["value"])
+                each[(f"{check} {edge} Q={q}", p[3], p[4])] = r["value"]
+        tables = sim.constraint_tables(vals, spec, cell)
+        n = len(sim.CONSTRAINT_SLEWS_NS)
+        tables["cases"] = {name: [[each[(name, i, j)] for j in range(n)] for i in range(n)]
+                           for name in dict.fromkeys(c for c, _, _ in each)
+                           if all((name, i, j) in each for i in range(n) for j in range(n))}
+        out.append(tables)
     return out
 
 

@@ -21,7 +21,8 @@ latch groups with power_down_function "!<power> + <ground>" of the supply that k
 state, retention_cell on the cell, retention_pin (pin_class, disable_value) on the retention
 pins, a retention_condition group (power_down_function of the backup supply,
 required_condition) in the group whose state lives on the backup supply, and the checks of
-"constraints" as <check>_rising / _falling timing groups with the edges measured (a balloon's
+"constraints" as <check>_rising / _falling timing groups with the edges measured, each entry the
+worse of the check's data polarities (msr.char.sim.constraint_cases; a balloon's
 restore has no Liberty form beyond retention_pin (restore, ...): the ff group cannot name the
 balloon latch's state, OpenSTA warns "preset references unknown port").
 """

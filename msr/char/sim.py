@@ -432,13 +432,17 @@ def model_names(expr):
 
 
 def constraint_cases(cell, model, spec):
-    """[(check, pin edge, walk to the start state, output value that passes, output before)].
-    The start state has the related pin inactive and the pin at its old level; the outcome of
-    the related edge is taken from the model for both orders of the two edges: the pin first
-    (passes for setup/recovery) or the related edge first (passes for hold/removal). The start
-    (side inputs nearest `prefer`, first output's value) is chosen so that the orders differ,
-    and so that the passing order moves the output (a crossing to time) where that exists;
-    otherwise the check passes when the output stays put."""
+    """[(check, pin edge, walk to the start state, output value that passes, output before)]: for every
+    check of `spec`, one case per value the output ends at when the check passes (the data polarity:
+    a restore that makes Q fall and one that makes Q rise are two cases of RESTORE's setup; a D edge
+    decides Q's value, so D's checks have one each). The Liberty holds the worse of a check's cases
+    at every table point (msr.char.characterise.constraint_data).
+    A start state has the related pin inactive and the pin at its old level; the outcome of the
+    related edge is taken from the model for both orders of the two edges: the pin first (passes
+    for setup/recovery) or the related edge first (passes for hold/removal). The start (side inputs
+    nearest `prefer`, first output's value) is chosen so that the orders differ, and so that the
+    passing order moves the output (a crossing to time) where that exists for the value; otherwise
+    the check passes when the output stays put."""
     import itertools
     d, clk = spec["pin"], spec["related"]
     out = cell.outputs[0]
@@ -447,6 +451,7 @@ def constraint_cases(cell, model, spec):
     others = [p for p in cell.inputs if p not in (d, clk)]
     sides = sorted(itertools.product((0, 1), repeat=len(others)),
                    key=lambda b: sum(cell.prefer.get(p, v) != v for p, v in zip(others, b)))
+    then = [tuple(m) for m in spec.get("then", [])]
 
     def run(state, vec, moves):
         for p, v in moves:
@@ -460,7 +465,8 @@ def constraint_cases(cell, model, spec):
     for check, edge in check_list(spec):
         old = 0 if edge == "rise" else 1
         early = check in EARLY
-        best = None
+        first, second = [(d, 1 - old), (clk, c1)], [(clk, c1), (d, 1 - old)]
+        found = {}                        # passing output value -> [moving case or None, first case]
         for bits in sides:
             vec = {**dict(zip(others, bits)), clk: c0, d: old}
             if not cell.allowed(vec):
@@ -470,23 +476,18 @@ def constraint_cases(cell, model, spec):
                 if w is None:
                     continue
                 s0 = w.steps[-1][2] if w.steps else w.init_state
-                first, second = [(d, 1 - old), (clk, c1)], [(clk, c1), (d, 1 - old)]
-                then = [tuple(m) for m in spec.get("then", [])]
                 good = run(s0, vec, (first if early else second) + then)
                 bad = run(s0, vec, (second if early else first) + then)
                 if good is None or good == bad:
                     continue
                 cand = (check, edge, w, good, q0)
-                if good != q0 and not then:
-                    best = cand
-                    break
-                best = best or cand
-            if best and best[3] != best[4]:
-                break
-        if best is None:
+                slot = found.setdefault(good, [None, cand])
+                if good != q0 and slot[0] is None:
+                    slot[0] = cand
+        if not found:
             raise BuildError(cell.netlist, f"{cell.name}: no start state makes {check} of {d} "
                                            f"({edge}) against {clk} observable on {out}")
-        cases.append(best)
+        cases += [moving or first_found for _, (moving, first_found) in sorted(found.items())]
     return cases
 
 
