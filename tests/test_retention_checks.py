@@ -14,7 +14,7 @@ import re
 import pytest
 
 from msr.benches import deck
-from msr.char import characterise
+from msr.char import characterise, model, sim
 from msr.common import ROOT, build_dir
 from msr.corners import LIB_CORNERS, TYP
 
@@ -154,8 +154,35 @@ def test_liberty_holds_the_worse_polarity(cell, pin, check):
 def test_agreement_just_past_its_limit():
     """The comparison's limit on both sides, and the easier polarity taken for the Liberty (issue 26's fault)."""
     figures = {0: -0.075, 1: -0.204}
-    assert worse_within(figures, -0.075 + AGREE_PS * 1e-3)
-    assert not worse_within(figures, -0.075 + (AGREE_PS + 1) * 1e-3)
-    assert worse_within(figures, -0.075 - AGREE_PS * 1e-3)
-    assert not worse_within(figures, -0.075 - (AGREE_PS + 1) * 1e-3)
+    for side in (1, -1):
+        assert worse_within(figures, -0.075 + side * (AGREE_PS - 0.5) * 1e-3)
+        assert not worse_within(figures, -0.075 + side * (AGREE_PS + 0.5) * 1e-3)
     assert not worse_within(figures, -0.204)
+
+
+@pytest.mark.parametrize("cell", sorted({c for c, _, _ in CHECKS}))
+def test_a_case_per_data_polarity(cell):
+    """The characteriser's cases (msr.char.sim.constraint_cases): a retention pin's check has one per value Q
+    ends at (two), a D check one (its edge decides Q's value)."""
+    m = characterise.library_cell(cell, "schematic")
+    for spec in m.desc["constraints"]:
+        cases = sim.constraint_cases(m, model, spec)
+        for check, edge in sim.check_list(spec):
+            ends = sorted(q for c, e, _, q, _ in cases if (c, e) == (check, edge))
+            want = [0, 1] if (cell, spec["pin"], check) in CHECKS else [1 - (edge == "fall")] \
+                if spec["pin"] == "D" and check == "setup" else ends
+            assert ends == want, f"{cell} {spec['pin']} {check} {edge}: cases end at Q = {ends}, not {want}"
+
+
+def test_liberty_entry_is_the_larger_case():
+    """constraint_data: two cases of one check (RESTORE setup) give the larger at each point, not the smaller,
+    not the first; each case's own table is kept."""
+    m = characterise.library_cell("msr_bdfrbp_1", "schematic")
+    k = next(i for i, s in enumerate(m.desc["constraints"]) if s["pin"] == "RESTORE")
+    n = len(sim.CONSTRAINT_SLEWS_NS)
+    by_case = {0: 0.1, 1: -0.2}                 # the first case the larger here, the second elsewhere
+    results = {("constraint", k, c, i, j): {"value": v if (i + j) % 2 else -v}
+               for c, v in by_case.items() for i in range(n) for j in range(n)}
+    con = characterise.constraint_data(m, results)[k]
+    assert con["setup"]["fall"] == [[0.2 if (i + j) % 2 == 0 else 0.1 for j in range(n)] for i in range(n)]
+    assert sorted(con["cases"]) == ["setup fall Q=0", "setup fall Q=1"]

@@ -22,8 +22,8 @@ tests/test_cases.py checks that each file below is here and each file here is be
 | pin_access/msr_hdr_1_sleep_blocked.lef | ours: msr_hdr_1's LEF as first composed (SLEEP boxed in) | tests/test_pin_access.py |
 | pin_access/msr_stinv_1_low_y.lef | ours: msr_stinv_1's LEF as first laid out (Y below the access band) | tests/test_pin_access.py |
 | power_benches_no_table.md | ours: a power-bench report section without its table | tests/test_datasheet.py |
-| retention_pin_check.sp | ours: an independent deck of one trial of a retention pin's setup or hold (issue 26): msr_bdfrbp_1's RESTORE and SAVE, msr_ldfrbp_1's RETN, one fixed maximum step, measured by ngspice's .meas | tests/test_retention_checks.py |
 | retention_no_restore.spice | ours: msr_bdfrbp_1's schematic without its RESTORE pin | tests/test_retention.py |
+| retention_pin_check.sp | ours: an independent deck of one trial of a retention pin's setup or hold (issue 26): msr_bdfrbp_1's RESTORE and SAVE, msr_ldfrbp_1's RETN, one fixed maximum step, measured by ngspice's .meas | tests/test_retention_checks.py |
 | runs_ngspice_started_directly.py.txt | ours: a module that starts ngspice other than through msr.spice | tests/test_runs.py |
 | runs_wall_time.py.txt | ours: a module with limits by wall time | tests/test_runs.py |
 | strike_mismatch_msr_cel2_1.spice | ours: Magic's extraction of msr_cel2_1 with one device narrowed | tests/test_strikes.py |
