@@ -51,7 +51,8 @@ block/config.mk is a worked example.
 tech check (report/tech_check.md), layout and sign-off of every cell (report/signoff.md: kit DRC,
 kit LVS, Magic extraction, extracted-netlist simulation against the Verilog, XOR against the kit's
 cells, abutment array), LEF (cells/<cell>/<cell>.lef), Liberty at every corner (lib/, from ngspice on
-the extracted netlists; hot point 150 C, set in msr/corners.py), the power-gating benches
+the extracted netlists, each setup, hold, recovery and removal entry the worse of the data polarities;
+hot point 150 C, set in msr/corners.py), the power-gating benches
 (report/header_device.md, report/power_benches.md), the C-elements' dynamic hold time
 (report/cel_hold.md), OpenROAD pin access at every placement phase, datasheets
 (cells/<cell>/datasheet.md) and the template picture (build/template/template.png). Single steps:
