@@ -3,9 +3,10 @@
 The sequential cells cost about 600 s (tables) plus up to 12 x 16 constraint bisections per corner (one
 per check and data polarity, msr.char.sim.constraint_cases) on their extracted netlists: `make liberty`
 regenerates all of it; CI regenerates, at one corner, the slew rows ROWS of every NLDM and power table
-(all loads) and the constraint point POINTS (fastest slews) of every check, and compares those entries with the committed file at the same rounding as the
-whole-file comparison (msr.char.liberty.compare). The leakage is left out of the sample: one operating
-point over every state of a flop takes 90-190 s, and the small cells' regeneration checks the same bench.
+(all loads) and the constraint point POINTS (fastest slews) of every check, and compares those entries
+with the committed file at the same rounding as the whole-file comparison (msr.char.liberty.compare). The
+leakage is left out of the sample: one operating point over every state of a flop takes 90-190 s, and the
+small cells' regeneration checks the same bench.
 
     python -m msr.char.sample <cell> [corner]
 """
