@@ -20,6 +20,7 @@ from msr.corners import LIB_CORNERS, TYP
 
 DECK = ROOT / "tests" / "cases" / "retention_pin_check.sp"
 SLEW_NS = 0.51636          # 20-80 % of the pin's and CLK's edges: the Liberty's index 1 on both axes
+RAMP_NS = SLEW_NS / 0.6    # the same edges 0-100 %
 POINT = (1, 1)
 STEP_PS = 5                # the deck's one maximum step
 EDGE_NS = 0.05             # the other inputs' edges (0-100 %)
@@ -32,14 +33,14 @@ RESOLUTION_PS = 2 * WINDOW_NS * 1e3 / 2 ** HALVINGS     # 5 ps
 PUSHOUT = 1.10
 LEVEL = 0.1                # of the supply: Q "at" a value
 
-# (cell, pin, check): what the stored value v means and how the trial passes
+# (cell, pin, check); each one's input sequence: sequence()
 CHECKS = [("msr_bdfrbp_1", "RESTORE", "setup"), ("msr_bdfrbp_1", "SAVE", "setup"),
           ("msr_bdfrbp_1", "SAVE", "hold"), ("msr_ldfrbp_1", "RETN", "setup"),
           ("msr_ldfrbp_1", "RETN", "hold")]
 
 
 def pwl(points, vdd):
-    """PWL text of [(t ns, level 0/1)]: each change a ramp ending at the next time given."""
+    """PWL source text of [(t ns, level 0/1)]."""
     return "PWL(" + " ".join(f"{t:.6g}n {v * vdd:g}" for t, v in points) + ")"
 
 
@@ -57,7 +58,7 @@ def sequence(pin, check, v, x):
     the trial is read: "moves" (clock-to-Q), "end" (Q's level at the end) or "kept" (Q never leaves it)).
     The pin's edge is x ns from CLK's checked edge (setup: before it, hold: after it), both ramps SLEW_NS;
     the stored value is v. Before it: RESET_B released at 0.5 ns, CLK loads D = v at 1 ns."""
-    ramp = SLEW_NS / 0.6
+    ramp = RAMP_NS
     at = T_CLK - x if check == "setup" else T_CLK + x
     clk = [(1, (1, EDGE_NS)), (2, (0, EDGE_NS)), (T_CLK, (1, ramp))]
     start = {"D": v, "CLK": 0, "RESET_B": 0}
@@ -81,14 +82,15 @@ def trial(cell, pin, check, v, x, work):
     """(passed, clock-to-Q ns or None) of one trial."""
     c = LIB_CORNERS[TYP]
     changes, start, stop, q_pass, kind = sequence(pin, check, v, x)
-    src = [f"V{p.lower()} {p.lower()} 0 {pwl(steps(level, changes.get(p, [])), c.vdd)}" for p, level in start.items()]
+    src = [f"V{p.lower()} {p.lower()} 0 {pwl(steps(level, changes.get(p, [])), c.vdd)}"
+           for p, level in start.items()]
     path = deck.netlist_of(cell)
     net, ports = deck.prepare(cell, work, path)
     nodes = {p: p.lower() for p in list(start) + ["Q", "Q_N", "VDD", "VDDAO", "VSS"]}
     name = f"{pin}_{check}_{v}_{x:+.4f}".replace(".", "p").replace("+", "").replace("-", "m")
     got = deck.run(work, name, DECK, SECTION=c.section, TEMP=c.temp, NETLIST=net, VDD=c.vdd,
                    SOURCES="\n".join(src), X_DUT=deck.instance("dut", cell, ports, nodes, path),
-                   STEP=f"{STEP_PS}p", STOP=f"{stop:g}n", HALF=f"{c.vdd / 2:g}", TCLK=f"{T_CLK - SLEW_NS / 0.6 / 2:g}n",
+                   STEP=f"{STEP_PS}p", STOP=f"{stop:g}n", HALF=f"{c.vdd / 2:g}", TCLK=f"{T_CLK - RAMP_NS / 2:g}n",
                    DIR="rise" if q_pass else "fall")
     at_value = abs(got["qend"] - q_pass * c.vdd) <= LEVEL * c.vdd
     if kind == "end":
