@@ -9,12 +9,10 @@ Liberty entry must equal the worse polarity (the larger) within AGREE_PS. Pass, 
 says (report/comparison.md): a check that moves Q passes when Q reaches its value with clock-to-Q at most
 PUSHOUT x its value at a long margin; a check whose outcome is a kept or a written value passes on that
 value (SAVE: read back onto Q by a RESTORE pulse; RETN's setup: Q never leaves its value after the edge)."""
-import re
-
 import pytest
 
 from msr.benches import deck
-from msr.char import characterise, model, sim
+from msr.char import characterise, liberty, model, sim
 from msr.common import ROOT, build_dir
 from msr.corners import LIB_CORNERS, TYP
 
@@ -124,15 +122,14 @@ def smallest_passing(cell, pin, check, v, centre, work):
 
 
 def liberty_value(cell, pin, check, corner=TYP):
-    """The fall_constraint entry at POINT of the pin's <check>_rising group against CLK (ns)."""
-    text = (characterise.LIB_DIR / f"{characterise.lib_name(corner)}.lib").read_text()
-    body = text[text.index(f"cell ({cell})"):]
-    body = body[body.index(f"pin ({pin})"):]
-    m = re.search(rf"timing_type : {check}_rising;\s*fall_constraint \(CONSTRAINT_4x4\) \{{.*?values \((.*?)\);",
-                  body[:body.index("\n    }")], re.S)
-    assert m, f"{cell}/{pin}: no {check}_rising fall_constraint"
-    rows = [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]+)"', m[1])]
-    return rows[POINT[0]][POINT[1]]
+    """The fall_constraint entry at POINT of the pin's <check>_rising group against CLK (ns), as the
+    Liberty comparison reads it (msr.char.liberty.flatten)."""
+    lib = characterise.lib_name(corner)
+    key = (f"library({lib})/cell({cell})/pin({pin})/timing(CLK,{check}_rising)/fall_constraint(CONSTRAINT_4x4)"
+           f"/values#{POINT[0]}[{POINT[1]}]")
+    found = dict(liberty.flatten(characterise.LIB_DIR / f"{lib}.lib"))
+    assert key in found, f"{lib}.lib: no {key}"
+    return found[key]
 
 
 def worse_within(figures, lib):
@@ -162,20 +159,20 @@ def test_agreement_just_past_its_limit():
 @pytest.mark.parametrize("cell", sorted({c for c, _, _ in CHECKS}))
 def test_a_case_per_data_polarity(cell):
     """The characteriser's cases (msr.char.sim.constraint_cases): a retention pin's check has one per value Q
-    ends at (two), a D check one (its edge decides Q's value)."""
+    ends at (two); D's and RESET_B's checks one each (the pin's edge decides Q's value)."""
     m = characterise.library_cell(cell, "schematic")
     for spec in m.desc["constraints"]:
         cases = sim.constraint_cases(m, model, spec)
         for check, edge in sim.check_list(spec):
             ends = sorted(q for c, e, _, q, _ in cases if (c, e) == (check, edge))
-            want = [0, 1] if (cell, spec["pin"], check) in CHECKS else [1 - (edge == "fall")] \
-                if spec["pin"] == "D" and check == "setup" else ends
-            assert ends == want, f"{cell} {spec['pin']} {check} {edge}: cases end at Q = {ends}, not {want}"
+            retention = (cell, spec["pin"], check) in CHECKS
+            assert (ends == [0, 1]) if retention else (len(ends) == 1), \
+                f"{cell} {spec['pin']} {check} {edge}: cases end at Q = {ends}"
 
 
 def test_liberty_entry_is_the_larger_case():
     """constraint_data: two cases of one check (RESTORE setup) give the larger at each point, not the smaller,
-    not the first; each case's own table is kept."""
+    not the first."""
     m = characterise.library_cell("msr_bdfrbp_1", "schematic")
     k = next(i for i, s in enumerate(m.desc["constraints"]) if s["pin"] == "RESTORE")
     n = len(sim.CONSTRAINT_SLEWS_NS)
@@ -184,4 +181,3 @@ def test_liberty_entry_is_the_larger_case():
                for c, v in by_case.items() for i in range(n) for j in range(n)}
     con = characterise.constraint_data(m, results)[k]
     assert con["setup"]["fall"] == [[0.2 if (i + j) % 2 == 0 else 0.1 for j in range(n)] for i in range(n)]
-    assert sorted(con["cases"]) == ["setup fall Q=0", "setup fall Q=1"]

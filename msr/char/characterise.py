@@ -139,23 +139,17 @@ def merge(cell, corner, results):
 def constraint_data(cell, results):
     """The setup/hold/recovery/removal tables of the cell's "constraints" from the constraint pieces of
     `results` ({part: result}): each point the larger of the check's cases (its data polarities,
-    msr.char.sim.constraint_cases), each case's own table under "cases" ("<check> <edge> Q=<value>")."""
+    msr.char.sim.constraint_cases)."""
     out = []
     for k, spec in enumerate(cell.desc.get("constraints", [])):
         cases = sim.constraint_cases(cell, model, spec)
-        vals, each = {}, {}
+        vals = {}
         for p, r in results.items():
             if p[0] == "constraint" and p[1] == k:
-                check, edge, _, q, _ = cases[p[2]]
+                check, edge = cases[p[2]][:2]
                 key = (check, edge, p[3], p[4])
                 vals[key] = max(vals.get(key, r["value"]), r["value"])
-                each[(f"{check} {edge} Q={q}", p[3], p[4])] = r["value"]
-        tables = sim.constraint_tables(vals, spec, cell)
-        n = len(sim.CONSTRAINT_SLEWS_NS)
-        tables["cases"] = {name: [[each[(name, i, j)] for j in range(n)] for i in range(n)]
-                           for name in dict.fromkeys(c for c, _, _ in each)
-                           if all((name, i, j) in each for i in range(n) for j in range(n))}
-        out.append(tables)
+        out.append(sim.constraint_tables(vals, spec, cell))
     return out
 
 
