@@ -8,10 +8,11 @@ its row in msr.benches.retention.ROWS.
 import math
 import sys
 
+from msr import provenance
 from msr.benches import retention as ret
 from msr.char.characterise import KIT_LEF, lef_area
 from msr.report import AREA_MAX
-from msr.common import BUILD, BuildError, ROOT, cell_dir, write_atomic
+from msr.common import BUILD, BuildError, ROOT, cell_dir
 from msr.corners import BENCH_CORNERS, HOT_C
 
 REPORT = ROOT / "report" / "comparison.md"
@@ -283,11 +284,20 @@ def main(argv=None):
         if cv:
             plot(cv)
             print(f"wrote {PNG.relative_to(ROOT)}")
+        provenance.write(REPORT, text, made_from(res))
     except BuildError as e:
         print(f"error: {e}", file=sys.stderr)
         sys.exit(1)
-    write_atomic(REPORT, text)
     print(f"wrote {REPORT.relative_to(ROOT)}")
+
+
+def made_from(res):
+    """The inputs the retention jobs were made from (msr.provenance): they must agree."""
+    parts = [r.get("inputs") for r in res.values()]
+    if None in parts:
+        raise BuildError(ret.JOBS_DIR, "results without the digests of their inputs (msr.provenance): rerun "
+                         "python -m msr.benches.retention")
+    return provenance.agree(parts, ret.JOBS_DIR)
 
 
 if __name__ == "__main__":

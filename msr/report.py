@@ -13,7 +13,7 @@ from pathlib import Path
 from msr.signoff import abut, drc, extract, lvs, simcheck, xorcheck
 
 from msr.layout import compose, generate as layout
-from msr.common import JOBS, NPROC, BUILD, KIT_LEF, ROOT, BuildError, build_dir, cell_dir, cell_names, parallel, write_atomic
+from msr.common import JOBS, NPROC, BUILD, KIT_LEF, ROOT, BuildError, build_dir, cell_dir, cell_names, parallel
 
 # Kit peers from shared/design.md.
 PEERS = {"msr_cel2_1": "sg13g2_nand2_1", "msr_cgcel2_1": "sg13g2_nand2_1", "msr_cel2s_1": "sg13g2_nand2_1",
@@ -126,14 +126,17 @@ def main():
     a = ap.parse_args()
     t0 = time.time()
     cells = cell_names()
+    from msr import provenance
+    out = ROOT / "report" / "signoff.md"
+    made_from = provenance.snapshot(str(out.relative_to(ROOT)))
     res = parallel(signoff, cells, a.j, "signoff")
     rows = [res[c] for c in cells]
     d = build_dir("abut")
     arr = abut.build_array(cells, d / "msr_abut.gds")
     ab = drc.run_drc(arr, "msr_abut", d / "drc", threads=JOBS)
     text = render(rows, ab, time.time() - t0)
-    write_atomic(ROOT / "report" / "signoff.md", text)
-    print((ROOT / "report" / "signoff.md").read_text())
+    provenance.write(out, text, made_from)
+    print(out.read_text())
 
 
 if __name__ == "__main__":

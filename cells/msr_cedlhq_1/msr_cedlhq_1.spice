@@ -20,7 +20,6 @@
 * CE5..CE8 have their two inputs in the other stack order than CE1..CE4 (the same C-element): each
 * pair CEk, CE(k+4) reads the same two nodes, and mirrored stacks let the pair share its supply
 * contact with each input on one poly line per side in lclayout's short row (FINISHING.md).
-* Layout: not closed yet (FINISHING.md).
 .SUBCKT msr_cedlhq_1 Q D GATE RETN VDD VDDAO VSS
 *.PININFO D:I GATE:I RETN:I Q:O VDD:B VDDAO:B VSS:B
 * Gate: GN = !(GATE & RETN), G = !GN (RETN=0 forces hold)

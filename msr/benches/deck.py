@@ -9,7 +9,7 @@ from string import Template
 
 from msr import netlist
 from msr.char.characterise import ensure_extracted
-from msr.common import ROOT, BuildError, parallel, write_atomic
+from msr.common import ROOT, BuildError, parallel
 from msr.spice import run_deck
 
 BENCHES = ROOT / "benches"
@@ -79,10 +79,12 @@ def main(label, job, jobs, render_report, report_path, argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("-j", type=int, default=None)
     a = ap.parse_args(argv)
+    from msr import provenance
     try:
+        made_from = provenance.snapshot(str(report_path.relative_to(ROOT)))
         res = parallel(job, jobs, a.j, label)
+        provenance.write(report_path, render_report(res), made_from)
     except BuildError as e:
         print(f"error: {e}", file=sys.stderr)
         sys.exit(1)
-    write_atomic(report_path, render_report(res))
     print(f"wrote {report_path.relative_to(ROOT)}")

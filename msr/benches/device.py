@@ -10,7 +10,7 @@ holds the reasoning and the choice.
 import argparse
 
 from msr.benches import deck
-from msr.common import ROOT, build_dir, parallel, write_atomic
+from msr.common import ROOT, build_dir, parallel
 from msr.corners import BENCH_CORNERS
 
 FINGER_W_UM = 0.58    # island PMOS Activ 0.70..1.28, docs/template.md section 5
@@ -51,8 +51,10 @@ def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("-j", type=int, default=3)
     a = ap.parse_args(argv)
+    from msr import provenance
+    made_from = provenance.snapshot(str(REPORT.relative_to(ROOT)))
     res = parallel(measure, BENCH_CORNERS, a.j, "device")
-    write_atomic(REPORT, report(res))
+    provenance.write(REPORT, report(res), made_from)
     print(f"wrote {REPORT.relative_to(ROOT)}")
 
 

@@ -400,6 +400,18 @@ def _job_file(item):
     return JOBS_DIR / ("_".join(map(str, item)) + ".json")
 
 
+class _Job:
+    """One bench job, its result written with the digests of the inputs it was made from (msr.provenance),
+    picklable."""
+    def __init__(self, inputs):
+        self.inputs = inputs
+
+    def __call__(self, item):
+        r = {**_job(item), "inputs": self.inputs}
+        write_atomic(_job_file(item), json.dumps(r))   # a long run that stops keeps what it finished
+        return {k: v for k, v in r.items() if k != "inputs"}
+
+
 def _job(item):
     kind, cell, corner, v = item
     if kind == "cycle":
@@ -410,7 +422,6 @@ def _job(item):
         r = save_time(cell, corner, v)
     else:
         r = constraint(cell, corner, kind, v)
-    write_atomic(_job_file(item), json.dumps(r))   # a long run that stops keeps what it finished
     return r
 
 
@@ -419,7 +430,8 @@ def run_all(cells, corners, jobs_n, curve=False, keep=False, kinds=None):
     each writes its result into JOBS_DIR."""
     todo = [j for j in jobs(cells, corners, curve) if not (keep and _job_file(j).exists())
             and (not kinds or j[0] in kinds)]
-    return parallel(_job, todo, jobs_n, "retention")
+    from msr import provenance
+    return parallel(_Job(provenance.snapshot("report/comparison.md")), todo, jobs_n, "retention")
 
 
 def load_results(jobs_dir=JOBS_DIR):

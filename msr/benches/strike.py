@@ -339,6 +339,7 @@ def _any_job(item):
 
 
 def main(argv=None):
+    from msr import provenance
     from msr.benches import pulse_filter, strike_report
     ap = argparse.ArgumentParser()
     ap.add_argument("-j", type=int, default=3)
@@ -349,14 +350,16 @@ def main(argv=None):
     ap.add_argument("cells", nargs="*", default=list(LATCHES))
     a = ap.parse_args(argv)
     if a.report_only:
-        import json
-        if not RESULTS.exists():
-            print(f"error: {RESULTS}: no results yet (run without --report-only)", file=sys.stderr)
+        try:
+            data = strike_report.load(RESULTS)
+            provenance.write(REPORT, strike_report.render(data), data["inputs"])
+        except BuildError as e:
+            print(f"error: {e}", file=sys.stderr)
             sys.exit(1)
-        write_atomic(REPORT, strike_report.render(json.loads(RESULTS.read_text())))
         print(f"wrote {REPORT.relative_to(ROOT)}")
         return
     try:
+        made_from = provenance.snapshot(str(REPORT.relative_to(ROOT)))
         srcs = {c: source_of(c, a.schematic) for c in a.cells}
         for c, (p, s) in srcs.items():
             print(f"{c}: {s} netlist {p}" + ("" if s == "extracted" or LATCHES[c].kit else
@@ -376,9 +379,9 @@ def main(argv=None):
     except BuildError as e:
         print(f"error: {e}", file=sys.stderr)
         sys.exit(1)
-    data = strike_report.merge(RESULTS, strike_report.collect(res, srcs, spacing_of))
+    data = strike_report.merge(RESULTS, strike_report.collect(res, srcs, spacing_of), made_from)
     write_atomic(RESULTS, strike_report.dumps(data))
-    write_atomic(REPORT, strike_report.render(data))
+    provenance.write(REPORT, strike_report.render(data), made_from)
     print(f"wrote {REPORT.relative_to(ROOT)}")
 
 

@@ -68,16 +68,35 @@ def _recovers(data, cell, a, b, q, case):
     return got.get(q, False)
 
 
-def merge(path, new):
-    """The results of an earlier run (`path`, JSON) for the cells not rerun, with `new` for the others."""
+def load(path):
+    """The results file of the last run; BuildError if it is missing or not one."""
+    if not path.exists():
+        raise BuildError(path, "no results yet (run without --report-only)")
+    try:
+        data = json.loads(path.read_text())
+    except ValueError:
+        raise BuildError(path, "not a strike results file (JSON)") from None
+    if "inputs" not in data:
+        raise BuildError(path, "results without the digests of their inputs (msr.provenance): run without --report-only")
+    return data
+
+
+def merge(path, new, inputs):
+    """The results of an earlier run (`path`, JSON) for the cells not rerun, with `new` for the others; all of
+    `new`, with `inputs` (msr.provenance.snapshot), when the earlier run was made from other inputs."""
+    new = {**new, "inputs": inputs}
     if not path.exists():
         return new
     try:
         old = json.loads(path.read_text())
     except ValueError:
         raise BuildError(path, "not a strike results file (JSON)") from None
+    if old.get("inputs") != inputs:
+        print(f"{path}: the earlier results were made from other inputs: left out", flush=True)
+        return new
     cells = set(new["sources"])
-    out = {"sources": {**{c: s for c, s in old["sources"].items() if c not in cells}, **new["sources"]},
+    out = {"inputs": inputs,
+           "sources": {**{c: s for c, s in old["sources"].items() if c not in cells}, **new["sources"]},
            "spacing": {**{c: s for c, s in old["spacing"].items() if c not in cells}, **new["spacing"]}}
     for key in ("latched", "qcrit", "pairs", "filter"):
         out[key] = [r for r in old[key] if r["cell"] not in cells] + new[key]

@@ -93,6 +93,21 @@ def announce():
     return in_build, missing
 
 
+INPUTS = "inputs.json"
+
+
+def record_inputs(start, work):
+    """The digests of the inputs the run is made from (msr.provenance; report/block.md is stamped with
+    them). A run from a later step keeps the first steps' record only while the inputs are still those."""
+    from msr import provenance
+    now = provenance.snapshot("report/block.md")
+    f = work / INPUTS
+    if start == "synth":
+        write_atomic(f, json.dumps(now, indent=1))
+    elif f.exists() and json.loads(f.read_text()) != now:
+        f.unlink()      # the report then refuses: the steps were made from different inputs
+
+
 def run_flow(stripes="gated", start="synth", work=WORK):
     in_build, missing = announce()
     for c in cells.LIBRARY[:9]:
@@ -101,6 +116,7 @@ def run_flow(stripes="gated", start="synth", work=WORK):
     check_kit(in_build, stripes, work)
     env = flow_env(in_build, stripes, work)
     work.mkdir(parents=True, exist_ok=True)
+    record_inputs(start, work)
     for stale in ("cells.json", "signoff.json"):   # a failed run must not leave the last verdicts behind
         (work / stale).unlink(missing_ok=True)
     times_file = work / "times.json"

@@ -6,9 +6,9 @@ import json
 import re
 import sys
 
-from msr.common import ROOT, BuildError, write_atomic
+from msr.common import ROOT, BuildError
 from msr.block import cells
-from msr.block.flow import WORK, logs_dir, results_dir
+from msr.block.flow import INPUTS, WORK, logs_dir, results_dir
 from msr.block.signoff import TOP
 
 OUT = ROOT / "report" / "block.md"
@@ -103,8 +103,9 @@ def render():
 
 
 def main():
+    from msr import provenance
     try:
-        write_atomic(OUT, render())
+        provenance.write(OUT, render(), load(WORK / INPUTS))
     except BuildError as e:
         print(f"error: {e}", file=sys.stderr)
         sys.exit(1)

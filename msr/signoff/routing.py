@@ -343,7 +343,9 @@ def main(argv=None):
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
     cells = a.cells or cell_names()
+    from msr import provenance
     try:
+        made_from = provenance.snapshot(str(REPORT.relative_to(ROOT)))
         res = parallel(_Beside(a.beside, a.layer), cells, a.j, "routing")
     except BuildError as e:
         print(f"error: {e}", file=sys.stderr)
@@ -353,7 +355,7 @@ def main(argv=None):
     if not a.beside and not a.layer and set(cells) == set(cell_names()):
         miss = missing_neighbours(res.values())
         print(f"kit cell types never beside an msr cell: {' '.join(miss) or 'none'}")
-        write_atomic(REPORT, report_text([res[c] for c in cells], miss))
+        provenance.write(REPORT, report_text([res[c] for c in cells], miss), made_from)
         print(f"wrote {REPORT.relative_to(ROOT)}")
     sys.exit(0 if all(r["ok"] for r in res.values()) else 1)
 

@@ -247,7 +247,12 @@ def main(argv=None):
     for r in rows:
         print(f"{r.what:<{w[0]}}  {r.rule:<{w[1]}}  {r.deck:>{w[2]}}  {r.tech:>{w[3]}}  {r.verdict}"
               + (f"  ({r.note})" if r.note else ""))
-    write_atomic(a.report, to_markdown(rows, a.tech, a.deck))
+    text = to_markdown(rows, a.tech, a.deck)
+    if (Path(a.report).resolve(), Path(a.tech).resolve(), Path(a.deck)) == (REPORT, TECH, Path(DECK_JSON)):
+        from msr import provenance     # the committed report from the committed sources: stamped
+        provenance.write(REPORT, text)
+    else:
+        write_atomic(a.report, text)
     bad = [r for r in rows if r.failing]
     print(f"tech-check: {len(rows)} rows, {len(bad)} failing; report {a.report}")
     for r in bad:

@@ -65,6 +65,16 @@ sg13g2_dlhq_1 and the hot point's leakage curve (`make comparison`, report/compa
 docs/temperature.md), and the power-gated OpenROAD block with its sign-off (`make block`, block/README.md,
 report/block.md).
 
+Each committed report is what its command made from the committed sources, and `make test` checks it:
+the command stamps the report as it writes it with the digests of its text and of every input it was made
+from (bench decks and drivers, the cells' schematics, finished layouts and extracted netlists, the kit's
+models, ngspice's version) in report/provenance.json, and tests/test_provenance.py fails a report whose
+text was edited since or whose inputs changed since, naming them and the command to rerun. A hand-written
+note (docs/, cells/<cell>/*.md, the dated records in report/) is stamped against every file it names (and
+its cell's layout) by `python -m msr.provenance --reviewed FILE` once read against them, and fails in the
+same way when one of them changes. msr/provenance.py's DOCS says who writes each document and from what; a
+cell's status is the `**Status:` line of its FINISHING.md alone (the datasheet quotes it).
+
 Cell layouts come from LibreCell's lclayout; its router does not give the same wiring twice, so the
 chosen run of each cell is kept as a klayout.db script (cells/<cell>/<cell>_raw.py, FINISHING.md
 says why) and finished by msr/layout/finish.py. `python -m msr.layout.freeze CELL` records a new lclayout run.

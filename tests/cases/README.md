@@ -15,6 +15,7 @@ tests/test_cases.py checks that each file below is here and each file here is be
 | cel_hold_fixed_step.sp | ours: an independent deck of issue 25's case (msr_cel2_1 held low, B moved) on one fixed maximum step, measured by ngspice's .meas | tests/test_cel_hold.py |
 | cel_hold_no_table.md | ours: a hold-time report without its table | tests/test_cel_hold.py |
 | kitpins_band_edge.lef | ours: two kit-like cells whose pin A ends 5 nm below and 5 nm above the lowest y a Via1 pad clears the VDDAO stripe (1.115) | tests/test_kitpins.py |
+| msr_cedlhq_1_status_header.spice | ours: cells/msr_cedlhq_1/msr_cedlhq_1.spice at c7731e2 (issue 27), its header saying `Layout: not closed yet` | tests/test_provenance.py |
 | msr_cel2s_1_strong_keeper.spice | ours: cells/msr_cel2s_1/msr_cel2s_1.spice with the keeper as strong as the stacks | tests/test_cel_hold.py |
 | netlist_extracted_like.spice | ours: msr_cel2_1 written in the shape of a Magic extraction | tests/test_simcheck.py |
 | netlist_unknown_device.spice | ours: msr_cel2_1 with a diode the netlist reader does not know | tests/test_simcheck.py |
@@ -27,6 +28,7 @@ tests/test_cases.py checks that each file below is here and each file here is be
 | runs_ngspice_started_directly.py.txt | ours: a module that starts ngspice other than through msr.spice | tests/test_runs.py |
 | runs_wall_time.py.txt | ours: a module with limits by wall time | tests/test_runs.py |
 | strike_mismatch_msr_cel2_1.spice | ours: Magic's extraction of msr_cel2_1 with one device narrowed | tests/test_strikes.py |
+| strikes_edfac15.md | ours: report/strikes.md as committed at c7731e2 (last written at edfac15, before msr_cedlhq_1's pin windows), the stale report of issue 27 | tests/test_provenance.py |
 | tiny_two_supply.lib | ours: a two-cell Liberty with a VDD and a VDDAO leakage share, hand-written | tests/test_datasheet.py |
 | unmet_plain_skip.py | ours: a module with a skip and an xfail that do not read msr/unmet.py | tests/test_unmet.py |
 | routing/msr_bdfrbp_1_reset_b_boxed.lef | ours: cells/msr_bdfrbp_1/msr_bdfrbp_1.lef as committed before issue 15 (2a2db20), whose RESET_B the routing test found boxed in | tests/test_lef_access.py |
