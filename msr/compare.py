@@ -284,20 +284,12 @@ def main(argv=None):
         if cv:
             plot(cv)
             print(f"wrote {PNG.relative_to(ROOT)}")
-        provenance.write(REPORT, text, made_from(res))
+        provenance.write(REPORT, text, provenance.agree(ret.job_inputs(), ret.JOBS_DIR))
     except BuildError as e:
         print(f"error: {e}", file=sys.stderr)
         sys.exit(1)
     print(f"wrote {REPORT.relative_to(ROOT)}")
 
-
-def made_from(res):
-    """The inputs the retention jobs were made from (msr.provenance): they must agree."""
-    parts = [r.get("inputs") for r in res.values()]
-    if None in parts:
-        raise BuildError(ret.JOBS_DIR, "results without the digests of their inputs (msr.provenance): rerun "
-                         "python -m msr.benches.retention")
-    return provenance.agree(parts, ret.JOBS_DIR)
 
 
 if __name__ == "__main__":

@@ -407,9 +407,9 @@ class _Job:
         self.inputs = inputs
 
     def __call__(self, item):
-        r = {**_job(item), "inputs": self.inputs}
-        write_atomic(_job_file(item), json.dumps(r))   # a long run that stops keeps what it finished
-        return {k: v for k, v in r.items() if k != "inputs"}
+        r = _job(item)
+        write_atomic(_job_file(item), json.dumps({"result": r, "inputs": self.inputs}))   # a long run that
+        return r                                                                  # stops keeps what it finished
 
 
 def _job(item):
@@ -443,10 +443,26 @@ def load_results(jobs_dir=JOBS_DIR):
         if cell is None:
             raise BuildError(f, f"no row of msr.benches.retention.ROWS in the file name")
         corner, _, v = rest[len(cell) + 1:].rpartition("_")
-        out[(kind, cell, corner, int(v))] = json.loads(f.read_text())
+        out[(kind, cell, corner, int(v))] = _read_job(f)["result"]
     if not out:
         raise BuildError(jobs_dir, "no retention results (run python -m msr.benches.retention)")
     return out
+
+
+def _read_job(f):
+    try:
+        data = json.loads(f.read_text())
+    except ValueError:
+        raise BuildError(f, "not a job result (JSON)") from None
+    if not isinstance(data, dict) or set(data) != {"result", "inputs"}:
+        raise BuildError(f, "a job result without the digests of its inputs (msr.provenance): rerun "
+                         "python -m msr.benches.retention")
+    return data
+
+
+def job_inputs(jobs_dir=JOBS_DIR):
+    """The snapshots (msr.provenance) the job results were made from, one per job file."""
+    return [_read_job(f)["inputs"] for f in sorted(jobs_dir.glob("*.json"))]
 
 
 def main(argv=None):
