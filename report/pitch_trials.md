@@ -135,7 +135,7 @@ their twelve split gate/TG-drain pins joined by msr.layout.route_m2 (msr/layout/
 solution with 0.96 um channels between pieces, a solution with 1.92 um. 66 sites, 119.75 um2, 3.88 x
 sg13g2_dlhq_1; DRC clean, LVS match, pin access 112/112 (after moving Q and GATE/RETN out of the wires' span).
 
-**msr_cedlhq_1: not closed.** All nine pieces route; the Metal2 router does not close the 15 joined nets
+**msr_cedlhq_1: not closed by these trials** (closed later with Metal3 inside the cell, below). All nine pieces route; the Metal2 router does not close the 15 joined nets
 (I1..I8, G, GN, D, the Schmitt's NS1, NS2, Q and its VDDAO source) with 1.92 or 2.88 um channels. The
 attempts were already wider than the 3.5 x target (59 sites) before routing: ~79 sites in one row, ~106 in
 pieces. cells/msr_cedlhq_1/FINISHING.md lists what would close it.

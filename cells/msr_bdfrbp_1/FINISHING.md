@@ -40,11 +40,12 @@ The only connection of the balloon to VDDAO: the Via1 on the track at each PMOS 
 kit DRC full deck: clean; kit LVS: match; abutment array (msr.signoff.abut, with the nine earlier cells):
 clean; Magic extraction: 61 devices, 210 C, 282 R; XOR against kit cells: smallest XOR area 0.384 um2
 (15556 comparisons), equal: none; access band: every signal pin covers y 1.115..3.205; OpenROAD pin access,
-lean sweep of tests/test_pin_access.py (R0/MX, 7 x phases, 4 row offsets, 56 placements): no DRT-0073, no
-DRT-0085, 7 min wall time (the full 8-offset sweep of `make pin-access` outruns msr.signoff.pinaccess's
-600 s timeout). Before the pin windows, D and SAVE had no access point at any of the 112 placements
-(covered by the wires of other nets, SAVE by its own). Extracted-netlist simulation against the Verilog:
-msr.signoff.simcheck handles cells with exactly one output (BuildError on this flop).
+lean sweep of tests/test_pin_access.py as it was then (R0/MX, 7 x phases, 4 row offsets, 56 placements; 2 row
+offsets since): no DRT-0073, no DRT-0085, 7 min wall time (the full 8-offset sweep of `make pin-access` outran
+msr.signoff.pinaccess's 600 s timeout, removed later on 2026-12-16). Before the pin windows, D and SAVE had
+no access point at any of the 112 placements (covered by the wires of other nets, SAVE by its own).
+Extracted-netlist simulation against the Verilog (msr.signoff.simcheck, every output): pass at tt and ss
+(report/signoff.md).
 
 ## Area (not yet met: msr/unmet.py row area_bdfrbp)
 103 sites, 49.44 x 3.78 = 186.88 um2, 3.55 x sg13g2_dfrbp_1 (52.62 um2), 2.37 x the target.

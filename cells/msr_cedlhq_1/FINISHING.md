@@ -74,8 +74,9 @@ array clean, pin access as before. Area unchanged: 90 sites.
 What it costs: the split nets take detours round the windows; ring node I6 has 14.3 fF of extracted
 capacitance (7.2 before), I8 10.2 (6.3), I1 2.8 (1.5), I2 9.5 (7.2), I3 1.8 (2.0). The strike bench at 75 fC
 per node (ss 1.08 V 150 C): I2/I6, I4/I8 still upset, I6/I7 (D = 0 and 1) and I5/I6 (D = 0) now upset, I3/I7
-now recovers (rows of msr/unmet.py not yet updated); D to Q cell_rise at the fastest slew and smallest load
-0.429 ns against 0.383 in the committed Liberty (lib/ to be regenerated).
+now recovers (msr/unmet.py rows ced_pair_I2_I6, ced_pair_I4_I8, ced_pair_I5_I6, ced_pair_I6_I7,
+ced_pairs_aim); D to Q cell_rise at the fastest slew and smallest load 0.429 ns against 0.383 before
+(lib/ regenerated with it on 2026-12-17).
 
 ## History: why it was hard
 The whole latch is on VDDAO (RECONSTRUCTION.md), so it must be drawn in lclayout's 2.90 um always-on row

@@ -92,4 +92,4 @@ tests/test_latch_schematic.py (ngspice 45, cornerMOSlv):
 - hold forced by RETN through a power-down: a bit stored, RETN=0, VDD ramped to 0 by an ideal source, D and
   GATE either driven to 0 and then through a hostile phase (GATE=1 while D toggles, RETN still 0) or let float
   (1 TOhm), VDD back, RETN=1 with GATE=0: Q and all eight ring nodes keep the bit (within 10 % of the rail) at
-  tt/ss/ff x -40/25/125/150 C, both values of the bit.
+  slow 1.08 V -40 C and fast 1.32 V 150 C (at every bench corner until 2026-12-16), both values of the bit.

@@ -35,7 +35,8 @@ lclayout has no option for wider pins, so the two pads were widened by hand in `
 the cell edge (0.105, docs/template.md section 6: at 0.09 the routing test had the router's Via1 pad on
 sg13g2_a22oi_1's A2, abutted on the left, 0.075 from the edge and 0.165 from CLK, M1.b), 0.95 keeps M1.b 0.18
 from Y's vertical bar at 1.13. Each pad now spans at
-least two Metal2 tracks at every phase, so the router can stagger the two vias. After the edit: kit DRC
-clean, kit LVS match, extracted-vs-Verilog simulation 0/65 mismatches at tt and ss, abutment array
-clean, XOR smallest 8.643 um2 (no kit cell equal), pin access valid at all 112 placements. A new
+least two Metal2 tracks at every phase, so the router can stagger the two vias. After the edit to x 0.09
+(2026-12-16): kit DRC clean, kit LVS match, extracted-vs-Verilog simulation 0/65 mismatches at tt and ss,
+abutment array clean, XOR smallest 8.643 um2 (no kit cell equal), pin access valid at all 112 placements;
+at x 0.11 the routing test gives 0 router violations, kit DRC 0, LVS match (report/routing.md). A new
 `msr.layout.freeze` of this cell must repeat the edit.

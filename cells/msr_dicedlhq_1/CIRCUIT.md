@@ -34,7 +34,7 @@ value (X1 and X3, or X2 and X4) can flip the cell: these are the pairs the layou
 ## Checked on the schematic (tests/test_latch_schematic.py)
 
 Transparent and hold at tt 1.20 V 25 C and ss 1.08 V 125 C; a bit (0 and 1) kept by RETN=0 through VDD ramped
-to 0 with D and GATE driven to 0 and then GATE=1 with D toggling, or floating, at tt/ss/ff x -40/25/125/150 C:
-Q and X1..X4 within 10 % of the rail.
+to 0 with D and GATE driven to 0 and then GATE=1 with D toggling, or floating, at slow 1.08 V -40 C and fast
+1.32 V 150 C (at every bench corner until 2026-12-16): Q and X1..X4 within 10 % of the rail.
 
 Devices: 22 (8 storage, 4 TG, 4 output C-element, 6 gate generator), against 60 in msr_cedlhq_1.

@@ -70,4 +70,4 @@ pair (the strike benches report it).
 Kit DRC (full deck) clean, kit LVS match, Magic extraction 22 devices / 89 C / 108 R, pin access valid at 112
 of 112 placements (`python -m msr.signoff.pinaccess msr_dicedlhq_1`), XOR against the kit's cells nowhere
 zero. The extracted netlist matches the Verilog at every step the Verilog knows (msr.signoff.simcheck
-compares the first four steps too, where the model is still x after power-up: see the lead's note).
+does not compare the steps where the model is still x after power-up).

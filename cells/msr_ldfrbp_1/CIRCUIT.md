@@ -39,8 +39,9 @@ normally. RETN may also rise with CLK high: the slave then takes the master's va
   only, so no channel-connected group mixes the two supplies, and nothing conducts from the slave to the
   unpowered master.
 - Slave clock with its own NAND on VDDAO instead of the kit's CP/CN: the gating by RETN must work with
-  VDD off. The input clocked inverter has two fingers per PMOS and 0.8u NMOS, and QB's PMOS is 0.84u:
-  with single 0.58u fingers clock-to-Q was 27.6 % (tt) and 30.8 % (ss) slower than sg13g2_dfrbp_1.
+  VDD off. The input clocked inverter has two fingers per PMOS and 0.74u NMOS (0.8u before FINISHING.md's
+  blocker 1), and QB's PMOS is 0.84u: with single 0.58u fingers clock-to-Q was 27.6 % (tt) and 30.8 % (ss)
+  slower than sg13g2_dfrbp_1.
 
 ## Measured on the schematic (ngspice 45, cornerMOSlv; build/flops_sch/, not committed)
 Retention sequence (capture 0 and 1, reset, D change while CLK high, RETN low, CLK/D/RESET_B toggled

@@ -39,7 +39,8 @@ default 200 as before) to route_m2 and draws Metal3, Via2 and their Metal2 pads 
 does (Via2 rules from the kit's deck through compose_split._via2_geometry; Metal2/Metal3 pieces grown to Mn.d,
 the pin windows kept free). Metal3 on the six Metal2 rows, y 1.015..2.855 here, a column in from both edges:
 5 Metal3 wires (11.98 um2), 12 Via2, 19 Metal2 polygons (31.12 um2, with the track), 37 Via1. In the LEF,
-Metal3 and Via2 are OBS (x 5.1..38.3 um): the block router crosses this cell on Metal4, or on Metal3 near the rails.
+Metal3 and Via2 are OBS (x 5.1..38.3 um; since 2026-12-17 the Metal3 of CLK and RESET_B is in their PORTs): the
+block router crosses this cell on Metal4, or on Metal3 near the rails.
 With Metal3 every trial routed: routing channels 0..3 sites x mirrors none/reset/lfb/both (16 trials),
 22 of 24 always-on orders, every VDD order (report/pitch_trials.md). Chosen: no channels, no mirror, order
 reset, gate, lfb, lina (85 sites; of the twelve 85-site orders the one with the least Metal2+Metal3).
@@ -61,7 +62,7 @@ OpenROAD pin access (`python -m msr.signoff.pinaccess msr_ldfrbp_1`, the full sw
 access, every signal pin in the access band, 142 s. Damaged copies (msr.signoff.damage, as
 tests/test_signoff.py::test_shadow_latch_cut_from_track_fails_lvs does for cells/): all 8 PMOS source track
 Via1 removed, or both island ties' Via1 removed: the kit's LVS fails on each. That test covers cells/ only;
-it picks this cell up when it moves there.
+it covers this cell since the cell moved there (2026-12-16).
 Retention cycle on the extracted netlist (`python -m msr.benches.retention -j 2 --cells msr_ldfrbp_1`, the 12
 bench corners x both values): kept in all 24; VDDAO leakage in retention 0.014 nA (ss -40 C) to 140 nA
 (ff 150 C); the same run's setup 117..422 ps and hold -111..-12 ps over the corners.
@@ -77,7 +78,8 @@ What would save more: a smaller pitch for the VDD parts (report/pitch_trials.md:
 0.24 grid), fewer always-on parts (lclayout does not route larger ones in the 2.90 row).
 
 ## Clock-to-Q on the extracted netlist: misses the 10 % target
-msr.benches.retention's normal bench (5 fF): ours extracted tt 25 C rise/fall 311 / 296 ps, ss 125 C
+msr.benches.retention's normal bench (5 fF), on 2026-12-16 before the re-route that kept the pin windows free
+of Metal3 (the figure now: msr/unmet.py row c2q_ldfrbp): ours extracted tt 25 C rise/fall 311 / 296 ps, ss 125 C
 496 / 474 ps; our schematic in the same bench 219 / 200 and 342 / 314 ps; sg13g2_dfrbp_1's CDL 194 / 177 and
 298 / 273 ps (sg13g2_dfrbp_1 extracted with the same Magic flow: 217 / 205 and 334 / 319 ps,
 cells/msr_bdfrbp_1/FINISHING.md). Against the kit's extracted cell that is 1.43 / 1.44 x (tt) and
