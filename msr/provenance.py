@@ -126,7 +126,6 @@ DOCS = {
     "report/tech_check.md": Made("make tech-check", ("tech/sg13g2_lclayout.py", "msr/tech/*.py"), (),
                                  ("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",)),
     "report/kit_validation.md": Note(),
-    "report/characterisation_benchmark.md": Note(),
     "report/pitch_trials.md": Note(),
     "report/test_times.md": Note(),
     "docs/temperature.md": Note(),
@@ -205,11 +204,17 @@ def tool_digest(cmd):
 # ---- inputs
 
 NAMED = re.compile(r"(?<![\w./-])((?:report|docs|cells|msr|benches|lib|tech|flow|block|tests)/[\w./-]*\w)")
+MODULE = re.compile(r"(?<![\w./-])(msr(?:\.\w+)+)")
 
 
 def named_files(text, root=ROOT):
-    """Repository files a note names (a path from the top: report/x.md, msr/y.py ...), that exist."""
-    return sorted({m for m in NAMED.findall(text) if (root / m).is_file()})
+    """Repository files a note names that exist: a path from the top (report/x.md, msr/y.py ...) or a module
+    (msr.benches.strike, or msr.benches.strike.LATCHES: its file)."""
+    paths = set(NAMED.findall(text))
+    for m in MODULE.findall(text):
+        parts = m.split(".")
+        paths |= {"/".join(parts[:k]) + ".py" for k in range(2, len(parts) + 1)}
+    return sorted(p for p in paths if (root / p).is_file())
 
 
 def _cell_build(cell, root):

@@ -128,6 +128,12 @@ def test_a_note_whose_quoted_report_changed_is_caught():
     assert len(p) == 1 and "report/comparison.md" in p[0] and "--reviewed docs/temperature.md" in p[0], p
 
 
+def test_a_note_names_its_inputs_by_path_and_by_module():
+    got = pv.named_files("from msr.benches.strike.LATCHES (report/strikes.md, benches/strike.sp; not "
+                         "libs.tech/klayout/tech/x.json, not report/none.md)")
+    assert got == ["benches/strike.sp", "msr/benches/strike.py", "report/strikes.md"]
+
+
 def test_a_document_without_row_or_stamp_is_caught():
     assert pv.row("report/new_figures.md") is None
     assert "not a row" in pv.problems("report/new_figures.md", {})[0]
