@@ -107,7 +107,9 @@ DOCS = {
         "benches/header_dc.sp", "benches/header_delay.sp", "benches/header_chain.sp", "benches/isolo_dc.sp",
         "benches/aobuf_tran.sp", "msr/benches/power.py"), _power_cells, MODELS, (NGSPICE,)),
     "report/header_device.md": Made("make power-benches", SIM + (
-        "benches/header_device.sp", "msr/benches/device.py"), (), MODELS, (NGSPICE,)),
+        "benches/header_device.sp", "msr/benches/device.py"), (), MODELS + tuple(
+        f"libs.tech/ngspice/models/{m}" for m in ("cornerMOShv.lib", "sg13g2_moshv_mod.lib", "sg13g2_moshv_parm.lib")),
+        (NGSPICE,)),
     "report/cel_hold.md": Made("make cel-hold", SIM + ("benches/cel_hold.sp", "msr/benches/hold.py"),
                                _hold_cells, MODELS, (NGSPICE,)),
     "report/routing.md": Made("make routing", (

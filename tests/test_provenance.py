@@ -20,6 +20,7 @@ from msr.common import BUILD, ROOT, BuildError
 from msr.views import datasheet as ds
 
 CASES = ROOT / "tests" / "cases"
+HEADER = "report/header_device.md"
 
 
 @pytest.mark.parametrize("doc", pv.documents())
@@ -29,6 +30,18 @@ def test_committed_document_matches_its_stamp(doc):
 
 def test_every_stamp_names_a_document():
     assert sorted(set(pv.load()) - set(pv.documents())) == []
+
+
+def test_fast_reports_regenerate_to_the_committed_text():
+    """The reports whose command takes seconds are remade here and compared whole: the header device study
+    (12 ngspice runs) and the tech check."""
+    from msr.benches import device
+    from msr.corners import BENCH_CORNERS
+    from msr.tech import techcheck
+    assert device.report({c: device.measure(c) for c in BENCH_CORNERS}) == (ROOT / HEADER).read_text()
+    text = techcheck.to_markdown(techcheck.check(str(techcheck.TECH), str(techcheck.DECK_JSON)), str(techcheck.TECH),
+                                 str(techcheck.DECK_JSON))
+    assert text == techcheck.REPORT.read_text()
 
 
 def copy_of(name, docs):
@@ -86,8 +99,6 @@ def test_a_changed_layout_stales_the_strike_report():
     gds.write_bytes(bytes(data))
     assert "build/msr_dicedlhq_1/msr_dicedlhq_1.gds" in found(root, STRIKES)[0]
 
-
-HEADER = "report/header_device.md"
 
 
 def test_a_changed_bench_or_constant_stales_its_report_and_a_comment_does_not():
