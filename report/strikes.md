@@ -10,9 +10,9 @@ Strike: double-exponential current I0 (exp(-t/3 ps) - exp(-t/0.1 ps)) at a drain
 
 The figures of this run against the targets; a target not yet met is a row of msr/unmet.py (ced_pair_*, ced_pairs_aim, ced_spfa), which make test prints.
 
-- pairs recovered at 75 fC per node, hold and retention, every corner: 33 of 36 (not: I2/I6, I3/I7, I4/I8)
-- pairs recovered at 150 fC per node, hold and retention, every corner: 33 of 36 (not: I2/I6, I3/I7, I4/I8)
-- SPFA (target 72.5%): 62.0% .. 63.2% over the corners (lowest tt 25 C: 277 ps filtered / 447 ps D-to-Q)
+- pairs recovered at 75 fC per node, hold and retention, every corner: 32 of 36 (not: I2/I6, I4/I8, I5/I6, I6/I7)
+- pairs recovered at 150 fC per node, hold and retention, every corner: 29 of 36 (not: I1/I6, I2/I6, I3/I7, I4/I8, I5/I6, I6/I7, I7/I8)
+- SPFA (target 72.5%): 62.7% .. 63.5% over the corners (lowest tt 25 C: 311 ps filtered / 496 ps D-to-Q)
 
 ## Critical charge per storage node (fC)
 
@@ -56,8 +56,8 @@ Both nodes struck at the same instant with the same charge per node, at 75 fC (t
 | msr_cedlhq_1 | I1/I2 | 4.235 | ok | ok |
 | msr_cedlhq_1 | I1/I3 | 28.235 | ok | ok |
 | msr_cedlhq_1 | I1/I4 | 18.155 | ok | ok |
-| msr_cedlhq_1 | I1/I5 | 3.01 | fails at 300 fC: ss 150 C D=0, tt -40 C D=0, tt 125 C D=0, tt 150 C D=0, tt 25 C D=0 | fails at 300 fC: ss 150 C D=0, tt -40 C D=0, tt 125 C D=0, tt 150 C D=0, tt 25 C D=0 |
-| msr_cedlhq_1 | I1/I6 | 9.73 | ok | ok |
+| msr_cedlhq_1 | I1/I5 | 3.01 | ok | ok |
+| msr_cedlhq_1 | I1/I6 | 9.73 | fails at 150 fC: ss 150 C D=0 | fails at 150 fC: ss 150 C D=0 |
 | msr_cedlhq_1 | I1/I7 | 31.81 | ok | ok |
 | msr_cedlhq_1 | I1/I8 | 19.81 | ok | ok |
 | msr_cedlhq_1 | I2/I3 | 10.74 | ok | ok |
@@ -69,18 +69,18 @@ Both nodes struck at the same instant with the same charge per node, at 75 fC (t
 | msr_cedlhq_1 | I3/I4 | 6.155 | ok | ok |
 | msr_cedlhq_1 | I3/I5 | 24.66 | ok | ok |
 | msr_cedlhq_1 | I3/I6 | 12.395 | ok | ok |
-| msr_cedlhq_1 | I3/I7 | 3.01 | fails at 75 fC: ss 150 C D=0, tt -40 C D=0, tt 125 C D=0, tt 150 C D=0, tt 25 C D=0 | fails at 75 fC: ss 150 C D=0, tt -40 C D=0, tt 125 C D=0, tt 150 C D=0, tt 25 C D=0 |
+| msr_cedlhq_1 | I3/I7 | 3.01 | fails at 150 fC: ss 150 C D=0 | fails at 150 fC: ss 150 C D=0 |
 | msr_cedlhq_1 | I3/I8 | 0.66 | ok | ok |
 | msr_cedlhq_1 | I4/I5 | 14.58 | ok | ok |
 | msr_cedlhq_1 | I4/I6 | 2.315 | ok | ok |
 | msr_cedlhq_1 | I4/I7 | 9.73 | ok | ok |
 | msr_cedlhq_1 | I4/I8 | 1.09 | fails at 75 fC: ss 150 C D=0, ss 150 C D=1, tt -40 C D=0, tt -40 C D=1, tt 125 C D=0, tt 125 C D=1, tt 150 C D=0, tt 150 C D=1, tt 25 C D=0, tt 25 C D=1 | fails at 75 fC: ss 150 C D=0, ss 150 C D=1, tt -40 C D=0, tt -40 C D=1, tt 125 C D=0, tt 125 C D=1, tt 150 C D=0, tt 150 C D=1, tt 25 C D=0, tt 25 C D=1 |
-| msr_cedlhq_1 | I5/I6 | 6.155 | ok | ok |
+| msr_cedlhq_1 | I5/I6 | 6.155 | fails at 75 fC: ss 150 C D=0 | fails at 75 fC: ss 150 C D=0 |
 | msr_cedlhq_1 | I5/I7 | 28.235 | ok | ok |
 | msr_cedlhq_1 | I5/I8 | 16.235 | ok | ok |
-| msr_cedlhq_1 | I6/I7 | 15.97 | ok | ok |
+| msr_cedlhq_1 | I6/I7 | 15.97 | fails at 75 fC: ss 150 C D=0, ss 150 C D=1 | fails at 75 fC: ss 150 C D=0, ss 150 C D=1 |
 | msr_cedlhq_1 | I6/I8 | 3.97 | ok | ok |
-| msr_cedlhq_1 | I7/I8 | 4.235 | ok | ok |
+| msr_cedlhq_1 | I7/I8 | 4.235 | fails at 150 fC: ss 150 C D=0 | fails at 300 fC: ss 150 C D=0 |
 | msr_cedlhq_1 | I1/Q | 33.035 | ok | ok |
 | msr_cedlhq_1 | I2/Q | 15.54 | ok | ok |
 | msr_cedlhq_1 | I3/Q | 4.235 | ok | ok |
@@ -100,13 +100,12 @@ Both nodes struck at the same instant with the same charge per node, at 75 fC (t
 | msr_dicedlhq_1 | X3/Q | 11.915 | ok | ok |
 | msr_dicedlhq_1 | X4/Q | 15.755 | ok | ok |
 
-- msr_cedlhq_1 I1/I5 fails somewhere: both struck nodes are the inputs of the stacks driving I2 and I6 (schematic), which then see no correct input and can flip as well; whether the loop comes back depends on which wave wins.
 - msr_cedlhq_1 I2/I6 fails somewhere: both struck nodes are the inputs of the stacks driving I3 and I7 (schematic), which then see no correct input and can flip as well; whether the loop comes back depends on which wave wins.
 - msr_cedlhq_1 I3/I7 fails somewhere: both struck nodes are the inputs of the stacks driving I4 and I8 (schematic), which then see no correct input and can flip as well; whether the loop comes back depends on which wave wins.
 - msr_cedlhq_1 I4/I8 fails somewhere: both struck nodes are the inputs of the stacks driving I1 and I5 (schematic), which then see no correct input and can flip as well; whether the loop comes back depends on which wave wins.
-- msr_cedlhq_1: 33 of 36 pairs recover at 75 fC per node in every mode, corner and D.
-- msr_cedlhq_1: 33 of 36 pairs recover at 150 fC per node in every mode, corner and D (struck at 150 fC only where 300 fC fails).
-- msr_cedlhq_1: 32 of 36 pairs recover at 300 fC per node in every mode, corner and D.
+- msr_cedlhq_1: 32 of 36 pairs recover at 75 fC per node in every mode, corner and D.
+- msr_cedlhq_1: 29 of 36 pairs recover at 150 fC per node in every mode, corner and D (struck at 150 fC only where 300 fC fails).
+- msr_cedlhq_1: 29 of 36 pairs recover at 300 fC per node in every mode, corner and D.
 - msr_dicedlhq_1 X1/X3 fails somewhere: both struck nodes are the inputs of the stacks driving X2 and X4 (schematic), which then see no correct input and can flip as well; whether the loop comes back depends on which wave wins.
 - msr_dicedlhq_1 X2/X4 fails somewhere: both struck nodes are the inputs of the stacks driving X1 and X3 (schematic), which then see no correct input and can flip as well; whether the loop comes back depends on which wave wins.
 - msr_dicedlhq_1: 4 of 10 pairs recover at 75 fC per node in every mode, corner and D.
@@ -124,11 +123,11 @@ Widest D pulse (50 % width, 10 ps edges, to 1 ps) whose Q excursion stays on its
 | sg13g2_dlhq_1 | tt 125 C | 112 | 88 | 184 | 163 | 174 | 50.7% |
 | sg13g2_dlhq_1 | tt 150 C | 113 | 90 | 185 | 165 | 175 | 51.4% |
 | sg13g2_dlhq_1 | ss 150 C | 168 | 133 | 277 | 244 | 260 | 51.1% |
-| msr_cedlhq_1 | tt -40 C | 272 | 325 | 424 | 451 | 437 | 62.2% |
-| msr_cedlhq_1 | tt 25 C | 277 | 334 | 432 | 462 | 447 | 62.0% |
-| msr_cedlhq_1 | tt 125 C | 292 | 347 | 448 | 481 | 464 | 62.9% |
-| msr_cedlhq_1 | tt 150 C | 296 | 351 | 451 | 485 | 468 | 63.2% |
-| msr_cedlhq_1 | ss 150 C | 453 | 532 | 697 | 741 | 719 | 63.0% |
+| msr_cedlhq_1 | tt -40 C | 306 | 355 | 471 | 501 | 486 | 62.9% |
+| msr_cedlhq_1 | tt 25 C | 311 | 363 | 480 | 512 | 496 | 62.7% |
+| msr_cedlhq_1 | tt 125 C | 324 | 376 | 495 | 532 | 514 | 63.1% |
+| msr_cedlhq_1 | tt 150 C | 328 | 379 | 499 | 536 | 517 | 63.4% |
+| msr_cedlhq_1 | ss 150 C | 508 | 585 | 774 | 827 | 800 | 63.5% |
 | msr_dicedlhq_1 | tt -40 C | 445 | 272 | 545 | 363 | 454 | 59.9% |
 | msr_dicedlhq_1 | tt 25 C | 404 | 272 | 507 | 364 | 436 | 62.4% |
 | msr_dicedlhq_1 | tt 125 C | 318 | 280 | 424 | 377 | 400 | 70.0% |

@@ -59,8 +59,8 @@ Activ net labels carried through compose.always_on's transform, edge to edge):
 | X1 - X2, X3 - X4 (neighbours) | 2.58 um, 3.27 um | - |
 
 The TG drains of X1 and X3 sit one contact apart: moving TG3 beside X3 adds G, GN and D to the routed nets,
-which the router did not close in the time available; a strike across the two TG drains is the cell's weak
-pair (the strike benches report it).
+which the router did not close in the time available; a strike across the two TG drains (X1/X3) is not
+recovered at 75 fC at any strike corner, either D (report/strikes.md gives every pair: 4 of 10 recover).
 
 ## Area (no target for this cell; msr_cedlhq_1's is 3.5 x sg13g2_dlhq_1)
 66 sites, 31.68 x 3.78 = 119.75 um2 = 3.88 x sg13g2_dlhq_1 (8.16 x 3.78 = 30.84 um2); without the island's
