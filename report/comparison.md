@@ -52,73 +52,73 @@ The figures of this run against the targets; a target not yet met is a row of ms
 | msr_bdfrbp_1 | typ_1p20V_m40C | kept/kept | 2, 12.6 | 35.9 | 177 | 180 | 779 | 288 | 152 | 6 | 2.41 | 5.68 |
 | msr_ldfrbp_1 | typ_1p20V_m40C | kept/kept | 1, 12.0 | 86.8 | 146 | 0 | 0 | 320 | 229 | -23 | 2.41 | 12.25 |
 | sg13g2_dlhq_1 | typ_1p20V_m40C | LOST/LOST | 1, 11.2 | - | 94.9 | - | - | 170 | 70 | -6 | 2.69 | 3.10 |
-| msr_cedlhq_1 | typ_1p20V_m40C | kept/kept | 0, 11.1 | 190 | 193 | 0 | 0 | 846 | 23 | 105 | 5.70 | 2.44 |
+| msr_cedlhq_1 | typ_1p20V_m40C | kept/kept | 0, 11.1 | 191 | 194 | 0 | 0 | 900 | 47 | 82 | 5.86 | 2.45 |
 | msr_dicedlhq_1 | typ_1p20V_m40C | kept/kept | 0, 11.0 | 55.2 | 57.5 | 0 | 0 | 659 | 322 | -76 | 1.84 | 2.41 |
 | sg13g2_dfrbp_1 | typ_1p20V_25C | LOST/LOST | 1, 11.6 | - | 490 | - | - | 194 | 94 | 6 | 1.71 | 3.64 |
 | msr_bdfrbp_1 | typ_1p20V_25C | kept/kept | 2, 12.8 | 104 | 637 | 180 | 775 | 289 | 152 | 6 | 2.41 | 5.67 |
 | msr_ldfrbp_1 | typ_1p20V_25C | kept/kept | 2, 12.2 | 263 | 524 | 0 | 0 | 323 | 229 | -29 | 2.41 | 12.23 |
 | sg13g2_dlhq_1 | typ_1p20V_25C | LOST/LOST | 1, 11.3 | - | 314 | - | - | 171 | 76 | -12 | 2.69 | 3.10 |
-| msr_cedlhq_1 | typ_1p20V_25C | kept/kept | 1, 11.1 | 519 | 366 | 0 | 0 | 860 | 18 | 111 | 5.72 | 2.44 |
+| msr_cedlhq_1 | typ_1p20V_25C | kept/kept | 1, 11.1 | 519 | 366 | 0 | 0 | 915 | 41 | 88 | 5.88 | 2.44 |
 | msr_dicedlhq_1 | typ_1p20V_25C | kept/kept | 1, 11.0 | 232 | 164 | 0 | 0 | 624 | 281 | -70 | 1.85 | 2.41 |
 | sg13g2_dfrbp_1 | typ_1p20V_125C | LOST/LOST | 35, 9.1 | - | 2e+04 | - | - | 195 | 100 | 6 | 1.71 | 3.66 |
 | msr_bdfrbp_1 | typ_1p20V_125C | kept/kept | 33, 10.1 | 3.55e+03 | 2.55e+04 | 180 | 707 | 289 | 158 | 0 | 2.41 | 5.67 |
 | msr_ldfrbp_1 | typ_1p20V_125C | kept/kept | 42, 10.9 | 1.03e+04 | 2.08e+04 | 0 | 0 | 329 | 240 | -35 | 2.41 | 12.24 |
 | sg13g2_dlhq_1 | typ_1p20V_125C | LOST/LOST | 37, 9.3 | - | 1.24e+04 | - | - | 177 | 76 | -12 | 2.70 | 3.12 |
-| msr_cedlhq_1 | typ_1p20V_125C | kept/kept | 49, 10.7 | 1.64e+04 | 8.07e+03 | 0 | 0 | 893 | 18 | 111 | 5.78 | 2.44 |
+| msr_cedlhq_1 | typ_1p20V_125C | kept/kept | 49, 10.7 | 1.64e+04 | 8.07e+03 | 0 | 0 | 948 | 35 | 94 | 5.94 | 2.44 |
 | msr_dicedlhq_1 | typ_1p20V_125C | kept/kept | 49, 10.6 | 9.72e+03 | 5.46e+03 | 0 | 0 | 546 | 193 | -76 | 1.88 | 2.41 |
 | sg13g2_dfrbp_1 | typ_1p20V_150C | LOST/LOST | 57, 7.5 | - | 4.78e+04 | - | - | 195 | 105 | 6 | 1.71 | 3.66 |
 | msr_bdfrbp_1 | typ_1p20V_150C | kept/kept | 54, 8.0 | 8.46e+03 | 6.07e+04 | 180 | 688 | 289 | 164 | 0 | 2.41 | 5.68 |
 | msr_ldfrbp_1 | typ_1p20V_150C | kept/kept | 83, 10.1 | 2.45e+04 | 4.95e+04 | 0 | 0 | 330 | 246 | -35 | 2.41 | 12.24 |
 | sg13g2_dlhq_1 | typ_1p20V_150C | LOST/LOST | 65, 8.0 | - | 2.95e+04 | - | - | 179 | 76 | -18 | 2.71 | 3.13 |
-| msr_cedlhq_1 | typ_1p20V_150C | kept/kept | 111, 10.2 | 3.92e+04 | 2.12e+04 | 0 | 0 | 901 | 12 | 111 | 5.80 | 2.44 |
+| msr_cedlhq_1 | typ_1p20V_150C | kept/kept | 111, 10.2 | 3.92e+04 | 2.12e+04 | 0 | 0 | 956 | 35 | 94 | 5.96 | 2.44 |
 | msr_dicedlhq_1 | typ_1p20V_150C | kept/kept | 111, 10.1 | 2.29e+04 | 1.33e+04 | 0 | 0 | 533 | 176 | -76 | 1.89 | 2.41 |
 | sg13g2_dfrbp_1 | slow_1p08V_m40C | LOST/LOST | 1, 11.4 | - | 20.5 | - | - | 309 | 188 | 6 | 1.62 | 3.48 |
 | msr_bdfrbp_1 | slow_1p08V_m40C | kept/kept | 1, 12.4 | 8.02 | 29.6 | 312 | 1360 | 478 | 287 | 6 | 2.31 | 5.47 |
 | msr_ldfrbp_1 | slow_1p08V_m40C | kept/kept | 1, 11.9 | 17.1 | 25.2 | 0 | 0 | 533 | 434 | -35 | 2.31 | 11.99 |
 | sg13g2_dlhq_1 | slow_1p08V_m40C | LOST/LOST | 0, 11.2 | - | 15.1 | - | - | 263 | 123 | -23 | 2.56 | 2.97 |
-| msr_cedlhq_1 | slow_1p08V_m40C | kept/kept | 0, 11.2 | 37.1 | 53.7 | 0 | 0 | 1411 | 76 | 135 | 5.89 | 2.32 |
+| msr_cedlhq_1 | slow_1p08V_m40C | kept/kept | 0, 11.2 | 37.3 | 54 | 0 | 0 | 1506 | 117 | 94 | 6.06 | 2.32 |
 | msr_dicedlhq_1 | slow_1p08V_m40C | kept/kept | 0, 11.1 | 9.8 | 12.2 | 0 | 0 | 1512 | 996 | -182 | 1.89 | 2.30 |
 | sg13g2_dfrbp_1 | slow_1p08V_25C | LOST/LOST | 1, 11.5 | - | 42.7 | - | - | 308 | 188 | 0 | 1.62 | 3.48 |
 | msr_bdfrbp_1 | slow_1p08V_25C | kept/kept | 2, 12.6 | 13.4 | 58.7 | 305 | 1360 | 474 | 281 | 0 | 2.31 | 5.47 |
 | msr_ldfrbp_1 | slow_1p08V_25C | kept/kept | 1, 12.0 | 30 | 49.4 | 0 | 0 | 528 | 428 | -47 | 2.31 | 11.99 |
 | sg13g2_dlhq_1 | slow_1p08V_25C | LOST/LOST | 1, 11.3 | - | 29.4 | - | - | 262 | 123 | -29 | 2.56 | 2.97 |
-| msr_cedlhq_1 | slow_1p08V_25C | kept/kept | 0, 11.2 | 61.9 | 75.4 | 0 | 0 | 1403 | 64 | 146 | 5.92 | 2.32 |
+| msr_cedlhq_1 | slow_1p08V_25C | kept/kept | 0, 11.2 | 62.2 | 75.8 | 0 | 0 | 1497 | 105 | 105 | 6.09 | 2.32 |
 | msr_dicedlhq_1 | slow_1p08V_25C | kept/kept | 0, 11.1 | 20.3 | 20.4 | 0 | 0 | 1314 | 791 | -164 | 1.90 | 2.30 |
 | sg13g2_dfrbp_1 | slow_1p08V_125C | LOST/LOST | 7, 11.2 | - | 2.62e+03 | - | - | 298 | 182 | -6 | 1.62 | 3.50 |
 | msr_bdfrbp_1 | slow_1p08V_125C | kept/kept | 8, 12.4 | 420 | 3.21e+03 | 289 | 1137 | 456 | 281 | -6 | 2.32 | 5.48 |
 | msr_ldfrbp_1 | slow_1p08V_125C | kept/kept | 8, 12.0 | 1.32e+03 | 2.6e+03 | 0 | 0 | 516 | 410 | -53 | 2.31 | 12.00 |
 | sg13g2_dlhq_1 | slow_1p08V_125C | LOST/LOST | 7, 11.0 | - | 1.58e+03 | - | - | 263 | 123 | -29 | 2.58 | 2.99 |
-| msr_cedlhq_1 | slow_1p08V_125C | kept/kept | 7, 11.1 | 2.16e+03 | 1.59e+03 | 0 | 0 | 1396 | 53 | 146 | 5.97 | 2.32 |
+| msr_cedlhq_1 | slow_1p08V_125C | kept/kept | 7, 11.1 | 2.16e+03 | 1.59e+03 | 0 | 0 | 1487 | 94 | 111 | 6.14 | 2.33 |
 | msr_dicedlhq_1 | slow_1p08V_125C | kept/kept | 7, 11.0 | 1.13e+03 | 755 | 0 | 0 | 959 | 422 | -158 | 1.93 | 2.31 |
 | sg13g2_dfrbp_1 | slow_1p08V_150C | LOST/LOST | 20, 10.3 | - | 8.43e+03 | - | - | 295 | 182 | -6 | 1.63 | 3.50 |
 | msr_bdfrbp_1 | slow_1p08V_150C | kept/kept | 20, 11.5 | 1.32e+03 | 1.03e+04 | 289 | 1075 | 451 | 281 | -6 | 2.32 | 5.49 |
 | msr_ldfrbp_1 | slow_1p08V_150C | kept/kept | 21, 11.5 | 4.24e+03 | 8.37e+03 | 0 | 0 | 512 | 410 | -53 | 2.31 | 12.01 |
 | sg13g2_dlhq_1 | slow_1p08V_150C | LOST/LOST | 20, 10.4 | - | 4.99e+03 | - | - | 263 | 123 | -35 | 2.58 | 3.00 |
-| msr_cedlhq_1 | slow_1p08V_150C | kept/kept | 23, 10.9 | 8.73e+03 | 6.07e+03 | 0 | 0 | 1393 | 53 | 141 | 5.99 | 2.33 |
+| msr_cedlhq_1 | slow_1p08V_150C | kept/kept | 23, 10.9 | 8.73e+03 | 6.07e+03 | 0 | 0 | 1483 | 88 | 105 | 6.16 | 2.33 |
 | msr_dicedlhq_1 | slow_1p08V_150C | kept/kept | 23, 10.8 | 3.52e+03 | 2.59e+03 | 0 | 0 | 901 | 369 | -164 | 1.94 | 2.31 |
 | sg13g2_dfrbp_1 | fast_1p32V_m40C | LOST/LOST | 1, 11.6 | - | 946 | - | - | 129 | 59 | 18 | 1.79 | 3.83 |
-| msr_bdfrbp_1 | fast_1p32V_m40C | kept/kept | 2, 12.8 | 221 | 1.24e+03 | 117 | 460 | 190 | 88 | 12 | 2.50 | 5.86 |
+| msr_bdfrbp_1 | fast_1p32V_m40C | kept/kept | 2, 12.8 | 221 | 1.24e+03 | 117 | 462 | 190 | 88 | 12 | 2.50 | 5.86 |
 | msr_ldfrbp_1 | fast_1p32V_m40C | kept/kept | 2, 12.1 | 587 | 1.02e+03 | 0 | 0 | 213 | 141 | -12 | 2.51 | 12.47 |
 | sg13g2_dlhq_1 | fast_1p32V_m40C | LOST/LOST | 1, 11.3 | - | 654 | - | - | 118 | 41 | 6 | 2.82 | 3.29 |
-| msr_cedlhq_1 | fast_1p32V_m40C | kept/kept | 1, 11.1 | 1.17e+03 | 1.02e+03 | 0 | 0 | 566 | 0 | 82 | 5.59 | 2.55 |
+| msr_cedlhq_1 | fast_1p32V_m40C | kept/kept | 1, 11.1 | 1.17e+03 | 1.02e+03 | 0 | 0 | 600 | 12 | 70 | 5.75 | 2.56 |
 | msr_dicedlhq_1 | fast_1p32V_m40C | kept/kept | 1, 11.0 | 380 | 358 | 0 | 0 | 356 | 123 | -35 | 1.78 | 2.51 |
 | sg13g2_dfrbp_1 | fast_1p32V_25C | LOST/LOST | 10, 11.2 | - | 4.79e+03 | - | - | 131 | 64 | 12 | 1.78 | 3.82 |
 | msr_bdfrbp_1 | fast_1p32V_25C | kept/kept | 11, 12.4 | 955 | 6.46e+03 | 125 | 473 | 194 | 94 | 12 | 2.50 | 5.84 |
 | msr_ldfrbp_1 | fast_1p32V_25C | kept/kept | 11, 11.9 | 2.71e+03 | 5.37e+03 | 0 | 0 | 219 | 146 | -18 | 2.50 | 12.46 |
 | sg13g2_dlhq_1 | fast_1p32V_25C | LOST/LOST | 10, 11.0 | - | 2.97e+03 | - | - | 122 | 41 | 0 | 2.82 | 3.28 |
-| msr_cedlhq_1 | fast_1p32V_25C | kept/kept | 10, 11.1 | 4.77e+03 | 2.78e+03 | 0 | 0 | 587 | 0 | 88 | 5.61 | 2.54 |
+| msr_cedlhq_1 | fast_1p32V_25C | kept/kept | 10, 11.1 | 4.77e+03 | 2.78e+03 | 0 | 0 | 622 | 12 | 76 | 5.77 | 2.55 |
 | msr_dicedlhq_1 | fast_1p32V_25C | kept/kept | 10, 11.0 | 2.47e+03 | 1.6e+03 | 0 | 0 | 352 | 111 | -35 | 1.79 | 2.50 |
 | sg13g2_dfrbp_1 | fast_1p32V_125C | LOST/LOST | 91, 6.7 | - | 1.23e+05 | - | - | 137 | 70 | 12 | 1.80 | 3.85 |
 | msr_bdfrbp_1 | fast_1p32V_125C | kept/kept | 84, 6.5 | 2.38e+04 | 1.62e+05 | 125 | 435 | 201 | 105 | 6 | 2.49 | 5.85 |
 | msr_ldfrbp_1 | fast_1p32V_125C | kept/kept | 181, 9.3 | 6.83e+04 | 1.35e+05 | 0 | 0 | 230 | 164 | -18 | 2.49 | 12.45 |
 | sg13g2_dlhq_1 | fast_1p32V_125C | LOST/LOST | 105, 11.5 | - | 7.46e+04 | - | - | 130 | 47 | 0 | 2.82 | 3.28 |
-| msr_cedlhq_1 | fast_1p32V_125C | kept/kept | 259, 9.2 | 1.07e+05 | 4.76e+04 | 0 | 0 | 628 | 0 | 88 | 5.69 | 2.54 |
+| msr_cedlhq_1 | fast_1p32V_125C | kept/kept | 259, 9.2 | 1.07e+05 | 4.76e+04 | 0 | 0 | 665 | 12 | 76 | 5.85 | 2.54 |
 | msr_dicedlhq_1 | fast_1p32V_125C | kept/kept | 259, 9.1 | 6.56e+04 | 3.67e+04 | 0 | 0 | 354 | 88 | -41 | 1.83 | 2.50 |
 | sg13g2_dfrbp_1 | fast_1p32V_150C | LOST/LOST | 111, 5.4 | - | 2.53e+05 | - | - | 139 | 70 | 12 | 1.79 | 3.82 |
 | msr_bdfrbp_1 | fast_1p32V_150C | kept/kept | 98, 4.7 | 4.94e+04 | 3.34e+05 | 125 | 434 | 203 | 111 | 6 | 2.49 | 5.85 |
 | msr_ldfrbp_1 | fast_1p32V_150C | kept/kept | 297, 7.6 | 1.4e+05 | 2.77e+05 | 0 | 0 | 233 | 170 | -18 | 2.49 | 12.45 |
 | sg13g2_dlhq_1 | fast_1p32V_150C | LOST/LOST | 189, 7.9 | - | 1.54e+05 | - | - | 132 | 47 | -6 | 2.83 | 3.28 |
-| msr_cedlhq_1 | fast_1p32V_150C | kept/kept | 466, 7.9 | 2.19e+05 | 1e+05 | 0 | 0 | 639 | 0 | 88 | 5.74 | 2.54 |
+| msr_cedlhq_1 | fast_1p32V_150C | kept/kept | 466, 7.9 | 2.19e+05 | 1e+05 | 0 | 0 | 676 | 12 | 76 | 5.90 | 2.54 |
 | msr_dicedlhq_1 | fast_1p32V_150C | kept/kept | 466, 7.8 | 1.34e+05 | 7.54e+04 | 0 | 0 | 361 | 88 | -47 | 1.86 | 2.50 |
 
 ## Retention leakage against temperature (docs/temperature.md)
@@ -133,7 +133,7 @@ mos_tt (VDD 1.20 V): pW; rivals: VDDAO leakage with the rail off; kit cells: who
 | msr_bdfrbp_1 | 35.9 | 59.4 | 104 | 228 | 570 | 1.44e+03 | 3.55e+03 | 8.46e+03 | 1.95e+04 | 4.41e+04 |
 | msr_ldfrbp_1 | 86.8 | 148 | 263 | 637 | 1.64e+03 | 4.18e+03 | 1.03e+04 | 2.45e+04 | 5.72e+04 | 1.31e+05 |
 | sg13g2_dlhq_1 | 94.9 | 166 | 314 | 738 | 1.95e+03 | 5.03e+03 | 1.24e+04 | 2.95e+04 | 6.81e+04 | 1.54e+05 |
-| msr_cedlhq_1 | 190 | 305 | 519 | 1.11e+03 | 2.69e+03 | 6.7e+03 | 1.64e+04 | 3.92e+04 | 9.18e+04 | 2.12e+05 |
+| msr_cedlhq_1 | 191 | 305 | 519 | 1.11e+03 | 2.69e+03 | 6.7e+03 | 1.64e+04 | 3.92e+04 | 9.18e+04 | 2.12e+05 |
 | msr_dicedlhq_1 | 55.2 | 110 | 232 | 585 | 1.54e+03 | 3.96e+03 | 9.72e+03 | 2.29e+04 | 5.24e+04 | 1.17e+05 |
 
 mos_ff (VDD 1.32 V): pW; rivals: VDDAO leakage with the rail off; kit cells: whole leakage powered; LOST marks a point whose cycle lost the state (rivals).
