@@ -54,9 +54,8 @@ for each rival, beside the whole leakage of the kit's cell powered:
 `build/comparison/retention_leakage.png`; the numbers are the table "Retention leakage against
 temperature" of report/comparison.md (one place for the figures; this note quotes them).
 
-Reading of the curve (figures of report/comparison.md as generated on the run of this note:
-msr_bdfrbp_1 and msr_dicedlhq_1 extracted, msr_ldfrbp_1 and msr_cedlhq_1 on their schematics while their
-layouts are missing; the netlist list at the top of the report says which):
+Reading of the curve (figures of report/comparison.md, every rival on its extracted netlist; the netlist
+list at the top of the report says which):
 
 - Every rival (msr_bdfrbp_1, msr_ldfrbp_1, msr_cedlhq_1, msr_dicedlhq_1) keeps both values at every
   point of the curve up to 200 C, at typ and at fast (report/comparison.md would mark a lost point
@@ -64,20 +63,20 @@ layouts are missing; the netlist list at the top of the report says which):
   is a static (restoring) latch on VDDAO, so leakage costs power, not state. The first failure of
   retention therefore lies above 200 C, beyond anything the models can be trusted for: the hot point is
   not limited by retention.
-- The only retention failures the benches found are at the **cold, slow** end and come from drive
-  ratios, not leakage: msr_bdfrbp_1's extracted netlist (layout of 10:22 UTC) does not restore a 1 at
-  slow 1.08 V -40 C and 25 C (the restore driver loses against the slave's feedback; the schematic
-  restores). That is a sizing issue of the cell, reported to its designer, and no argument about the
-  hot point.
+- No rival loses its state at any bench corner (report/comparison.md's every-corner table: kept/kept in
+  every row). The cold, slow end is where the margins are drive ratios, not leakage: msr_bdfrbp_1's restore
+  of a 1 is slowest at slow 1.08 V -40 C and 25 C (1360 ps, the "restore ps" column), and an earlier layout
+  of it did not restore a 1 there at all (the restore driver lost against the slave's feedback; the sizing
+  was changed, cells/msr_bdfrbp_1/CIRCUIT.md). Neither is an argument about the hot point.
 - The cost of retention rises with temperature at about the same slope for every rival and for the
   kit's cells: about fivefold to sixfold per 50 K, two and a half decades from -40 C to 150 C (typ:
-  msr_bdfrbp_1 36 pW to 8.5 nW, msr_ldfrbp_1 86 pW to 24.6 nW, msr_dicedlhq_1 55 pW to 22.9 nW;
-  sg13g2_dfrbp_1 whole leakage 133 pW to 47.8 nW). The ratio in which the issue's leakage target is written (VDDAO leakage against the kit
+  msr_bdfrbp_1 36 pW to 8.5 nW, msr_ldfrbp_1 87 pW to 24.5 nW, msr_cedlhq_1 191 pW to 39.2 nW,
+  msr_dicedlhq_1 55 pW to 22.9 nW; sg13g2_dfrbp_1 whole leakage 133 pW to 47.8 nW). The ratio in which the issue's leakage target is written (VDDAO leakage against the kit
   flop's whole leakage) therefore changes little with temperature (msr_ldfrbp_1 at typ: 0.65 at -40 C,
   0.51 at 150 C): report/comparison.md's Targets table gives it at slow 125 C.
 - The power-down itself degrades with temperature: the virtual rail's leakage floor (header leakage
-  against the rail's load, column "rail floor" of report/comparison.md) is about 1 mV at -40 C, 7 to
-  40 mV at 125 C (slow, typ) and 0.1 to 0.3 V at fast 150 C. A rival keeps its state whatever the floor
+  against the rail's load, column "rail floor" of report/comparison.md) is 0 to 2 mV at -40 C, 7 to
+  49 mV at 125 C (slow, typ) and 0.1 to 0.47 V at fast 150 C. A rival keeps its state whatever the floor
   (its shadow latch is on VDDAO), but at fast above 125 C the gated region is no longer really off: the
   header's off-leakage, not the cells', sets what the gated region draws there.
 
