@@ -1,5 +1,8 @@
 # msr_aobuf_1: layout source, composition and finishing
 
+**Status: library cell.** Its sign-off figures are in report/signoff.md (kit DRC, LVS, extraction,
+simulation against the Verilog) and report/routing.md (routing test among kit cells).
+
 Layout source: `layout.json` (gate pitch 960 nm, meta placer, `"always_on": true`) drives lclayout with
 tech/sg13g2_lclayout.py on the schematic `msr_aobuf_1.spice`, with VDDAO renamed VDD (the one supply lclayout
 knows) and the unused VDD port dropped, in a 2.90 um row (MSR_ROW_HEIGHT, msr.layout.compose.LCLAYOUT_ROW_H).

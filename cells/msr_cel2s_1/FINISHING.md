@@ -1,5 +1,8 @@
 # msr_cel2s_1: layout source and finishing
 
+**Status: library cell.** Its sign-off figures are in report/signoff.md (kit DRC, LVS, extraction,
+simulation against the Verilog) and report/routing.md (routing test among kit cells).
+
 Layout source: `layout.json` ({"gate_pitch": 960, "placer": "meta", "route_max_iter": 1000}) drives lclayout with
 tech/sg13g2_lclayout.py on the schematic `msr_cel2s_1.spice` (models renamed to nmos/pmos for lclayout only).
 lclayout closes this cell; the klayout.db finishing pass (msr/layout/finish.py) then adds what lclayout cannot draw,

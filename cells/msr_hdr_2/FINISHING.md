@@ -1,5 +1,8 @@
 # msr_hdr_2: layout source, composition and finishing
 
+**Status: library cell.** Its sign-off figures are in report/signoff.md (kit DRC, LVS, extraction,
+simulation against the Verilog) and report/routing.md (routing test among kit cells).
+
 Layout source: `layout.json` (gate pitch 960 nm, meta placer, `"always_on": true`,
 `"lclayout_devices": ["MNB0", "MPB1", "MNB1"]`, `"lclayout_ports": ["SLEEPB"]`). lclayout draws the SLEEP
 buffer's three 0.13 um devices from `msr_hdr_2.spice` (VDDAO renamed VDD, SLEEPB made a port so that it gets a
