@@ -64,7 +64,8 @@ tests/test_signoff.py::test_shadow_latch_cut_from_track_fails_lvs does for cells
 Via1 removed, or both island ties' Via1 removed: the kit's LVS fails on each. That test covers cells/ only;
 it covers this cell since the cell moved there (2026-12-16).
 Retention cycle on the extracted netlist (`python -m msr.benches.retention -j 2 --cells msr_ldfrbp_1`, the 12
-bench corners x both values): kept in all 24; VDDAO leakage in retention 0.014 nA (ss -40 C) to 140 nA
+bench corners x both values), on 2026-12-16 before the re-route (report/comparison.md has the figures of the
+current layout): kept in all 24; VDDAO leakage in retention 0.014 nA (ss -40 C) to 140 nA
 (ff 150 C); the same run's setup 117..422 ps and hold -111..-12 ps over the corners.
 
 ## Area (not yet met: msr/unmet.py row area_ldfrbp)
