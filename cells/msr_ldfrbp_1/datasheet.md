@@ -6,6 +6,8 @@
 
 **Circuit.** live-slave retention D flip-flop, positive edge, async active-low RESET_B, active-low retain RETN. Master on VDD as in sg13g2_dfrbp_1 (clock inverters CN/CP, input NAND DB = !(D & RESET_B), transmission gate open for CLK=0 into M, clocked NAND feedback). Slave latch on VDDAO: its clock is G = CLK & RETN (GN = NAND(CLK, RETN), G = !GN); the clocked inverter M -> S writes it while G=1, the clocked feedback S = !S2 holds it while G=0; S2 = !(S & (RESET_B | RETB)) with RETB = !RETN resets it only while RETN=1. With RETN=0 the slave ignores CLK, RESET_B and M. Crowbar: every VDDAO gate driven from the VDD domain (CLK, RESET_B, M) sits in a stack that RETN=0 cuts (GN pull-down, clocked inverter M -> S, the RESET_B PMOS of S2), so inputs floating or at 0 draw no current. Q = S, Q_N = !S: output drivers on VDD, as strong as the kit's (0.74u N, 1.12u P in two fingers). Nets crossing between the domains: M and S (gates only), CLK and RESET_B (pins). VDDAO devices: MA*; VDDAO PMOS W <= 0.58u (island). 51 transistors (23 sg13_lv_nmos, 28 sg13_lv_pmos).
 
+**Status.** library cell (FINISHING.md).
+
 | layout (finished GDS) | symbol |
 |---|---|
 | ![layout of msr_ldfrbp_1](../../build/msr_ldfrbp_1/layout.png) | ![symbol of msr_ldfrbp_1](../../build/msr_ldfrbp_1/symbol.png) |
