@@ -15,8 +15,8 @@ from its stamp (made from other inputs), naming the inputs and what to rerun.
 
 Digests: Python by its syntax tree without docstrings, SPICE without its comment lines (a comment or a
 docstring changes no figure), GDS without its time stamps, a tool by its version line, anything else by
-its bytes. A build product an input
-names (a cell's layout or extracted netlist) is made when missing, as the command reading it would make it.
+its bytes. A cell's layout is made when missing, as the command reading it would make it; its extracted
+netlist counts by what makes it (EXTRACTION).
 A command whose results are made in parts (retention jobs, strike runs of some cells) keeps the digests
 with each part (snapshot()) and stamps the report with their union (agree()): parts made from different
 inputs are an error, not a report.
@@ -39,13 +39,18 @@ DOC_GLOBS = ("report/*.md", "docs/*.md", "cells/*/*.md")
 MODELS = tuple(f"libs.tech/ngspice/models/{m}" for m in ("cornerMOSlv.lib", "sg13g2_moslv_mod.lib",
                                                           "sg13g2_moslv_parm.lib"))
 NGSPICE = ("ngspice", "-v")
+# A cell's extracted netlist is named by what makes it: its finished layout (GDS) and the extraction (this
+# script, the kit's Magic set-up, Magic's version). Magic's own output is not a digest's input: the last
+# digit of a capacitance varies from run to run (msr_cedlhq_1: 5.3952f or 5.39519f).
+EXTRACTION = (("msr/signoff/extract.py",), ("libs.tech/magic/ihp-sg13g2.magicrc", "libs.tech/magic/ihp-sg13g2.tech"),
+              (("magic", "-dnull", "-noconsole", "--version"),))
 SPICE = (".spice", ".sp", ".cdl")     # read without their comment lines (a `*.` line is a directive: kept)
 
 
 @dataclass(frozen=True)
 class Made:
-    """Written by `command`; inputs: repository files (globs), cells (each one's schematic, finished
-    layout and extracted netlist), kit files (relative to the kit), tools (a version command) and the
+    """Written by `command`; inputs: repository files (globs), cells (each one's schematic and finished
+    layout, and the extraction that makes its netlist: EXTRACTION), kit files (relative to the kit), tools (a version command) and the
     repository files read only when the report is written from results made before (render)."""
     command: str
     files: tuple = ()
@@ -95,7 +100,7 @@ SIM = ("msr/spice.py", "msr/netlist.py", "msr/corners.py", "msr/benches/deck.py"
 DOCS = {
     "report/strikes.md": Made("make strikes", SIM + (
         "benches/strike.sp", "benches/pulse_filter.sp", "msr/benches/strike.py", "msr/benches/pulse_filter.py",
-        "msr/benches/nodemap.py", "msr/benches/spacing.py"),
+        "msr/benches/nodemap.py", "msr/benches/spacing.py", "msr/signoff/lvs.py"),
         _latches, ("libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl",) + MODELS, (NGSPICE,),
         render=("msr/benches/strike_report.py",)),
     "report/comparison.md": Made("make comparison", SIM + (
@@ -219,15 +224,12 @@ def named_files(text, root=ROOT):
     return sorted(p for p in paths if (root / p).is_file())
 
 
-def _cell_build(cell, root):
-    """(finished layout, extracted netlist) of a cell, made when missing (in a copy of the repository, a
-    test's case, nothing is made)."""
+def _layout(cell, root):
+    """A cell's finished layout, made when missing (in a copy of the repository, a test's case, not made)."""
     if root != ROOT:
-        gds = root / "build" / cell / f"{cell}.gds"
-        return [gds, gds.parent / "extract" / f"{cell}.pex.spice"]
-    from msr.char.characterise import ensure_extracted
+        return root / "build" / cell / f"{cell}.gds"
     from msr.views.lef import ensure_gds
-    return [Path(ensure_gds(cell)), Path(ensure_extracted(cell))]
+    return Path(ensure_gds(cell))
 
 
 def input_files(doc, root=ROOT):
@@ -244,14 +246,17 @@ def input_files(doc, root=ROOT):
             if not hits:
                 raise BuildError(root / g, f"no file (an input of {doc} in msr.provenance.DOCS)")
             add(*hits)
-        for cell in (r.cells() if callable(r.cells) else r.cells):
-            add(root / "cells" / cell / f"{cell}.spice", *_cell_build(cell, root))
-        out.update({f"kit:{k}": KIT / k for k in r.kit})
-        out.update({" ".join(t): t for t in r.tools})
+        cells = r.cells() if callable(r.cells) else r.cells
+        for cell in cells:
+            add(root / "cells" / cell / f"{cell}.spice", _layout(cell, root))
+        files, kit, tools = EXTRACTION if cells else ((), (), ())
+        add(*(root / f for f in files))
+        out.update({f"kit:{k}": KIT / k for k in r.kit + kit})
+        out.update({" ".join(t): t for t in r.tools + tools})
     elif isinstance(r, Note):
         add(*(root / n for n in named_files((root / doc).read_text(), root) if n != doc))
         if r.cell:    # a cell's notes describe its schematic and its finished layout
-            add(root / "cells" / r.cell / f"{r.cell}.spice", _cell_build(r.cell, root)[0])
+            add(root / "cells" / r.cell / f"{r.cell}.spice", _layout(r.cell, root))
     return out
 
 

@@ -5,7 +5,7 @@ carries the stamp its command wrote (the digests of its text and of every input 
 the stamp of its last reading against the files it names. Asserted here: every committed document matches
 its stamp with the inputs as they are now. The planted cases go through the same check, on a copy of a
 document and its inputs in a run folder: the issue's report/strikes.md (written before the latch's pin
-windows), a changed extracted netlist, a changed bench, a changed constant, a figure edited by hand, a note
+windows), a changed layout or extraction, a changed bench, a changed constant, a figure edited by hand, a note
 whose quoted report changed, a document no row names, a document without its stamp; and just inside: a
 comment or docstring changed, which changes no figure. The datasheet quotes a cell's status from its
 FINISHING.md alone: the schematic header that said `Layout: not closed yet` is refused."""
@@ -80,24 +80,19 @@ def test_the_issues_stale_strike_report_is_caught():
     assert any("not the stamped text" in p for p in found(root, STRIKES)), found(root, STRIKES)
 
 
-def test_a_changed_layout_stales_the_strike_report():
-    """The issue's cause: the latch's layout changed after the report was made (here its extracted netlist,
-    one capacitor 10 % larger, and its GDS one byte of a coordinate off)."""
+def test_a_changed_layout_or_extraction_stales_the_strike_report():
+    """The issue's cause: the latch's layout changed after the report was made (here one byte of a
+    coordinate in its GDS); and so does a change of the extraction that makes its netlist."""
     root = copy_of("layout_changed", [STRIKES])
-    net = root / "build" / "msr_cedlhq_1" / "extract" / "msr_cedlhq_1.pex.spice"
-    lines = net.read_text().splitlines()
-    k = next(i for i, l in enumerate(lines) if l[:1] in "Cc")
-    f = lines[k].split()
-    f[3] = f"{float(f[3].rstrip('fF')) * 1.1:g}f" if f[3].rstrip("fF") != f[3] else str(float(f[3]) * 1.1)
-    lines[k] = " ".join(f)
-    net.write_text("\n".join(lines) + "\n")
-    p = found(root, STRIKES)
-    assert len(p) == 1 and "build/msr_cedlhq_1/extract/msr_cedlhq_1.pex.spice" in p[0] and "make strikes" in p[0], p
-    gds = root / "build" / "msr_dicedlhq_1" / "msr_dicedlhq_1.gds"
+    gds = root / "build" / "msr_cedlhq_1" / "msr_cedlhq_1.gds"
     data = bytearray(gds.read_bytes())
     data[-40] ^= 1
     gds.write_bytes(bytes(data))
-    assert "build/msr_dicedlhq_1/msr_dicedlhq_1.gds" in found(root, STRIKES)[0]
+    p = found(root, STRIKES)
+    assert len(p) == 1 and "build/msr_cedlhq_1/msr_cedlhq_1.gds changed" in p[0] and "make strikes" in p[0], p
+    root = copy_of("extraction_changed", [STRIKES])
+    edit(root / "msr/signoff/extract.py", "ext2spice", "ext2spice ")
+    assert "msr/signoff/extract.py changed" in found(root, STRIKES)[0], found(root, STRIKES)
 
 
 
