@@ -84,15 +84,17 @@ def test_a_changed_layout_or_extraction_stales_the_strike_report():
     """The issue's cause: the latch's layout changed after the report was made (here one byte of a
     coordinate in its GDS); and so does a change of the extraction that makes its netlist."""
     root = copy_of("layout_changed", [STRIKES])
+    assert found(root, STRIKES) == []
     gds = root / "build" / "msr_cedlhq_1" / "msr_cedlhq_1.gds"
     data = bytearray(gds.read_bytes())
     data[-40] ^= 1
     gds.write_bytes(bytes(data))
     p = found(root, STRIKES)
-    assert len(p) == 1 and "build/msr_cedlhq_1/msr_cedlhq_1.gds changed" in p[0] and "make strikes" in p[0], p
+    assert len(p) == 1 and "other inputs than now: build/msr_cedlhq_1/msr_cedlhq_1.gds changed since" in p[0] \
+        and "make strikes" in p[0], p
     root = copy_of("extraction_changed", [STRIKES])
     edit(root / "msr/signoff/extract.py", "ext2spice", "ext2spice ")
-    assert "msr/signoff/extract.py changed" in found(root, STRIKES)[0], found(root, STRIKES)
+    assert "other inputs than now: msr/signoff/extract.py changed since" in found(root, STRIKES)[0], found(root, STRIKES)
 
 
 
