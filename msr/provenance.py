@@ -39,6 +39,8 @@ DOC_GLOBS = ("report/*.md", "docs/*.md", "cells/*/*.md")
 MODELS = tuple(f"libs.tech/ngspice/models/{m}" for m in ("cornerMOSlv.lib", "sg13g2_moslv_mod.lib",
                                                           "sg13g2_moslv_parm.lib"))
 NGSPICE = ("ngspice", "-v")
+OPENROAD = ("openroad", "-version")
+YOSYS = ("yosys", "-V")
 # A cell's extracted netlist is named by what makes it: its finished layout (GDS) and the extraction (this
 # script, the kit's Magic set-up, Magic's version). Magic's own output is not a digest's input: the last
 # digit of a capacitance varies from run to run (msr_cedlhq_1: 5.3952f or 5.39519f).
@@ -120,7 +122,8 @@ DOCS = {
     "report/routing.md": Made("make routing", (
         "msr/signoff/routing.py", "msr/signoff/drc.py", "msr/signoff/lvs.py", "msr/block/kitpins.py",
         "flow/msr_vddao.tcl", "cells/*/*.lef"), cell_names, ("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef",
-                                                            "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")),
+                                                            "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"),
+        (OPENROAD,)),
     "report/signoff.md": Made("make report", SIM + (
         "msr/report.py", "msr/signoff/drc.py", "msr/signoff/lvs.py", "msr/signoff/extract.py",
         "msr/signoff/simcheck.py", "msr/signoff/abut.py", "msr/signoff/xorcheck.py", "msr/benches/power.py",
@@ -129,7 +132,7 @@ DOCS = {
         (NGSPICE,)),
     "report/block.md": Made("make block", (
         "block/*", "flow/*.tcl", "flow/msr.mk", "msr/block/[!r]*.py", "cells/*/*.lef", "cells/*/*.v", "lib/*.lib"),
-        _block_cells, render=("msr/block/report.py",)),
+        _block_cells, (), (OPENROAD, YOSYS), render=("msr/block/report.py",)),
     "report/tech_check.md": Made("make tech-check", ("tech/sg13g2_lclayout.py", "msr/tech/*.py"), (),
                                  ("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",)),
     "report/kit_validation.md": Note(),
