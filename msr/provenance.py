@@ -3,7 +3,7 @@
     python -m msr.provenance                   # every document: one line per problem, exit 1 if any
     python -m msr.provenance --reviewed FILE   # FILE, a note, was read against its inputs: stamp it
 
-Every Markdown file under report/, docs/ and cells/<cell>/ is a row of DOCS, of one of three kinds:
+Every Markdown file under report/, docs/, cells/<cell>/, block/ and flow/ is a row of DOCS, of one of three kinds:
 - Made: written by a command (`make strikes` ...), which stamps it as it writes it (write()): the digest of
   the text it wrote and of every input its results were made from, into STAMPS;
 - Note: written by hand (a decision, a finishing note, a record of a run). Its inputs are every file of the
@@ -35,7 +35,7 @@ from pathlib import Path
 from msr.common import BUILD, KIT, ROOT, BuildError, cell_names, write_atomic
 
 STAMPS = ROOT / "report" / "provenance.json"
-DOC_GLOBS = ("report/*.md", "docs/*.md", "cells/*/*.md")
+DOC_GLOBS = ("report/*.md", "docs/*.md", "cells/*/*.md", "block/*.md", "flow/*.md")
 MODELS = tuple(f"libs.tech/ngspice/models/{m}" for m in ("cornerMOSlv.lib", "sg13g2_moslv_mod.lib",
                                                           "sg13g2_moslv_parm.lib"))
 NGSPICE = ("ngspice", "-v")
@@ -131,7 +131,7 @@ DOCS = {
         ("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef", "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds") + MODELS,
         (NGSPICE,)),
     "report/block.md": Made("make block", (
-        "block/*", "flow/*.tcl", "flow/msr.mk", "msr/block/[!r]*.py", "cells/*/*.lef", "cells/*/*.v", "lib/*.lib"),
+        "block/*.mk", "block/*.tcl", "block/*.v", "block/*.sdc", "flow/*.tcl", "flow/msr.mk", "msr/block/[!r]*.py", "cells/*/*.lef", "cells/*/*.v", "lib/*.lib"),
         _block_cells, (), (OPENROAD, YOSYS), render=("msr/block/report.py",)),
     "report/tech_check.md": Made("make tech-check", ("tech/sg13g2_lclayout.py", "msr/tech/*.py"), (),
                                  ("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",)),
@@ -140,6 +140,8 @@ DOCS = {
     "report/test_times.md": Note(),
     "docs/temperature.md": Note(),
     "docs/template.md": Note(),
+    "block/README.md": Note(),
+    "flow/README.md": Note(),
 }
 
 
