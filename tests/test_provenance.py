@@ -1,6 +1,6 @@
 """Every committed document is what its command makes from the committed sources (issue 27, msr.provenance).
 
-Each Markdown file under report/, docs/ and cells/<cell>/ is a row of msr.provenance.DOCS; a made report
+Each Markdown file under report/, docs/, cells/<cell>/, block/ and flow/ is a row of msr.provenance.DOCS; a made report
 carries the stamp its command wrote (the digests of its text and of every input it was made from), a note
 the stamp of its last reading against the files it names. Asserted here: every committed document matches
 its stamp with the inputs as they are now. The planted cases go through the same check, on a copy of a

@@ -70,7 +70,7 @@ the command stamps the report as it writes it with the digests of its text and o
 from (bench decks and drivers, the cells' schematics, finished layouts and extracted netlists, the kit's
 models, ngspice's version) in report/provenance.json, and tests/test_provenance.py fails a report whose
 text was edited since or whose inputs changed since, naming them and the command to rerun. A hand-written
-note (docs/, cells/<cell>/*.md, the dated records in report/) is stamped against every file it names (and
+note (docs/, cells/<cell>/*.md, block/README.md, flow/README.md, the dated records in report/) is stamped against every file it names (and
 its cell's layout) by `python -m msr.provenance --reviewed FILE` once read against them, and fails in the
 same way when one of them changes. msr/provenance.py's DOCS says who writes each document and from what; a
 cell's status is the `**Status:` line of its FINISHING.md alone (the datasheet quotes it).
