@@ -39,7 +39,7 @@ acknowledge (through a two-flop synchroniser). Wake-up: SLEEP low, wait for the 
 RESTORE, RETN high, ISO low, clock on. SAVE, RESTORE, RETN and SLEEP leave the sequencer on the falling
 clock edge: the always-on buffers that carry them into the region and their nets are dont_touch (the
 fragment's flow/msr_always_on.tcl), so the resizer can put no hold buffer there, and with the rising-edge
-launch msr_bdfrbp_1's SAVE missed hold by 0.45 ns at typ (its hold time 0.55 ns); SLEEP moves with them so
+launch msr_bdfrbp_1's SAVE missed hold by 0.45 ns at typ (its hold time then 0.55 ns, lib/ of that day); SLEEP moves with them so
 that SAVE has fallen before the headers switch VDD off (GLS caught the bad order). The region holds the leaf cells in a small datapath
 (msr_stinv_1 -> msr_cel2_1 -> msr_cel2s_1 -> kit nand2 -> msr_cgcel2_1, which drives until SLEEP), a kit flop that loses its state, the retention rivals (each with an msr_isolo_1 on its Q),
 msr_isolo_1 on every output, msr_aobuf_1 on ISO and on SAVE / RESTORE / RETN.

@@ -31,7 +31,7 @@ Kit cells (without fill): 90.
 |---|---|
 | core area | 5661 um^2 |
 | cell area / utilisation | 3028 um^2 / 53.5 % |
-| detailed routing | 57 s |
+| detailed routing | 58 s |
 | kit DRC (run_drc.py, default deck, --no_density) | 0 findings |
 | kit LVS (run_lvs.py --run_mode=deep) | Comparison mode: PASS (netlists match). |
 | STA typ_1p20V_25C: worst setup / hold slack | 0.000 / 0.097 ns (72 msr pins, 0 unconstrained, 0 unannotated; without timing in the Liberty, by design: g_ce/RETN, g_dice/RETN) |
@@ -45,18 +45,18 @@ Kit cells (without fill): 90.
 
 | step | seconds |
 |---|---|
-| ORFS synth | 7.5 |
-| ORFS floorplan | 11.4 |
-| ORFS place | 92.3 |
-| ORFS cts | 9.6 |
-| ORFS route | 116.9 |
-| ORFS finish | 20.4 |
-| sign-off drc | 163.3 |
-| sign-off lvs | 15.2 |
-| sign-off grid | 0.4 |
-| sign-off gls | 0.4 |
+| ORFS synth | 4.7 |
+| ORFS floorplan | 8.3 |
+| ORFS place | 55.1 |
+| ORFS cts | 6.6 |
+| ORFS route | 108.3 |
+| ORFS finish | 14.4 |
+| sign-off drc | 89.2 |
+| sign-off lvs | 11.6 |
+| sign-off grid | 0.3 |
+| sign-off gls | 0.3 |
 | sign-off rtl | 0.1 |
-| sign-off sta_typ | 1.6 |
-| sign-off sta_slow | 0.7 |
-| sign-off sta_fast | 0.6 |
-| total, wall (the sign-off checks run in parallel: their longest counts) | 421 |
+| sign-off sta_typ | 1.8 |
+| sign-off sta_slow | 0.5 |
+| sign-off sta_fast | 0.4 |
+| total, wall (the sign-off checks run in parallel: their longest counts) | 287 |
