@@ -276,13 +276,16 @@ def _rendered(doc):
 
 
 def agree(parts, where):
-    """One snapshot from the snapshots of a command's parts; BuildError naming an input they differ on."""
-    out = {}
-    for s in parts:
-        for n, d in s.items():
-            if out.setdefault(n, d) != d:
+    """The one snapshot of a command's parts; BuildError naming an input they differ on (a digest, or an
+    input that some parts have and others not)."""
+    parts = list(parts)
+    if not parts:
+        raise BuildError(where, "no results")
+    for s in parts[1:]:
+        for n in sorted(set(s) | set(parts[0])):
+            if s.get(n) != parts[0].get(n):
                 raise BuildError(where, f"results made from different versions of {n}: rerun them all")
-    return out
+    return parts[0]
 
 
 # ---- stamps

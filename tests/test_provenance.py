@@ -159,9 +159,11 @@ def test_a_bad_stamps_file_is_a_one_line_error(tmp_path):
 
 
 def test_parts_made_from_different_inputs_are_refused():
-    assert pv.agree([{"a": "1", "b": "2"}, {"a": "1"}], "jobs") == {"a": "1", "b": "2"}
+    assert pv.agree([{"a": "1", "b": "2"}, {"a": "1", "b": "2"}], "jobs") == {"a": "1", "b": "2"}
     with pytest.raises(BuildError, match="jobs: results made from different versions of b"):
-        pv.agree([{"a": "1", "b": "2"}, {"b": "3"}], "jobs")
+        pv.agree([{"a": "1", "b": "2"}, {"a": "1", "b": "3"}], "jobs")
+    with pytest.raises(BuildError, match="jobs: results made from different versions of b"):
+        pv.agree([{"a": "1", "b": "2"}, {"a": "1"}], "jobs")
 
 
 def test_strike_results_of_other_inputs_are_not_merged(tmp_path):
