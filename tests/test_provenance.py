@@ -131,7 +131,7 @@ def test_a_note_whose_quoted_report_changed_is_caught():
     """docs/temperature.md quotes report/comparison.md: a figure changed there stales the note."""
     root = copy_of("note", [NOTE])
     assert found(root, NOTE) == []
-    edit(root / "report/comparison.md", "| kept |", "| LOST |")
+    edit(root / "report/comparison.md", "| kept/kept |", "| LOST/kept |")
     p = found(root, NOTE)
     assert len(p) == 1 and "report/comparison.md" in p[0] and "--reviewed docs/temperature.md" in p[0], p
 
@@ -180,5 +180,6 @@ def test_strike_results_of_other_inputs_are_not_merged(tmp_path):
 def test_datasheet_status_is_finishing_md_and_a_header_stating_one_is_refused():
     """The header of msr_cedlhq_1's schematic at c7731e2 said `Layout: not closed yet`."""
     assert ds.status("msr_cedlhq_1") == "library cell"
+    assert "**Status:** library cell (FINISHING.md)." in (ROOT / "cells/msr_cedlhq_1/datasheet.md").read_text()
     with pytest.raises(BuildError, match=r"msr_cedlhq_1_status_header.spice: the header states a status"):
         ds.header_comment(CASES / "msr_cedlhq_1_status_header.spice", "*")

@@ -4,9 +4,7 @@
 
 **Function.** always-on buffer, X = A, powered from VDDAO: it keeps driving while the row's switched rail VDD is off. VDD is a port only because the cell keeps the template's VDD rail and tie strip; no device uses it. With USE_POWER_PINS: X is x while VDDAO is not 1 or VSS not 0 (VDD plays no part).
 
-**Circuit.** always-on buffer, X = A, powered from VDDAO (keeps driving while VDD is off). The two inverters of sg13g2_buf_1, with their PMOS in the VDDAO NWell island of docs/template.md section 5: island PMOS Activ is y 0.70..1.28, so each PMOS is one 0.58u finger (kit: 0.84u / 1.12u); NMOS as the kit's (0.55u / 0.74u). VDD is a port only: the template's VDD rail and its NWell tie strip; no device uses it. 4 transistors (2 sg13_lv_nmos, 2 sg13_lv_pmos).
-
-**Status.** library cell (FINISHING.md).
+**Circuit.** always-on buffer, X = A, powered from VDDAO (keeps driving while VDD is off). The two inverters of sg13g2_buf_1, with their PMOS in the VDDAO NWell island of docs/template.md section 5: island PMOS Activ is y 0.70..1.28, so each PMOS is one 0.58u finger (kit: 0.84u / 1.12u); NMOS as the kit's (0.55u / 0.74u). VDD is a port only: the template's VDD rail and its NWell tie strip; no device uses it. 4 transistors (2 sg13_lv_nmos, 2 sg13_lv_pmos). **Status:** library cell (FINISHING.md).
 
 | layout (finished GDS) | symbol |
 |---|---|

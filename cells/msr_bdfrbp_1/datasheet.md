@@ -4,9 +4,7 @@
 
 **Function.** balloon retention D flip-flop, positive edge, async active-low RESET_B. Master and slave (IQ) on VDD; the balloon latch (IB) on VDDAO follows IQ while SAVE=1 and holds while SAVE=0; RESTORE=1 with RESET_B=1 copies IB into IQ (use it with CLK low); RESET_B=0 wins over RESTORE (the restore driver is enabled by RESTORE & RESET_B). With USE_POWER_PINS: VDD not on (VDD != 1 or VSS != 0) makes IQ, Q and Q_N x; the balloon keeps its value while VDDAO is on and becomes x when VDDAO goes off; RESTORE after VDD is back brings the value back.
 
-**Circuit.** balloon retention D flip-flop, positive edge, async active-low RESET_B. Master and slave on VDD (the switched rail) in the structure of sg13g2_dfrbp_1: clock inverters CN/CP, input NAND DB = !(D & RESET_B), master transmission gate (open for CLK=0) into M with a clocked NAND feedback, master output MA, slave transmission gate (open for CLK=1) into S with the reset NAND S2 = !(S & RESET_B) and a clocked feedback (active for CLK=0). Q = S, Q_N = !S, output drivers as strong as the kit's (0.74u N, 1.12u P in two fingers). Balloon on VDDAO: SAVE=1 makes the clocked inverter (S2 -> B) write the balloon node B, BN = !B is its strong output, the minimum-size clocked inverter BN -> B keeps B while SAVE=0 and lets go while SAVE=1 (a plain weak keeper lost to the save driver's PMOS stack at ff 1.32 V -40 C: the NMOS keeper is too strong there). RESTORE=1 and RESET_B=1 (enable RE = RESTORE & RESET_B on VDD) let the clocked inverter BN -> S (on VDD) overpower the slave's clocked feedback (CLK low). RESET_B wins over RESTORE: RESET_B=0 disables the restore driver and resets S. Only two nets cross between the domains, both into gates: S2 (VDD -> save driver) and BN (balloon -> restore driver). VDDAO devices: MA*; VDDAO PMOS W <= 0.58u (island). 61 transistors (28 sg13_lv_nmos, 33 sg13_lv_pmos).
-
-**Status.** library cell (FINISHING.md).
+**Circuit.** balloon retention D flip-flop, positive edge, async active-low RESET_B. Master and slave on VDD (the switched rail) in the structure of sg13g2_dfrbp_1: clock inverters CN/CP, input NAND DB = !(D & RESET_B), master transmission gate (open for CLK=0) into M with a clocked NAND feedback, master output MA, slave transmission gate (open for CLK=1) into S with the reset NAND S2 = !(S & RESET_B) and a clocked feedback (active for CLK=0). Q = S, Q_N = !S, output drivers as strong as the kit's (0.74u N, 1.12u P in two fingers). Balloon on VDDAO: SAVE=1 makes the clocked inverter (S2 -> B) write the balloon node B, BN = !B is its strong output, the minimum-size clocked inverter BN -> B keeps B while SAVE=0 and lets go while SAVE=1 (a plain weak keeper lost to the save driver's PMOS stack at ff 1.32 V -40 C: the NMOS keeper is too strong there). RESTORE=1 and RESET_B=1 (enable RE = RESTORE & RESET_B on VDD) let the clocked inverter BN -> S (on VDD) overpower the slave's clocked feedback (CLK low). RESET_B wins over RESTORE: RESET_B=0 disables the restore driver and resets S. Only two nets cross between the domains, both into gates: S2 (VDD -> save driver) and BN (balloon -> restore driver). VDDAO devices: MA*; VDDAO PMOS W <= 0.58u (island). 61 transistors (28 sg13_lv_nmos, 33 sg13_lv_pmos). **Status:** library cell (FINISHING.md).
 
 | layout (finished GDS) | symbol |
 |---|---|

@@ -4,9 +4,7 @@
 
 **Function.** hardened retention D-latch (C-element ring), transparent while GATE & RETN. Q = D while GATE=1 and RETN=1; Q holds while GATE=0 or RETN=0. RETN=0 (active-low retain) forces hold whatever GATE is (0, 1, x or z from a powered-down driver): GATE is gated by RETN on VDDAO. The whole latch is on VDDAO: with USE_POWER_PINS it keeps its state while VDDAO is 1 and VSS 0, whatever VDD does; Q is x while VDDAO is not 1 (or VSS not 0) and stays x after VDDAO returns until the latch is written again (the stored charge is lost with the supply). RETN is a retention pin: no timing path (Liberty retention_pin; msr.char.model). Latch as a sequential UDP on the gated enable G = GATE & RETN. Rows with G = x still give a known Q when D equals the held value.
 
-**Circuit.** hardened retention D-latch, the DURTPF latch of the reference paper (Yan et al., shared/refs/000_*): eight mutually feeding inverting C-elements CE1..CE8 (CE2, CE4, CE6, CE8 clock-gated), four transmission gates TG1..TG4 and a Schmitt-trigger output; connectivity reconstructed from the paper's text in RECONSTRUCTION.md. Transparent while GATE=1 (like sg13g2_dlhq_1), holds while GATE=0. Feedback rule: CEk has inputs I(k-1) and I(k+3) (indices mod 8), so in a held state the odd nodes carry !D and the even nodes D. TGk writes D onto I(2k), the output of a clock-gated CE, which is high-Z while the TGs conduct. Q = Schmitt(I7), so Q = D. Retention: every device is on VDDAO (an always-on cell, composed like msr_isolo_1); the VDD port is there for the rail only. G = GATE & RETN is made on VDDAO (NAND MNR*/MPR*, inverter MNI/MPI): with RETN=0, GN=1 and G=0 whatever GATE is (0, x or floating from a dead VDD domain), so the TGs are off and the clock-gated CEs drive: hold mode is forced. D reaches only TG terminals, so a floating D draws no current. Sizing for 1.2 V (the paper: 22 nm at 0.8 V, PMOS 130/22, NMOS 40/22, CG NMOS 80/22): all PMOS 0.58u, the single-finger limit of the VDDAO island (docs/template.md section 5); CE NMOS 0.42u. Clock-gated CE NMOS and TG NMOS 0.30u: their columns carry different gates on the PMOS and NMOS side (G / GN), and lclayout's 2.90 um always-on row has room for two gate contacts between the rows only when the NMOS is at most 0.35u (FINISHING.md); the paper widens the clock-gated NMOS instead. Schmitt trigger as msr_stinv_1 with the island's 0.58u PMOS: stacks 0.58u/0.42u, feedback 0.30u. CE5..CE8 have their two inputs in the other stack order than CE1..CE4 (the same C-element): each pair CEk, CE(k+4) reads the same two nodes, and mirrored stacks let the pair share its supply contact with each input on one poly line per side in lclayout's short row (FINISHING.md). 60 transistors (30 sg13_lv_nmos, 30 sg13_lv_pmos).
-
-**Status.** library cell (FINISHING.md).
+**Circuit.** hardened retention D-latch, the DURTPF latch of the reference paper (Yan et al., shared/refs/000_*): eight mutually feeding inverting C-elements CE1..CE8 (CE2, CE4, CE6, CE8 clock-gated), four transmission gates TG1..TG4 and a Schmitt-trigger output; connectivity reconstructed from the paper's text in RECONSTRUCTION.md. Transparent while GATE=1 (like sg13g2_dlhq_1), holds while GATE=0. Feedback rule: CEk has inputs I(k-1) and I(k+3) (indices mod 8), so in a held state the odd nodes carry !D and the even nodes D. TGk writes D onto I(2k), the output of a clock-gated CE, which is high-Z while the TGs conduct. Q = Schmitt(I7), so Q = D. Retention: every device is on VDDAO (an always-on cell, composed like msr_isolo_1); the VDD port is there for the rail only. G = GATE & RETN is made on VDDAO (NAND MNR*/MPR*, inverter MNI/MPI): with RETN=0, GN=1 and G=0 whatever GATE is (0, x or floating from a dead VDD domain), so the TGs are off and the clock-gated CEs drive: hold mode is forced. D reaches only TG terminals, so a floating D draws no current. Sizing for 1.2 V (the paper: 22 nm at 0.8 V, PMOS 130/22, NMOS 40/22, CG NMOS 80/22): all PMOS 0.58u, the single-finger limit of the VDDAO island (docs/template.md section 5); CE NMOS 0.42u. Clock-gated CE NMOS and TG NMOS 0.30u: their columns carry different gates on the PMOS and NMOS side (G / GN), and lclayout's 2.90 um always-on row has room for two gate contacts between the rows only when the NMOS is at most 0.35u (FINISHING.md); the paper widens the clock-gated NMOS instead. Schmitt trigger as msr_stinv_1 with the island's 0.58u PMOS: stacks 0.58u/0.42u, feedback 0.30u. CE5..CE8 have their two inputs in the other stack order than CE1..CE4 (the same C-element): each pair CEk, CE(k+4) reads the same two nodes, and mirrored stacks let the pair share its supply contact with each input on one poly line per side in lclayout's short row (FINISHING.md). 60 transistors (30 sg13_lv_nmos, 30 sg13_lv_pmos). **Status:** library cell (FINISHING.md).
 
 | layout (finished GDS) | symbol |
 |---|---|

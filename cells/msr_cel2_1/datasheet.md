@@ -4,9 +4,7 @@
 
 **Function.** 2-input C-element with inverting output. Y = !A when A == B; Y holds its last value while A != B (dynamic hold in silicon). Hold state as a sequential UDP. Rows with one input x still give a known Y when both possible values of that input agree with the held value.
 
-**Circuit.** 2-input C-element with inverting output, the 4-transistor circuit of Fig. 1(a) of the reference paper. Y = !A when A == B; when A != B both stacks are off and Y holds its value dynamically on its own capacitance. Sizing: each side is a 2-device series stack, like the NMOS side of sg13g2_nand2_1 (0.74u). PMOS at the 1.0u single-finger limit of the layout generator; NMOS 0.65u keeps the kit's inverter P/N ratio (1.12u/0.74u ~ 1.5) for balanced rise/fall. 4 transistors (2 sg13_lv_nmos, 2 sg13_lv_pmos).
-
-**Status.** library cell (FINISHING.md).
+**Circuit.** 2-input C-element with inverting output, the 4-transistor circuit of Fig. 1(a) of the reference paper. Y = !A when A == B; when A != B both stacks are off and Y holds its value dynamically on its own capacitance. Sizing: each side is a 2-device series stack, like the NMOS side of sg13g2_nand2_1 (0.74u). PMOS at the 1.0u single-finger limit of the layout generator; NMOS 0.65u keeps the kit's inverter P/N ratio (1.12u/0.74u ~ 1.5) for balanced rise/fall. 4 transistors (2 sg13_lv_nmos, 2 sg13_lv_pmos). **Status:** library cell (FINISHING.md).
 
 | layout (finished GDS) | symbol |
 |---|---|

@@ -4,9 +4,7 @@
 
 **Function.** 2-input C-element with inverting output and a weak keeper. Y = !A when A == B; Y holds its last value while A != B (statically: the keeper holds it indefinitely). Hold state as a sequential UDP. Rows with one input x still give a known Y when both possible values of that input agree with the held value.
 
-**Circuit.** 2-input C-element with inverting output and a weak keeper, the static library form of msr_cel2_1. Y = !A when A == B; when A != B both stacks are off and the keeper holds Y indefinitely: YB = !Y (MPF/MNF), and a weak inverter from YB (two-device stacks of minimum-width devices, MPK0/MPK1 and MNK0/MNK1) feeds back onto Y. The C-element stacks are those of msr_cel2_1 (PMOS 1.0u, NMOS 0.65u); each keeper stack is 0.15u wide against the 1.0u / 0.65u stack it must overpower, so the stacks flip Y at every corner: msr.simcheck at tt 25 C and ss 125 C, and the hold bench (msr.benches.hold) flips Y both ways at every bench corner before it holds it. The keeper's gate length is the generator's only length (130 nm): it is weakened by width and stacking. 10 transistors (5 sg13_lv_nmos, 5 sg13_lv_pmos).
-
-**Status.** library cell (FINISHING.md).
+**Circuit.** 2-input C-element with inverting output and a weak keeper, the static library form of msr_cel2_1. Y = !A when A == B; when A != B both stacks are off and the keeper holds Y indefinitely: YB = !Y (MPF/MNF), and a weak inverter from YB (two-device stacks of minimum-width devices, MPK0/MPK1 and MNK0/MNK1) feeds back onto Y. The C-element stacks are those of msr_cel2_1 (PMOS 1.0u, NMOS 0.65u); each keeper stack is 0.15u wide against the 1.0u / 0.65u stack it must overpower, so the stacks flip Y at every corner: msr.simcheck at tt 25 C and ss 125 C, and the hold bench (msr.benches.hold) flips Y both ways at every bench corner before it holds it. The keeper's gate length is the generator's only length (130 nm): it is weakened by width and stacking. 10 transistors (5 sg13_lv_nmos, 5 sg13_lv_pmos). **Status:** library cell (FINISHING.md).
 
 | layout (finished GDS) | symbol |
 |---|---|

@@ -4,9 +4,7 @@
 
 **Function.** clock-gated 2-input C-element, inverting output. Switch-level model of the two stacks so every CLK/CLKN combination is exact: the PMOS stack (A, B, CLK all low) drives 1, the NMOS stack (A, B, CLKN all high) drives 0; neither -> Y is high-Z (the node keeps its charge in silicon); both cannot happen with known inputs. In hold mode (CLK=0, CLKN=1) this is the C-element; with CLK=1, CLKN=0 Y is always high-Z.
 
-**Circuit.** clock-gated 2-input C-element, Fig. 1(b) of the reference paper. PMOS stack gated A, B, CLK; NMOS stack gated A, B, CLKN. In hold mode (CLK=0, CLKN=1) it is an inverting C-element; with CLK=1, CLKN=0 the output is high-Z so a transmission gate can drive the node without contention. Stack order: the clock devices sit next to Y so that, while gated off, the A/B internal nodes are cut off from Y (less charge sharing onto the floating node). Sizing: 3-device stacks; PMOS at the 1.0u single-finger limit, NMOS 0.65u as in msr_cel2_1 (the paper also gives its clock-gated CEs the wider NMOS). 6 transistors (3 sg13_lv_nmos, 3 sg13_lv_pmos).
-
-**Status.** library cell (FINISHING.md).
+**Circuit.** clock-gated 2-input C-element, Fig. 1(b) of the reference paper. PMOS stack gated A, B, CLK; NMOS stack gated A, B, CLKN. In hold mode (CLK=0, CLKN=1) it is an inverting C-element; with CLK=1, CLKN=0 the output is high-Z so a transmission gate can drive the node without contention. Stack order: the clock devices sit next to Y so that, while gated off, the A/B internal nodes are cut off from Y (less charge sharing onto the floating node). Sizing: 3-device stacks; PMOS at the 1.0u single-finger limit, NMOS 0.65u as in msr_cel2_1 (the paper also gives its clock-gated CEs the wider NMOS). 6 transistors (3 sg13_lv_nmos, 3 sg13_lv_pmos). **Status:** library cell (FINISHING.md).
 
 | layout (finished GDS) | symbol |
 |---|---|

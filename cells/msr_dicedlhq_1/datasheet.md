@@ -4,9 +4,7 @@
 
 **Function.** DICE retention D-latch, transparent while GATE & RETN. Q = D while GATE=1 and RETN=1; Q holds while GATE=0 or RETN=0. RETN=0 (active-low retain) forces hold whatever GATE is (0, 1, x or z from a powered-down driver): GATE is gated by RETN on VDDAO. The whole latch is on VDDAO: with USE_POWER_PINS it keeps its state while VDDAO is 1 and VSS 0, whatever VDD does; Q is x while VDDAO is not 1 (or VSS not 0) and stays x after VDDAO returns until the latch is written again (the stored charge is lost with the supply). RETN is a retention pin: no timing path (Liberty retention_pin; msr.char.model). Latch as a sequential UDP on the gated enable G = GATE & RETN. Rows with G = x still give a known Q when D equals the held value.
 
-**Circuit.** DICE retention D-latch (CIRCUIT.md). Transparent while GATE=1, holds while GATE=0, like sg13g2_dlhq_1; RETN=0 forces hold whatever GATE does. Storage: four nodes X1..X4, each driven by a PMOS gated by the node before it and an NMOS gated by the node after it (X1: P X4, N X2; X2: P X1, N X3; X3: P X2, N X4; X4: P X3, N X1). Held state X1 = X3 = D, X2 = X4 = !D; one upset node flips at most one driver of each neighbour, which then fights a device still held by the correct nodes, and the upset node is pulled back. Write: TGs from D onto X1 and X3 (the two nodes of the same value); X2 and X4 follow, each has both gates on X1/X3 or X3/X1. The TGs overpower the storage devices (NMOS 0.30u with PMOS 0.58u in parallel, against 0.30u). TG NMOS at 0.30u: a TG column carries G on its NMOS and GN on its PMOS, and lclayout's short always-on row fits two gate contacts only over an NMOS of at most 0.35u (FINISHING.md). Output: inverting C-element of X2 and X4 (Q = D), so one struck storage node does not reach Q. Retention: every device on VDDAO (an always-on cell, composed like msr_isolo_1); G = GATE & RETN is made on VDDAO (NAND + inverter), so GATE at 0, x or floating from a dead VDD domain cannot open the TGs while RETN=0. D reaches only TG terminals. PMOS at most 0.58u (single finger in the VDDAO island, docs/template.md section 5). 22 transistors (11 sg13_lv_nmos, 11 sg13_lv_pmos).
-
-**Status.** library cell (FINISHING.md).
+**Circuit.** DICE retention D-latch (CIRCUIT.md). Transparent while GATE=1, holds while GATE=0, like sg13g2_dlhq_1; RETN=0 forces hold whatever GATE does. Storage: four nodes X1..X4, each driven by a PMOS gated by the node before it and an NMOS gated by the node after it (X1: P X4, N X2; X2: P X1, N X3; X3: P X2, N X4; X4: P X3, N X1). Held state X1 = X3 = D, X2 = X4 = !D; one upset node flips at most one driver of each neighbour, which then fights a device still held by the correct nodes, and the upset node is pulled back. Write: TGs from D onto X1 and X3 (the two nodes of the same value); X2 and X4 follow, each has both gates on X1/X3 or X3/X1. The TGs overpower the storage devices (NMOS 0.30u with PMOS 0.58u in parallel, against 0.30u). TG NMOS at 0.30u: a TG column carries G on its NMOS and GN on its PMOS, and lclayout's short always-on row fits two gate contacts only over an NMOS of at most 0.35u (FINISHING.md). Output: inverting C-element of X2 and X4 (Q = D), so one struck storage node does not reach Q. Retention: every device on VDDAO (an always-on cell, composed like msr_isolo_1); G = GATE & RETN is made on VDDAO (NAND + inverter), so GATE at 0, x or floating from a dead VDD domain cannot open the TGs while RETN=0. D reaches only TG terminals. PMOS at most 0.58u (single finger in the VDDAO island, docs/template.md section 5). 22 transistors (11 sg13_lv_nmos, 11 sg13_lv_pmos). **Status:** library cell (FINISHING.md).
 
 | layout (finished GDS) | symbol |
 |---|---|

@@ -4,9 +4,7 @@
 
 **Function.** header power switch. A PMOS from VDDAO (the true supply) to VDD (the row's switched rail) is on while SLEEP is 0; SLEEP_OUT is SLEEP through a buffer on VDDAO, for the daisy chain. Without USE_POWER_PINS the model is the buffer SLEEP_OUT = SLEEP. With USE_POWER_PINS: SLEEP_OUT is x while VDDAO is not 1 or VSS not 0, and the switch drives VDD with VDDAO while SLEEP is 0 and releases it (z) while SLEEP is 1, so the cells on the switched rail see their supply go away in a power-aware simulation.
 
-**Circuit.** header power switch, 16 PMOS fingers of W 0.58u (9.28 um) between VDDAO and the row's switched rail VDD; SLEEP high switches the row off. Device, sizes and rated current: cells/msr_hdr_1/DEVICE.md. Switch: sg13_lv_pmos (measured against sg13_hv_pmos), one finger per M line, each W <= 0.58u (always-on NWell island, docs/template.md sect. 5), source and body on VDDAO, drain on VDD. SLEEP -> inverter -> SLEEPB -> inverter -> SLEEP_OUT, both on VDDAO. The switch gates hang on SLEEP_OUT, not on SLEEP: the daisy chain then sees one small inverter input at every SLEEP pin whatever the switch width, and the buffer's drive sets the slope at which the switch turns on, which spreads the inrush along the chain (the chain's delay is the price). MPB0 is weak on purpose (0.15u/4u): it sets the wake-up delay per stage (SLEEP falling -> SLEEP_OUT falling, about 3.5 ns extracted) long against the time one switch needs to charge the rail, so a daisy chain of 8 keeps its peak inrush within 25 % of all switches at once (report/power_benches.md); the switch gate itself still turns fast (MNB1, MPB1 normal). Going to sleep (SLEEP rising) runs through MNB0 and MPB1 and stays fast. 20 transistors (2 sg13_lv_nmos, 18 sg13_lv_pmos).
-
-**Status.** library cell (FINISHING.md).
+**Circuit.** header power switch, 16 PMOS fingers of W 0.58u (9.28 um) between VDDAO and the row's switched rail VDD; SLEEP high switches the row off. Device, sizes and rated current: cells/msr_hdr_1/DEVICE.md. Switch: sg13_lv_pmos (measured against sg13_hv_pmos), one finger per M line, each W <= 0.58u (always-on NWell island, docs/template.md sect. 5), source and body on VDDAO, drain on VDD. SLEEP -> inverter -> SLEEPB -> inverter -> SLEEP_OUT, both on VDDAO. The switch gates hang on SLEEP_OUT, not on SLEEP: the daisy chain then sees one small inverter input at every SLEEP pin whatever the switch width, and the buffer's drive sets the slope at which the switch turns on, which spreads the inrush along the chain (the chain's delay is the price). MPB0 is weak on purpose (0.15u/4u): it sets the wake-up delay per stage (SLEEP falling -> SLEEP_OUT falling, about 3.5 ns extracted) long against the time one switch needs to charge the rail, so a daisy chain of 8 keeps its peak inrush within 25 % of all switches at once (report/power_benches.md); the switch gate itself still turns fast (MNB1, MPB1 normal). Going to sleep (SLEEP rising) runs through MNB0 and MPB1 and stays fast. 20 transistors (2 sg13_lv_nmos, 18 sg13_lv_pmos). **Status:** library cell (FINISHING.md).
 
 | layout (finished GDS) | symbol |
 |---|---|

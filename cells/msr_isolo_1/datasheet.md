@@ -4,9 +4,7 @@
 
 **Function.** clamp-low isolation cell, X = A & !ISO, powered from VDDAO. With ISO=1, X is 0 whatever A is (x or z from a powered-down driver included). With USE_POWER_PINS: X is x while VDDAO is not 1 or VSS not 0 (VDD plays no part).
 
-**Circuit.** clamp-low isolation, X = A & !ISO, powered from VDDAO. X = NOR(NOR(A, ISO), ISO). Why not the kit's and2 (NAND + inverter): with ISO=1 and A floating or at VDD/2 (its driver powered down), an input stage gated by A alone conducts from VDDAO to VSS. Here every pull-up path from VDDAO passes a PMOS gated by ISO (MP1 in the first stage, MP3 in the second), so with ISO=1 no path VDDAO->VSS can conduct whatever A is: the first stage's output AN is held low by MN1 (ISO), X low by MN3 (ISO), and A only drives MP0/MN0, which sit in a stack cut by MP1 or in parallel with MN1 to VSS. PMOS: one 0.58u finger each (island PMOS Activ y 0.70..1.28, docs/template.md section 5). 8 transistors (4 sg13_lv_nmos, 4 sg13_lv_pmos).
-
-**Status.** library cell (FINISHING.md).
+**Circuit.** clamp-low isolation, X = A & !ISO, powered from VDDAO. X = NOR(NOR(A, ISO), ISO). Why not the kit's and2 (NAND + inverter): with ISO=1 and A floating or at VDD/2 (its driver powered down), an input stage gated by A alone conducts from VDDAO to VSS. Here every pull-up path from VDDAO passes a PMOS gated by ISO (MP1 in the first stage, MP3 in the second), so with ISO=1 no path VDDAO->VSS can conduct whatever A is: the first stage's output AN is held low by MN1 (ISO), X low by MN3 (ISO), and A only drives MP0/MN0, which sit in a stack cut by MP1 or in parallel with MN1 to VSS. PMOS: one 0.58u finger each (island PMOS Activ y 0.70..1.28, docs/template.md section 5). 8 transistors (4 sg13_lv_nmos, 4 sg13_lv_pmos). **Status:** library cell (FINISHING.md).
 
 | layout (finished GDS) | symbol |
 |---|---|

@@ -4,9 +4,7 @@
 
 **Function.** live-slave retention D flip-flop, positive edge, async active-low RESET_B, active-low retain RETN. Master (IM) on VDD, transparent while CLK=0; slave (IQ) on VDDAO, clocked by CLK & RETN and reset by !RESET_B & RETN: with RETN=0 it ignores CLK, D and RESET_B. Q and Q_N are driven from VDD. With USE_POWER_PINS: VDD not on (VDD != 1 or VSS != 0) makes the master, Q and Q_N x; the slave keeps its value while VDDAO is on and RETN is 0, and Q shows it again once VDD is back (RETN high resumes normal operation); VDDAO off makes the slave x.
 
-**Circuit.** live-slave retention D flip-flop, positive edge, async active-low RESET_B, active-low retain RETN. Master on VDD as in sg13g2_dfrbp_1 (clock inverters CN/CP, input NAND DB = !(D & RESET_B), transmission gate open for CLK=0 into M, clocked NAND feedback). Slave latch on VDDAO: its clock is G = CLK & RETN (GN = NAND(CLK, RETN), G = !GN); the clocked inverter M -> S writes it while G=1, the clocked feedback S = !S2 holds it while G=0; S2 = !(S & (RESET_B | RETB)) with RETB = !RETN resets it only while RETN=1. With RETN=0 the slave ignores CLK, RESET_B and M. Crowbar: every VDDAO gate driven from the VDD domain (CLK, RESET_B, M) sits in a stack that RETN=0 cuts (GN pull-down, clocked inverter M -> S, the RESET_B PMOS of S2), so inputs floating or at 0 draw no current. Q = S, Q_N = !S: output drivers on VDD, as strong as the kit's (0.74u N, 1.12u P in two fingers). Nets crossing between the domains: M and S (gates only), CLK and RESET_B (pins). VDDAO devices: MA*; VDDAO PMOS W <= 0.58u (island). 51 transistors (23 sg13_lv_nmos, 28 sg13_lv_pmos).
-
-**Status.** library cell (FINISHING.md).
+**Circuit.** live-slave retention D flip-flop, positive edge, async active-low RESET_B, active-low retain RETN. Master on VDD as in sg13g2_dfrbp_1 (clock inverters CN/CP, input NAND DB = !(D & RESET_B), transmission gate open for CLK=0 into M, clocked NAND feedback). Slave latch on VDDAO: its clock is G = CLK & RETN (GN = NAND(CLK, RETN), G = !GN); the clocked inverter M -> S writes it while G=1, the clocked feedback S = !S2 holds it while G=0; S2 = !(S & (RESET_B | RETB)) with RETB = !RETN resets it only while RETN=1. With RETN=0 the slave ignores CLK, RESET_B and M. Crowbar: every VDDAO gate driven from the VDD domain (CLK, RESET_B, M) sits in a stack that RETN=0 cuts (GN pull-down, clocked inverter M -> S, the RESET_B PMOS of S2), so inputs floating or at 0 draw no current. Q = S, Q_N = !S: output drivers on VDD, as strong as the kit's (0.74u N, 1.12u P in two fingers). Nets crossing between the domains: M and S (gates only), CLK and RESET_B (pins). VDDAO devices: MA*; VDDAO PMOS W <= 0.58u (island). 51 transistors (23 sg13_lv_nmos, 28 sg13_lv_pmos). **Status:** library cell (FINISHING.md).
 
 | layout (finished GDS) | symbol |
 |---|---|
