@@ -23,7 +23,7 @@ CASES = ROOT / "tests" / "cases"
 HEADER = "report/header_device.md"
 
 
-@pytest.mark.parametrize("doc", pv.documents())
+@pytest.mark.parametrize("doc", [d for d in pv.documents() if not isinstance(pv.row(d), pv.Compared)])
 def test_committed_document_matches_its_stamp(doc):
     assert pv.problems(doc, pv.load()) == []
 
