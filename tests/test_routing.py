@@ -1,7 +1,8 @@
 """Every cell routes when it is packed among kit cells under VDDAO stripes (msr.signoff.routing, issue 15 item 1).
 
-Per cell: 14 instances (7 x phases against the Metal2 pitch, R0 and MX rows) abutted by kit cells, a VDDAO
-stripe on every row (flow/msr_vddao.tcl), every pin on a net to another row, OpenROAD's detailed routing,
+Per cell: 16 instances (the 7 x phases against the Metal2 pitch, R0 and MX rows, one in each of 16 rows that
+give each orientation all 8 phases against the horizontal tracks) abutted by kit cells, a VDDAO stripe on every
+row (flow/msr_vddao.tcl), every pin on a net to another row, OpenROAD's pin access, global and detailed routing,
 then the kit's DRC and LVS. Limits: 0 router violations, 0 DRC findings, the kit's LVS match line.
 Just past them, through the same checks: the stripes on Metal2 with a kit cell whose pin lies in the VDDAO
 band beside every instance (the router's shorts, and the LVS finds them), a routed layout with one Metal2
@@ -36,7 +37,7 @@ def shown(r):
 @pytest.mark.parametrize("cell", CELLS)
 def test_cell_routes_among_kit_cells(cell):
     r = routing.routed(cell, threads=JOBS)
-    assert r["msr_instances"] == 2 * routing.X_PHASES
+    assert r["msr_instances"] == 2 * routing.PER_ORIENT
     assert r["router_violations"] == 0, shown(r)
     assert r["drc"] == 0, shown(r)
     assert r["lvs_ok"], shown(r)
@@ -49,13 +50,16 @@ def test_every_kit_cell_type_is_a_neighbour(kit):
 
 
 def test_placements_cover_phases_orientations_and_rows(kit):
-    """Each cell at every x phase in R0 and in MX, several per row, and every one of its pins on a net with a
-    pin in another row."""
+    """Each cell at every x phase in R0 and in MX, in rows at every phase against the horizontal tracks in R0 and
+    in MX (issue 28: msr_ldfrbp_1's RETN shorted to the VDDAO track at row phases the test did not give), and every
+    one of its pins on a net with a pin in another row."""
     for cell, p in plans(kit).items():
         ours = [(n, r, s) for n, m, r, s in p["insts"] if m == cell]
         seen = {(p["rows"][r], (s * routing.SITE_W) % 420) for _, r, s in ours}
         assert seen == {(o, 60 * k) for o in ("R0", "MX") for k in range(routing.X_PHASES)}, cell
-        assert max(sum(r == row for _, r, _ in ours) for row in range(routing.ROWS)) >= 2, cell
+        rows = {(p["rows"][r], routing.row_y(r) % routing.TRACK_Y) for _, r, _ in ours}
+        assert rows == {(o, 60 * k) for o in ("R0", "MX") for k in range(routing.M1_PHASES)}, cell
+        assert {r for _, r, _ in ours} == set(range(routing.ROWS)), cell      # one above another in every row
         row_of = {n: r for n, _, r, _ in p["insts"]}
         for name, ends in p["nets"]:
             rows = {row_of[i] for i, _ in ends}

@@ -2,7 +2,10 @@
 
 For each cell a small design of ROWS abutting rows (R0 and MX in turn), built in OpenROAD's database:
 - the cell at every x phase of the 0.48 um site against the 0.42 um Metal2 track pitch (X_PHASES), in
-  R0 rows and in MX rows, several instances per row;
+  R0 rows and in MX rows, and in rows at every phase against the 0.48 um pitch of the horizontal tracks
+  (M1_PHASES: two groups of abutting rows, the second GROUP_GAP up; where a block's core starts decides
+  the phase, and msr_ldfrbp_1's RETN was shorted to the VDDAO track at phases the first group alone
+  does not give, issue 28);
 - every instance abutted left and right by a kit cell; the kit cell types are dealt out over the designs of
   all cells so that every kit cell type appears as a neighbour somewhere;
 - a VDDAO stripe over the template's track along every row (flow/msr_vddao.tcl, the fragment a block designer
@@ -11,7 +14,8 @@ For each cell a small design of ROWS abutting rows (R0 and MX in turn), built in
 - every signal pin of every msr instance and of its neighbours on a net with a pin in another row: for
   alternate instances across the row's VSS rail (over both rows' VDDAO stripes) and across its VDD rail;
   spare sg13g2_buf_1 in the gaps take the pins left over;
-- fill cells in every gap, then global and detailed routing by OpenROAD (at most DRT_ITERATIONS), the
+- fill cells in every gap, then pin access, global and detailed routing by OpenROAD as the flow's
+  global_route.tcl and detail_route.tcl run them (at most DRT_ITERATIONS), the
   layout merged with the cells' GDS (KLayout), the kit's DRC (default deck, --no_density) and the kit's
   LVS (deep) against write_cdl's netlist.
 
@@ -21,6 +25,7 @@ A cell passes with 0 router violations, 0 DRC findings and the kit's LVS match l
 """
 import argparse
 import json
+from dataclasses import dataclass
 import re
 import sys
 from pathlib import Path
@@ -35,8 +40,15 @@ from msr.signoff.lvs import run_lvs, write_cdl
 from msr.views.lef import SITE_W, ROW_H, parse_lef, pin_rects, GRID
 
 FLOW = ROOT / "flow"
-ROWS = 6                       # R0, MX, R0, MX, R0, MX from the bottom
+GROUP_ROWS = 8                 # abutting rows R0, MX, ... from the bottom: ROW_H mod TRACK_Y = 420, so 8 rows give
+                               # each orientation 4 of the 8 phases against the horizontal tracks
+GROUPS = 2                     # the second group shifted by 60 nm in phase: the other 4
+ROWS = GROUP_ROWS * GROUPS
+TRACK_Y = 480                  # nm: y pitch of the Metal1, Metal3 and Metal5 tracks (the platform's make_tracks.tcl)
+M1_PHASES = TRACK_Y // 60      # 8: row y mod TRACK_Y in 60 nm steps
+GROUP_GAP = 1020               # nm between the groups: = 60 mod TRACK_Y, and the two VSS rails 0.58 um apart (M1.b)
 X_PHASES = 7                   # distinct (k * 480) mod 420: the site against the Metal2 x pitch, 0.06 um steps
+PER_ORIENT = GROUP_ROWS * GROUPS // 2   # instances per orientation: one in every row, x phases in turn
 GAP_SITES = 1                  # free sites either side of the spare buffer after each group (fill)
 SPARE = "sg13g2_buf_1"
 FILL = ("sg13g2_fill_1", "sg13g2_fill_2")     # as the flow's FILL_CELLS in block/config.mk
@@ -75,16 +87,41 @@ def neighbour_types(kit):
     return sorted(kit)
 
 
-def plan(cell, index, kit, ours, types, forced=None):
+@dataclass(frozen=True)
+class Shape:
+    """The rows of a design: `group_rows` abutting rows in each of `groups` groups GROUP_GAP apart, the core
+    `margin` nm above the die's bottom (the rows' phase against the horizontal tracks)."""
+    group_rows: int = GROUP_ROWS
+    groups: int = GROUPS
+    margin: int = None
+
+    @property
+    def rows(self):
+        return self.group_rows * self.groups
+
+    @property
+    def per_orient(self):      # one instance in every row of an orientation, every x phase at least once
+        return max(X_PHASES, self.rows // 2)
+
+    def row_y(self, r):
+        """nm: the bottom of row r."""
+        return (MARGIN if self.margin is None else self.margin) + r * ROW_H + (r // self.group_rows) * GROUP_GAP
+
+
+GATE = Shape()
+
+
+def plan(cell, index, kit, ours, types, forced=None, shape=GATE):
     """Rows, instances and nets of the design of `cell` (the index-th cell: it takes the kit types from
     index * slots on). `forced`: a kit type put beside every instance instead (a case past the limit).
     Returns {"rows": [orient], "sites": row length, "insts": [(name, master, row, site)], "nets": [(name, [(inst, pin)])],
              "neighbours": [kit types used]}."""
     width = ours[cell][0]
-    per_orient = [[k for k in range(X_PHASES)] for _ in range(2)]
+    ROWS = shape.rows
+    per_orient = [[k for k in range(shape.per_orient)] for _ in range(2)]
     rows_of = {0: [r for r in range(ROWS) if r % 2 == 0], 1: [r for r in range(ROWS) if r % 2 == 1]}
     insts, cursor, used = [], [0] * ROWS, []
-    slot = index * 2 * 2 * X_PHASES
+    slot = index * 2 * 2 * shape.per_orient
     j = 0
     for o in (0, 1):
         for k in per_orient[o]:
@@ -94,7 +131,7 @@ def plan(cell, index, kit, ours, types, forced=None):
             used += [left, right]
             wl = kit[left][0]
             c = cursor[r]
-            c += (k - (c + wl)) % X_PHASES                      # the cell's site index n: (n * 480) mod 420 = 60 k
+            c += (k % X_PHASES - (c + wl)) % X_PHASES           # the cell's site index n: (n * 480) mod 420 = 60 k
             insts.append((f"L{j}", left, r, c))
             insts.append((f"C{j}", cell, r, c + wl))
             insts.append((f"R{j}", right, r, c + wl + width))
@@ -139,26 +176,33 @@ def plan(cell, index, kit, ours, types, forced=None):
         net_of[(n, p)] = net_of[k]
         nets[net_of[k]].append((n, p))
     nets = [(f"n{i}", ends) for i, ends in enumerate(nets)]
-    return {"rows": ["R0" if r % 2 == 0 else "MX" for r in range(ROWS)], "sites": sites, "insts": insts,
+    return {"rows": ["R0" if r % 2 == 0 else "MX" for r in range(ROWS)], "shape": shape, "sites": sites, "insts": insts,
             "nets": nets, "neighbours": used}
 
 
+def row_y(r):
+    """nm: the bottom of row r of the gate's designs."""
+    return GATE.row_y(r)
+
+
 def design_tcl(top, p, lefs, work, threads, iterations=DRT_ITERATIONS):
-    w, h = p["sites"] * SITE_W, ROWS * ROW_H
+    shape = p["shape"]
+    row_y, base = shape.row_y, shape.row_y(0)
+    w, h = p["sites"] * SITE_W, row_y(len(p["rows"]) - 1) + ROW_H - base
     L = [f"read_lef {KIT_TECH_LEF}", f"read_lef {KIT_LEF}"] + [f"read_lef {f}" for f in lefs] + [
         "set db [ord::get_db]",
         f"set block [odb::dbBlock_create [odb::dbChip_create $db [$db getTech]] {top}]",
         "$block setDefUnits [[$db getTech] getDbUnitsPerMicron]",   # else write_def rounds to 0.01 um
-        f"$block setDieArea [odb::Rect x 0 0 {w} {h + 2 * MARGIN}]",
-        f"$block setCoreArea [odb::Rect x 0 {MARGIN} {w} {h + MARGIN}]",
+        f"$block setDieArea [odb::Rect x 0 0 {w} {h + 2 * base}]",
+        f"$block setCoreArea [odb::Rect x 0 {base} {w} {h + base}]",
         "set site [[$db findLib sg13g2_stdcell] findSite CoreSite]",
     ]
-    L += [f"odb::dbRow_create $block row{r} $site 0 {MARGIN + r * ROW_H} {o} HORIZONTAL {p['sites']} {SITE_W}"
+    L += [f"odb::dbRow_create $block row{r} $site 0 {row_y(r)} {o} HORIZONTAL {p['sites']} {SITE_W}"
           for r, o in enumerate(p["rows"])]
     L.append("proc put {name master orient x y} {\n"
              "  set i [odb::dbInst_create $::block [$::db findMaster $master] $name]\n"
              "  $i setOrient $orient; $i setLocation $x $y; $i setPlacementStatus FIRM }")
-    L += [f"put {n} {m} {p['rows'][r]} {s * SITE_W} {MARGIN + r * ROW_H}" for n, m, r, s in p["insts"]]
+    L += [f"put {n} {m} {p['rows'][r]} {s * SITE_W} {row_y(r)}" for n, m, r, s in p["insts"]]
     L.append("proc net {name args} {\n  set n [odb::dbNet_create $::block $name]\n"
              "  foreach {i t} $args { [[$::block findInst $i] findITerm $t] connect $n } }")
     L += [f"net {n} " + " ".join(f"{i} {t}" for i, t in ends) for n, ends in p["nets"]]
@@ -192,6 +236,7 @@ def design_tcl(top, p, lefs, work, threads, iterations=DRT_ITERATIONS):
         f"source {PLATFORM_DIR / 'make_tracks.tcl'}",
         "set_routing_layers -signal Metal2-Metal5",
         "set_global_routing_layer_adjustment Metal2-Metal5 0.05",
+        "pin_access",      # as the flow's global_route.tcl: the global router then takes the access points
         "global_route",
         f"detailed_route -output_drc {work / 'route_drc.rpt'} -droute_end_iter {iterations} -verbose 1",
         f"write_def {work / (top + '.def')}",
@@ -241,9 +286,10 @@ def violations(report, log):
     return out
 
 
-def route_cell(cell, forced=None, work=None, threads=1, lef=None, gds=None, layer=None, iterations=DRT_ITERATIONS):
+def route_cell(cell, forced=None, work=None, threads=1, lef=None, gds=None, layer=None, iterations=DRT_ITERATIONS,
+               shape=GATE):
     """Build, route and sign off the design of `cell` (with `forced` beside every instance, or another
-    copy of the cell's `lef` and `gds`). Returns a dict of the figures."""
+    copy of the cell's `lef` and `gds`, or in rows of another `shape`). Returns a dict of the figures."""
     kit = lef_macros(KIT_LEF)
     own_lef = Path(lef or cell_dir(cell) / f"{cell}.lef").resolve()
     own_gds = Path(gds or BUILD / cell / f"{cell}.gds").resolve()
@@ -255,8 +301,9 @@ def route_cell(cell, forced=None, work=None, threads=1, lef=None, gds=None, laye
         raise BuildError(own_lef, f"no MACRO {cell}")
     types = neighbour_types(kit)
     index = cell_names().index(cell) if cell in cell_names() else 0
-    p = plan(cell, index, kit, ours, types, forced)
-    top = f"rt_{cell}" + (f"_{forced}" if forced else "") + (f"_{layer}" if layer else "")
+    p = plan(cell, index, kit, ours, types, forced, shape)
+    top = (f"rt_{cell}" + (f"_{forced}" if forced else "") + (f"_{layer}" if layer else "")
+           + (f"_rows{shape.group_rows}x{shape.groups}_at{shape.row_y(0)}" if shape != GATE else ""))
     work = Path(work or WORK / top)
     work.mkdir(parents=True, exist_ok=True)
     for old in work.glob("*"):
@@ -280,7 +327,7 @@ def route_cell(cell, forced=None, work=None, threads=1, lef=None, gds=None, laye
     drc = run_drc(gds_out, top, work / "drc", threads=threads)
     cdl = write_cdl(work / f"{top}.odb", [KIT_CDL, cell_dir(cell) / f"{cell}.spice"], work, top)
     lvs = run_lvs(gds_out, cdl, top, work / "lvs", mode="deep")
-    res = {"cell": cell, "forced": forced, "layer": layer or "Metal3", "iterations": iterations, "instances": len(p["insts"]), "nets": len(p["nets"]),
+    res = {"cell": cell, "forced": forced, "layer": layer or "Metal3", "rows": len(p["rows"]), "iterations": iterations, "instances": len(p["insts"]), "nets": len(p["nets"]),
            "msr_instances": sum(m == cell for _, m, _, _ in p["insts"]), "sites": p["sites"],
            "neighbours": sorted(set(p["neighbours"])), "masters": used,
            "router_violations": sum(viol.values()),
@@ -314,8 +361,9 @@ REPORT = ROOT / "report" / "routing.md"
 def report_text(results, missing):
     """report/routing.md: one row per cell of the last full run."""
     rows = ["# Routing test (msr.signoff.routing, `make routing`)", "",
-            f"Each cell: {2 * X_PHASES} instances ({X_PHASES} x phases against the 0.42 um Metal2 pitch, R0 and MX), abutted by "
-            f"kit cells, {ROWS} rows with a VDDAO stripe each (flow/msr_vddao.tcl, Metal3 over the track), every pin on a "
+            f"Each cell: {2 * GATE.per_orient} instances ({X_PHASES} x phases against the 0.42 um Metal2 pitch, R0 and MX, one in "
+            f"each of {ROWS} rows that give both orientations all {M1_PHASES} phases against the {TRACK_Y / 1000} um horizontal "
+            f"tracks), abutted by kit cells, a VDDAO stripe on every row (flow/msr_vddao.tcl, Metal3 over the track), every pin on a "
             f"net to another row; OpenROAD detailed routing (at most {DRT_ITERATIONS} iterations), the kit's DRC (default "
             "deck, --no_density) and LVS (deep) on the merged layout.", "",
             "| cell | instances | kit neighbours | nets | router violations | kit DRC findings | kit LVS |", "|---|---|---|---|---|---|---|"]

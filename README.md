@@ -47,6 +47,17 @@ with their supply pins connected, and draws the VDDAO stripes with their taps an
 says what to set (MSR_CELLS, MSR_VDDAO_ROWS, the VDDAO straps of your grid) and which hooks it uses;
 block/config.mk is a worked example.
 
+**msr_ldfrbp_1 does not route reliably in such a design (issue 28, open).** In rows at
+some phases against the 0.48 um horizontal tracks (where the core starts decides them), OpenROAD's detailed
+router reaches its RETN pin only across the cell's own VDDAO track and leaves a Metal2 short there (or a spacing
+at RETN's Metal2) that no iteration clears: OpenROAD-flow-scripts' gcd with its 35 flops as msr_ldfrbp_1 ended
+with 4 violations after 27 iterations. The routing test (`make routing`, now at every row phase) routes it, and
+does not yet reproduce that failure: issue 28 stays open. The cause is in the
+cell: its pins have a window for the router's Via1 only, and the cell's own Metal3 lanes leave RETN no room for
+the Via2 above it (msr_cedlhq_1's pins have the window of the whole Via1-Via2-Via3 escape, its FINISHING.md).
+Until that layout is redone, a design that uses msr_ldfrbp_1 must check the router's violations
+(5_route_drc.rpt); msr_bdfrbp_1, the balloon flop, routes at every phase.
+
 ## What `make all` makes
 tech check (report/tech_check.md), layout and sign-off of every cell (report/signoff.md: kit DRC,
 kit LVS, Magic extraction, extracted-netlist simulation against the Verilog, XOR against the kit's
@@ -58,7 +69,8 @@ hot point 150 C, set in msr/corners.py), the power-gating benches
 (cells/<cell>/datasheet.md) and the template picture (build/template/template.png). Single steps:
 `make layout drc lvs extract sim xor abut lef liberty power-benches cel-hold pin-access datasheet`.
 Also in `make all`: the routing test (`make routing`, report/routing.md: every cell packed among kit cells
-under VDDAO stripes at every x phase, R0 and MX, routed by OpenROAD, then the kit's DRC and LVS), the strike,
+under VDDAO stripes at every x phase and every row phase, R0 and MX, routed by OpenROAD, then the kit's DRC and
+LVS), the strike,
 pair-recovery and D-pulse benches of the retention latches (`make strikes`,
 report/strikes.md), the power-down cycle of every retention rival beside the kit's sg13g2_dfrbp_1 and
 sg13g2_dlhq_1 and the hot point's leakage curve (`make comparison`, report/comparison.md,

@@ -160,7 +160,8 @@ rule), rounded up to the 0.005 grid:
 A block joins the cells' VDDAO tracks with a stripe along every row that may hold an always-on or retention
 cell (the placer may put one in any row). Measured with the routing test (msr.signoff.routing: every cell at
 every x phase in R0 and MX rows among kit cells, every pin on a net to another row, OpenROAD detailed routing,
-kit DRC and LVS; report/routing.md) and with OpenROAD's pin access on every kit cell:
+kit DRC and LVS; report/routing.md; the rows at every phase against the horizontal tracks since issue 28) and
+with OpenROAD's pin access on every kit cell:
 
 | | stripe on Metal2 over the track (as drawn before) | stripe on Metal3 over the track (chosen) |
 |---|---|---|

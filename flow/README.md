@@ -27,5 +27,10 @@ files.
 | msr_pre_route.tcl | PRE_DETAIL_ROUTE | a Via2 tap on every site of every always-on instance's Metal2 track up to the stripe, check_power_grid |
 | msr_vddao.tcl | (procedures) | msr_vddao_track (read from the cells' LEF), msr_vddao_stripes, msr_vddao_taps, msr_vddao_stacks, msr_vddao_straps, msr_vddao_rows, msr_check_power_grid |
 
+**Not met: msr_ldfrbp_1 in the detailed router (issue 28, open).** At some row phases OpenROAD's detailed router
+leaves msr_ldfrbp_1's RETN shorted to the cell's VDDAO track: see the README ("Using the cells in your own
+OpenROAD-flow-scripts design"; issue 28, open). The routing test routes every cell, this one too, at every
+x and row phase (report/routing.md); it does not reproduce that failure yet.
+
 Why the stripes run on Metal3 and not on the cells' Metal2 track, and why no kit cell has to be kept out:
 docs/template.md section 7. Why dont_touch and not only Liberty: msr_always_on.tcl's header.

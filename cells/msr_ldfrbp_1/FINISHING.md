@@ -68,6 +68,23 @@ bench corners x both values), on 2026-12-16 before the re-route (report/comparis
 current layout): kept in all 24; VDDAO leakage in retention 0.014 nA (ss -40 C) to 140 nA
 (ff 150 C); the same run's setup 117..422 ps and hold -111..-12 ps over the corners.
 
+## Routing in a block (not met: issue 28, open)
+The routing test (msr.signoff.routing, 16 instances in 16 rows at every x and row phase, pin access before global
+routing as the flow) routes it: 0 router violations, DRC 0, LVS match (report/routing.md). OpenROAD-flow-scripts'
+gcd with its 35 flops as this cell ended with 4 violations (3 Metal2 shorts of RETN to the cell's VDDAO track)
+after 27 iterations. The 6-row design of the test before issue 28 with its core 4.62 um up (R0 rows at 300 nm,
+MX rows at 240 nm against the horizontal tracks, as in that case) gave 1 such short and an LVS mismatch without
+pin_access before global routing, and 0 with it: no design of the test reproduces the failure yet.
+RETN's only Via2 room is on its lowest Metal2 (y 1.015..1.215): at the Metal1 PORT and the Metal2 around it the
+cell's own Metal3 (y 1.835..2.035) and CLK's Metal3 leave a Via2 no Mn.b, and the preferred access point the
+router takes there (27.21, 1.62) leads only down across the track.
+The cause: msr.layout.compose_mixed gives this cell's pins the window of a Via1 only, not the whole
+Via1-Via2-Via3 escape msr_cedlhq_1's pins have (compose_mixed._stack_windows). Tried on 2026-12-17: that window
+here (with a fallback to the Via1 window for Q_N, a Metal1 bar along x) composes, DRC clean (after
+finish._fill_notches was made to fill with boxes: its edge-pair polygons gave a 5 nm slant, M1 Angle45) and LVS
+match, but the routing test (6 rows, before issue 28) then had 31 violations at its 20th iteration, where the
+layout of today had 0: not taken.
+
 ## Area (not yet met: msr/unmet.py row area_ldfrbp)
 85 sites, 40.80 x 3.78 = 154.22 um2, 2.93 x sg13g2_dfrbp_1 (52.62 um2), 2.25 x the target.
 Along x: VDD parts 17.28 um (clk 2.88, master 8.64, out 5.76), NW.b1 gap to the island, island 19.08 um
