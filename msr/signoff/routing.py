@@ -4,8 +4,7 @@ For each cell a small design of ROWS abutting rows (R0 and MX in turn), built in
 - the cell at every x phase of the 0.48 um site against the 0.42 um Metal2 track pitch (X_PHASES), in
   R0 rows and in MX rows, and in rows at every phase against the 0.48 um pitch of the horizontal tracks
   (M1_PHASES: two groups of abutting rows, the second GROUP_GAP up; where a block's core starts decides
-  the phase, and msr_ldfrbp_1's RETN was shorted to the VDDAO track at phases the first group alone
-  does not give, issue 28);
+  the phase, and the test gave 3 of the 8 per orientation before issue 28);
 - every instance abutted left and right by a kit cell; the kit cell types are dealt out over the designs of
   all cells so that every kit cell type appears as a neighbour somewhere;
 - a VDDAO stripe over the template's track along every row (flow/msr_vddao.tcl, the fragment a block designer
@@ -25,7 +24,6 @@ A cell passes with 0 router violations, 0 DRC findings and the kit's LVS match l
 """
 import argparse
 import json
-from dataclasses import dataclass
 import re
 import sys
 from pathlib import Path
@@ -48,7 +46,7 @@ TRACK_Y = 480                  # nm: y pitch of the Metal1, Metal3 and Metal5 tr
 M1_PHASES = TRACK_Y // 60      # 8: row y mod TRACK_Y in 60 nm steps
 GROUP_GAP = 1020               # nm between the groups: = 60 mod TRACK_Y, and the two VSS rails 0.58 um apart (M1.b)
 X_PHASES = 7                   # distinct (k * 480) mod 420: the site against the Metal2 x pitch, 0.06 um steps
-PER_ORIENT = GROUP_ROWS * GROUPS // 2   # instances per orientation: one in every row, x phases in turn
+PER_ORIENT = ROWS // 2         # instances per orientation: one in every row, the x phases in turn (>= X_PHASES)
 GAP_SITES = 1                  # free sites either side of the spare buffer after each group (fill)
 SPARE = "sg13g2_buf_1"
 FILL = ("sg13g2_fill_1", "sg13g2_fill_2")     # as the flow's FILL_CELLS in block/config.mk
@@ -87,41 +85,16 @@ def neighbour_types(kit):
     return sorted(kit)
 
 
-@dataclass(frozen=True)
-class Shape:
-    """The rows of a design: `group_rows` abutting rows in each of `groups` groups GROUP_GAP apart, the core
-    `margin` nm above the die's bottom (the rows' phase against the horizontal tracks)."""
-    group_rows: int = GROUP_ROWS
-    groups: int = GROUPS
-    margin: int = None
-
-    @property
-    def rows(self):
-        return self.group_rows * self.groups
-
-    @property
-    def per_orient(self):      # one instance in every row of an orientation, every x phase at least once
-        return max(X_PHASES, self.rows // 2)
-
-    def row_y(self, r):
-        """nm: the bottom of row r."""
-        return (MARGIN if self.margin is None else self.margin) + r * ROW_H + (r // self.group_rows) * GROUP_GAP
-
-
-GATE = Shape()
-
-
-def plan(cell, index, kit, ours, types, forced=None, shape=GATE):
+def plan(cell, index, kit, ours, types, forced=None):
     """Rows, instances and nets of the design of `cell` (the index-th cell: it takes the kit types from
     index * slots on). `forced`: a kit type put beside every instance instead (a case past the limit).
     Returns {"rows": [orient], "sites": row length, "insts": [(name, master, row, site)], "nets": [(name, [(inst, pin)])],
              "neighbours": [kit types used]}."""
     width = ours[cell][0]
-    ROWS = shape.rows
-    per_orient = [[k for k in range(shape.per_orient)] for _ in range(2)]
+    per_orient = [[k for k in range(PER_ORIENT)] for _ in range(2)]
     rows_of = {0: [r for r in range(ROWS) if r % 2 == 0], 1: [r for r in range(ROWS) if r % 2 == 1]}
     insts, cursor, used = [], [0] * ROWS, []
-    slot = index * 2 * 2 * shape.per_orient
+    slot = index * 2 * 2 * PER_ORIENT
     j = 0
     for o in (0, 1):
         for k in per_orient[o]:
@@ -176,25 +149,23 @@ def plan(cell, index, kit, ours, types, forced=None, shape=GATE):
         net_of[(n, p)] = net_of[k]
         nets[net_of[k]].append((n, p))
     nets = [(f"n{i}", ends) for i, ends in enumerate(nets)]
-    return {"rows": ["R0" if r % 2 == 0 else "MX" for r in range(ROWS)], "shape": shape, "sites": sites, "insts": insts,
+    return {"rows": ["R0" if r % 2 == 0 else "MX" for r in range(ROWS)], "sites": sites, "insts": insts,
             "nets": nets, "neighbours": used}
 
 
 def row_y(r):
-    """nm: the bottom of row r of the gate's designs."""
-    return GATE.row_y(r)
+    """nm: the bottom of row r (the core from MARGIN)."""
+    return MARGIN + r * ROW_H + (r // GROUP_ROWS) * GROUP_GAP
 
 
 def design_tcl(top, p, lefs, work, threads, iterations=DRT_ITERATIONS):
-    shape = p["shape"]
-    row_y, base = shape.row_y, shape.row_y(0)
-    w, h = p["sites"] * SITE_W, row_y(len(p["rows"]) - 1) + ROW_H - base
+    w, h = p["sites"] * SITE_W, row_y(ROWS - 1) + ROW_H - MARGIN
     L = [f"read_lef {KIT_TECH_LEF}", f"read_lef {KIT_LEF}"] + [f"read_lef {f}" for f in lefs] + [
         "set db [ord::get_db]",
         f"set block [odb::dbBlock_create [odb::dbChip_create $db [$db getTech]] {top}]",
         "$block setDefUnits [[$db getTech] getDbUnitsPerMicron]",   # else write_def rounds to 0.01 um
-        f"$block setDieArea [odb::Rect x 0 0 {w} {h + 2 * base}]",
-        f"$block setCoreArea [odb::Rect x 0 {base} {w} {h + base}]",
+        f"$block setDieArea [odb::Rect x 0 0 {w} {h + 2 * MARGIN}]",
+        f"$block setCoreArea [odb::Rect x 0 {MARGIN} {w} {h + MARGIN}]",
         "set site [[$db findLib sg13g2_stdcell] findSite CoreSite]",
     ]
     L += [f"odb::dbRow_create $block row{r} $site 0 {row_y(r)} {o} HORIZONTAL {p['sites']} {SITE_W}"
@@ -286,10 +257,9 @@ def violations(report, log):
     return out
 
 
-def route_cell(cell, forced=None, work=None, threads=1, lef=None, gds=None, layer=None, iterations=DRT_ITERATIONS,
-               shape=GATE):
+def route_cell(cell, forced=None, work=None, threads=1, lef=None, gds=None, layer=None, iterations=DRT_ITERATIONS):
     """Build, route and sign off the design of `cell` (with `forced` beside every instance, or another
-    copy of the cell's `lef` and `gds`, or in rows of another `shape`). Returns a dict of the figures."""
+    copy of the cell's `lef` and `gds`). Returns a dict of the figures."""
     kit = lef_macros(KIT_LEF)
     own_lef = Path(lef or cell_dir(cell) / f"{cell}.lef").resolve()
     own_gds = Path(gds or BUILD / cell / f"{cell}.gds").resolve()
@@ -301,9 +271,8 @@ def route_cell(cell, forced=None, work=None, threads=1, lef=None, gds=None, laye
         raise BuildError(own_lef, f"no MACRO {cell}")
     types = neighbour_types(kit)
     index = cell_names().index(cell) if cell in cell_names() else 0
-    p = plan(cell, index, kit, ours, types, forced, shape)
-    top = (f"rt_{cell}" + (f"_{forced}" if forced else "") + (f"_{layer}" if layer else "")
-           + (f"_rows{shape.group_rows}x{shape.groups}_at{shape.row_y(0)}" if shape != GATE else ""))
+    p = plan(cell, index, kit, ours, types, forced)
+    top = f"rt_{cell}" + (f"_{forced}" if forced else "") + (f"_{layer}" if layer else "")
     work = Path(work or WORK / top)
     work.mkdir(parents=True, exist_ok=True)
     for old in work.glob("*"):
@@ -327,7 +296,7 @@ def route_cell(cell, forced=None, work=None, threads=1, lef=None, gds=None, laye
     drc = run_drc(gds_out, top, work / "drc", threads=threads)
     cdl = write_cdl(work / f"{top}.odb", [KIT_CDL, cell_dir(cell) / f"{cell}.spice"], work, top)
     lvs = run_lvs(gds_out, cdl, top, work / "lvs", mode="deep")
-    res = {"cell": cell, "forced": forced, "layer": layer or "Metal3", "rows": len(p["rows"]), "iterations": iterations, "instances": len(p["insts"]), "nets": len(p["nets"]),
+    res = {"cell": cell, "forced": forced, "layer": layer or "Metal3", "iterations": iterations, "instances": len(p["insts"]), "nets": len(p["nets"]),
            "msr_instances": sum(m == cell for _, m, _, _ in p["insts"]), "sites": p["sites"],
            "neighbours": sorted(set(p["neighbours"])), "masters": used,
            "router_violations": sum(viol.values()),
@@ -361,7 +330,7 @@ REPORT = ROOT / "report" / "routing.md"
 def report_text(results, missing):
     """report/routing.md: one row per cell of the last full run."""
     rows = ["# Routing test (msr.signoff.routing, `make routing`)", "",
-            f"Each cell: {2 * GATE.per_orient} instances ({X_PHASES} x phases against the 0.42 um Metal2 pitch, R0 and MX, one in "
+            f"Each cell: {2 * PER_ORIENT} instances ({X_PHASES} x phases against the 0.42 um Metal2 pitch, R0 and MX, one in "
             f"each of {ROWS} rows that give both orientations all {M1_PHASES} phases against the {TRACK_Y / 1000} um horizontal "
             f"tracks), abutted by kit cells, a VDDAO stripe on every row (flow/msr_vddao.tcl, Metal3 over the track), every pin on a "
             f"net to another row; OpenROAD detailed routing (at most {DRT_ITERATIONS} iterations), the kit's DRC (default "

@@ -78,6 +78,10 @@ pin_access before global routing, and 0 with it: no design of the test reproduce
 RETN's only Via2 room is on its lowest Metal2 (y 1.015..1.215): at the Metal1 PORT and the Metal2 around it the
 cell's own Metal3 (y 1.835..2.035) and CLK's Metal3 leave a Via2 no Mn.b, and the preferred access point the
 router takes there (27.21, 1.62) leads only down across the track.
+The LEF alone does not mend it (the case, 12 to 30 iterations, 2026-12-17): the VDDAO track also written as a
+Metal2 OBS left 3 violations (the short stays); RETN's Metal2 PORT cut to the parts that take a Via2 (the rest
+OBS) left 2 (notches of the router's own wires at RETN); the lowest Metal2 alone as PORT left RETN no access
+point (DRT-0073). The cell's layout has to give RETN room for the Via2 where the router lands.
 The cause: msr.layout.compose_mixed gives this cell's pins the window of a Via1 only, not the whole
 Via1-Via2-Via3 escape msr_cedlhq_1's pins have (compose_mixed._stack_windows). Tried on 2026-12-17: that window
 here (with a fallback to the Via1 window for Q_N, a Metal1 bar along x) composes, DRC clean (after
