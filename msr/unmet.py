@@ -104,8 +104,8 @@ ROWS = (
         ("tests/test_targets.py::test_header_switch_width_per_area",)),
     Row("kitval_missing_entries", "timing tables of the kit's typ Liberty (sg13g2_inv_1, nand2_1, dfrbp_1) that the "
         "characteriser run on their schematics does not produce", "none",
-        "7 of dfrbp_1: Q_N's RESET_B arc written as clear where the kit says preset (cell_rise, rise_transition: Q_N "
-        "rises), CLK and RESET_B min_pulse_width (3 tables), RESET_B recovery and removal against CLK (2026-12-16)",
+        "2 of dfrbp_1: RESET_B recovery and removal against CLK (the kit description asks for none; 2026-12-18, "
+        "after issue 29 typed Q_N's RESET_B arc preset and added min_pulse_width)",
         "msr.char.kit_validation, report/kit_validation.md",
         ("tests/test_kit_validation.py::test_every_kit_entry_is_compared",)),
     Row("liberty_sequential_regen", "entries of the sequential cells' committed Liberty (msr_bdfrbp_1, msr_ldfrbp_1, "

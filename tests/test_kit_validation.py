@@ -12,7 +12,8 @@ from msr.common import BUILD, JOBS
 pytestmark = pytest.mark.xdist_group("kit_validation")
 
 # Entries compared at least (the kit's tables of the three cells: a run that compares fewer lost some)
-MIN_ENTRIES = {"delay": 300, "transition": 300, "capacitance": 9, "leakage": 10, "setup_hold": 64}
+MIN_ENTRIES = {"delay": 300, "transition": 300, "capacitance": 9, "leakage": 10, "setup_hold": 64,
+               "min_pulse_width": 12}
 
 
 def work(*name):
@@ -29,7 +30,7 @@ def res():
 def test_kit_cells_within_validation_targets(res):
     """sg13g2_inv_1, nand2_1, dfrbp_1 from the kit's CDL at tt 1.20 V 25 C against the kit's typ
     Liberty: every quantity compared over enough entries; median and worst |deviation| of delay,
-    transition, capacitance and leakage within msr.char.kit_validation.TARGETS."""
+    transition, capacitance, leakage and min_pulse_width within msr.char.kit_validation.TARGETS."""
     for q, n in MIN_ENTRIES.items():
         assert res["overall"][q] is not None and res["overall"][q]["n"] >= n, f"{q}: {res['overall'][q]}"
     bad = kit_validation.failures(res)
@@ -107,3 +108,17 @@ def test_damaged_setup_shifted_fails_the_target(res):
     bad = kit_validation.failures(got)
     assert "setup_hold" in bad and bad["setup_hold"].endswith(f"at {where}"), bad
     assert got["overall"]["setup_hold"]["worst"] == pytest.approx(abs(a - b) * 1000 + 100, abs=0.01)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_damaged_pulse_width_fails_the_target(res, factor):
+    """A copy of the run's Liberty with sg13g2_dfrbp_1's CLK high-pulse width at the 0.516 ns slew doubled
+    or halved: failures() reports min_pulse_width outside its target, worst at that entry."""
+    text = open(res["lib"]).read()
+    t0, _ = _timing(text, "sg13g2_dfrbp_1", "CLK", "CLK", "min_pulse_width")
+    r0, _ = _group(text, r"^        rise_constraint \(", t0)
+    m = re.compile(r'values \( \\\n\s*"[-\d.eE+]+, ([-\d.eE+]+)').search(text, r0)
+    got = _damaged(res, f"mpw_{factor}", text[:m.start(1)] + f"{float(m.group(1)) * factor:.10g}" + text[m.end(1):])
+    bad = kit_validation.failures(got)
+    assert "min_pulse_width" in bad and bad["min_pulse_width"].endswith("at CLK->CLK min_pulse_width rise_constraint[1]"), bad
+    assert "min_pulse_width" not in kit_validation.failures(res)

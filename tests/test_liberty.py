@@ -102,6 +102,22 @@ def test_sample_comparison_catches_a_halved_constraint():
     assert diff is not None and "constraint" in diff and "values#0[0]" in diff, diff
 
 
+@pytest.mark.parametrize("old,new", [('next_state : "D";', 'next_state : "!D";'),
+                                     ("timing_type : preset;", "timing_type : clear;")])
+def test_sample_comparison_catches_a_changed_word(old, new):
+    """The sample's comparison (no simulation here) also takes every entry of the cell that is not a number:
+    msr_bdfrbp_1's ff group storing !D, or its first preset arc typed clear, in a copy of the committed
+    file is named."""
+    src = lib_path(TYP)
+    text = src.read_text()
+    start = text.index("cell (msr_bdfrbp_1)")
+    k = text.index(old, start)
+    dst = work("damaged_word") / src.name
+    dst.write_text(text[:k] + new + text[k + len(old):])
+    diff = sample.compare(src, dst, "msr_bdfrbp_1")
+    assert diff is not None and new.split(" : ")[0] in diff and new.split(" : ")[1].rstrip(";") in diff, diff
+
+
 def test_damaged_copy_is_caught():
     """One delay value halved in a copy under build/: the same comparison names that entry."""
     src = lib_path(TYP)
@@ -188,13 +204,15 @@ exit
 
 # ---------------------------------------------------------------- off-grid re-simulation
 
-def interp_table(lib_text, cell, out_pin, related, table, slew, load):
-    """Bilinear value of `table` of the (related -> out_pin) arc of `cell` in a Liberty text."""
+def interp_table(lib_text, cell, out_pin, related, table, slew, load, timing_type=None):
+    """Bilinear value of `table` of the (related -> out_pin) arc of `cell` (of that timing_type, when
+    given) in a Liberty text."""
     from liberty.parser import parse_liberty
     lib = parse_liberty(lib_text)
     c = next(g for g in lib.get_groups("cell") if liberty._unq(g.args[0]) == cell)
     pin = next(g for g in c.get_groups("pin") if liberty._unq(g.args[0]) == out_pin)
-    t = next(g for g in pin.get_groups("timing") if liberty._unq(g["related_pin"]) == related)
+    t = next(g for g in pin.get_groups("timing") if liberty._unq(g["related_pin"]) == related
+             and (timing_type is None or liberty._unq(g["timing_type"]) == timing_type))
     g = t.get_groups(table)[0]
     def floats(v):
         parts = v if isinstance(v, list) else [v]
@@ -210,16 +228,24 @@ def interp_table(lib_text, cell, out_pin, related, table, slew, load):
             + wa * ((1 - wb) * v[a + 1, b] + wb * v[a + 1, b + 1]))
 
 
-@pytest.mark.parametrize("cell", CELLS)
-def test_off_grid_point_resimulated_within_10_percent(cell):
+def arc_kinds(cell):
+    """[(related pin, timing_type)] of a cell's arcs, each once (from its description)."""
+    c = model.load_cell(cell, cell_dir(cell) / f"{cell}.spice")
+    return sorted({(a.pin, a.kind) for a in model.find_arcs(c)})
+
+
+@pytest.mark.parametrize("cell,pin,kind", [(c, p, k) for c in CELLS for p, k in arc_kinds(c)])
+def test_off_grid_point_resimulated_within_10_percent(cell, pin, kind):
     """A fresh single-instance deck (its own stimulus, ngspice .meas) at slew 0.25 ns and load
-    0.05 pF, between the table's grid lines, against the committed typ 25 C table interpolated."""
+    0.05 pF, between the table's grid lines, against the committed typ 25 C table interpolated: the
+    first arc of every (related pin, timing_type) of every cell (a flop's clock, its reset's clear and
+    preset, a balloon's restore)."""
     slew, load = 0.25, 0.05
     c = characterise.library_cell(cell)
-    arc = model.find_arcs(c)[0]
+    arc = next(a for a in model.find_arcs(c) if (a.pin, a.kind) == (pin, kind))
     corner = LIB_CORNERS[TYP]
     vdd = corner.vdd
-    d = work("offgrid", cell)
+    d = work("offgrid", cell, f"{pin}_{kind}")
     ports = netlist.write_ngspice(c.netlist, cell, d / f"{cell}.spice")
     # reach the arc's start state from a known state, 2 ns per step, then the measured edge
     pre = {**arc.side, arc.pin: 1 if arc.in_edge == "fall" else 0}
@@ -260,7 +286,7 @@ def test_off_grid_point_resimulated_within_10_percent(cell):
     assert m, f"no measurement in {log}"
     sim_ns = float(m.group(1)) * 1e9
     table = interp_table(lib_path(TYP).read_text(), cell, arc.out, arc.pin, f"cell_{arc.out_edge}",
-                         slew, load)
+                         slew, load, arc.kind)
     (d / "result.txt").write_text(f"{arc.pin} {arc.in_edge} -> {arc.out} {arc.out_edge}: fresh deck "
                                   f"{sim_ns:.5f} ns, table {table:.5f} ns, {sim_ns / table - 1:+.2%}\n")
     assert abs(sim_ns / table - 1) <= OFF_GRID_TOL, (
@@ -444,7 +470,7 @@ def test_leakage_split_by_supply_and_switched_rail_discharged():
 RET_CELLS = ["msr_bdfrbp_1", "msr_ldfrbp_1"]
 # placeholder constraint values, one per (pin, check), so that each can be found in OpenSTA's report
 RET_PLACEHOLDER = {("D", "setup"): 0.111, ("D", "hold"): 0.022, ("RESET_B", "recovery"): 0.133,
-                   ("RESET_B", "removal"): 0.044, ("RESTORE", "setup"): 0.155, ("RETN", "setup"): 0.166,
+                   ("RESET_B", "removal"): 0.044, ("RESTORE", "recovery"): 0.155, ("RETN", "setup"): 0.166,
                    ("RETN", "hold"): 0.077, ("SAVE", "setup"): 0.188, ("SAVE", "hold"): 0.099}
 
 
@@ -467,8 +493,14 @@ def retention_placeholder_lib():
                  "delay": tab, "transition": tab, "energy_pj": tab} for a in model.find_arcs(cell)]
         leak = [{"when": liberty.when_string(cell, v, s), "power_pw": 2.0,
                  "by_pg": {pg: 1.0 for pg in cell.leakage_pins()}} for v, s in model.leakage_states(cell)]
+        mpw = {}
+        for pin, level, *_ in sim.pulse_cases(cell, model):
+            mpw.setdefault(pin, {"pin": pin, "high": None, "low": None})["high" if level else "low"] = [0.2] * n
+        passive = [{"pin": pin, "edge": edge, "when": sim.passive_when(cell, pin, v, s),
+                    "energy_pj": [0.01] * len(liberty.SLEWS_NS)} for pin, edge, v, s in sim.passive_states(cell, model)]
         full.append((cell, {"arcs": arcs, "caps": {p: {"rise": [0.002], "fall": [0.002]} for p in cell.inputs},
-                            "leakage": leak, "constraints": cons}))
+                            "leakage": leak, "constraints": cons, "pulse_widths": list(mpw.values()),
+                            "passive": passive}))
     return liberty.library_text("msr_ret_form", LIB_CORNERS[TYP], full)
 
 
@@ -573,7 +605,7 @@ def sta_check_report(lib, d):
 
 
 def test_opensta_times_retention_checks_and_a_missing_one_is_caught():
-    """OpenSTA times every check of the flops (D setup/hold, RESET_B recovery/removal, RESTORE setup,
+    """OpenSTA times every check of the flops (D setup/hold, RESET_B recovery/removal, RESTORE recovery,
     SAVE setup/hold, RETN setup/hold: each placeholder value shows as the library time of its check) and clock-to-Q;
     with RESTORE's check removed from the file, its path is gone from the report."""
     text = retention_placeholder_lib()
@@ -594,4 +626,4 @@ def test_opensta_times_retention_checks_and_a_missing_one_is_caught():
     rc, out = sta_check_report(cut, work("ret_sta_cut"))
     assert rc == 0
     assert not any(abs(float(out[out.rfind("\n", 0, m.start()) + 1:m.end()].split()[0])) == 0.155
-                   for m in re.finditer(r"library setup time", out))
+                   for m in re.finditer(r"library recovery time", out))

@@ -1,5 +1,6 @@
 """The Liberty's setup and hold on the retention pins against an independent bench, both data polarities
-(issue 26): msr_bdfrbp_1's RESTORE setup, SAVE setup and hold, msr_ldfrbp_1's RETN setup and hold, at the
+(issue 26): msr_bdfrbp_1's RESTORE recovery (an asynchronous control's setup, issue 29), SAVE setup and
+hold, msr_ldfrbp_1's RETN setup and hold, at the
 typical corner and the table point (0.51636 ns, 0.51636 ns) of lib/.
 
 The bench (tests/cases/retention_pin_check.sp) is written apart from msr.char: its own input sequence per
@@ -32,7 +33,7 @@ PUSHOUT = 1.10
 LEVEL = 0.1                # of the supply: Q "at" a value
 
 # (cell, pin, check); each one's input sequence: sequence()
-CHECKS = [("msr_bdfrbp_1", "RESTORE", "setup"), ("msr_bdfrbp_1", "SAVE", "setup"),
+CHECKS = [("msr_bdfrbp_1", "RESTORE", "recovery"), ("msr_bdfrbp_1", "SAVE", "setup"),
           ("msr_bdfrbp_1", "SAVE", "hold"), ("msr_ldfrbp_1", "RETN", "setup"),
           ("msr_ldfrbp_1", "RETN", "hold")]
 
@@ -54,10 +55,10 @@ def steps(start, changes):
 def sequence(pin, check, v, x):
     """({input: [(t ns, (level, 0-100 % ramp ns))]}, {input: level at 0}, stop ns, Q's value for a pass, how
     the trial is read: "moves" (clock-to-Q), "end" (Q's level at the end) or "kept" (Q never leaves it)).
-    The pin's edge is x ns from CLK's checked edge (setup: before it, hold: after it), both ramps SLEW_NS;
+    The pin's edge is x ns from CLK's checked edge (setup, recovery: before it; hold: after it), both ramps SLEW_NS;
     the stored value is v. Before it: RESET_B released at 0.5 ns, CLK loads D = v at 1 ns."""
     ramp = RAMP_NS
-    at = T_CLK - x if check == "setup" else T_CLK + x
+    at = T_CLK - x if check in ("setup", "recovery") else T_CLK + x
     clk = [(1, (1, EDGE_NS)), (2, (0, EDGE_NS)), (T_CLK, (1, ramp))]
     start = {"D": v, "CLK": 0, "RESET_B": 0}
     s = {"RESET_B": [(0.5, (1, EDGE_NS))], "D": [(3, (1 - v, EDGE_NS))], "CLK": clk}
@@ -171,7 +172,7 @@ def test_a_case_per_data_polarity(cell):
 
 
 def test_liberty_entry_is_the_larger_case():
-    """constraint_data: two cases of one check (RESTORE setup) give the larger at each point, not the smaller,
+    """constraint_data: two cases of one check (RESTORE recovery) give the larger at each point, not the smaller,
     not the first."""
     m = characterise.library_cell("msr_bdfrbp_1", "schematic")
     k = next(i for i, s in enumerate(m.desc["constraints"]) if s["pin"] == "RESTORE")
@@ -180,4 +181,4 @@ def test_liberty_entry_is_the_larger_case():
     results = {("constraint", k, c, i, j): {"value": v if (i + j) % 2 else -v}
                for c, v in by_case.items() for i in range(n) for j in range(n)}
     con = characterise.constraint_data(m, results)[k]
-    assert con["setup"]["fall"] == [[0.2 if (i + j) % 2 == 0 else 0.1 for j in range(n)] for i in range(n)]
+    assert con["recovery"]["fall"] == [[0.2 if (i + j) % 2 == 0 else 0.1 for j in range(n)] for i in range(n)]

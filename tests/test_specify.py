@@ -85,7 +85,7 @@ def test_iverilog_failure_caught():
 def test_retention_flop_checks_against_description_and_dropped_check_caught():
     """Before their Liberty exists, the flops' specify blocks are held to their descriptions: the
     arcs the characteriser will write (posedge CLK, RESET_B) and every check of "constraints"
-    (D setup/hold, RESET_B recovery/removal, RESTORE setup, RETN setup/hold); a copy without the
+    (D setup/hold, RESET_B recovery/removal, RESTORE recovery, RETN setup/hold); a copy without the
     RESTORE check is caught."""
     for cell in ("msr_bdfrbp_1", "msr_ldfrbp_1"):
         problems, basis = sc.check_cell(cell, libs=[], workdir=work(cell + "_desc"))
@@ -93,7 +93,7 @@ def test_retention_flop_checks_against_description_and_dropped_check_caught():
     d = work("bdfrbp_no_restore_check")
     src = (cell_dir("msr_bdfrbp_1") / "msr_bdfrbp_1.v").read_text()
     damaged = d / "msr_bdfrbp_1.v"
-    damaged.write_text(re.sub(r"^\s*\$setup \(negedge RESTORE.*\n", "", src, flags=re.M))
+    damaged.write_text(re.sub(r"^\s*\$recovery \(negedge RESTORE.*\n", "", src, flags=re.M))
     problems, _ = sc.check_cell("msr_bdfrbp_1", vfile=damaged, libs=[], workdir=d)
-    assert problems == ["msr_bdfrbp_1.v vs msr_bdfrbp_1.char.json: Liberty setup check of RESTORE "
+    assert problems == ["msr_bdfrbp_1.v vs msr_bdfrbp_1.char.json: Liberty recovery check of RESTORE "
                         "against CLK has no specify timing check"]

@@ -65,11 +65,13 @@ module msr_bdfrbp_1 (Q, Q_N, CLK, D, RESET_B, RESTORE, SAVE
 		(posedge CLK => (Q : D)) = (0.0, 0.0);
 		(posedge CLK => (Q_N : D)) = (0.0, 0.0);
 		(negedge RESET_B => (Q : 1'b0)) = (0.0, 0.0);
-		(negedge RESET_B => (Q_N : 1'b0)) = (0.0, 0.0);
+		(negedge RESET_B => (Q_N : 1'b1)) = (0.0, 0.0);
+		(posedge RESTORE => (Q : 1'bx)) = (0.0, 0.0);
+		(posedge RESTORE => (Q_N : 1'bx)) = (0.0, 0.0);
 		$setuphold (posedge CLK, posedge D, 0.0, 0.0);
 		$setuphold (posedge CLK, negedge D, 0.0, 0.0);
 		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0);
-		$setup (negedge RESTORE, posedge CLK, 0.0);
+		$recovery (negedge RESTORE, posedge CLK, 0.0);
 		$setuphold (posedge CLK, negedge SAVE, 0.0, 0.0);
 	endspecify
 

@@ -60,7 +60,7 @@ module msr_ldfrbp_1 (Q, Q_N, CLK, D, RESET_B, RETN
 		(posedge CLK => (Q : D)) = (0.0, 0.0);
 		(posedge CLK => (Q_N : D)) = (0.0, 0.0);
 		(negedge RESET_B => (Q : 1'b0)) = (0.0, 0.0);
-		(negedge RESET_B => (Q_N : 1'b0)) = (0.0, 0.0);
+		(negedge RESET_B => (Q_N : 1'b1)) = (0.0, 0.0);
 		$setuphold (posedge CLK, posedge D, 0.0, 0.0);
 		$setuphold (posedge CLK, negedge D, 0.0, 0.0);
 		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0);

@@ -94,7 +94,7 @@ def check_sta(key):
         raise BuildError(log, "no msr instance found in the final netlist")
     # A pin that has a timing arc or check in our Liberty must get a constrained path; a retention pin
     # with none (a latch's RETN: the Liberty standard's retention_pin) cannot, and is listed apart. A
-    # pin checked for setup only (a flop's RESTORE) has no hold slack: one finite slack is a path.
+    # pin checked for recovery only (a flop's RESTORE) has no hold slack: one finite slack is a path.
     timed = timed_pins(cells.lib_path(corner))
     unconstrained = [p for p, ref, _, smax, smin in pins
                      if (ref, p.split("/")[-1]) in timed and smax == "INF" and smin == "INF"]

@@ -98,10 +98,13 @@ def parts(cell, split_rows=False):
     (check, slew, slew) point of every setup/hold table."""
     rows = [(i,) for i in range(len(sim.SLEWS_NS))] if split_rows else [tuple(range(len(sim.SLEWS_NS)))]
     out = [("tables",) + r for r in rows] + [("leakage",)]
+    if cell.clock_pins():
+        out += [("passive",) + r for r in rows]
     n = len(sim.CONSTRAINT_SLEWS_NS)
     for k, spec in enumerate(cell.desc.get("constraints", [])):
         out += [("constraint", k, case, i, j) for case in range(len(sim.constraint_cases(cell, model, spec)))
                 for i in range(n) for j in range(n)]
+    out += [("pulse", k, i) for k in range(len(sim.pulse_cases(cell, model))) for i in range(n)]
     return out
 
 
@@ -112,6 +115,10 @@ def run_part(cell, corner, part, work):
     if part[0] == "tables":
         arcs = model.find_arcs(cell)
         res = sim.tables(bench, arcs, model.plan_walk(cell, arcs), rows=part[1:])
+    elif part[0] == "passive":
+        res = {"passive": sim.passive_power(bench, model, rows=part[1:])}
+    elif part[0] == "pulse":
+        res = {"value": sim.pulse_point(bench, model, part[1], part[2])}
     elif part[0] == "leakage":
         states = model.leakage_states(cell)
         res = {"leakage": [{"when": liberty.when_string(cell, v, s), "power_pw": sum(p.values()), "by_pg": p}
@@ -130,7 +137,9 @@ def merge(cell, corner, results):
     data = {"cell": cell.name, "corner": corner.name, "netlist": str(cell.netlist),
             **sim.merge_tables(tabs),
             "leakage": next(r for p, r in results.items() if p[0] == "leakage")["leakage"],
-            "constraints": constraint_data(cell, results)}
+            "constraints": constraint_data(cell, results),
+            "pulse_widths": pulse_data(cell, results),
+            "passive": passive_data([r["passive"] for p, r in results.items() if p[0] == "passive"])}
     data["runs"] = sum(r["runs"] for r in results.values())
     data["seconds"] = round(sum(r.get("seconds", 0) for r in results.values()), 2)
     return data
@@ -150,6 +159,30 @@ def constraint_data(cell, results):
                 key = (check, edge, p[3], p[4])
                 vals[key] = max(vals.get(key, r["value"]), r["value"])
         out.append(sim.constraint_tables(vals, spec, cell))
+    return out
+
+
+def pulse_data(cell, results):
+    """[{"pin", "high": [ns per constrained-pin slew] or None, "low": ...}] from the pulse pieces of
+    `results`: a clock or asynchronous pin's minimum pulse widths (msr.char.sim.pulse_cases)."""
+    n = len(sim.CONSTRAINT_SLEWS_NS)
+    out = {}
+    for k, (pin, level, *_) in enumerate(sim.pulse_cases(cell, model)):
+        vals = [results.get(("pulse", k, i), {}).get("value") for i in range(n)]
+        if any(v is not None for v in vals):
+            out.setdefault(pin, {"pin": pin, "high": None, "low": None})["high" if level else "low"] = vals
+    return [out[p] for p in sorted(out)]
+
+
+def passive_data(parts):
+    """The clock edges' energies of runs over disjoint slew rows, merged: [{"pin", "edge", "when",
+    "energy_pj": [pJ per slew, None where no run had the row]}]."""
+    if not parts:
+        return []
+    out = [dict(e) for e in parts[0]]
+    for e, *others in zip(out, *parts[1:]):
+        e["energy_pj"] = [next((x["energy_pj"][i] for x in [e, *others] if x["energy_pj"][i] is not None), None)
+                          for i in range(len(sim.SLEWS_NS))]
     return out
 
 

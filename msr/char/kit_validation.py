@@ -7,11 +7,11 @@ runs msr.char.characterise's machinery (same benches, same writer) on the kit's 
 writes build/kitval/msr_kitval_typ_1p20V_25C.lib, and compares it table by table with
 sg13g2_stdcell_typ_1p20V_25C.lib: every entry of every cell_rise/cell_fall (delay) and
 rise/fall_transition table, every input pin's capacitance, rise_capacitance and fall_capacitance,
-every leakage state and cell_leakage_power, and every setup/hold table entry (absolute difference:
-the values cross zero). Deviation = ours / kit - 1. Every one of those kit entries that ours lacks (a
-pin, an arc, a table, an attribute, a leakage state matched by none or several of ours), and every
-other constraint table of the kit's timing groups (recovery, removal, min_pulse_width: no target
-here), is listed as missing. The kit's internal_power, *_capacitance_range, max_capacitance and
+every leakage state and cell_leakage_power, every min_pulse_width entry, and every setup/hold table
+entry (absolute difference: the values cross zero). Deviation = ours / kit - 1. Every one of those kit
+entries that ours lacks (a pin, an arc, a table, an attribute, a leakage state matched by none or
+several of ours), and every other constraint table of the kit's timing groups (recovery, removal: no
+target here), is listed as missing. The kit's internal_power, *_capacitance_range, max_capacitance and
 max_transition are not compared.
 """
 import argparse
@@ -38,6 +38,9 @@ TARGETS = {
     "transition": (0.10, 0.30),
     "capacitance": (0.15, 0.30),
     "leakage": (0.30, 0.50),
+    # The kit's criterion for a pulse is not published: at the slow slews both are about the ramp's full
+    # swing time (ours: msr.char.sim.pulse_point), at 18.6 ps ours measured 0.62 to 1.13 x the kit's.
+    "min_pulse_width": (0.10, 0.45),
 }
 SETUP_HOLD_TARGET_PS = (30, 80)    # median and worst |ours - kit| of setup/hold entries
 QUANTITIES = (*TARGETS, "setup_hold")
@@ -103,6 +106,8 @@ def _quantity(timing_type, table):
         return "transition"
     if table in ("rise_constraint", "fall_constraint") and timing_type.startswith(("setup_", "hold_")):
         return "setup_hold"
+    if table in ("rise_constraint", "fall_constraint") and timing_type == "min_pulse_width":
+        return "min_pulse_width"
     return None
 
 

@@ -40,8 +40,10 @@ Sequential and retention cells (issue 7; the Liberty form in msr.char.liberty):
 "retention": {"cell": "balloon", "pins": {"SAVE": ["save", "0"], "RESTORE": ["restore", "0"]},
               "condition": "!SAVE&!RESTORE"}
     Liberty retention_cell, retention_pin (pin_class, disable_value) on each pin and the ff's
-    (or the retention latch's) retention_condition required_condition. Retention pins carry no
-    timing arcs, only the checks listed in "constraints",
+    (or the retention latch's) retention_condition required_condition. An edge from a state with
+    every retention pin at its disable value that moves an output is an arc (a restore pin's: RESTORE
+    -> Q, a preset or clear by the balloon's content); otherwise retention pins carry only the
+    checks listed in "constraints",
 "constraints": [{"pin": "D", "related": "CLK"},                  setup and hold, both edges
                 {"pin": "RESET_B", "related": "CLK", "checks": [["recovery", "rise"], ["removal", "rise"]]},
                 {"pin": "RETN", "related": "CLK", "checks": [["setup", "fall"], ["hold", "fall"]]}]
@@ -252,6 +254,11 @@ class Cell:
 
     def retention_pins(self):
         return dict(self.desc.get("retention", {}).get("pins", {}))
+
+    def restore_pins(self):
+        """Retention pins of class restore (a balloon's RESTORE): their edge moves the state, so their arcs
+        are timed (msr.char.model.arc_kind); save and save_restore pins move no output in normal use."""
+        return {p for p, (cls, _) in self.retention_pins().items() if cls == "restore"}
 
     def pin_power(self, pin):
         """related_power_pin of a signal pin."""
@@ -473,27 +480,33 @@ def reachable(cell):
     return list(seen.values())
 
 
-def arc_kind(cell, pin, in_edge, out):
+def arc_kind(cell, pin, in_edge, out, out_edge):
+    """Liberty timing_type of an arc. An asynchronous control's arc (a flop's reset, a balloon's restore) is
+    typed by what it does to the output, as Liberty defines them: `clear` drives the output to 0, `preset`
+    to 1 (so RESET_B -> Q is a clear and RESET_B -> Q_N a preset, as the kit's sg13g2_dfrbp_1 has them;
+    RESTORE -> Q is either, by the balloon's content)."""
     if pin in cell.three_state_pins(out):
         return "three_state_enable"
     if pin in cell.clock_pins():
         return "rising_edge" if in_edge == "rise" else "falling_edge"
-    return cell.async_pins().get(pin, "combinational")
+    if pin in cell.async_pins() or pin in cell.restore_pins():
+        return "clear" if out_edge == "fall" else "preset"
+    return "combinational"
 
 
 def find_arcs(cell):
     """One Arc per (pin, input edge, output, output edge), the side state closest to `prefer`."""
     best = {}
+    ret = cell.retention_pins()
     for vec, st in reachable(cell):
         for p, nv, ns in neighbours(cell, vec, st):
-            ret = cell.retention_pins()
-            if p in ret or any(vec[q] != int(v[1]) for q, v in ret.items()):
-                continue          # retention pins and states with retention active: checks only
+            if any(vec[q] != int(v[1]) for q, v in ret.items()):
+                continue          # from a state with retention active: checks only
             in_edge = "rise" if nv[p] else "fall"
             for o in cell.outputs:
                 if st[o] is None or ns[o] is None or st[o] == ns[o]:
                     continue
-                kind = arc_kind(cell, p, in_edge, o)
+                kind = arc_kind(cell, p, in_edge, o, "rise" if ns[o] else "fall")
                 if kind == "three_state_enable" and cell.driven(o, vec, st):
                     continue      # only edges that turn the driver on from high-Z
                 side = {q: v for q, v in vec.items() if q != p}

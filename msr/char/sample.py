@@ -3,7 +3,8 @@
 The sequential cells cost about 600 s (tables) plus up to 12 x 16 constraint bisections per corner (one
 per check and data polarity, msr.char.sim.constraint_cases) on their extracted netlists: `make liberty`
 regenerates all of it; CI regenerates, at one corner, the slew rows ROWS of every NLDM and power table
-(all loads) and the constraint point POINTS (fastest slews) of every check, and compares those entries
+(all loads) and of every clock pin's internal power, the constraint point POINTS (fastest slews) of every
+check and the point PULSE_POINTS of every min_pulse_width table, and compares those entries
 with the committed file at the same rounding as the whole-file comparison (msr.char.liberty.compare). The
 leakage is left out of the sample: one operating point over every state of a flop takes 90-190 s, and the
 small cells' regeneration checks the same bench.
@@ -26,10 +27,16 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 
 
+PULSE_POINTS = (0,)              # slews of the min_pulse_width tables: the fastest
+PASSIVE_TABLES = ("rise_power", "fall_power")     # a clock pin's internal power, one row
+MPW_TABLES = ("rise_constraint", "fall_constraint")
+
+
 def parts(cell):
     pts = [p for p in characterise.parts(cell, split_rows=True)
-           if (p[0] == "tables" and p[1] in ROWS)
-           or (p[0] == "constraint" and (p[3], p[4]) in POINTS)]
+           if (p[0] in ("tables", "passive") and p[1] in ROWS)
+           or (p[0] == "constraint" and (p[3], p[4]) in POINTS)
+           or (p[0] == "pulse" and p[2] in PULSE_POINTS)]
     return pts
 
 
@@ -45,6 +52,13 @@ def _fill(results):
                 arc[q] = [r if r is not None else first for r in arc[q]]
     out = dict(results)
     for p, r in results.items():
+        if p[0] == "pulse":
+            for i in range(_N):
+                out.setdefault(("pulse", p[1], i), r)
+        if p[0] == "passive":
+            for e in r["passive"]:
+                first = next(x for x in e["energy_pj"] if x is not None)
+                e["energy_pj"] = [x if x is not None else first for x in e["energy_pj"]]
         if p[0] == "constraint":
             for i in range(_N):
                 for j in range(_N):
@@ -58,6 +72,10 @@ def compared(key, cell):
     """Whether a flattened Liberty entry (msr.char.liberty.flatten) is one the sample regenerates."""
     if f"/cell({cell})/" not in key:
         return False
+    m1 = re.search(rf"/(\w+)\(({liberty.MPW_TEMPLATE}|{liberty.PASSIVE_TEMPLATE})\)/values\[(\d+)\]$", key)
+    if m1:      # one-row tables: a clock pin's internal power by slew row, a pulse width by slew point
+        table, k = m1.group(1), int(m1.group(3))
+        return k in ROWS if table in PASSIVE_TABLES else table in MPW_TABLES and k in PULSE_POINTS
     m = re.search(r"/(\w+)\([^)]*\)/values#(\d+)\[(\d+)\]$", key)
     if not m:
         return False
@@ -97,7 +115,9 @@ def regenerate(cell, corner=TYP, jobs=None, work=None):
     # leakage placeholders (not compared): the writer needs one entry per state
     leak = [{"when": liberty.when_string(model, v, st), "power_pw": 0.0, "by_pg": {pg: 0.0 for pg in model.leakage_pins()}}
             for v, st in model_mod.leakage_states(model)]
-    data = {**merged, "leakage": leak, "constraints": characterise.constraint_data(model, full)}
+    data = {**merged, "leakage": leak, "constraints": characterise.constraint_data(model, full),
+            "pulse_widths": characterise.pulse_data(model, full),
+            "passive": characterise.passive_data([r["passive"] for p, r in full.items() if p[0] == "passive"])}
     name = characterise.lib_name(corner)
     new = work / f"{name}.lib"
     write_atomic(new, liberty.library_text(name, LIB_CORNERS[corner], [(model, data)]))
@@ -105,10 +125,18 @@ def regenerate(cell, corner=TYP, jobs=None, work=None):
 
 
 def compare(committed, new, cell):
-    """None when every sampled entry equals the committed one; else the first difference. Also names a
-    sampled entry the committed file lacks."""
-    ref = {k: v for k, v in liberty.flatten(committed) if compared(k, cell)}
-    got = {k: v for k, v in liberty.flatten(new) if compared(k, cell)}
+    """None when every sampled entry, and every entry of the cell that is not a number (functions, ff and
+    latch groups, timing types and senses, `when` states, pin attributes), equals the committed one; else the
+    first difference. Also names an entry one file lacks."""
+    ref_all, new_all = liberty.flatten(committed), liberty.flatten(new)
+    words = [{k: v for k, v in entries if f"/cell({cell})/" in k and not isinstance(v, float)}
+             for entries in (ref_all, new_all)]
+    for k in sorted(set(words[0]) | set(words[1])):
+        if words[0].get(k) != words[1].get(k):
+            return (f"{k}: {words[0][k]!r} in {committed}, {words[1][k]!r} in {new}" if k in words[0] and k in words[1]
+                    else f"{k}: in {committed if k in words[0] else new} only")
+    ref = {k: v for k, v in ref_all if compared(k, cell)}
+    got = {k: v for k, v in new_all if compared(k, cell)}
     if not got:
         raise BuildError(new, f"no sampled entry of {cell}")
     for k, vb in got.items():

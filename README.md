@@ -63,7 +63,9 @@ tech check (report/tech_check.md), layout and sign-off of every cell (report/sig
 kit LVS, Magic extraction, extracted-netlist simulation against the Verilog, XOR against the kit's
 cells, abutment array), LEF (cells/<cell>/<cell>.lef), Liberty at every corner (lib/, from ngspice on
 the extracted netlists, each setup, hold, recovery and removal entry the worse of the data polarities;
-hot point 150 C, set in msr/corners.py), the power-gating benches
+min_pulse_width on every clock and reset pin, the clock pins' internal power per state, reset and
+restore arcs typed preset or clear by the way the output moves; every cell's functions and arc types
+simulated on its extracted netlist by msr.char.libcheck; hot point 150 C, set in msr/corners.py), the power-gating benches
 (report/header_device.md, report/power_benches.md), the C-elements' dynamic hold time
 (report/cel_hold.md), OpenROAD pin access at every placement phase, datasheets
 (cells/<cell>/datasheet.md) and the template picture (build/template/template.png). Single steps:

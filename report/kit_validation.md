@@ -5,9 +5,10 @@ library's characteriser (msr.char.characterise, the same benches and Liberty wri
 netlists (`sg13g2_stdcell.cdl`) of sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_dfrbp_1 at tt 1.20 V 25 C and
 compares the result table by table, entry by entry, with `sg13g2_stdcell_typ_1p20V_25C.lib`. Deviation =
 ours / kit - 1 (setup/hold: ours - kit, in ps, because those values cross zero). Every kit entry ours has no
-counterpart for is listed as missing. The setup/hold search is part of the run and of the test: 77 to
-106 s on 3 processes (`taskset -c 0,1,2 pytest -n 1`, two runs on a shared machine), 88 ngspice runs
-(21 table rows, 3 leakage runs and 64 setup/hold searches, all in one pool).
+counterpart for is listed as missing. The setup/hold and pulse-width searches are part of the run and of
+the test: 126 s on 2 processes of a shared machine (2026-12-18), 152 ngspice runs (21 table rows, 3
+leakage runs, 7 rows of the clock's internal power, 64 setup/hold searches and 12 pulse-width searches,
+all in one pool).
 
 ## Targets and figures
 
@@ -16,27 +17,26 @@ Targets (`msr/char/kit_validation.py`, asserted by `tests/test_kit_validation.py
 
 | quantity | entries | median | worst (where) | mean signed | target median / worst |
 |---|---|---|---|---|---|
-| delay (cell_rise/fall) | 539 | 3.7 % | 20.8 % (dfrbp RESET_B->Q clear, 2.5 ns / 1 fF) | -4.0 % | 10 % / 30 % |
-| transition | 539 | 1.4 % | 18.7 % (inv_1 fall, 1.26 ns / 0.18 pF) | -2.2 % | 10 % / 30 % |
-| input capacitance | 18 | 5.9 % | 27.5 % (dfrbp RESET_B rise) | -9.6 % | 15 % / 30 % |
-| leakage (per state and cell) | 21 | 14.1 % | 40.0 % (nand2_1 !A&B) | -17.4 % | 30 % / 50 % |
+| delay (cell_rise/fall) | 588 | 3.5 % | 12.3 % (inv_1 fall, 0.0966 ns / 23.4 fF) | -3.6 % | 10 % / 30 % |
+| transition | 588 | 1.3 % | 18.7 % (inv_1 fall, 1.26 ns / 0.18 pF) | -2.4 % | 10 % / 30 % |
+| input capacitance | 18 | 5.9 % | 27.3 % (dfrbp RESET_B rise) | -9.5 % | 15 % / 30 % |
+| leakage (per state and cell) | 21 | 14.0 % | 40.0 % (nand2_1 !A&B) | -17.2 % | 30 % / 50 % |
+| min_pulse_width (dfrbp CLK high and low, RESET_B low) | 12 | 1.0 % | 38.2 % (CLK high, 18.6 ps: ours 69 ps, kit 112 ps) | -1.3 % | 10 % / 45 % |
 | setup/hold (dfrbp) | 64 | 8 ps | 98 ps (hold, D fall, 2.5 ns data / 18.6 ps clock) | +14 ps | 30 ps / 80 ps |
 
 Per cell (median / worst): inv_1 delay 4.0 / 12.3 %, transition 5.5 / 18.7 %, capacitance 3.4 / 3.5 %,
 leakage 24.8 / 34.4 %; nand2_1 delay 3.9 / 10.6 %, transition 3.9 / 14.5 %, capacitance 5.1 / 7.2 %,
-leakage 27.9 / 40.0 %; dfrbp_1 delay 3.5 / 20.8 % (clock-to-Q alone 3.2 / 9.5 %), transition
-1.0 / 18.7 % (clock-to-Q 1.0 / 3.3 %), capacitance 20.4 / 27.5 %, leakage 14.0 / 19.6 %,
+leakage 27.9 / 40.0 %; dfrbp_1 delay 3.3 / 9.5 % (the RESET_B arcs included), transition
+1.0 / 3.2 %, capacitance 20.1 / 27.3 %, leakage 13.9 / 18.7 %, min_pulse_width 1.0 / 38.2 %,
 setup 12 / 48 ps (D rise), 7 / 15 ps (D fall), hold 5 / 70 ps (D rise), 11 / 98 ps (D fall).
 
 ## Kit entries not compared (missing in ours)
 
-All in sg13g2_dfrbp_1 (pin, related pin, timing_type, table):
-- Q_N RESET_B preset cell_rise, rise_transition: ours writes this arc as `timing_type : clear` (Liberty's
-  clear asserts a 0; Q_N rises), so it matches no kit arc;
-- CLK CLK min_pulse_width rise_constraint, fall_constraint; RESET_B RESET_B min_pulse_width fall_constraint;
-- RESET_B CLK recovery_rising rise_constraint; RESET_B CLK removal_rising rise_constraint: the kit
-  description (msr/char/kit_cells.json) asks for no recovery/removal, and the characteriser has no
-  min_pulse_width.
+All in sg13g2_dfrbp_1 (pin, related pin, timing_type, table): RESET_B CLK recovery_rising
+rise_constraint and RESET_B CLK removal_rising rise_constraint: the kit description
+(msr/char/kit_cells.json) asks for no recovery/removal. Since issue 29 the characteriser types
+Q_N's RESET_B arc as the kit does (`preset`: Q_N rises; it wrote `clear` before) and writes
+min_pulse_width, so those three kit tables are compared now.
 
 Every leakage state of the kit matched exactly one of ours. Not compared by design: internal_power,
 *_capacitance_range, max_capacitance, max_transition.
@@ -66,6 +66,16 @@ Every leakage state of the kit matched exactly one of ours. Not compared by desi
   (2.5 ns, a 4.2 ns ramp) with a fast clock, where the pass/fail point depends on the
   criterion (pushout percentage, glitch limit) more than on the circuit: 98 ps is 2 % of that
   ramp against our 80 ps target; the criterion the kit used is not published.
+- **Side state of the reset arcs.** A Liberty arc holds one table whatever the other inputs are, and
+  the characteriser times it in the state nearest the description's `prefer`. The kit's RESET_B arcs
+  are for CLK high: with CLK high ours gives Q_N's rise transition at 1 fF as 25.7 ps (kit 26.4 ps),
+  with CLK low 36.4 ps (+38 %), because the reset then reaches Q_N through the slave's slower path. The
+  kit description prefers CLK high for that reason; the library's flops keep CLK low, the slower case.
+- **Pulse width** (msr.char.sim.pulse_point): a full-swing pulse whose 50 % points are the width
+  apart; it passes when the output takes its value with a delay at most 110 % of the one after a wide
+  pulse. At the three slow slews both ours and the kit's are the ramp's full-swing time (within 1 %);
+  at 18.6 ps ours is 0.62 x the kit's for CLK high, 1.13 x for CLK low and 1.01 x for RESET_B low (0.85 x
+  with CLK low, before the description preferred CLK high): the kit's criterion is not published.
 - **Table entries near zero.** Relative deviation is taken against the kit's value; delays at the
   slowest input with the smallest load are a few ps, where 1 ps reads as several percent.
 
