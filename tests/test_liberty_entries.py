@@ -58,7 +58,7 @@ def pulse_entries(text, cell):
 
 
 def passive_entries(text, cell):
-    """[(pin, edge, when, index, values)] of the cell's input pins' internal_power tables."""
+    """[(pin, edge, when or None, index, values)] of the cell's input pins' internal_power tables."""
     out = []
     for p in lib_cell(text, cell).get_groups("pin"):
         if _unq(p["direction"]) != "input":
@@ -66,7 +66,8 @@ def passive_entries(text, cell):
         for g in p.get_groups("internal_power"):
             for table, edge in (("rise_power", "rise"), ("fall_power", "fall")):
                 for t in g.get_groups(table):
-                    out.append((_unq(p.args[0]), edge, _unq(g["when"]), floats(t["index_1"]), floats(t["values"])))
+                    out.append((_unq(p.args[0]), edge, None if g["when"] is None else _unq(g["when"]),
+                                floats(t["index_1"]), floats(t["values"])))
     return out
 
 
@@ -172,9 +173,14 @@ def test_clock_pin_internal_power_resimulated(cell):
     at PASSIVE_SLEW; (E(power pins) + E(ground pins)) / 2 from .meas INTEG of the supplies' currents over
     the edge and 3 ns after it, within PASSIVE_TOL of the table interpolated at that slew."""
     c = characterise.library_cell(cell)
-    entries = passive_entries(LIB.read_text(), cell)
+    every = passive_entries(LIB.read_text(), cell)
+    entries = [e for e in every if e[2] is not None]
     assert entries, f"{LIB}: {cell} has no internal_power on an input pin"
     assert {p for p, *_ in entries} == c.clock_pins()
+    for pin, edge, _, _, values in (e for e in every if e[2] is None):     # the default: the states' mean
+        rows = [v for p, e, w, _, v in entries if (p, e) == (pin, edge)]
+        assert values == pytest.approx(np.mean(rows, axis=0), rel=1e-5), f"{cell}/{pin} {edge}: default group"
+    assert {(p, e) for p, e, w, *_ in every if w is None} == {(p, e) for p, e, *_ in entries}
     vdd, ramp = CORNER.vdd, PASSIVE_SLEW / 0.6
     walks = []
     for pin, edge, when, _, _ in entries:
@@ -223,9 +229,10 @@ def test_clock_pin_internal_power_resimulated(cell):
 # ---------------------------------------------------------------- OpenSTA
 
 def sta_report(lib, d):
-    """OpenSTA with the kit's library and `lib`, one instance of every sequential cell on ports, preset and
-    clear arcs enabled, a 10 ns clock on every clock pin, data inputs held (activity 0): the edges of the
-    flops' RESET_B and RESTORE to Q and Q_N, the pulse-width checks and each instance's internal power."""
+    """OpenSTA with the kit's library and `lib`, one instance of every cell on ports, preset and clear arcs
+    enabled, a 10 ns clock on every clock pin, the other inputs held (activity 0, duty 0.5): the edges from the
+    flops' RESET_B and RESTORE to Q and Q_N, the pulse-width check of every clock pin, and each sequential
+    instance's power."""
     from tests.test_liberty import KIT_LIB, sta_netlist
     text, cells, clocks = sta_netlist(lib)
     (d / "top.v").write_text(text)
@@ -235,12 +242,12 @@ def sta_report(lib, d):
              f"create_clock -name clk -period 10 [get_ports {{{' '.join(clocks)}}}]",
              "set_input_transition 0.0186 [all_inputs]",
              f"set_power_activity -input_ports [delete_from_list [all_inputs] [get_ports {{{' '.join(clocks)}}}]] "
-             "-activity 0 -duty 1"]
+             "-activity 0 -duty 0.5"]
     for c in seq:
         for p, q in (("RESET_B", "Q_N"), ("RESET_B", "Q"), ("RESTORE", "Q")):
-            lines.append(f"catch {{report_edges -from u_{c}/{p} -to u_{c}/{q}}}")
-    lines += ["report_check_types -min_pulse_width -verbose -digits 4"]
-    lines += [f"report_power -instances [get_cells u_{c}] -digits 6" for c in seq]
+            lines.append(f'catch {{puts "EDGES {c}"; report_edges -from u_{c}/{p} -to u_{c}/{q}}}')
+    lines.append("report_check_types -min_pulse_width -verbose -digits 4")
+    lines.append(f"report_power -instances [get_cells {{{' '.join(f'u_{c}' for c in seq)}}}] -digits 6")
     lines.append("exit")
     (d / "sta.tcl").write_text("\n".join(lines) + "\n")
     p = subprocess.run(["sta", "-no_init", "-exit", str(d / "sta.tcl")], capture_output=True, text=True)
@@ -250,19 +257,30 @@ def sta_report(lib, d):
     return out
 
 
+def sta_edges(out):
+    """{(cell, from pin, to pin, 'v -> ^')} of report_edges' Reg Set/Clr (preset and clear) arcs."""
+    got = set()
+    for block in out.split("EDGES ")[1:]:
+        cell = block.split()[0]
+        for a, b, body in re.findall(r"^(\w+) -> (\w+) Reg Set/Clr\n((?:\s+[v^] -> [v^] [\d.]+:[\d.]+\n)+)", block, re.M):
+            got |= {(cell, a, b, e) for e in re.findall(r"([v^] -> [v^])", body)}
+    return got
+
+
 def test_opensta_times_reset_restore_pulse_width_and_clock_power():
+    """OpenSTA on the typ Liberty: RESET_B fall -> Q_N rise (a preset, as the kit's sg13g2_dfrbp_1) and
+    RESET_B fall -> Q fall on both flops, RESTORE rise -> Q rise and fall on the balloon flop; a pulse-width
+    check on every clock pin of a sequential cell; internal power for every sequential instance whose clock
+    runs while its outputs stay put (the clock pins' internal_power)."""
     out = sta_report(LIB, work("sta"))
+    edges = sta_edges(out)
     for c in ("msr_bdfrbp_1", "msr_ldfrbp_1"):
-        assert re.search(rf"^RESET_B -> Q_N Reg Set/Clr\n\s+v -> \^ [\d.]+:[\d.]+", out.split(f"u_{c}/")[0] + out, re.M)
-    edges = re.findall(r"^(\w+) -> (\w+) Reg Set/Clr\n((?:\s+[v^] -> [v^] [\d.]+:[\d.]+\n)+)", out, re.M)
-    got = {(a, b, tuple(sorted(re.findall(r"([v^] -> [v^])", e)))) for a, b, e in edges}
-    assert ("RESTORE", "Q", ("^ -> ^", "^ -> v")) in got, got
-    assert ("RESET_B", "Q_N", ("v -> ^",)) in got and ("RESET_B", "Q", ("v -> v",)) in got, got
+        assert {(c, "RESET_B", "Q_N", "v -> ^"), (c, "RESET_B", "Q", "v -> v")} <= edges, sorted(edges)
+    assert {("msr_bdfrbp_1", "RESTORE", "Q", "^ -> ^"), ("msr_bdfrbp_1", "RESTORE", "Q", "^ -> v")} <= edges
+    checked = set(re.findall(r"^Pin: (\S+)\nCheck: sequential_clock_pulse_width", out, re.M))
     for c in SEQUENTIAL:
-        pins = {p for p, _ in pulse_entries(LIB.read_text(), c)}
-        for p in pins & model.load_cell(c, ROOT / "cells" / c / f"{c}.spice").clock_pins():
-            assert re.search(rf"u_{c}/{p}\b", out.split("report_power")[0] if "report_power" in out else out), \
-                f"no pulse-width check on u_{c}/{p}"
+        for p in model.load_cell(c, ROOT / "cells" / c / f"{c}.spice").clock_pins():
+            assert f"u_{c}/{p}" in checked, f"no pulse-width check on u_{c}/{p}: {sorted(checked)}"
     for c in SEQUENTIAL:
-        m = re.search(rf"u_{c}\s+([-\d.eE+]+)\s+([-\d.eE+]+)\s+([-\d.eE+]+)\s+([-\d.eE+]+)", out)
-        assert m and float(m.group(1)) > 0, f"{c}: no internal power with its clock running and Q held: {m and m.group(0)}"
+        m = re.search(rf"^\s*([-\d.eE+]+)\s+[-\d.eE+]+\s+[-\d.eE+]+\s+[-\d.eE+]+\s+u_{c}$", out, re.M)
+        assert m and float(m.group(1)) > 0, f"{c}: no internal power with its clock running: {m and m.group(0)}"

@@ -29,7 +29,7 @@ preset (the output rises) and a clear (it falls), as a flop's reset (msr.char.mo
 Clock and asynchronous pins get the kit's min_pulse_width group (rise_constraint: the high pulse,
 fall_constraint: the low one, by the pin's slew; msr.char.sim.pulse_point) and clock pins the kit's
 passive internal_power groups, one per `when` state, for the edges that move no output
-(msr.char.sim.passive_power).
+(msr.char.sim.passive_power), and one without `when` holding their mean (a power tool's default).
 """
 import re
 import sys
@@ -327,6 +327,14 @@ def _input_pin(cell, data, p, power, ground):
         for edge in ("rise", "fall"):
             if edge in edges:
                 out += _table(f"{edge}_power", PASSIVE_TEMPLATE, SLEWS_NS, None, edges[edge], 8)
+        out.append(f"{I}}}")
+    if whens:   # and a group without `when`, as the kit's: what a tool takes where no state matches (the mean)
+        out.append(f"{I}internal_power () {{")
+        for edge in ("rise", "fall"):
+            rows = [e[edge] for e in whens.values() if edge in e]
+            if rows:
+                out += _table(f"{edge}_power", PASSIVE_TEMPLATE, SLEWS_NS, None,
+                              [sum(r[i] for r in rows) / len(rows) for i in range(len(SLEWS_NS))], 8)
         out.append(f"{I}}}")
     out.append("    }")
     return out
