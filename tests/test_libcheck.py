@@ -179,6 +179,21 @@ library (tiny) {
     }
     pin (A) { direction : "input"; }
   }
+  cell (t_rp) {
+    pin (X) {
+      direction : "output";
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (scalar) { values ("0.1"); }
+        cell_fall (scalar) { values ("0.1"); }
+      }
+    }
+    pin (A) { direction : "input"; }
+    pin (R) { direction : "input"; retention_pin (restore, "0"); }
+  }
 }
 """
 
@@ -264,3 +279,16 @@ def test_bad_liberty_is_one_line_error():
     with pytest.raises(BuildError) as e:
         libcheck.parse_library(text, "tiny.lib")
     assert str(e.value).startswith("tiny.lib: cell t_cel: statetable row `H H : - : Q`") and "\n" not in str(e.value)
+
+
+def test_retention_operation_counts_for_levels_not_arcs():
+    """Steps from a state with a retention pin off its disable value (R=1) claim and show no arc, but the Liberty's
+    levels are still checked there: an X that follows A in retention passes; one that inverts A there gives a
+    level problem and no arc problem."""
+    def rec(levels):
+        return {"cell": "t_rp", "steps": 6, "inputs": ["A", "R"], "outputs": ["X"], "init": {"A": 0, "R": 0},
+                "moves": ["R", "A", "A", "R", "A", "A"], "levels": {"X": levels},
+                "volts": {"X": [1.2 * (v or 0) for v in levels]}}
+    assert libcheck.check(TINY, rec([0, 0, 1, 0, 0, 1, 0]), "tiny.lib")[0] == []
+    bad, _ = libcheck.check(TINY, rec([0, 0, 0, 1, 0, 1, 0]), "tiny.lib")
+    assert bad and all("by the Liberty" in p for p in bad), bad

@@ -230,9 +230,9 @@ def test_clock_pin_internal_power_resimulated(cell):
 
 def sta_report(lib, d):
     """OpenSTA with the kit's library and `lib`, one instance of every cell on ports, preset and clear arcs
-    enabled, a 10 ns clock on every clock pin, the other inputs held (activity 0, duty 0.5): the edges from the
-    flops' RESET_B and RESTORE to Q and Q_N, the pulse-width check of every clock pin, and each sequential
-    instance's power."""
+    enabled, a 10 ns clock on every clock pin, the other inputs held (activity 0, duty 0.5), 18.6 ps input
+    edges: the edges from the flops' RESET_B and RESTORE to Q and Q_N and each sequential instance's power;
+    then with a 0.1 ns clock, the pulse-width checks of every clock pin (all violated)."""
     from tests.test_liberty import KIT_LIB, sta_netlist
     text, cells, clocks = sta_netlist(lib)
     (d / "top.v").write_text(text)
@@ -246,9 +246,10 @@ def sta_report(lib, d):
     for c in seq:
         for p, q in (("RESET_B", "Q_N"), ("RESET_B", "Q"), ("RESTORE", "Q")):
             lines.append(f'catch {{puts "EDGES {c}"; report_edges -from u_{c}/{p} -to u_{c}/{q}}}')
-    lines.append("report_check_types -min_pulse_width -verbose -digits 4")
     lines.append(f"report_power -instances [get_cells {{{' '.join(f'u_{c}' for c in seq)}}}] -digits 6")
-    lines.append("exit")
+    # pulses of 50 ps violate every clock pin's minimum: each is listed with the width it requires
+    lines += [f"create_clock -name clk -period 0.1 [get_ports {{{' '.join(clocks)}}}]",
+              'puts "PULSE WIDTHS"', "report_check_types -min_pulse_width -violators -digits 4", "exit"]
     (d / "sta.tcl").write_text("\n".join(lines) + "\n")
     p = subprocess.run(["sta", "-no_init", "-exit", str(d / "sta.tcl")], capture_output=True, text=True)
     out = p.stdout + p.stderr
@@ -270,17 +271,23 @@ def sta_edges(out):
 def test_opensta_times_reset_restore_pulse_width_and_clock_power():
     """OpenSTA on the typ Liberty: RESET_B fall -> Q_N rise (a preset, as the kit's sg13g2_dfrbp_1) and
     RESET_B fall -> Q fall on both flops, RESTORE rise -> Q rise and fall on the balloon flop; a pulse-width
-    check on every clock pin of a sequential cell; internal power for every sequential instance whose clock
-    runs while its outputs stay put (the clock pins' internal_power)."""
+    check on every clock pin of a sequential cell with the table's width at that slew; internal power for
+    every sequential instance whose clock runs while its outputs stay put (the clock pins' internal_power)."""
     out = sta_report(LIB, work("sta"))
     edges = sta_edges(out)
     for c in ("msr_bdfrbp_1", "msr_ldfrbp_1"):
         assert {(c, "RESET_B", "Q_N", "v -> ^"), (c, "RESET_B", "Q", "v -> v")} <= edges, sorted(edges)
     assert {("msr_bdfrbp_1", "RESTORE", "Q", "^ -> ^"), ("msr_bdfrbp_1", "RESTORE", "Q", "^ -> v")} <= edges
-    checked = set(re.findall(r"^Pin: (\S+)\nCheck: sequential_clock_pulse_width", out, re.M))
+    widths = {(m.group(1), m.group(2)): float(m.group(3)) for m in re.finditer(
+        r"^u_(\w+)/(\w+ \((?:high|low)\))\s+([-\d.]+)\s+[-\d.]+\s+[-\d.]+ \(VIOLATED\)", out.split("PULSE WIDTHS")[1], re.M)}
     for c in SEQUENTIAL:
+        entries = pulse_entries(LIB.read_text(), c)
         for p in model.load_cell(c, ROOT / "cells" / c / f"{c}.spice").clock_pins():
-            assert f"u_{c}/{p}" in checked, f"no pulse-width check on u_{c}/{p}: {sorted(checked)}"
+            for level in (1, 0):
+                if (p, level) in entries:
+                    key = (c, f"{p} ({'high' if level else 'low'})")
+                    assert key in widths, f"no pulse-width check on u_{c}/{key[1]}: {sorted(widths)}"
+                    assert widths[key] == pytest.approx(entries[(p, level)][0], abs=1e-4), (key, widths[key])
     for c in SEQUENTIAL:
         m = re.search(rf"^\s*([-\d.eE+]+)\s+[-\d.eE+]+\s+[-\d.eE+]+\s+[-\d.eE+]+\s+u_{c}$", out, re.M)
         assert m and float(m.group(1)) > 0, f"{c}: no internal power with its clock running: {m and m.group(0)}"

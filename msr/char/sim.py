@@ -677,7 +677,8 @@ def pulse_point(bench, model, case, i):
     when the output ends, MPW_SETTLE_NS after the pulse, within 10 % of VDD of the value the pulse gives
     it (msr.char.sim.pulse_cases) and crosses 50 % no later than PUSHOUT x its delay with the widest
     pulse (from the 50 % point of the pulse edge that moves it, by the model: the leading edge of a reset
-    or a CLK high pulse, the trailing one of a CLK low pulse), as a setup passes. A pulse is full swing:
+    or a CLK high pulse, the trailing one of a CLK low pulse), as a setup passes; where the widest pulse
+    moves the output before that edge (a race-through), on the final value alone. A pulse is full swing:
     the narrowest is as wide as its ramp (as the kit's tables, whose slow-slew entries are about the
     ramp's full swing time), and where that passes, the ramp's time is the entry."""
     cell, vdd = bench.cell, bench.corner.vdd
@@ -706,7 +707,7 @@ def pulse_point(bench, model, case, i):
         t, v = plot["time"], _vec(plot, f"v({out.lower()}_0)")
         ok = abs(float(np.interp((tstop - 0.01) * 1e-9, t, v)) - value * vdd) <= 0.1 * vdd
         t_edge = t_a + ramp / 2 + (0 if leading else width)
-        t50 = crossing(t, v, 0.5 * vdd, value == 0, t_edge * 1e-9 - ramp * 0.5e-9, tstop * 1e-9)
+        t50 = crossing(t, v, 0.5 * vdd, value == 0, t_a * 1e-9, tstop * 1e-9)
         return ok, None if t50 is None else t50 * 1e9 - t_edge
 
     def run(width, tag):
@@ -722,9 +723,14 @@ def pulse_point(bench, model, case, i):
         raise BuildError(bench.work, f"{cell.name} {bench.corner.name}: a {pin} pulse of {hi_w:.3f} ns "
                                      f"does not move {out} (slew {CONSTRAINT_SLEWS_NS[i]} ns)")
 
+    # The output may move before the edge the model names: msr_ldfrbp_1 at fast -40 C with 2.5 ns clock
+    # edges lets D race through to Q during CLK's slow fall (master and slave both half open). There the
+    # delay has no meaning and the output's final value alone is judged.
+    early = ref <= 0
+
     def passes(width, tag):
         ok, dl = run(width, tag)
-        return ok and dl is not None and dl <= PUSHOUT * max(ref, 0.0)
+        return ok and dl is not None and (early or dl <= PUSHOUT * ref)
 
     if passes(ramp, "ramp"):
         return ramp
