@@ -114,6 +114,12 @@ ROWS = (
         "403 of 30233 (1.3 %): typ 25 C only, the fastest slew row of each table, the fastest-slew point of each "
         "constraint, no leakage (tables about 600 s per cell and corner; make liberty regenerates all)",
         "msr.char.sample, tests/test_liberty.py", ("tests/test_liberty.py::test_every_sequential_entry_regenerated_in_ci",)),
+    Row("race_ldfrbp", "a flop's Q through a CLK fall with D != Q at the Liberty's max_transition on CLK "
+        "(2.5074 ns, 20-80 %), every Liberty corner", "Q within 10 % of VDD of its value",
+        "msr_ldfrbp_1 at fast_1p32V_m40C: Q follows D during the fall (its slave closes after its master opens; "
+        "held at 1.263 ns; every other corner and msr_bdfrbp_1 hold; 2026-12-18)",
+        "tests/test_liberty_entries.py (a fresh deck per corner)",
+        ("tests/test_liberty_entries.py::test_q_held_through_the_slowest_clock_fall[msr_ldfrbp_1-fast_1p32V_m40C]",)),
     Row("kitval_setup_hold", "the characteriser's setup/hold on sg13g2_dfrbp_1's schematic against the kit's typ "
         "Liberty, |ours - kit| over every entry",
         f"median <= {kit_validation.SETUP_HOLD_TARGET_PS[0]} ps, worst <= {kit_validation.SETUP_HOLD_TARGET_PS[1]} ps",

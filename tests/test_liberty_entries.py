@@ -14,7 +14,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from msr import netlist
+from msr import netlist, unmet
 from msr.char import characterise, model, sim
 from msr.char.liberty import _unq
 from msr.common import BUILD, ROOT, cell_names
@@ -71,14 +71,14 @@ def passive_entries(text, cell):
     return out
 
 
-def deck(c, name, d, sources, tstop, meas, n=1):
+def deck(c, name, d, sources, tstop, meas, n=1, corner=CORNER):
     """n instances of the cell (its supplies at the corner's levels, the inputs of instance k from
     sources[k]), 5 fF on each output, one transient and the .meas lines; returns {name: value}."""
-    vdd = CORNER.vdd
+    vdd = corner.vdd
     ports = netlist.write_ngspice(c.netlist, c.name, d / f"{c.name}.spice")
     pin_of = {q.upper(): q for q in list(c.pg_pins) + c.inputs + c.outputs}
-    lines = [f"* {name}", f".lib cornerMOSlv.lib {CORNER.section}", f".include {c.name}.spice",
-             f".options temp={CORNER.temp} method=gear reltol=1e-4 trtol=1"]
+    lines = [f"* {name}", f".lib cornerMOSlv.lib {corner.section}", f".include {c.name}.spice",
+             f".options temp={corner.temp} method=gear reltol=1e-4 trtol=1"]
     for k in range(n):
         lines += [f"V{pg}_{k} n{k}_{pg} 0 {c.supply_value(pg, vdd)}" for pg in c.pg_pins
                   if c.pg_pins[pg] != "internal_power"]
@@ -154,6 +154,42 @@ def test_min_pulse_width_resimulated(cell, pin, level):
                                   f"{res}\n")
     assert res == {"wider": True, "narrower": False}, (
         f"{cell}/{pin} {'high' if level else 'low'} pulse, table {table:.4f} ns at {slew} ns: {res}")
+
+
+# ---------------------------------------------------------------- a flop's function up to max_transition
+
+FLOPS = [c for c in SEQUENTIAL if model.description(c)[1].get("ff")]
+
+
+def max_transition(path, cell, pin):
+    p = next(g for g in lib_cell(path.read_text(), cell).get_groups("pin") if _unq(g.args[0]) == pin)
+    return float(p["max_transition"])
+
+
+@pytest.mark.parametrize("cell,corner", [
+    pytest.param(c, k, marks=unmet.xfail("race_ldfrbp")) if (c, k) == ("msr_ldfrbp_1", "fast_1p32V_m40C") else (c, k)
+    for c in FLOPS for k in LIB_CORNERS])
+def test_q_held_through_the_slowest_clock_fall(cell, corner):
+    """The ff group says Q changes on CLK's rise only. With D != Q and CLK high, CLK falls with the slew the
+    Liberty allows on the pin (its max_transition, 20-80 %); Q must stay within 10 % of VDD of its value over the
+    fall and 3 ns after it (a flop whose slave closes after its master opens lets D through)."""
+    c = characterise.library_cell(cell)
+    k = LIB_CORNERS[corner]
+    path = ROOT / "lib" / f"{characterise.lib_name(corner)}.lib"
+    slew = max_transition(path, cell, "CLK")
+    q0 = 1
+    vec = {p: c.prefer.get(p, 0) for p in c.inputs}
+    vec.update(CLK=1, D=1 - q0)
+    w = model.path_to(c, vec, {"Q": q0})
+    assert w is not None, f"{cell}: CLK high with D != Q not reachable"
+    src = walk_sources(c, w, k.vdd)
+    t_f = PRE_STEP * (len(w.steps) + 2)
+    ramp = slew / 0.6
+    src["CLK"] = src["CLK"] + [(t_f, k.vdd), (t_f + ramp, 0.0)]
+    got = deck(c, "race", work("race", cell, corner), [src], t_f + ramp + 3.0,
+               [f".meas tran qmin MIN v(n0_Q) FROM={t_f:.6g}n TO={t_f + ramp + 3.0:.6g}n"], corner=k)
+    assert got["qmin"] >= (1 - 0.1) * k.vdd, (f"{cell} {corner}: Q falls to {got['qmin']:.3f} V while CLK falls in "
+                                               f"{slew} ns with D = 0")
 
 
 # ---------------------------------------------------------------- clock pins' internal power

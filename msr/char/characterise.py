@@ -183,6 +183,7 @@ def passive_data(parts):
     for e, *others in zip(out, *parts[1:]):
         e["energy_pj"] = [next((x["energy_pj"][i] for x in [e, *others] if x["energy_pj"][i] is not None), None)
                           for i in range(len(sim.SLEWS_NS))]
+        e["moved"] = sorted({i for x in [e, *others] for i in x.get("moved", [])})
     return out
 
 

@@ -826,17 +826,17 @@ def passive_power(bench, model, rows=None):
     plots = bench.run_or_rshunt(name, lines, "\n".join(loop), None)
     if len(plots) != len(rows):
         raise BuildError(bench.work / f"{name}.log", f"expected {len(rows)} plots, got {len(plots)}")
-    res = [{"pin": pin, "edge": edge, "when": passive_when(cell, pin, vec, st), "energy_pj": [None] * len(SLEWS_NS)}
-           for pin, edge, vec, st in states]
+    res = [{"pin": pin, "edge": edge, "when": passive_when(cell, pin, vec, st), "energy_pj": [None] * len(SLEWS_NS),
+            "moved": []} for pin, edge, vec, st in states]
     for i, raw in zip(rows, plots):
         a, b = t_e * 1e-9, (t_e + ramp_ns(SLEWS_NS[i]) + PASSIVE_STEP_NS) * 1e-9
         for k, (pin, edge, vec, st) in enumerate(states):
-            for o in cell.outputs:      # the edge must move no output: its energy is the pin's alone
-                v = _vec(raw, f"v({o.lower()}_{k})")
-                m = (raw["time"] >= a) & (raw["time"] <= b)
-                if np.abs(v[m] - st[o] * vdd).max() > 0.5 * vdd:
-                    raise BuildError(bench.work, f"{cell.name} {bench.corner.name}: {o} moves on {pin} "
-                                                 f"{edge} in {res[k]['when']}")
+            # The model says the edge moves no output. Where the cell's output moves all the same (msr_ldfrbp_1
+            # at fast 1.32 V -40 C: D races through on a 2.5 ns CLK fall; msr/unmet.py row race_ldfrbp), the
+            # energy is still the edge's, and the slew row is listed under "moved".
+            m = (raw["time"] >= a) & (raw["time"] <= b)
+            if any(np.abs(_vec(raw, f"v({o.lower()}_{k})")[m] - st[o] * vdd).max() > 0.5 * vdd for o in cell.outputs):
+                res[k]["moved"].append(i)
             res[k]["energy_pj"][i] = _step_energy(bench, raw, k, a, b) * 1e12
     return res
 
