@@ -476,7 +476,7 @@ RET_PLACEHOLDER = {("D", "setup"): 0.111, ("D", "hold"): 0.022, ("RESET_B", "rec
 
 def retention_placeholder_lib():
     """The two flops' Liberty with placeholder numbers, checks included (sim.constraint_tables form)."""
-    from msr.char import sim
+    from msr.char import clockpins, sim
     n = len(liberty.CONSTRAINT_SLEWS_NS)
     entries = []
     for c in RET_CELLS:
@@ -494,10 +494,10 @@ def retention_placeholder_lib():
         leak = [{"when": liberty.when_string(cell, v, s), "power_pw": 2.0,
                  "by_pg": {pg: 1.0 for pg in cell.leakage_pins()}} for v, s in model.leakage_states(cell)]
         mpw = {}
-        for pin, level, *_ in sim.pulse_cases(cell, model):
+        for pin, level, *_ in clockpins.pulse_cases(cell, model):
             mpw.setdefault(pin, {"pin": pin, "high": None, "low": None})["high" if level else "low"] = [0.2] * n
-        passive = [{"pin": pin, "edge": edge, "when": sim.passive_when(cell, pin, v, s),
-                    "energy_pj": [0.01] * len(liberty.SLEWS_NS)} for pin, edge, v, s in sim.passive_states(cell, model)]
+        passive = [{"pin": pin, "edge": edge, "when": clockpins.passive_when(cell, pin, v, s),
+                    "energy_pj": [0.01] * len(liberty.SLEWS_NS)} for pin, edge, v, s in clockpins.passive_states(cell, model)]
         full.append((cell, {"arcs": arcs, "caps": {p: {"rise": [0.002], "fall": [0.002]} for p in cell.inputs},
                             "leakage": leak, "constraints": cons, "pulse_widths": list(mpw.values()),
                             "passive": passive}))

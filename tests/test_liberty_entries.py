@@ -1,9 +1,9 @@
 """The sequential cells' Liberty entries that no NLDM table covers, each against a fresh ngspice deck on the
 extracted netlist (its own stimulus and .meas, not msr.char.sim's benches) and in OpenSTA (issue 29):
-- min_pulse_width (msr.char.sim.pulse_point): at the fastest slew, a pulse 1.1 x the entry must do its job
+- min_pulse_width (msr.char.clockpins.pulse_point): at the fastest slew, a pulse 1.1 x the entry must do its job
   (the output ends at its new value, its delay at most PUSHOUT x the delay after a wide pulse) and one of
   the entry / 1.5 must not: a table off by a factor of 1.5 either way fails;
-- a clock pin's internal_power per `when` state (msr.char.sim.passive_power): the energy of the edge from
+- a clock pin's internal_power per `when` state (msr.char.clockpins.passive_power): the energy of the edge from
   the supplies' currents (.meas INTEG), within PASSIVE_TOL of the table at an off-grid slew;
 - OpenSTA times RESET_B -> Q_N as a preset and RESTORE -> Q as a preset and a clear, checks the clock
   pins' pulse widths with the table's values, and counts clock power for a flop whose Q stays put.
@@ -15,7 +15,7 @@ import numpy as np
 import pytest
 
 from msr import netlist, unmet
-from msr.char import characterise, model, sim
+from msr.char import characterise, clockpins, model, sim
 from msr.char.liberty import _unq
 from msr.common import BUILD, ROOT, cell_names
 from msr.corners import LIB_CORNERS, TYP
@@ -110,7 +110,7 @@ def walk_sources(c, w, vdd):
 # ---------------------------------------------------------------- min_pulse_width
 
 PULSE_CASES = [(c, pin, level) for c in SEQUENTIAL
-               for pin, level, *_ in sim.pulse_cases(model.load_cell(c, ROOT / "cells" / c / f"{c}.spice"), model)]
+               for pin, level, *_ in clockpins.pulse_cases(model.load_cell(c, ROOT / "cells" / c / f"{c}.spice"), model)]
 
 
 def pulse_outcome(c, case, width, slew, d):
@@ -138,7 +138,7 @@ def pulse_outcome(c, case, width, slew, d):
 def test_min_pulse_width_resimulated(cell, pin, level):
     """The entry at the fastest slew: a pulse 1.1 x as wide does its job, one 1 / 1.5 as wide does not."""
     c = characterise.library_cell(cell)
-    case = next(x for x in sim.pulse_cases(c, model) if x[:2] == (pin, level))
+    case = next(x for x in clockpins.pulse_cases(c, model) if x[:2] == (pin, level))
     entries = pulse_entries(LIB.read_text(), cell)
     assert (pin, level) in entries, f"{LIB}: {cell}/{pin} has no min_pulse_width {'rise' if level else 'fall'}_constraint"
     table = entries[(pin, level)][0]

@@ -28,7 +28,7 @@ import sys
 import time
 from pathlib import Path
 
-from msr.char import liberty, model, sim
+from msr.char import clockpins, liberty, model, sim
 from msr.common import BUILD, JOBS, KIT_CDL, KIT_LEF, ROOT, BuildError, cell_dir, cell_names, once, parallel, write_atomic
 from msr.corners import LIB_CORNERS
 
@@ -104,7 +104,7 @@ def parts(cell, split_rows=False):
     for k, spec in enumerate(cell.desc.get("constraints", [])):
         out += [("constraint", k, case, i, j) for case in range(len(sim.constraint_cases(cell, model, spec)))
                 for i in range(n) for j in range(n)]
-    out += [("pulse", k, i) for k in range(len(sim.pulse_cases(cell, model))) for i in range(n)]
+    out += [("pulse", k, i) for k in range(len(clockpins.pulse_cases(cell, model))) for i in range(n)]
     return out
 
 
@@ -116,9 +116,9 @@ def run_part(cell, corner, part, work):
         arcs = model.find_arcs(cell)
         res = sim.tables(bench, arcs, model.plan_walk(cell, arcs), rows=part[1:])
     elif part[0] == "passive":
-        res = {"passive": sim.passive_power(bench, model, rows=part[1:])}
+        res = {"passive": clockpins.passive_power(bench, model, rows=part[1:])}
     elif part[0] == "pulse":
-        res = {"value": sim.pulse_point(bench, model, part[1], part[2])}
+        res = {"value": clockpins.pulse_point(bench, model, part[1], part[2])}
     elif part[0] == "leakage":
         states = model.leakage_states(cell)
         res = {"leakage": [{"when": liberty.when_string(cell, v, s), "power_pw": sum(p.values()), "by_pg": p}
@@ -164,10 +164,10 @@ def constraint_data(cell, results):
 
 def pulse_data(cell, results):
     """[{"pin", "high": [ns per constrained-pin slew] or None, "low": ...}] from the pulse pieces of
-    `results`: a clock or asynchronous pin's minimum pulse widths (msr.char.sim.pulse_cases)."""
+    `results`: a clock or asynchronous pin's minimum pulse widths (msr.char.clockpins.pulse_cases)."""
     n = len(sim.CONSTRAINT_SLEWS_NS)
     out = {}
-    for k, (pin, level, *_) in enumerate(sim.pulse_cases(cell, model)):
+    for k, (pin, level, *_) in enumerate(clockpins.pulse_cases(cell, model)):
         vals = [results.get(("pulse", k, i), {}).get("value") for i in range(n)]
         if any(v is not None for v in vals):
             out.setdefault(pin, {"pin": pin, "high": None, "low": None})["high" if level else "low"] = vals

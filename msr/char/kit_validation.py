@@ -39,7 +39,7 @@ TARGETS = {
     "capacitance": (0.15, 0.30),
     "leakage": (0.30, 0.50),
     # The kit's criterion for a pulse is not published: at the slow slews both are about the ramp's full
-    # swing time (ours: msr.char.sim.pulse_point), at 18.6 ps ours measured 0.62 to 1.13 x the kit's.
+    # swing time (ours: msr.char.clockpins.pulse_point), at 18.6 ps ours measured 0.62 to 1.13 x the kit's.
     "min_pulse_width": (0.10, 0.45),
 }
 SETUP_HOLD_TARGET_PS = (30, 80)    # median and worst |ours - kit| of setup/hold entries

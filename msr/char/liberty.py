@@ -27,9 +27,9 @@ functional form beyond retention_pin (restore, ...) (the ff group cannot name th
 state, OpenSTA warns "preset references unknown port"); its arcs RESTORE -> Q, Q_N are timed as a
 preset (the output rises) and a clear (it falls), as a flop's reset (msr.char.model.arc_kind).
 Clock and asynchronous pins get the kit's min_pulse_width group (rise_constraint: the high pulse,
-fall_constraint: the low one, by the pin's slew; msr.char.sim.pulse_point) and clock pins the kit's
+fall_constraint: the low one, by the pin's slew; msr.char.clockpins.pulse_point) and clock pins the kit's
 passive internal_power groups, one per `when` state, for the edges that move no output
-(msr.char.sim.passive_power), and one without `when` holding their mean (a power tool's default).
+(msr.char.clockpins.passive_power), and one without `when` holding their mean (a power tool's default).
 """
 import re
 import sys

@@ -58,6 +58,14 @@ the Via2 above it (msr_cedlhq_1's pins have the window of the whole Via1-Via2-Vi
 Until that layout is redone, a design that uses msr_ldfrbp_1 must check the router's violations
 (5_route_drc.rpt); msr_bdfrbp_1, the balloon flop, routes at every phase.
 
+**msr_ldfrbp_1 needs CLK edges faster than its Liberty's max_transition at fast 1.32 V -40 C.** With D
+different from Q and CLK high, a CLK fall of 2.5074 ns (20-80 %, the max_transition every pin's Liberty
+gives) lets D through to Q there: its slave closes after its master opens. It holds at 1.263 ns and at every
+other corner, and msr_bdfrbp_1 holds at all of them (tests/test_liberty_entries.py, msr/unmet.py row
+race_ldfrbp). Until the cell or its Liberty changes, keep that clock's transition at or below 1.26 ns.
+Liberty's preset and clear arcs (RESET_B and a balloon's RESTORE to Q and Q_N) are timed by OpenSTA only with
+`set sta_preset_clear_arcs_enabled 1`, as the kit's own reset arcs.
+
 ## What `make all` makes
 tech check (report/tech_check.md), layout and sign-off of every cell (report/signoff.md: kit DRC,
 kit LVS, Magic extraction, extracted-netlist simulation against the Verilog, XOR against the kit's
