@@ -292,3 +292,13 @@ def test_retention_operation_counts_for_levels_not_arcs():
     assert libcheck.check(TINY, rec([0, 0, 1, 0, 0, 1, 0]), "tiny.lib")[0] == []
     bad, _ = libcheck.check(TINY, rec([0, 0, 0, 1, 0, 1, 0]), "tiny.lib")
     assert bad and all("by the Liberty" in p for p in bad), bad
+
+
+def test_levels_just_past_the_cmos_thresholds():
+    """A sample is read 0 up to VIL_FRAC of VDD and 1 from VIH_FRAC, neither a hair past either (or between)."""
+    vdd, eps = 1.2, 1e-4
+    assert libcheck._level(libcheck.VIL_FRAC * vdd - eps, vdd) == 0
+    assert libcheck._level(libcheck.VIL_FRAC * vdd + eps, vdd) is None
+    assert libcheck._level(libcheck.VIH_FRAC * vdd + eps, vdd) == 1
+    assert libcheck._level(libcheck.VIH_FRAC * vdd - eps, vdd) is None
+    assert libcheck._level(1.37, vdd) == 1 and libcheck._level(-0.05, vdd) == 0

@@ -188,8 +188,28 @@ def test_q_held_through_the_slowest_clock_fall(cell, corner):
     src["CLK"] = src["CLK"] + [(t_f, k.vdd), (t_f + ramp, 0.0)]
     got = deck(c, "race", work("race", cell, corner), [src], t_f + ramp + 3.0,
                [f".meas tran qmin MIN v(n0_Q) FROM={t_f:.6g}n TO={t_f + ramp + 3.0:.6g}n"], corner=k)
-    assert got["qmin"] >= (1 - 0.1) * k.vdd, (f"{cell} {corner}: Q falls to {got['qmin']:.3f} V while CLK falls in "
-                                               f"{slew} ns with D = 0")
+    assert held(got["qmin"], k.vdd), (f"{cell} {corner}: Q falls to {got['qmin']:.3f} V while CLK falls in "
+                                      f"{slew} ns with D = 0")
+
+
+HELD_FRAC = 0.1              # of VDD: how far Q may dip from its value and still be held
+
+
+def held(q_min, vdd):
+    return q_min >= (1 - HELD_FRAC) * vdd
+
+
+def passive_within(sim_pj, table_pj):
+    return abs(sim_pj / table_pj - 1) <= PASSIVE_TOL
+
+
+def test_gates_just_past_their_limits():
+    """The two numeric gates of this module, a hair inside and a hair past each side."""
+    vdd, eps = 1.2, 1e-4
+    assert held((1 - HELD_FRAC) * vdd + eps, vdd) and not held((1 - HELD_FRAC) * vdd - eps, vdd)
+    for side in (1, -1):
+        assert passive_within(1 + side * (PASSIVE_TOL - eps), 1.0)
+        assert not passive_within(1 + side * (PASSIVE_TOL + eps), 1.0)
 
 
 # ---------------------------------------------------------------- clock pins' internal power
@@ -258,7 +278,7 @@ def test_clock_pin_internal_power_resimulated(cell):
         rows.append((pin, edge, when, sim_pj, table))
     (d / "result.txt").write_text("".join(f"{p} {e} {w}: fresh {s:.5f} pJ, table {t:.5f} pJ, {s / t - 1:+.1%}\n"
                                           for p, e, w, s, t in rows))
-    bad = [r for r in rows if abs(r[3] / r[4] - 1) > PASSIVE_TOL]
+    bad = [r for r in rows if not passive_within(r[3], r[4])]
     assert not bad, f"{cell}: {len(bad)} of {len(rows)} entries off by more than {PASSIVE_TOL:.0%}: {bad[:3]}"
 
 
