@@ -93,14 +93,10 @@ DAMAGE = [   # (id, cell, anchors, pattern, replacement, text a problem must con
     ("function_inverted", "msr_stinv_1", ["pin (Y) {"], r'function : "!A";', 'function : "A";', 'function "A"'),
     ("statetable_row", "msr_cel2_1", ['statetable ("A B", "IY") {'], r"H H : - : L", "H H : - : H",
      'row "H H : - : H"'),
-    ("clear_sense_bdfrbp", "msr_bdfrbp_1", timing("Q", "RESET_B"), r"timing_sense : positive_unate;",
-     "timing_sense : negative_unate;",
-     'timing (related_pin "RESET_B", timing_type clear, timing_sense negative_unate, cell_fall) claims RESET_B '
-     'rise -> Q fall, never seen'),
-    ("clear_sense_ldfrbp", "msr_ldfrbp_1", timing("Q", "RESET_B"), r"timing_sense : positive_unate;",
-     "timing_sense : negative_unate;",
-     'timing (related_pin "RESET_B", timing_type clear, timing_sense negative_unate, cell_fall) claims RESET_B '
-     'rise -> Q fall, never seen'),
+    *[(f"clear_sense_{c[4:-2]}", c, timing("Q", "RESET_B"), r"timing_sense : positive_unate;",
+       "timing_sense : negative_unate;",
+       'timing (related_pin "RESET_B", timing_type clear, timing_sense negative_unate, cell_fall) claims RESET_B '
+       'rise -> Q fall, never seen') for c in ("msr_bdfrbp_1", "msr_ldfrbp_1")],
     ("clock_edge", "msr_bdfrbp_1", timing("Q", "CLK"), r"timing_type : rising_edge;", "timing_type : falling_edge;",
      'timing (related_pin "CLK", timing_type falling_edge, timing_sense non_unate, cell_rise/cell_fall) claims CLK '
      'fall -> Q rise, never seen'),
@@ -178,21 +174,6 @@ library (tiny) {
       }
     }
     pin (A) { direction : "input"; }
-  }
-  cell (t_rp) {
-    pin (X) {
-      direction : "output";
-      function : "A";
-      timing () {
-        related_pin : "A";
-        timing_sense : positive_unate;
-        timing_type : combinational;
-        cell_rise (scalar) { values ("0.1"); }
-        cell_fall (scalar) { values ("0.1"); }
-      }
-    }
-    pin (A) { direction : "input"; }
-    pin (R) { direction : "input"; retention_pin (restore, "0"); }
   }
 }
 """
@@ -282,15 +263,20 @@ def test_bad_liberty_is_one_line_error():
 
 
 def test_retention_operation_counts_for_levels_not_arcs():
-    """Steps from a state with a retention pin off its disable value (R=1) claim and show no arc, but the Liberty's
+    """t_buf with a restore pin R: steps from a state with R off its disable value (R=1) claim and show no arc, but the Liberty's
     levels are still checked there: an X that follows A in retention passes; one that inverts A there gives a
     level problem and no arc problem."""
+    last = '    pin (A) { direction : "input"; }\n  }\n}\n'
+    text = TINY.replace(last, '    pin (A) { direction : "input"; }\n    pin (R) { direction : "input"; '
+                              'retention_pin (restore, "0"); }\n  }\n}\n')
+    assert text != TINY
+
     def rec(levels):
-        return {"cell": "t_rp", "steps": 6, "inputs": ["A", "R"], "outputs": ["X"], "init": {"A": 0, "R": 0},
+        return {"cell": "t_buf", "steps": 6, "inputs": ["A", "R"], "outputs": ["X"], "init": {"A": 0, "R": 0},
                 "moves": ["R", "A", "A", "R", "A", "A"], "levels": {"X": levels},
                 "volts": {"X": [1.2 * (v or 0) for v in levels]}}
-    assert libcheck.check(TINY, rec([0, 0, 1, 0, 0, 1, 0]), "tiny.lib")[0] == []
-    bad, _ = libcheck.check(TINY, rec([0, 0, 0, 1, 0, 1, 0]), "tiny.lib")
+    assert libcheck.check(text, rec([0, 0, 1, 0, 0, 1, 0]), "tiny.lib")[0] == []
+    bad, _ = libcheck.check(text, rec([0, 0, 0, 1, 0, 1, 0]), "tiny.lib")
     assert bad and all("by the Liberty" in p for p in bad), bad
 
 

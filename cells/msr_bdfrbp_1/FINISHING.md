@@ -1,6 +1,6 @@
 # msr_bdfrbp_1: layout source, composition and finishing
 
-**Status: library cell.** Clean in the kit's DRC (alone and abutted), LVS match, 24 of 24 power-down cycles kept on the extracted netlist, pin access valid at every placement, Liberty at every corner from the extracted netlist (setup/hold, RESET_B recovery/removal, RESTORE recovery and SAVE setup/hold against CLK).
+**Status: library cell.** Clean in the kit's DRC (alone and abutted), LVS match, 24 of 24 power-down cycles kept on the extracted netlist, pin access valid at every placement, Liberty at every corner from the extracted netlist (setup/hold, RESET_B recovery/removal, RESTORE recovery and SAVE setup/hold against CLK; RESTORE -> Q and Q_N as preset and clear arcs, min_pulse_width on CLK and RESET_B, CLK's internal power per state: issue 29).
 
 Layout source: `layout.json` (`"composer": "mixed"`): nine lclayout parts, each a subset of the schematic's
 devices drawn by lclayout with tech/sg13g2_lclayout.py at a 0.96 um gate pitch, in x order:

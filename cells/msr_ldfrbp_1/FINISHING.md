@@ -1,6 +1,6 @@
 # msr_ldfrbp_1: layout source, composition and finishing
 
-**Status: library cell.** Kit DRC clean (alone and abutted), LVS match, 85 sites (40.80 x 3.78 um = 154.2 um2, 2.93x sg13g2_dfrbp_1), pin access at every placement, 24 of 24 power-down cycles kept on the extracted netlist, Liberty at every corner from the extracted netlist (setup/hold of D, RESET_B recovery/removal, RETN setup/hold against CLK). Its clock-to-Q on the extracted netlist misses the 10 % target (below).
+**Status: library cell.** Kit DRC clean (alone and abutted), LVS match, 85 sites (40.80 x 3.78 um = 154.2 um2, 2.93x sg13g2_dfrbp_1), pin access at every placement, 24 of 24 power-down cycles kept on the extracted netlist, Liberty at every corner from the extracted netlist (setup/hold of D, RESET_B recovery/removal, RETN setup/hold against CLK). Its clock-to-Q on the extracted netlist misses the 10 % target (below). At fast 1.32 V -40 C a CLK fall of 2.5074 ns (20-80 %, the Liberty's max_transition) with D != Q lets D through to Q: the slave (clock G = CLK & RETN through GN = NAND(CLK, RETN) on VDDAO) closes after the master opens; a 1.263 ns fall holds, as every other corner (msr/unmet.py row race_ldfrbp, tests/test_liberty_entries.py). The Liberty also gives min_pulse_width on CLK and RESET_B and CLK's internal power per state (issue 29).
 `python -m msr.layout.generate msr_ldfrbp_1` builds it into build/ from the frozen parts (4 s).
 
 Layout source: `layout.json` (`"composer": "mixed"`, `"metal3": true`), as cells/msr_bdfrbp_1/FINISHING.md
