@@ -48,6 +48,7 @@ import numpy as np
 from msr import netlist
 from msr.char import characterise
 from msr.char.model import parse_expr
+from msr.char.sim import RSHUNT_RETRY
 from msr.common import BUILD, JOBS, ROOT, BuildError, cell_dir, cell_names, once, parallel, write_atomic
 from msr.corners import LIB_CORNERS, TYP
 from msr.spice import read_raw, run_deck
@@ -151,12 +152,21 @@ def simulate(cell, corner, init, moves, work):
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     ports = netlist.write_ngspice(cell.netlist, cell.name, work / f"{cell.name}.ngspice.spice")
-    (work / "walk.raw").unlink(missing_ok=True)
-    log = run_deck(work, "walk", deck_text(cell, corner, ports, init, moves))
-    bad = [l for l in log.read_text(errors="replace").splitlines()
-           if "simulation(s) aborted" in l or "Timestep too small" in l]
+    text = deck_text(cell, corner, ports, init, moves)
+    for retry in (False, True):
+        # A transient that aborts (timestep too small: msr_cedlhq_1 at typ 25 C, 42 ns into the walk, after an
+        # extraction that moved one capacitor by 1e-5 fF) runs again with ngspice's rshunt, as msr.char.sim's
+        # benches do (RSHUNT_RETRY, 1 TOhm from every node to ground).
+        if retry:
+            text = text.replace(" method=gear", f" method=gear rshunt={RSHUNT_RETRY:g}", 1)
+        (work / "walk.raw").unlink(missing_ok=True)
+        log = run_deck(work, "walk", text)
+        bad = [l for l in log.read_text(errors="replace").splitlines()
+               if "simulation(s) aborted" in l or "Timestep too small" in l]
+        if not bad:
+            break
     if bad:
-        raise BuildError(log, f"transient aborted: {bad[0].strip()[:120]}")
+        raise BuildError(log, f"transient aborted, also with rshunt: {bad[0].strip()[:120]}")
     if not (work / "walk.raw").exists():
         raise BuildError(log, "ngspice wrote no walk.raw")
     raw = read_raw(work / "walk.raw")
