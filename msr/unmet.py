@@ -111,8 +111,9 @@ ROWS = (
     Row("liberty_sequential_regen", "entries of the sequential cells' committed Liberty (msr_bdfrbp_1, msr_ldfrbp_1, "
         "msr_cedlhq_1, msr_dicedlhq_1, every corner) that CI regenerates and compares",
         "all of them (the small cells': all, every corner)",
-        "403 of 30233 (1.3 %): typ 25 C only, the fastest slew row of each table, the fastest-slew point of each "
-        "constraint, no leakage (tables about 600 s per cell and corner; make liberty regenerates all)",
+        "517 of 38619 (1.3 %): typ 25 C only, the fastest slew row of each table and of each clock pin's internal "
+        "power, the fastest-slew point of each constraint and pulse width, no leakage, every word of each cell "
+        "(tables about 600 s per cell and corner; make liberty regenerates all; 2026-12-18)",
         "msr.char.sample, tests/test_liberty.py", ("tests/test_liberty.py::test_every_sequential_entry_regenerated_in_ci",)),
     Row("race_ldfrbp", "a flop's Q through a CLK fall with D != Q at the Liberty's max_transition on CLK "
         "(2.5074 ns, 20-80 %), every Liberty corner", "Q within 10 % of VDD of its value",

@@ -31,7 +31,7 @@ Kit cells (without fill): 90.
 |---|---|
 | core area | 5661 um^2 |
 | cell area / utilisation | 3028 um^2 / 53.5 % |
-| detailed routing | 58 s |
+| detailed routing | 41 s |
 | kit DRC (run_drc.py, default deck, --no_density) | 0 findings |
 | kit LVS (run_lvs.py --run_mode=deep) | Comparison mode: PASS (netlists match). |
 | STA typ_1p20V_25C: worst setup / hold slack | 0.000 / 0.097 ns (72 msr pins, 0 unconstrained, 0 unannotated; without timing in the Liberty, by design: g_ce/RETN, g_dice/RETN) |
@@ -45,18 +45,18 @@ Kit cells (without fill): 90.
 
 | step | seconds |
 |---|---|
-| ORFS synth | 4.7 |
-| ORFS floorplan | 8.3 |
-| ORFS place | 55.1 |
-| ORFS cts | 6.6 |
-| ORFS route | 108.3 |
-| ORFS finish | 14.4 |
-| sign-off drc | 89.2 |
-| sign-off lvs | 11.6 |
-| sign-off grid | 0.3 |
-| sign-off gls | 0.3 |
-| sign-off rtl | 0.1 |
-| sign-off sta_typ | 1.8 |
-| sign-off sta_slow | 0.5 |
-| sign-off sta_fast | 0.4 |
-| total, wall (the sign-off checks run in parallel: their longest counts) | 287 |
+| ORFS synth | 2.7 |
+| ORFS floorplan | 4.5 |
+| ORFS place | 5.5 |
+| ORFS cts | 4.3 |
+| ORFS route | 72.9 |
+| ORFS finish | 7.9 |
+| sign-off drc | 43.0 |
+| sign-off lvs | 6.4 |
+| sign-off grid | 0.2 |
+| sign-off gls | 0.2 |
+| sign-off rtl | 0.0 |
+| sign-off sta_typ | 0.5 |
+| sign-off sta_slow | 0.3 |
+| sign-off sta_fast | 0.2 |
+| total, wall (the sign-off checks run in parallel: their longest counts) | 141 |

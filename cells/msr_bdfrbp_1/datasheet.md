@@ -35,13 +35,15 @@
 |---|---|---|
 | delay CLK -> Q, rise / fall (ps) | 289.4 / 264.6 | 457.8 / 424.2 |
 | delay CLK -> Q_N, rise / fall (ps) | 225.7 / 243.9 | 361.2 / 385.6 |
-| delay RESET_B -> Q, rise / fall (ps) | - / 517.4 | - / 855.7 |
-| delay RESET_B -> Q_N, rise / fall (ps) | 467.7 / - | 773.5 / - |
+| delay RESET_B -> Q, rise / fall (ps) | - / 517.4 | - / 855.6 |
+| delay RESET_B -> Q_N, rise / fall (ps) | 467.7 / - | 773.4 / - |
+| delay RESTORE -> Q, rise / fall (ps) | 646.0 / 378.3 | 952.1 / 626.2 |
+| delay RESTORE -> Q_N, rise / fall (ps) | 332.4 / 569.6 | 550.4 / 835.2 |
 | input capacitance CLK (fF) | 4.77 | 4.59 |
-| input capacitance D (fF) | 1.93 | 1.85 |
-| input capacitance RESET_B (fF) | 15.96 | 15.61 |
-| input capacitance RESTORE (fF) | 1.67 | 1.63 |
-| input capacitance SAVE (fF) | 10.35 | 10.21 |
+| input capacitance D (fF) | 1.92 | 1.85 |
+| input capacitance RESET_B (fF) | 15.95 | 15.60 |
+| input capacitance RESTORE (fF) | 1.92 | 1.84 |
+| input capacitance SAVE (fF) | 10.24 | 10.11 |
 | leakage, mean over states (pW) | 835.0 | 3357.6 |
 | leakage from VDD, mean over states (pW) | 726.0 | 2982.2 |
 | leakage from VDDAO, mean over states (pW) | 109.0 | 375.5 |
