@@ -115,10 +115,10 @@ def test_kit_inverter_through_the_same_reader():
 
 
 def test_two_supply_leakage_per_supply():
-    """A cell on VDD and VDDAO: leakage per related_pg_pin, mean over its states (1 nW unit)."""
+    """A cell on VDD and VDDAO: leakage per related_pg_pin beside the whole, mean over its states (1 nW unit), in
+    one row."""
     text = ds.datasheet_md("msr_isolo_1", libs=[ds.ROOT / "tests" / "cases" / "tiny_two_supply.lib"])
-    assert "| leakage from VDD, mean over states (pW) | 20.0 | not characterised |" in text
-    assert "| leakage from VDDAO, mean over states (pW) | 280.0 | not characterised |" in text
+    assert "| leakage, mean over states / from VDD / from VDDAO (pW) | 300.0 / 20.0 / 280.0 | not characterised |" in text
 
 
 def test_bench_figures_quoted_from_the_reports():

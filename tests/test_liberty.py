@@ -52,8 +52,8 @@ def test_one_file_per_corner_hot_point_from_one_place():
 
 def test_regenerated_liberty_equals_committed():
     """Every corner of the combinational and switch cells regenerated from the extracted netlists into
-    build/ and compared after parsing. The sequential cells' groups, and the constraint template only they
-    use, are not in this run: their sample is the next test, and what CI does not regenerate of them is the
+    build/ and compared after parsing. The sequential cells' groups, and the templates only they use
+    (msr.char.liberty.SEQUENTIAL_TEMPLATES), are not in this run: their sample is the next test, and what CI does not regenerate of them is the
     unmet row liberty_sequential_regen."""
     out = work("regen")
     paths, secs, runs = characterise.run_all(SMALL, list(LIB_CORNERS), JOBS, out,
@@ -62,7 +62,7 @@ def test_regenerated_liberty_equals_committed():
     for p in paths:
         committed = LIB / p.name
         assert committed.exists(), f"{committed} missing: run python -m msr.char.characterise"
-        diff = liberty.compare(committed, p, keep=lambda k: "(CONSTRAINT_4x4)" not in k
+        diff = liberty.compare(committed, p, keep=lambda k: not any(f"({t})" in k for t in liberty.SEQUENTIAL_TEMPLATES)
                                and not any(f"/cell({c})/" in k for c in SEQUENTIAL))
         assert diff is None, f"first difference: {diff}"
 
@@ -102,12 +102,12 @@ def test_sample_comparison_catches_a_halved_constraint():
     assert diff is not None and "constraint" in diff and "values#0[0]" in diff, diff
 
 
-@pytest.mark.parametrize("old,new", [('next_state : "D";', 'next_state : "!D";'),
-                                     ("timing_type : preset;", "timing_type : clear;")])
-def test_sample_comparison_catches_a_changed_word(old, new):
+@pytest.mark.parametrize("old,new,named", [('next_state : "D";', 'next_state : "!D";', "'!D'"),
+                                           ("timing_type : preset;", "timing_type : clear;", "clear)#1")])
+def test_sample_comparison_catches_a_changed_word(old, new, named):
     """The sample's comparison (no simulation here) also takes every entry of the cell that is not a number:
-    msr_bdfrbp_1's ff group storing !D, or its first preset arc typed clear, in a copy of the committed
-    file is named."""
+    msr_bdfrbp_1's ff group storing !D, or its first preset arc (RESTORE -> Q) typed clear (a second clear
+    group of that pin), in a copy of the committed file is named."""
     src = lib_path(TYP)
     text = src.read_text()
     start = text.index("cell (msr_bdfrbp_1)")
@@ -115,7 +115,7 @@ def test_sample_comparison_catches_a_changed_word(old, new):
     dst = work("damaged_word") / src.name
     dst.write_text(text[:k] + new + text[k + len(old):])
     diff = sample.compare(src, dst, "msr_bdfrbp_1")
-    assert diff is not None and new.split(" : ")[0] in diff and new.split(" : ")[1].rstrip(";") in diff, diff
+    assert diff is not None and "cell(msr_bdfrbp_1)" in diff and named in diff, diff
 
 
 def test_damaged_copy_is_caught():

@@ -383,11 +383,11 @@ def datasheet_md(cell, libs=None):
                 continue
             row = ["not characterised" if char[l] is None else fmt(char[l]["cap"].get(p), 2) for l in labels]
             lines.append(f"| input capacitance {p} (fF) | " + " | ".join(row) + " |")
-        row = ["not characterised" if char[l] is None else fmt(char[l]["leak"], 1) for l in labels]
-        lines.append("| leakage, mean over states (pW) | " + " | ".join(row) + " |")
-        for pg in sorted({pg for l in labels if char[l] for pg in char[l]["leak_pg"]}):
-            row = ["not characterised" if char[l] is None else fmt(char[l]["leak_pg"].get(pg), 1) for l in labels]
-            lines.append(f"| leakage from {pg}, mean over states (pW) | " + " | ".join(row) + " |")
+        pgs = sorted({pg for l in labels if char[l] for pg in char[l]["leak_pg"]})    # a cell on two supplies: each
+        row = ["not characterised" if char[l] is None else " / ".join(
+            [fmt(char[l]["leak"], 1)] + [fmt(char[l]["leak_pg"].get(pg), 1) for pg in pgs]) for l in labels]
+        lines.append("| leakage, mean over states" + "".join(f" / from {pg}" for pg in pgs) + " (pW) | "
+                     + " | ".join(row) + " |")
         src = [f"{l}: {char[l]['lib']}" for l in labels if char[l]]
         lines += ["", "Source: " + "; ".join(src) + "."]
     lines += hold_md(cell) + power_md(cell) + retention_md(cell)

@@ -30,9 +30,7 @@
 |---|---|---|
 | delay A -> X, rise / fall (ps) | 80.4 / 71.9 | 122.1 / 108.3 |
 | input capacitance A (fF) | 2.15 | 2.02 |
-| leakage, mean over states (pW) | 70.6 | 351.2 |
-| leakage from VDD, mean over states (pW) | 0.0 | 0.0 |
-| leakage from VDDAO, mean over states (pW) | 70.6 | 351.2 |
+| leakage, mean over states / from VDD / from VDDAO (pW) | 70.6 / 0.0 / 70.6 | 351.2 / 0.0 / 351.2 |
 
 Source: tt 1.20 V, 25 C: msr_typ_1p20V_25C.lib; ss 1.08 V, 125 C: msr_slow_1p08V_125C.lib.
 

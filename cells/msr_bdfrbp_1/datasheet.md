@@ -44,9 +44,7 @@
 | input capacitance RESET_B (fF) | 15.95 | 15.60 |
 | input capacitance RESTORE (fF) | 1.92 | 1.84 |
 | input capacitance SAVE (fF) | 10.24 | 10.11 |
-| leakage, mean over states (pW) | 835.0 | 3357.6 |
-| leakage from VDD, mean over states (pW) | 726.0 | 2982.2 |
-| leakage from VDDAO, mean over states (pW) | 109.0 | 375.5 |
+| leakage, mean over states / from VDD / from VDDAO (pW) | 835.0 / 726.0 / 109.0 | 3357.6 / 2982.2 / 375.5 |
 
 Source: tt 1.20 V, 25 C: msr_typ_1p20V_25C.lib; ss 1.08 V, 125 C: msr_slow_1p08V_125C.lib.
 

@@ -35,9 +35,7 @@
 | input capacitance D (fF) | 23.73 | 21.24 |
 | input capacitance GATE (fF) | 1.90 | 1.81 |
 | input capacitance RETN (fF) | 1.96 | 1.86 |
-| leakage, mean over states (pW) | 378.1 | 1795.6 |
-| leakage from VDD, mean over states (pW) | 0.0 | 0.0 |
-| leakage from VDDAO, mean over states (pW) | 378.1 | 1795.6 |
+| leakage, mean over states / from VDD / from VDDAO (pW) | 378.1 / 0.0 / 378.1 | 1795.6 / 0.0 / 1795.6 |
 
 Source: tt 1.20 V, 25 C: msr_typ_1p20V_25C.lib; ss 1.08 V, 125 C: msr_slow_1p08V_125C.lib.
 

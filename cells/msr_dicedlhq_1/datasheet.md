@@ -35,9 +35,7 @@
 | input capacitance D (fF) | 32.87 | 21.56 |
 | input capacitance GATE (fF) | 1.90 | 1.80 |
 | input capacitance RETN (fF) | 1.96 | 1.85 |
-| leakage, mean over states (pW) | 177.8 | 904.4 |
-| leakage from VDD, mean over states (pW) | 0.0 | 0.0 |
-| leakage from VDDAO, mean over states (pW) | 177.8 | 904.4 |
+| leakage, mean over states / from VDD / from VDDAO (pW) | 177.8 / 0.0 / 177.8 | 904.4 / 0.0 / 904.4 |
 
 Source: tt 1.20 V, 25 C: msr_typ_1p20V_25C.lib; ss 1.08 V, 125 C: msr_slow_1p08V_125C.lib.
 

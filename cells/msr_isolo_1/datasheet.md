@@ -33,9 +33,7 @@
 | delay ISO -> X, rise / fall (ps) | 113.7 / 37.3 | 176.0 / 55.0 |
 | input capacitance A (fF) | 1.91 | 1.81 |
 | input capacitance ISO (fF) | 4.12 | 3.91 |
-| leakage, mean over states (pW) | 71.1 | 475.3 |
-| leakage from VDD, mean over states (pW) | 0.0 | 0.0 |
-| leakage from VDDAO, mean over states (pW) | 71.1 | 475.3 |
+| leakage, mean over states / from VDD / from VDDAO (pW) | 71.1 / 0.0 / 71.1 | 475.3 / 0.0 / 475.3 |
 
 Source: tt 1.20 V, 25 C: msr_typ_1p20V_25C.lib; ss 1.08 V, 125 C: msr_slow_1p08V_125C.lib.
 

@@ -40,9 +40,7 @@
 | input capacitance D (fF) | 1.92 | 1.85 |
 | input capacitance RESET_B (fF) | 10.28 | 10.02 |
 | input capacitance RETN (fF) | 6.08 | 5.93 |
-| leakage, mean over states (pW) | 537.2 | 2667.0 |
-| leakage from VDD, mean over states (pW) | 317.3 | 1546.3 |
-| leakage from VDDAO, mean over states (pW) | 219.9 | 1120.7 |
+| leakage, mean over states / from VDD / from VDDAO (pW) | 537.2 / 317.3 / 219.9 | 2667.0 / 1546.3 / 1120.7 |
 
 Source: tt 1.20 V, 25 C: msr_typ_1p20V_25C.lib; ss 1.08 V, 125 C: msr_slow_1p08V_125C.lib.
 
