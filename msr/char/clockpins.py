@@ -5,24 +5,10 @@ corner, walks of msr.char.model, ramps by their 20-80 % time, energy as the NLDM
 """
 import numpy as np
 
-from msr.char.sim import (CONSTRAINT_SLEWS_NS, LOADS_PF, PRE_RAMP, PRE_STEP, PUSHOUT, RSHUNT_RETRY, SLEWS_NS, TMAX_PS,
+from msr.char.sim import (CONSTRAINT_SLEWS_NS, LOADS_PF, PRE_RAMP, PRE_STEP, PUSHOUT, SLEWS_NS, TMAX_PS,
                           _step_energy, _vec, alter_pwl, ramp_ns, walk_points)
 from msr.common import BuildError
 from msr.spice import crossing
-
-
-def run_or_rshunt(bench, name, lines, analysis, saves):
-    """bench.run(); a transient that aborts runs again with ngspice's rshunt, as msr.char.sim's NLDM tables do
-    (seen here on msr_cedlhq_1 at -40 C: timestep too small at t = 10 fs, right after the operating point). The
-    run again is in its own log (<name>_rshunt.log)."""
-    try:
-        return bench.run(name, lines, analysis, saves)
-    except BuildError as e:
-        if "transient aborted" not in str(e):
-            raise
-    lines = [l + f" rshunt={RSHUNT_RETRY:g}" if l.startswith(".options") else l for l in lines]
-    (bench.work / f"{name}_rshunt.raw").unlink(missing_ok=True)
-    return bench.run(name + "_rshunt", lines, analysis.replace(f"{name}.raw", f"{name}_rshunt.raw"), saves)
 
 
 # ---------------------------------------------------------------- minimum pulse width
@@ -107,7 +93,7 @@ def pulse_point(bench, model, case, i):
         lines = bench.header(f"min pulse width of {pin} {'high' if level else 'low'}, slew "
                              f"{CONSTRAINT_SLEWS_NS[i]} ns, width {width:.5f} ns")
         lines += bench.instance(0, src, loads={o: LOADS_PF[0] * 5 for o in cell.outputs})
-        plot = run_or_rshunt(bench, f"mpw_{pin}_{level}_{i}_{tag}", lines, f"tran 10p {tstop:g}n 0 {TMAX_PS}p",
+        plot = bench.run_or_rshunt(f"mpw_{pin}_{level}_{i}_{tag}", lines, f"tran 10p {tstop:g}n 0 {TMAX_PS}p",
                                    [f"v({out.lower()}_0)"])[-1]
         t, v = plot["time"], _vec(plot, f"v({out.lower()}_0)")
         ok = abs(float(np.interp((tstop - 0.01) * 1e-9, t, v)) - value * vdd) <= 0.1 * vdd
@@ -228,7 +214,7 @@ def passive_power(bench, model, rows=None):
                 loop += [alter_pwl(f"V{p}_{k}", pts[p]) for p in cell.inputs]
         tstop = t_e + ramp_ns(SLEWS_NS[i]) + PASSIVE_STEP_NS
         loop += [f"tran 10p {tstop:g}n 0 {TMAX_PS}p", f"write {name}.raw " + " ".join(saves)]
-    plots = run_or_rshunt(bench, name, lines, "\n".join(loop), None)
+    plots = bench.run_or_rshunt(name, lines, "\n".join(loop), None)
     if len(plots) != len(rows):
         raise BuildError(bench.work / f"{name}.log", f"expected {len(rows)} plots, got {len(plots)}")
     res = [{"pin": pin, "edge": edge, "when": passive_when(cell, pin, vec, st), "energy_pj": [None] * len(SLEWS_NS),

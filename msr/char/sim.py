@@ -40,7 +40,7 @@ LEAK_HOLD_US = 10.0      # transient leakage (flip-flop state): hold this long, 
 # input, 1 fF) then lands within 1 % (delay) and 3 % (transition) of a run with a 2 ps
 # maximum step, at a tenth of its cost (sg13g2_inv_1, tt 25 C).
 SIM_OPTIONS = "trtol=1 reltol=1e-4"
-RSHUNT_RETRY = 1e12      # ohm: a table run that aborts at its start runs again with it (msr.char.sim.tables)
+RSHUNT_RETRY = 1e12      # ohm: a run that aborts at its start runs again with it (Bench.run_or_rshunt)
 PUSHOUT = 1.10           # setup/hold: clock-to-Q may grow to 110 % of its long-setup value
 
 
@@ -90,6 +90,22 @@ class Bench:
         for o, v in (clamps or {}).items():
             lines.append(f"VCLAMP{o}_{k} {o.lower()}_{k} 0 {v:g}")
         return lines
+
+    def run_or_rshunt(self, name, lines, analysis, saves):
+        """run(); a transient that aborts runs again with ngspice's rshunt. Seen on msr_cedlhq_1 at -40 C
+        (fast corner, the largest load of the NLDM tables; typ, a clock pin's internal power,
+        msr.char.clockpins): the first steps after the operating point fail to converge (timestep too small
+        at t = 10 to 17 fs). rshunt, 1 TOhm from every node to ground (1.3 pA at 1.32 V, 1e-8 of the weakest
+        driver's current), lets it start; the run again has its own log (<name>_rshunt.log). The leakage
+        benches never use it."""
+        try:
+            return self.run(name, lines, analysis, saves)
+        except BuildError as e:
+            if "transient aborted" not in str(e):
+                raise
+        lines = [l + f" rshunt={RSHUNT_RETRY:g}" if l.startswith(".options") else l for l in lines]
+        (self.work / f"{name}_rshunt.raw").unlink(missing_ok=True)
+        return self.run(name + "_rshunt", lines, analysis.replace(f"{name}.raw", f"{name}_rshunt.raw"), saves)
 
     @staticmethod
     def charge_meter(src):
@@ -213,18 +229,7 @@ def _tables_run(bench, arcs, walk, steps):
                                                         ramp_ns(SLEWS_NS[i])))
                      for j in range(nL) for p in cell.inputs]
         loop += [f"tran 10p {tstop[i]:g}n 0 {TMAX_PS}p", f"write {name}.raw " + " ".join(saves)]
-    try:
-        plots = bench.run(name, lines, "\n".join(loop), None)
-    except BuildError as e:
-        if "transient aborted" not in str(e):
-            raise
-        # Seen once (msr_cedlhq_1, fast -40 C, the largest load): the first steps after the operating
-        # point fail to converge (timestep too small at t = 17 fs). ngspice's rshunt, 1 TOhm from every
-        # node to ground (1.3 pA at 1.32 V, 1e-8 of the weakest driver's current), lets it start; the
-        # run again with it is said in the log. The leakage benches never use it.
-        lines = [l + f" rshunt={RSHUNT_RETRY:g}" if l.startswith(".options") else l for l in lines]
-        (bench.work / f"{name}_rshunt.raw").unlink(missing_ok=True)
-        plots = bench.run(name + "_rshunt", lines, "\n".join(loop).replace(f"{name}.raw", f"{name}_rshunt.raw"), None)
+    plots = bench.run_or_rshunt(name, lines, "\n".join(loop), None)
     if len(plots) != len(rows):
         raise BuildError(bench.work / f"{name}.log", f"expected {len(rows)} plots, got {len(plots)}")
     plots = dict(zip(rows, plots))
