@@ -14,7 +14,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from msr import netlist, unmet
+from msr import unmet
+from msr.benches import deck as bench_deck
 from msr.char import characterise, clockpins, model, sim
 from msr.char.liberty import _unq
 from msr.common import BUILD, ROOT, cell_names
@@ -75,16 +76,15 @@ def deck(c, name, d, sources, tstop, meas, n=1, corner=CORNER):
     """n instances of the cell (its supplies at the corner's levels, the inputs of instance k from
     sources[k]), 5 fF on each output, one transient and the .meas lines; returns {name: value}."""
     vdd = corner.vdd
-    ports = netlist.write_ngspice(c.netlist, c.name, d / f"{c.name}.spice")
-    pin_of = {q.upper(): q for q in list(c.pg_pins) + c.inputs + c.outputs}
-    lines = [f"* {name}", f".lib cornerMOSlv.lib {corner.section}", f".include {c.name}.spice",
+    sub, ports = bench_deck.prepare(c.name, d, c.netlist)
+    lines = [f"* {name}", f".lib cornerMOSlv.lib {corner.section}", f".include {sub.name}",
              f".options temp={corner.temp} method=gear reltol=1e-4 trtol=1"]
     for k in range(n):
-        lines += [f"V{pg}_{k} n{k}_{pg} 0 {c.supply_value(pg, vdd)}" for pg in c.pg_pins
-                  if c.pg_pins[pg] != "internal_power"]
+        lines += [f"V{pg}_{k} n{k}_{pg} 0 {c.supply_value(pg, vdd)}" for pg in [*c.leakage_pins(), *c.ground_pins()]]
         lines += [f"V{p}_{k} n{k}_{p} 0 PWL({' '.join(f'{t:.10g}n {v:g}' for t, v in sources[k][p])})"
                   for p in c.inputs]
-        lines.append(f"X{k} {' '.join(f'n{k}_{pin_of[q.upper()]}' for q in ports)} {c.name}")
+        nodes = {q.upper(): f"n{k}_{q}" for q in [*c.pg_pins, *c.inputs, *c.outputs]}
+        lines.append(bench_deck.instance(str(k), c.name, ports, nodes, c.netlist))
         lines += [f"C{o}_{k} n{k}_{o} 0 5f" for o in c.outputs]
     lines += [f".tran 1p {tstop:.6g}n 0 20p", *meas, ".end", ""]
     log = run_deck(d, name, "\n".join(lines))
@@ -159,6 +159,7 @@ def test_min_pulse_width_resimulated(cell, pin, level):
 # ---------------------------------------------------------------- a flop's function up to max_transition
 
 FLOPS = [c for c in SEQUENTIAL if model.description(c)[1].get("ff")]
+HELD_FRAC = 0.1              # of VDD: how far Q may dip from its value and still be held
 
 
 def max_transition(path, cell, pin):
@@ -191,8 +192,6 @@ def test_q_held_through_the_slowest_clock_fall(cell, corner):
     assert held(got["qmin"], k.vdd), (f"{cell} {corner}: Q falls to {got['qmin']:.3f} V while CLK falls in "
                                       f"{slew} ns with D = 0")
 
-
-HELD_FRAC = 0.1              # of VDD: how far Q may dip from its value and still be held
 
 
 def held(q_min, vdd):

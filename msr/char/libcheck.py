@@ -45,7 +45,7 @@ from pathlib import Path
 
 import numpy as np
 
-from msr import netlist
+from msr.benches import deck as bench_deck
 from msr.char import characterise
 from msr.char.model import parse_expr
 from msr.char.sim import RSHUNT_RETRY
@@ -118,13 +118,11 @@ def deck_text(cell, corner, ports, init, moves):
     per input, LOAD_FF on each output, the outputs written to walk.raw."""
     vdd = corner.vdd
     node = {p: f"n_{p.lower()}" for p in [*cell.pg_pins, *cell.inputs, *cell.outputs]}
-    up = {p.upper(): p for p in node}
-    bad = [q for q in ports if q.upper() not in up]
-    if bad or len(ports) != len(node):
+    if len(ports) != len(node):
         raise BuildError(cell.netlist, f"{cell.name}: subckt ports {ports} are not the pins {sorted(node)}")
     lines = [f"* msr.char.libcheck: {cell.name} {corner.name}, {len(moves)} steps of {STEP_NS:g} ns, seed {SEED}",
              f".lib cornerMOSlv.lib {corner.section}",
-             f".include {cell.name}.ngspice.spice",
+             f".include {cell.name}.ngspice",
              f".options temp={corner.temp:g} method=gear"]
     lines += [f"V{pg} {node[pg]} 0 {cell.supply_value(pg, vdd):g}"
               for pg in [*cell.leakage_pins(), *cell.ground_pins()]]
@@ -136,7 +134,7 @@ def deck_text(cell, corner, ports, init, moves):
                 pts += [f"{t:.6g}n {lv * vdd:g}", f"{t + RAMP_PS / 1000:.6g}n {(1 - lv) * vdd:g}"]
                 lv = 1 - lv
         lines.append(f"V{p} {node[p]} 0 PWL({' '.join(pts)})")
-    lines.append("X1 " + " ".join(node[up[q.upper()]] for q in ports) + f" {cell.name}")
+    lines.append(bench_deck.instance("1", cell.name, ports, {p.upper(): n for p, n in node.items()}, cell.netlist))
     lines += [f"CL{o} {node[o]} 0 {LOAD_FF:g}f" for o in cell.outputs]
     tstop = T0_NS + len(moves) * STEP_NS + 0.1
     lines += [".control", "set filetype=binary", f"tran 10p {tstop:.6g}n 0 {TMAX_PS}p",
@@ -151,7 +149,7 @@ def simulate(cell, corner, init, moves, work):
     t0 = time.time()
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    ports = netlist.write_ngspice(cell.netlist, cell.name, work / f"{cell.name}.ngspice.spice")
+    _, ports = bench_deck.prepare(cell.name, work, cell.netlist)
     text = deck_text(cell, corner, ports, init, moves)
     for retry in (False, True):
         # A transient that aborts (timestep too small: msr_cedlhq_1 at typ 25 C, 42 ns into the walk, after an

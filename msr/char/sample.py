@@ -29,7 +29,6 @@ CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 
 PULSE_POINTS = (0,)              # slews of the min_pulse_width tables: the fastest
 PASSIVE_TABLES = ("rise_power", "fall_power")     # a clock pin's internal power, one row
-MPW_TABLES = ("rise_constraint", "fall_constraint")
 
 
 def parts(cell):
@@ -75,7 +74,7 @@ def compared(key, cell):
     m1 = re.search(rf"/(\w+)\(({liberty.MPW_TEMPLATE}|{liberty.PASSIVE_TEMPLATE})\)/values\[(\d+)\]$", key)
     if m1:      # one-row tables: a clock pin's internal power by slew row, a pulse width by slew point
         table, k = m1.group(1), int(m1.group(3))
-        return k in ROWS if table in PASSIVE_TABLES else table in MPW_TABLES and k in PULSE_POINTS
+        return k in ROWS if table in PASSIVE_TABLES else table in CONSTRAINT_TABLES and k in PULSE_POINTS
     m = re.search(r"/(\w+)\([^)]*\)/values#(\d+)\[(\d+)\]$", key)
     if not m:
         return False
