@@ -14,7 +14,7 @@ import re
 
 import pytest
 
-from msr.block import cells, flow, report, signoff
+from msr.block import cells, flow, limits, report, signoff
 from msr.common import ROOT, cell_dir
 
 pytestmark = pytest.mark.xdist_group("block")
@@ -38,8 +38,8 @@ def test_kit_lvs_match(run):
 @pytest.mark.parametrize("corner", list(cells.SIGNOFF_CORNERS))
 def test_sta_slack_and_constraints(run, corner):
     s = run[f"sta_{corner}"]
-    assert s["wns_ns"] >= 0, f"{s['corner']}: worst setup slack {s['wns_ns']:.3f} ns"
-    assert s["whs_ns"] >= 0, f"{s['corner']}: worst hold slack {s['whs_ns']:.3f} ns"
+    limits.SETUP_SLACK.require(s["wns_ns"], s["corner"])
+    limits.HOLD_SLACK.require(s["whs_ns"], s["corner"])
     assert s["msr_pins"] > 0
     assert s["unconstrained"] == [], f"{s['corner']}: msr pins without a constrained path: {s['unconstrained']}"
     assert s["unannotated"] == [], f"{s['corner']}: msr drivers without parasitics: {s['unannotated']}"
@@ -54,7 +54,19 @@ def test_power_grid_every_supply(run):
 def test_gate_level_power_down(run):
     g = run["gls"]
     assert g["ok"], f"{g['line']}: failed {g['failed']} ({g['log']})"
-    assert g["checks"] >= 20, f"only {g['checks']} checks ran"
+    assert g["checks"] == tb_checks(), f"{g['checks']} checks ran, the testbench makes {tb_checks()}"
+
+
+def tb_checks():
+    """The CHECK lines the testbench prints: each check() of power_cycle once per power_cycle call."""
+    tb = (ROOT / "block" / "msr_block_tb.v").read_text()
+    task = re.search(r"task power_cycle\b(.*?)endtask", tb, re.S).group(1)
+    calls = len(re.findall(r"^\s*power_cycle\(", tb, re.M))
+    return len(re.findall(r"\bcheck\(", task)) * calls
+
+
+def test_testbench_check_count():
+    assert tb_checks() == 24
 
 
 def test_every_library_cell_in_the_block(run):

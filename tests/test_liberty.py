@@ -13,7 +13,7 @@ import numpy as np
 import pytest
 
 from msr import unmet
-from msr.char import characterise, sample
+from msr.char import accuracy, characterise, sample
 
 from msr import netlist
 from msr.char import liberty, model
@@ -26,7 +26,6 @@ SEQUENTIAL = [c for c in CELLS if characterise.sequential(c)]
 SMALL = [c for c in CELLS if c not in SEQUENTIAL]
 LIB = ROOT / "lib"
 KIT_LIB = kit_lib(TYP)
-OFF_GRID_TOL = 0.10
 
 
 def work(*name):
@@ -289,9 +288,8 @@ def test_off_grid_point_resimulated_within_10_percent(cell, pin, kind):
                          slew, load, arc.kind)
     (d / "result.txt").write_text(f"{arc.pin} {arc.in_edge} -> {arc.out} {arc.out_edge}: fresh deck "
                                   f"{sim_ns:.5f} ns, table {table:.5f} ns, {sim_ns / table - 1:+.2%}\n")
-    assert abs(sim_ns / table - 1) <= OFF_GRID_TOL, (
-        f"{cell} {arc.pin} {arc.in_edge} -> {arc.out} {arc.out_edge}: fresh deck {sim_ns:.4f} ns, "
-        f"table {table:.4f} ns")
+    accuracy.OFF_GRID.require(sim_ns / table, context=f"{cell} {arc.pin} {arc.in_edge} -> {arc.out} {arc.out_edge}: "
+                              f"fresh deck {sim_ns:.4f} ns, table {table:.4f} ns")
 
 
 def test_backup_power_pin_is_data_and_opensta_reads_it():

@@ -4,7 +4,7 @@ extracted netlist (its own stimulus and .meas, not msr.char.sim's benches) and i
   (the output ends at its new value, its delay at most PUSHOUT x the delay after a wide pulse) and one of
   the entry / 1.5 must not: a table off by a factor of 1.5 either way fails;
 - a clock pin's internal_power per `when` state (msr.char.clockpins.passive_power): the energy of the edge from
-  the supplies' currents (.meas INTEG), within PASSIVE_TOL of the table at an off-grid slew;
+  the supplies' currents (.meas INTEG), within msr.char.accuracy.PASSIVE of the table at an off-grid slew;
 - OpenSTA times RESET_B -> Q_N as a preset and RESTORE -> Q as a preset and a clear, checks the clock
   pins' pulse widths with the table's values, and counts clock power for a flop whose Q stays put.
 """
@@ -16,7 +16,7 @@ import pytest
 
 from msr import unmet
 from msr.benches import deck as bench_deck
-from msr.char import characterise, clockpins, model, sim
+from msr.char import accuracy, characterise, clockpins, model, sim
 from msr.char.liberty import _unq
 from msr.common import BUILD, ROOT, cell_names
 from msr.corners import LIB_CORNERS, TYP
@@ -25,7 +25,6 @@ from msr.spice import run_deck
 SEQUENTIAL = [c for c in cell_names() if characterise.sequential(c)]
 LIB = ROOT / "lib" / f"{characterise.lib_name(TYP)}.lib"
 CORNER = LIB_CORNERS[TYP]
-PASSIVE_TOL = 0.20           # |fresh deck / table - 1| of a clock edge's energy
 PASSIVE_SLEW = 0.25          # ns, between the table's grid lines 0.174 and 0.3294
 PRE_STEP = 2.0               # ns per step of the walk into the start state
 
@@ -159,7 +158,6 @@ def test_min_pulse_width_resimulated(cell, pin, level):
 # ---------------------------------------------------------------- a flop's function up to max_transition
 
 FLOPS = [c for c in SEQUENTIAL if model.description(c)[1].get("ff")]
-HELD_FRAC = 0.1              # of VDD: how far Q may dip from its value and still be held
 
 
 def max_transition(path, cell, pin):
@@ -189,26 +187,12 @@ def test_q_held_through_the_slowest_clock_fall(cell, corner):
     src["CLK"] = src["CLK"] + [(t_f, k.vdd), (t_f + ramp, 0.0)]
     got = deck(c, "race", work("race", cell, corner), [src], t_f + ramp + 3.0,
                [f".meas tran qmin MIN v(n0_Q) FROM={t_f:.6g}n TO={t_f + ramp + 3.0:.6g}n"], corner=k)
-    assert held(got["qmin"], k.vdd), (f"{cell} {corner}: Q falls to {got['qmin']:.3f} V while CLK falls in "
-                                      f"{slew} ns with D = 0")
-
-
-
-def held(q_min, vdd):
-    return q_min >= (1 - HELD_FRAC) * vdd
+    accuracy.HELD.require(got["qmin"] / k.vdd, corner, f"{cell}: Q falls to {got['qmin']:.3f} V while CLK falls in "
+                          f"{slew} ns with D = 0")
 
 
 def passive_within(sim_pj, table_pj):
-    return abs(sim_pj / table_pj - 1) <= PASSIVE_TOL
-
-
-def test_gates_just_past_their_limits():
-    """The two numeric gates of this module, a hair inside and a hair past each side."""
-    vdd, eps = 1.2, 1e-4
-    assert held((1 - HELD_FRAC) * vdd + eps, vdd) and not held((1 - HELD_FRAC) * vdd - eps, vdd)
-    for side in (1, -1):
-        assert passive_within(1 + side * (PASSIVE_TOL - eps), 1.0)
-        assert not passive_within(1 + side * (PASSIVE_TOL + eps), 1.0)
+    return accuracy.PASSIVE.judge(sim_pj / table_pj) is None
 
 
 # ---------------------------------------------------------------- clock pins' internal power
@@ -226,7 +210,7 @@ def test_clock_pin_internal_power_resimulated(cell):
     """Every internal_power table of the cell's input pins (a clock pin's edges that move no output, one
     `when` each): a fresh deck walks one instance per entry into the entry's state and gives it the edge
     at PASSIVE_SLEW; (E(power pins) + E(ground pins)) / 2 from .meas INTEG of the supplies' currents over
-    the edge and 3 ns after it, within PASSIVE_TOL of the table interpolated at that slew."""
+    the edge and 3 ns after it, within msr.char.accuracy.PASSIVE of the table interpolated at that slew."""
     c = characterise.library_cell(cell)
     every = passive_entries(LIB.read_text(), cell)
     entries = [e for e in every if e[2] is not None]
@@ -278,7 +262,7 @@ def test_clock_pin_internal_power_resimulated(cell):
     (d / "result.txt").write_text("".join(f"{p} {e} {w}: fresh {s:.5f} pJ, table {t:.5f} pJ, {s / t - 1:+.1%}\n"
                                           for p, e, w, s, t in rows))
     bad = [r for r in rows if not passive_within(r[3], r[4])]
-    assert not bad, f"{cell}: {len(bad)} of {len(rows)} entries off by more than {PASSIVE_TOL:.0%}: {bad[:3]}"
+    assert not bad, f"{cell}: {len(bad)} of {len(rows)} entries outside {accuracy.PASSIVE.lo}..{accuracy.PASSIVE.hi} of the table: {bad[:3]}"
 
 
 # ---------------------------------------------------------------- OpenSTA

@@ -17,36 +17,34 @@ TYP = "typ_1p20V_25C"
 HDR = power.HEADERS
 
 
-def ron_ok(r):
-    """Drop at the rated current within DROP_MAX of VDDAO, i.e. R_on <= DROP_MAX x VDDAO / I_rated."""
-    return r["drop"] <= power.DROP_MAX
+def ron_bad(r, corner):
+    """Drop at the rated current within power.DROP of VDDAO, i.e. R_on <= DROP x VDDAO / I_rated."""
+    return power.DROP.judge(r["drop"], corner)
 
 
-def delay_ok(d):
-    return d["rise"] <= power.DELAY_RISE_MAX_PS * 1e-12 and d["fall"] <= power.DELAY_FALL_MAX_PS * 1e-12
+def delay_bad(d):
+    return [m for m in (power.DELAY_RISE.judge(d["rise"] * 1e12), power.DELAY_FALL.judge(d["fall"] * 1e12)) if m]
 
 
 @pytest.mark.parametrize("corner", BENCH_CHECKED)
 @pytest.mark.parametrize("cell", HDR)
 def test_header_on_resistance_and_leakage(cell, corner):
     r = power.header_dc(cell, corner, tag="test")
-    vdd = BENCH_CORNERS[corner].vdd
-    assert ron_ok(r), f"R_on {r['ron']:.0f} ohm > {power.DROP_MAX * vdd / (power.I_RATED_UA[cell] * 1e-6):.0f}"
-    leak_pa_um = r["ileak"] * 1e12 / power.switch_width_um(cell)
-    assert leak_pa_um <= power.LEAK_MAX_PA_PER_UM[corner], f"{leak_pa_um:.0f} pA/um"
+    assert not ron_bad(r, corner), f"{ron_bad(r, corner)}: R_on {r['ron']:.0f} ohm"
+    power.LEAK.require(r["ileak"] * 1e12 / power.switch_width_um(cell), corner, cell)
 
 
 @pytest.mark.parametrize("cell", HDR)
 def test_sleep_out_delay(cell):
     d = power.header_delay(cell, TYP, tag="test")
-    assert delay_ok(d), d
+    assert not delay_bad(d), delay_bad(d)
 
 
 @pytest.mark.parametrize("cell", HDR)
 def test_daisy_chain_inrush(cell):
     r = power.header_chain(cell, TYP, tag="test")
-    assert r["ratio"] <= power.INRUSH_RATIO_MAX, r
-    assert r["t90_daisy"] <= power.WAKE_MAX_NS * 1e-9, r
+    power.INRUSH.require(r["ratio"], context=cell)
+    power.WAKE.require(r["t90_daisy"] * 1e9, context=cell)
 
 
 def _damaged(cell, name, edit):
@@ -63,31 +61,32 @@ def test_swapped_sleep_pins_caught(cell):
     """The SLEEP and SLEEP_OUT pin labels exchanged: the SLEEP_OUT delay check fails."""
     path = _damaged(cell, "hdr_swapped",
                     lambda a, b: damage.swap_labels(a, b, "SLEEP", "SLEEP_OUT"))
-    assert not delay_ok(power.header_delay(cell, TYP, path, tag="swapped"))
+    assert delay_bad(power.header_delay(cell, TYP, path, tag="swapped"))
 
 
 @pytest.mark.parametrize("cell", HDR)
 def test_cut_switch_source_caught(cell):
     """Every Via1 from the switch source bus to the VDDAO track removed: the on-resistance check fails."""
     path = _damaged(cell, "hdr_cut", damage.remove_switch_source_vias)
-    assert not ron_ok(power.header_dc(cell, TYP, path, tag="cut"))
+    assert ron_bad(power.header_dc(cell, TYP, path, tag="cut"), TYP)
 
 
 @pytest.mark.parametrize("corner", BENCH_CHECKED)
 def test_isolo_clamps_without_crowbar(corner):
     r = power.isolo(corner, tag="test")
     vdd = BENCH_CORNERS[corner].vdd
-    assert r["x_max"] <= power.CLAMP_MAX * vdd, r
+    power.CLAMP_LOW.require(r["x_max"] / vdd, context=corner)
     for k in ("i_half", "i_max"):   # A at VDD/2, and A anywhere (floating)
-        assert r[k] <= power.ISOLO_CURRENT_FACTOR * r["i_a0"], (k, r)
+        power.ISOLO_CURRENT.require(r[k] / r["i_a0"], context=f"{corner} {k}")
 
 
 @pytest.mark.parametrize("corner", BENCH_CHECKED)
 def test_aobuf_drives_with_vdd_off(corner):
     r = power.aobuf(corner, tag="test")
     vdd = BENCH_CORNERS[corner].vdd
-    assert r["x_high"] >= (1 - power.CLAMP_MAX) * vdd and r["x_low"] <= power.CLAMP_MAX * vdd, r
-    assert r["tpd"] <= power.AOBUF_TPD_MAX_PS * 1e-12, r
+    power.CLAMP_HIGH.require(r["x_high"] / vdd, context=corner)
+    power.CLAMP_LOW.require(r["x_low"] / vdd, context=corner)
+    power.AOBUF_TPD.require(r["tpd"] * 1e12, context=corner)
 
 
 def test_bad_netlist_is_one_line_error(tmp_path):

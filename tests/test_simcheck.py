@@ -28,10 +28,10 @@ def test_schmitt_hysteresis_meets_limit():
     res = simcheck.simcheck("msr_stinv_1", kind="schematic", workdir=work("stinv_hyst"))
     for corner, f in res.corners.items():
         vdd = f["vdd"]
-        assert f["hysteresis_v"] >= simcheck.HYST_MIN, corner
+        simcheck.HYST.require(f["hysteresis_v"], corner)
         assert f["vth_plus_v"] - f["vth_minus_v"] == pytest.approx(f["hysteresis_v"], abs=1e-3)
-        for v in (f["vth_plus_v"], f["vth_minus_v"]):
-            assert 0.2 * vdd <= v <= 0.8 * vdd, corner
+        simcheck.VTH_PLUS.require(f["vth_plus_v"] / vdd, corner)
+        simcheck.VTH_MINUS.require(f["vth_minus_v"] / vdd, corner)
 
 
 def test_swapped_inputs_are_caught():

@@ -16,6 +16,7 @@ import numpy as np
 from msr import netlist
 from msr.benches import deck
 from msr.common import ROOT, BuildError, build_dir, cell_dir
+from msr.gates import Gate
 from msr.corners import BENCH_CORNERS, HOT_C
 from msr.spice import crossing
 
@@ -24,15 +25,16 @@ HEADERS = ("msr_hdr_1", "msr_hdr_2", "msr_hdr_4")
 # slow 1.08 V 150 C (the worst corner, measured: report/header_device.md, cells/msr_hdr_1/DEVICE.md).
 I_RATED_UA = {"msr_hdr_1": 40, "msr_hdr_2": 80, "msr_hdr_4": 160}
 SWITCH_W_PER_AREA_MIN = 0.30  # um of switch width per um2 of cell area, msr_hdr_4 (issue 6)
-DROP_MAX = 0.05           # of VDDAO, at the rated current: the on-resistance limit
-# VDDAO leakage limit with SLEEP = 1, per um of switch width (switch and buffer together):
-# about twice the switch finger's own I_off/um of report/header_device.md, so a second
-# path (a buffer crowbar, a switch not fully off) fails it.
-LEAK_MAX_PA_PER_UM = {"typ_1p20V_25C": 100, "slow_1p08V_125C": 800, f"slow_1p08V_{HOT_C}C": 2500}
+DROP = Gate("drop at the rated current", "of VDDAO", hi=0.05, why="the on-resistance limit of issue 6")
+# VDDAO leakage with SLEEP = 1, per um of switch width (switch and buffer together): under
+# twice the switch finger's own I_off/um of report/header_device.md, so a second path (a buffer
+# crowbar, a switch not fully off) fails it, and under twice the three headers' figures.
+LEAK = Gate("VDDAO leakage with SLEEP = 1 per um of switch", "pA/um",
+            hi={"typ_1p20V_25C": 90, "slow_1p08V_125C": 750, f"slow_1p08V_{HOT_C}C": 2400})
 # SLEEP -> SLEEP_OUT at typ 25 C: going to sleep (rise) is fast; waking (fall) is slow by
 # design, the weak MPB0 spaces the switches of a chain (cells/msr_hdr_1/DEVICE.md).
-DELAY_RISE_MAX_PS = 500
-DELAY_FALL_MAX_PS = 5000
+DELAY_RISE = Gate("SLEEP -> SLEEP_OUT rise delay", "ps", hi=270, step=1)
+DELAY_FALL = Gate("SLEEP -> SLEEP_OUT fall delay", "ps", hi=5000, step=1)
 EDGE_PS = 30
 # SLEEP falls at 1 ns and rises DELAY_WINDOW_NS later; each edge's SLEEP_OUT is looked for within
 # the window (the extracted wake-up delay reaches about 10 ns at slow 150 C).
@@ -47,13 +49,19 @@ GATES_PER_FINGER = 12.5
 C_GATE_FF = 2 * 2.9
 CHAIN_STOP_NS = 120       # every stage of the chain has switched (8 x the slowest extracted wake delay, < 10 ns)
 R_BLOCK_MEG = 1.0         # static load of the whole gated block (discharges the rail when off)
-INRUSH_RATIO_MAX = 0.25   # daisy-chain peak over all-at-once peak
-WAKE_MAX_NS = 30          # daisy chain of CHAIN_N: rail at 90 % of VDDAO after the first SLEEP edge, typ 25 C
+INRUSH = Gate("inrush: daisy-chain peak over all-at-once peak", "", hi=0.25)
+WAKE = Gate(f"wake-up of a daisy chain of {CHAIN_N}: rail at 90 % of VDDAO after the first SLEEP edge", "ns",
+            hi=15, step=0.01)
 ISOLO_STEPS = 24          # A sweep; VDD/2 is a sweep point
-ISOLO_CURRENT_FACTOR = 10  # VDDAO current at any A <= this x the current at A = 0
-CLAMP_MAX = 0.1           # of VDDAO: X "low" for the isolation cell, and 1 - it "high" for aobuf
+# VDDAO current at an A in 0..VDDAO over the current at A = 0: a crowbar through a floating A fails it
+ISOLO_CURRENT = Gate("msr_isolo_1 VDDAO current over its value at A = 0", "", hi=1.5)
+# X "low" for the isolation cell and aobuf, as a fraction of VDDAO; "high" for aobuf: the read resolution
+# of X is 1 mV, below which it is at the rail
+CLAMP_LOW = Gate("X low", "of VDDAO", hi=0.1, step=0.001, ideal_within=0.001)
+CLAMP_HIGH = Gate("X high", "of VDDAO", lo=0.9, step=0.001)
 AOBUF_LOAD_FF = 5
-AOBUF_TPD_MAX_PS = 300    # at the checked corners, 5 fF: a working buffer, not a weak leak path
+# at the checked corners, 5 fF: a working buffer, not a weak leak path (74 .. 118 ps measured)
+AOBUF_TPD = Gate(f"msr_aobuf_1 A -> X delay into {AOBUF_LOAD_FF} fF (worse edge)", "ps", hi=150, step=1)
 REPORT = ROOT / "report" / "power_benches.md"
 SUPPLY_NODES = {"VSS": "vss", "VDDAO": "vao"}
 
@@ -240,7 +248,7 @@ def report(res):
         w = switch_width_um(h)
         ch = res[("chain", h, next(iter(BENCH_CORNERS)))]
         L += ["", f"## {h}: switch {w:.2f} um, rated {I_RATED_UA[h]} uA",
-              "", f"R_on at the rated current (limit: drop <= {DROP_MAX:.0%} of VDDAO), current at a "
+              "", f"R_on at the rated current (limit: drop <= {DROP.hi:.0%} of VDDAO), current at a "
               f"5 % drop, VDDAO leakage with SLEEP = 1 and VDD at 0 V (.op), SLEEP -> SLEEP_OUT delay "
               f"into the next header's SLEEP ({EDGE_PS} ps edges), wake-up of {CHAIN_N} headers on "
               f"one rail of {CHAIN_N} x {ch['c_share_ff']:.0f} fF (peak VDDAO current, time to 90 % "
@@ -256,8 +264,8 @@ def report(res):
                      f"| {ch['ratio']:.2f} | {ch['t90_daisy'] * 1e9:.2f} | {ch['t90_all'] * 1e9:.2f} |")
     if "msr_isolo_1" in cells:
         L += ["", "## msr_isolo_1: ISO = 1, VDD at 0 V, A swept 0 .. VDDAO (a floating A sits somewhere "
-              "in it)", "", f"Limits: X <= {CLAMP_MAX:.0%} of VDDAO; VDDAO current at every A <= "
-              f"{ISOLO_CURRENT_FACTOR} x the current at A = 0.", "",
+              "in it)", "", f"Limits: X <= {CLAMP_LOW.hi:.0%} of VDDAO; VDDAO current at every A <= "
+              f"{ISOLO_CURRENT.hi} x the current at A = 0.", "",
               "| corner | X max mV | I(A=0) pA | I(A=VDD/2) pA | I max over A pA | max / A=0 |",
               "|---|---|---|---|---|---|"]
         for cn in BENCH_CORNERS:

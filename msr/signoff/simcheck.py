@@ -9,7 +9,7 @@ simultaneous edges race in silicon but not in a zero-delay model.
 Where the Verilog model says 'z' (the clock-gated C-element off), the analog node must
 still hold the last driven value on its load capacitance. Where it says 'x' (a state the model
 declares unknown: a latch or flop before its first write, a retention control used against its
-rules) the step is not compared; at least MIN_COMPARED of the steps must be compared.
+rules) the step is not compared; more than COMPARED.lo of the steps must be compared.
 For the Schmitt inverter a slow triangle on A measures VTH+, VTH- and the hysteresis.
 """
 import argparse
@@ -23,6 +23,7 @@ from pathlib import Path
 import numpy as np
 
 from msr import netlist
+from msr.gates import Gate
 from msr.spice import crossing, ngspice  # noqa: F401  (shared with msr.char)
 from msr.common import (BUILD, BuildError, build_dir, cell_dir, main_over_cells, run,
                         write_atomic)
@@ -39,11 +40,16 @@ SAMPLE_BEFORE_PS = 20  # sample the outputs this long before the next step's edg
 # ngspice's largest time step: the PWL corners are breakpoints and the truncation error control resolves
 # the edges; between them the outputs only settle (10 ps made a flop's run 6 min on a CI core)
 TMAX_PS = 100
-MIN_COMPARED = 0.5    # fraction of the steps with a known (0/1/z) model output, per output
+# fraction of the steps with a known (0/1/z) model output, per output: more than half, so an output the
+# model leaves unknown twice as often fails
+COMPARED = Gate("steps where the model's output is known", "of the steps", lo=0.55)
 LOAD_FF = 5
 SCHMITT_CELLS = {"msr_stinv_1"}
-HYST_MIN = 0.100      # V, required VTH+ - VTH- at every corner
-VTH_WINDOW = (0.2, 0.8)  # both thresholds inside this fraction of VDD
+# VTH+ - VTH- at every corner: the aim of cells/msr_stinv_1 (>= 150 mV; ~290 mV at tt, ~260 mV at ss)
+HYST = Gate("Schmitt hysteresis VTH+ - VTH-", "V", lo=0.150, step=0.001)
+# each threshold on its side of VDD/2 (tt: VTH+ 0.64, VTH- 0.40 of VDD)
+VTH_PLUS = Gate("Schmitt VTH+", "of VDD", lo=0.5, hi=0.8, step=0.001)
+VTH_MINUS = Gate("Schmitt VTH-", "of VDD", lo=0.26, hi=0.5, step=0.001)
 RAMP_US = 2.0         # slow triangle for the thresholds: 0.6 mV/ns at 1.2 V
 # VDDAO (always-on cells) at the supply voltage; VDD too, though no always-on device uses it.
 SUPPLY_NODES = {"VDD": "vdd", "VDDAO": "vdd", "VSS": "0"}
@@ -203,8 +209,9 @@ def check_corner(cell, ins, outs, cell_ports, vectors, expect, corner, work):
             if got != exp:
                 mism.append({"step": k, "output": out, "inputs": {p: (vec >> i) & 1 for i, p in enumerate(ins)},
                              "verilog": ver, "expected": exp, "v": round(float(v), 4)})
-        if compared < MIN_COMPARED * len(vectors):
-            problems.append(f"{corner}: {out} known in the model at only {compared} of {len(vectors)} steps")
+        bad = COMPARED.judge(compared / len(vectors), f"{corner} {out}")
+        if bad:
+            problems.append(f"{bad} ({compared} of {len(vectors)})")
     fig = {"vdd": vdd, "steps": len(vectors), "mismatches": mism, "problems": problems,
            "min_margin_v": round(float(min(margins, default=0)), 4)}
     if mism:
@@ -231,12 +238,8 @@ def hysteresis(cell, cell_ports, pin, corner, work):
         vth_p, vth_m = float(np.interp(up, t, va)), float(np.interp(down, t, va))
         fig = {"vth_plus_v": round(vth_p, 4), "vth_minus_v": round(vth_m, 4),
                "hysteresis_v": round(vth_p - vth_m, 4)}
-        if vth_p - vth_m < HYST_MIN:
-            probs.append(f"{corner}: hysteresis {vth_p - vth_m:.3f} V < {HYST_MIN} V")
-        lo, hi = VTH_WINDOW[0] * vdd, VTH_WINDOW[1] * vdd
-        for name, v in (("VTH+", vth_p), ("VTH-", vth_m)):
-            if not lo <= v <= hi:
-                probs.append(f"{corner}: {name} {v:.3f} V outside {lo:.3f}..{hi:.3f} V")
+        probs += [m for m in (HYST.judge(vth_p - vth_m, corner), VTH_PLUS.judge(vth_p / vdd, corner),
+                              VTH_MINUS.judge(vth_m / vdd, corner)) if m]
     return {**fig, "problems": probs}
 
 
