@@ -6,7 +6,9 @@ it is more than a factor of 2 inside it, where the limit is not a zero: a limit 
 (for a largest value) or half as large (for a least value) would still pass cannot catch a factor-2 fault,
 so such a limit is loose and the gate says so. A figure within `ideal_within` of zero counts as the ideal
 (a clamp's 0.01 mV, below what the bench resolves) and is not judged loose; `ideal_within` is at most 1 %
-of the limit.
+of the limit. An agreement gate judges a deviation between two values that should agree: it has no loose
+side, and a relative one (unit "of the reference") has a limit under 50 %, so that a factor 2 either way
+fails it.
 
 Every gate registers itself on creation; tests/test_gates.py imports every msr module and feeds each gate
 values one step past and one step inside each of its sides (and, for a gate over several keys, one key
@@ -26,6 +28,8 @@ class Gate:
     step: float = None         # one resolution step of the figure; None: 1 % of the limit
     ideal_within: float = 0.0  # a figure within this of zero is at the ideal: not judged loose
     why: str = ""              # where the limit comes from
+    agreement: bool = False    # the figure is a deviation between two values that should agree (|a / b - 1|,
+    #                            |a - b|): it has no loose side; its limit is what must catch a factor 2
     keys: tuple = field(default=(), compare=False)
 
     def __post_init__(self):
@@ -58,7 +62,7 @@ class Gate:
             return f"{name}: {value:.4g} {u} > limit {hi:.4g} {u}"
         if lo is not None and value < lo:
             return f"{name}: {value:.4g} {u} < limit {lo:.4g} {u}"
-        if abs(value) <= self.ideal_within:
+        if abs(value) <= self.ideal_within or self.agreement:
             return None
         if hi is not None and hi > 0 and value <= hi / 2:
             return (f"{name}: {value:.4g} {u} is a factor 2 or more inside the limit {hi:.4g} {u}: a figure twice "

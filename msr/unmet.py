@@ -123,7 +123,7 @@ ROWS = (
         ("tests/test_liberty_entries.py::test_q_held_through_the_slowest_clock_fall[msr_ldfrbp_1-fast_1p32V_m40C]",)),
     Row("kitval_setup_hold", "the characteriser's setup/hold on sg13g2_dfrbp_1's schematic against the kit's typ "
         "Liberty, |ours - kit| over every entry",
-        f"median <= {kit_validation.SETUP_HOLD_TARGET_PS[0]} ps, worst <= {kit_validation.SETUP_HOLD_TARGET_PS[1]} ps",
+        f"median <= {kit_validation.SETUP_HOLD_TARGET[0].hi} ps, worst <= {kit_validation.SETUP_HOLD_TARGET[1].hi} ps",
         "median 8 ps, worst 98 ps (hold, D fall, 2.5 ns data / 18.6 ps clock)",
         "msr.char.kit_validation, report/kit_validation.md",
         ("tests/test_kit_validation.py::test_setup_hold_within_target",)),

@@ -57,7 +57,7 @@ def test_factor_two_inside_is_loose(g):
     """A figure half a largest-value limit (or twice a least-value one) fails as loose; one step less far
     inside passes. A limit at zero has no such side (a sign: slack, a count of findings)."""
     for key, side, lim, step in _cases(g):
-        if lim <= 0:
+        if lim <= 0 or g.agreement:
             continue
         if side == "hi":
             far, near = lim / 2, lim / 2 + step
@@ -72,6 +72,14 @@ def test_factor_two_inside_is_loose(g):
             assert bad and ("loose" in bad or not inside_other(far)), (g.name, key, side, far, bad)
         if inside_other(near) and abs(near) > g.ideal_within:
             assert g.judge(near, key) is None, (g.name, key, side, near, g.judge(near, key))
+
+
+@pytest.mark.parametrize("g", [g for g in GATES if g.agreement and g.unit == "of the reference"], ids=_id)
+def test_relative_agreement_catches_a_factor_two(g):
+    """|a / b - 1| of a table off by a factor 2 (1.0) or a half (0.5) fails."""
+    for key, side, lim, _ in _cases(g):
+        assert side == "hi" and lim < 0.5, (g.name, key, side, lim)
+        assert g.judge(0.5, key) and g.judge(1.0, key)
 
 
 @pytest.mark.parametrize("g", GATES, ids=_id)
@@ -99,14 +107,28 @@ def test_a_key_without_a_limit_is_an_error():
         g.judge(1.0, "nokey")
 
 
-def test_every_gate_is_judged_somewhere():
-    """Each gate's variable is named by a test or a module other than where it is made."""
+def _holders():
+    """{id(gate): (module file, attribute)}: where each gate is held, directly or in a dict or tuple."""
+    out = {}
+    for m in pkgutil.walk_packages(msr.__path__, "msr."):
+        mod = importlib.import_module(m.name)
+        for attr, v in vars(mod).items():
+            vals = v.values() if isinstance(v, dict) else v if isinstance(v, tuple) else [v]
+            for x in vals:
+                for g in (x if isinstance(x, tuple) else [x]):
+                    if isinstance(g, gates.Gate) and getattr(mod, "__file__", None):
+                        out.setdefault(id(g), (mod.__file__, attr))
+    return out
+
+
+def test_every_gate_is_used():
+    """Each gate is held by a module attribute that some code names besides its own definition."""
+    held = _holders()
     text = {p: p.read_text() for p in [*ROOT.joinpath("tests").glob("*.py"), *ROOT.joinpath("msr").rglob("*.py")]
             if p.name != "test_gates.py"}
     for g in GATES:
-        made = [(p, m.group(1)) for p, t in text.items()
-                for m in re.finditer(r"^(\w+) = Gate\(\s*f?\"" + re.escape(g.name[:20]), t, re.M)]
-        assert len(made) == 1, (g.name, made)
-        path, var = made[0]
-        uses = [p for p, t in text.items() if re.search(rf"\b{var}\.(require|judge|judge_all)\(", t)]
-        assert uses, f"{g.name} ({path.name} {var}) is never judged"
+        assert id(g) in held, f"{g.name}: no module attribute holds it"
+        _, attr = held[id(g)]
+        uses = [p for p, t in text.items() for line in t.splitlines()
+                if re.search(rf"\b{attr}\b", line) and not re.match(rf"\s*{attr}\s*=", line)]
+        assert uses, f"{g.name} ({attr}) is never used"

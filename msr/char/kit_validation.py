@@ -28,21 +28,30 @@ from msr.char.characterise import characterise_all, write_libs
 from msr.char.liberty import _unq
 from msr.common import JOBS, BUILD, BuildError, kit_lib, write_atomic
 from msr.corners import TYP
+from msr.gates import Gate
 
 KIT_LIB = kit_lib(TYP)
 CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_dfrbp_1"]
 WORK = BUILD / "kitval"
-# The targets we hold the characteriser to (median and worst |ours / kit - 1| over all entries).
+
+
+def _targets(q, unit, median, worst, step):
+    return tuple(Gate(f"kit validation {q}: {which} |ours - kit|", unit, hi=lim, step=step, agreement=True)
+                 for which, lim in (("median", median), ("worst", worst)))
+
+
+# The targets we hold the characteriser to: (median, worst) |ours / kit - 1| over all entries.
 TARGETS = {
-    "delay": (0.10, 0.30),
-    "transition": (0.10, 0.30),
-    "capacitance": (0.15, 0.30),
-    "leakage": (0.30, 0.50),
+    "delay": _targets("delay", "of the reference", 0.10, 0.30, 0.001),
+    "transition": _targets("transition", "of the reference", 0.10, 0.30, 0.001),
+    "capacitance": _targets("capacitance", "of the reference", 0.15, 0.30, 0.001),
+    "leakage": _targets("leakage", "of the reference", 0.30, 0.45, 0.001),
     # The kit's criterion for a pulse is not published: at the slow slews both are about the ramp's full
     # swing time (ours: msr.char.clockpins.pulse_point), at 18.6 ps ours measured 0.62 to 1.13 x the kit's.
-    "min_pulse_width": (0.10, 0.45),
+    "min_pulse_width": _targets("min_pulse_width", "of the reference", 0.10, 0.45, 0.001),
 }
-SETUP_HOLD_TARGET_PS = (30, 80)    # median and worst |ours - kit| of setup/hold entries
+# median and worst |ours - kit| of the setup/hold entries, in ps
+SETUP_HOLD_TARGET = _targets("setup_hold", "ps", 30, 80, 1)
 QUANTITIES = (*TARGETS, "setup_hold")
 CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
 
@@ -216,16 +225,10 @@ def failures(res):
         if s is None:
             bad[q] = f"{q}: no entries compared"
             continue
-        if q == "setup_hold":
-            med, worst = SETUP_HOLD_TARGET_PS
-            if s["median"] > med or s["worst"] > worst:
-                bad[q] = (f"setup/hold: median {s['median']:.0f} ps (target {med}), worst {s['worst']:.0f} ps "
-                          f"(target {worst}) at {s['worst_at']}")
-            continue
-        med, worst = TARGETS[q]
-        if s["median"] > med or s["worst"] > worst:
-            bad[q] = (f"{q}: median {s['median']:.1%} (target {med:.0%}), worst {s['worst']:.1%} "
-                      f"(target {worst:.0%}) at {s['worst_at']}")
+        med, worst = SETUP_HOLD_TARGET if q == "setup_hold" else TARGETS[q]
+        out = [m for m in (med.judge(s["median"]), worst.judge(s["worst"])) if m]
+        if out:
+            bad[q] = f"{'; '.join(out)} at {s['worst_at']}"
     return bad
 
 

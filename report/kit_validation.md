@@ -20,7 +20,7 @@ Targets (`msr/char/kit_validation.py`, asserted by `tests/test_kit_validation.py
 | delay (cell_rise/fall) | 588 | 3.5 % | 12.3 % (inv_1 fall, 0.0966 ns / 23.4 fF) | -3.6 % | 10 % / 30 % |
 | transition | 588 | 1.3 % | 18.7 % (inv_1 fall, 1.26 ns / 0.18 pF) | -2.4 % | 10 % / 30 % |
 | input capacitance | 18 | 5.9 % | 27.3 % (dfrbp RESET_B rise) | -9.5 % | 15 % / 30 % |
-| leakage (per state and cell) | 21 | 14.0 % | 40.0 % (nand2_1 !A&B) | -17.2 % | 30 % / 50 % |
+| leakage (per state and cell) | 21 | 14.0 % | 40.0 % (nand2_1 !A&B) | -17.2 % | 30 % / 45 % |
 | min_pulse_width (dfrbp CLK high and low, RESET_B low) | 12 | 1.0 % | 38.2 % (CLK high, 18.6 ps: ours 69 ps, kit 112 ps) | -1.3 % | 10 % / 45 % |
 | setup/hold (dfrbp) | 64 | 8 ps | 98 ps (hold, D fall, 2.5 ns data / 18.6 ps clock) | +14 ps | 30 ps / 80 ps |
 
