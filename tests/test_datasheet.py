@@ -109,8 +109,8 @@ def test_kit_inverter_through_the_same_reader():
     assert tt["lib"] == KIT_LIBS[0].name and ss["lib"] == KIT_LIBS[1].name
     assert tt["cap"]["A"] == pytest.approx(2.86745)            # 0.00286745 pF in the kit typ file
     assert tt["leak"] == pytest.approx(63.0032)                # pW
-    rise, fall = tt["delay"][("A", "Y")]
-    assert 20 < rise < 60 and 20 < fall < 60
+    rise, fall = tt["delay"][("A", "Y")]                       # the kit typ tables at SLEW_NS, LOAD_PF
+    assert (rise, fall) == pytest.approx((35.47463, 32.78663), rel=1e-6)
     assert ss["delay"][("A", "Y")][0] > rise                    # slow corner is slower
 
 

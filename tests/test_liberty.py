@@ -438,8 +438,8 @@ def test_power_cells_form_is_read_without_warnings():
 
 def test_leakage_split_by_supply_and_switched_rail_discharged():
     """On the schematics at tt 25 C: msr_aobuf_1 draws its leakage from VDDAO only (no device on
-    VDD: share <= 0.01 pW, VDDAO share >= 1 pW); msr_hdr_4 asleep with its rail discharged leaks
-    at least twice what it does with the rail held at the supply (the switch's off current: a
+    VDD: msr.char.accuracy.AOBUF_VDDAO_SHARE); msr_hdr_4 asleep with its rail discharged leaks
+    SWITCHED_RAIL times what it does with the rail held at the supply (the switch's off current: a
     description that forgets the switched rail is caught)."""
     from msr.char import sim
     corner = LIB_CORNERS[TYP]
@@ -447,7 +447,7 @@ def test_leakage_split_by_supply_and_switched_rail_discharged():
     b = sim.Bench(c, corner, work("leak_split", "aobuf"))
     b.prepare()
     for p in sim.leakage(b, model.leakage_states(c), model):
-        assert p["VDD"] <= 0.01 and p["VDDAO"] >= 1.0, p
+        accuracy.AOBUF_VDDAO_SHARE.require(p["VDDAO"] / (p["VDD"] + p["VDDAO"]), context=str(p))
     h = model.load_cell("msr_hdr_4", ROOT / "cells" / "msr_hdr_4" / "msr_hdr_4.spice")
     states = model.leakage_states(h)
     asleep = [k for k, (v, _) in enumerate(states) if v["SLEEP"]]
@@ -460,7 +460,7 @@ def test_leakage_split_by_supply_and_switched_rail_discharged():
     down = leak(h, "hdr4")
     h.desc = {k: v for k, v in h.desc.items() if k != "switched"}   # damaged: rail held up
     up = leak(h, "hdr4_held")
-    assert down >= 2 * up, (down, up)
+    accuracy.SWITCHED_RAIL.require(down / up, context=f"{down:.4g} / {up:.4g} pW")
 
 
 # ---------------------------------------------------------------- retention flip-flops (issue 7)

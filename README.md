@@ -35,6 +35,17 @@ msr/ or tests/ is skipped or xfailed (tests/test_unmet.py checks both).
 
 `make release` refuses, printing the list, while it holds a row; the version is `msr.__version__`.
 
+## How a figure is judged
+A limit that a test or a bench judges a measured figure against is a `Gate` (msr/gates.py) held by the
+module that measures the figure, and the one `judge` of that gate is what the test, the bench and the
+planted cases call. A figure fails past the limit, and also more than a factor 2 inside a limit that is not
+a zero (the limit is then loose: a figure twice or half as large would pass). tests/test_gates.py finds
+every gate and feeds it values one step past and one step inside each side, a factor 2 inside, and, over
+several corners or cells, one key past while the rest pass. An agreement (|ours / theirs - 1|) has no loose
+side; a relative one is under 50 %. The limits that stay outside it have their own just-past cases: the
+area and switch-width targets (tests/test_targets.py), clock-to-Q and leakage against the kit flop
+(tests/test_retention.py), the C-element latch's SPFA (tests/test_strikes.py).
+
 ## Packages that differ from the statement of work
 - LibreCell's `lclayout` 0.0.18 needs `klayout<0.30` (0.30.x crashes its notch-fill step): the venv
   pins klayout 0.29.12, while the kit's decks run on the machine's KLayout 0.30.
