@@ -76,8 +76,8 @@ def test_isolo_clamps_without_crowbar(corner):
     r = power.isolo(corner, tag="test")
     vdd = BENCH_CORNERS[corner].vdd
     power.CLAMP_LOW.require(r["x_max"] / vdd, context=corner)
-    for k in ("i_half", "i_max"):   # A at VDD/2, and A anywhere (floating)
-        power.ISOLO_CURRENT.require(r[k] / r["i_a0"], context=f"{corner} {k}")
+    bad = power.ISOLO_CURRENT.judge_all({k: r[k] / r["i_a0"] for k in ("i_half", "i_max")})  # A at VDD/2, anywhere
+    assert not bad, (corner, bad)
 
 
 @pytest.mark.parametrize("corner", BENCH_CHECKED)

@@ -26,12 +26,13 @@ def test_schematic_passes_both_corners(cell):
 
 def test_schmitt_hysteresis_meets_limit():
     res = simcheck.simcheck("msr_stinv_1", kind="schematic", workdir=work("stinv_hyst"))
-    for corner, f in res.corners.items():
-        vdd = f["vdd"]
-        simcheck.HYST.require(f["hysteresis_v"], corner)
+    fs = res.corners
+    for f in fs.values():
         assert f["vth_plus_v"] - f["vth_minus_v"] == pytest.approx(f["hysteresis_v"], abs=1e-3)
-        simcheck.VTH_PLUS.require(f["vth_plus_v"] / vdd, corner)
-        simcheck.VTH_MINUS.require(f["vth_minus_v"] / vdd, corner)
+    bad = (simcheck.HYST.judge_all({c: f["hysteresis_v"] for c, f in fs.items()})
+           + simcheck.VTH_PLUS.judge_all({c: f["vth_plus_v"] / f["vdd"] for c, f in fs.items()})
+           + simcheck.VTH_MINUS.judge_all({c: f["vth_minus_v"] / f["vdd"] for c, f in fs.items()}))
+    assert not bad, bad
 
 
 def test_swapped_inputs_are_caught():

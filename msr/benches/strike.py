@@ -8,7 +8,7 @@ drain for a node held high, a PMOS drain for a node held low). The time constant
 paper's (0.1 ps and 3 ps, its Section III.B): the issue's 75 fC target is the paper's worst case with
 that pulse, and at a given charge a fast pulse is the harder one for a single node (all charge arrives
 before the feedback can answer). Every run measures the charge the simulator delivered and must be
-within CHARGE_TOL of the request.
+within CHARGE of the request.
 
 Verdict of a strike: every probed node (the storage nodes and Q) is back within RECOVER_FRACTION of
 VDDAO of its level just before the strike, WINDOW_NS after it. BATCH strikes share one transient, each
@@ -36,6 +36,7 @@ from pathlib import Path
 from msr.benches import deck, nodemap, spacing
 from msr.common import BUILD, BuildError, KIT_CDL, ROOT, build_dir, cell_dir, parallel, write_atomic
 from msr.corners import BENCH_CORNERS, HOT_C
+from msr.gates import Gate
 
 TAU_RISE_PS, TAU_FALL_PS = 0.1, 3.0
 QMAX_FC = 300              # top of the sweep: the bisection's upper bound and the largest pair charge
@@ -44,7 +45,7 @@ PAIR_MIN_FC = 75           # the paper's worst case: every C-element ring pair m
 PAIR_AIM_FC = 150          # the aim
 PAIR_CHARGES_FC = (PAIR_MIN_FC, PAIR_AIM_FC, QMAX_FC)   # the aim only where QMAX_FC fails (pair_strikes)
 RECOVER_FRACTION = 0.10    # of VDDAO: a probed node is back at its level
-CHARGE_TOL = 0.02          # delivered charge against the requested one
+CHARGE = Gate("strike: delivered charge over the requested one", "", lo=0.98, hi=1.02, step=0.0001)
 CORNERS = tuple(f"typ_1p20V_{t}C" for t in ("m40", 25, 125, HOT_C)) + (f"slow_1p08V_{HOT_C}C",)
 MODES = ("hold", "retention")
 EDGE_PS = 30
@@ -198,8 +199,9 @@ def _run_locked(cell, path, nm, c, mode, d, sets, probes, work):
         delivered = []
         for k, (_, _, q) in enumerate(st):
             got = abs(r[f"qd{j}_{k}"]) * 1e15
-            if abs(got - q) > CHARGE_TOL * q:
-                raise BuildError(work / "strike.log", f"strike {j}.{k} delivered {got:.2f} fC of {q:g} fC")
+            if CHARGE.judge(got / q):
+                raise BuildError(work / "strike.log", f"strike {j}.{k} delivered {got:.2f} fC of {q:g} fC: "
+                                 + CHARGE.judge(got / q))
             delivered.append(got)
         out.append(({n: (r[f"b{j}_{k}"], r[f"e{j}_{k}"]) for k, n in enumerate(probes)}, delivered))
     return out

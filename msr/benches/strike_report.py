@@ -148,7 +148,7 @@ def render(data):
     L += [f"Strike: double-exponential current I0 (exp(-t/{st.TAU_FALL_PS:g} ps) - exp(-t/{st.TAU_RISE_PS:g} ps)) "
           "at a drain sub-node of the struck net, found through the KLayout LVS cross-reference (msr/benches/nodemap.py) (an NMOS drain of a node held high, a PMOS drain of a node held low; the one of largest diffusion area), "
           "the reference paper's time constants; delivered charge checked within "
-          f"{st.CHARGE_TOL:.0%} in every run. A strike is recovered when every storage node and Q is back within "
+          f"{st.CHARGE.hi - 1:.0%} in every run. A strike is recovered when every storage node and Q is back within "
           f"{st.RECOVER_FRACTION:.0%} of VDDAO of its level {st.WINDOW_NS:g} ns after it. Hold mode: VDD on, GATE=0 "
           "(D moved to the other value after closing); retention mode: RETN=0, then VDD, D and GATE ramped to 0. "
           f"Corners: {', '.join(corners)} (VDDAO = the corner's VDD). D = 0 / D = 1: the value written.", ""]
