@@ -61,7 +61,7 @@ R_on at the rated current (limit: drop <= 5% of VDDAO), current at a 5 % drop, V
 
 ## msr_isolo_1: ISO = 1, VDD at 0 V, A swept 0 .. VDDAO (a floating A sits somewhere in it)
 
-Limits: X <= 10% of VDDAO; VDDAO current at every A <= 10 x the current at A = 0.
+Limits: X <= 10% of VDDAO; VDDAO current at every A <= 1.5 x the current at A = 0.
 
 | corner | X max mV | I(A=0) pA | I(A=VDD/2) pA | I max over A pA | max / A=0 |
 |---|---|---|---|---|---|
