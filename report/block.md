@@ -31,7 +31,7 @@ Kit cells (without fill): 90.
 |---|---|
 | core area | 5661 um^2 |
 | cell area / utilisation | 3028 um^2 / 53.5 % |
-| detailed routing | 41 s |
+| detailed routing | 69 s |
 | kit DRC (run_drc.py, default deck, --no_density) | 0 findings |
 | kit LVS (run_lvs.py --run_mode=deep) | Comparison mode: PASS (netlists match). |
 | STA typ_1p20V_25C: worst setup / hold slack | 0.000 / 0.097 ns (72 msr pins, 0 unconstrained, 0 unannotated; without timing in the Liberty, by design: g_ce/RETN, g_dice/RETN) |
@@ -45,18 +45,18 @@ Kit cells (without fill): 90.
 
 | step | seconds |
 |---|---|
-| ORFS synth | 2.7 |
-| ORFS floorplan | 4.5 |
-| ORFS place | 5.5 |
-| ORFS cts | 4.3 |
-| ORFS route | 72.9 |
-| ORFS finish | 7.9 |
-| sign-off drc | 43.0 |
-| sign-off lvs | 6.4 |
-| sign-off grid | 0.2 |
-| sign-off gls | 0.2 |
-| sign-off rtl | 0.0 |
-| sign-off sta_typ | 0.5 |
-| sign-off sta_slow | 0.3 |
-| sign-off sta_fast | 0.2 |
-| total, wall (the sign-off checks run in parallel: their longest counts) | 141 |
+| ORFS synth | 8.7 |
+| ORFS floorplan | 13.7 |
+| ORFS place | 66.2 |
+| ORFS cts | 11.0 |
+| ORFS route | 139.1 |
+| ORFS finish | 17.9 |
+| sign-off drc | 111.9 |
+| sign-off lvs | 18.0 |
+| sign-off grid | 0.4 |
+| sign-off gls | 0.4 |
+| sign-off rtl | 0.1 |
+| sign-off sta_typ | 1.2 |
+| sign-off sta_slow | 0.7 |
+| sign-off sta_fast | 0.7 |
+| total, wall (the sign-off checks run in parallel: their longest counts) | 368 |

@@ -60,14 +60,15 @@ rail (R_on x rail, about 2 ns in the bench). MPB0 is therefore weak, **W 0.15 um
 netlists (report/power_benches.md) waking (SLEEP falling) takes 2.9 .. 3.1 ns per stage at typ 25 C (5.4 .. 5.7 ns
 slow 150 C), and 8 chained headers keep their peak inrush at 0.19 .. 0.24 of all eight at once at every bench
 corner (target <= 0.25; the highest, 0.243, is msr_hdr_4 at slow 1.08 V -40 C), with the rail at 90 % 8.3 .. 8.7 ns
-after the first SLEEP edge at typ 25 C (5.2 .. 15.0 ns over all corners; the limit at typ 25 C is 30 ns). MNB1
+after the first SLEEP edge at typ 25 C (5.2 .. 15.0 ns over all corners; the limit at typ 25 C is 15 ns, under twice
+the figure: power.WAKE). MNB1
 and MPB1 are normal, so each switch gate itself still moves fast; going to sleep (SLEEP rising, through MNB0
 and MPB1) takes 95 .. 320 ps.
 
 Why L 4 um and not 6 um: MPB0 was sized L 6 um on the schematic, where L 4 um gave a ratio of 0.24 (msr_hdr_1)
 and 0.25 (msr_hdr_4) and L 2 um 0.31. The schematic has no drain junctions: on the extracted netlist the
 buffer's drain areas on SLEEPB, which MPB0 charges with a few uA, made L 6 um wake in 5.1 .. 5.3 ns at typ 25 C
-(over the 5 ns limit of msr/benches/power.py) and 9.3 .. 9.7 ns at slow 125 C, with the ratio at 0.12 .. 0.23.
+(over the 5 ns limit of msr/benches/power.py on SLEEP_OUT's fall, now power.DELAY_FALL) and 9.3 .. 9.7 ns at slow 125 C, with the ratio at 0.12 .. 0.23.
 L 4 um on the extracted netlist keeps the ratio within 0.25 at all 12 bench corners and saves 2 um of island
 (4 sites in every header, FINISHING.md). A weak MNB1 instead (a slow switch gate, L 4 um, schematic) gave 0.41,
 because a slow gate slows the all-at-once case just as much.
