@@ -35,7 +35,7 @@ def test_drc_clean_full_deck(cell):
 
 @pytest.mark.parametrize("cell", ALL)
 def test_lvs_matches_schematic(cell):
-    res = lvs.run_lvs(gds(cell), CELLS / cell / f"{cell}.spice", cell, work(cell, "lvs"))
+    res = lvs.cell_lvs(gds(cell), CELLS / cell / f"{cell}.spice", cell, work(cell, "lvs"))
     assert res.ok, res
 
 
@@ -71,13 +71,13 @@ def test_no_kit_cell_copied(cell):
 def test_only_contact_removed_fails_lvs():
     cell, d = "msr_cel2_1", work("damage", "contact")
     damage.remove_only_contact(gds(cell), d / f"{cell}.gds")
-    assert not lvs.run_lvs(d / f"{cell}.gds", CELLS / cell / f"{cell}.spice", cell, d / "lvs").ok
+    assert not lvs.cell_lvs(d / f"{cell}.gds", CELLS / cell / f"{cell}.spice", cell, d / "lvs").ok
 
 
 def test_inner_node_cut_fails_lvs():
     cell, d = "msr_cel2_1", work("damage", "cut")
     damage.cut_net(gds(cell), d / f"{cell}.gds", "Y")
-    assert not lvs.run_lvs(d / f"{cell}.gds", CELLS / cell / f"{cell}.spice", cell, d / "lvs").ok
+    assert not lvs.cell_lvs(d / f"{cell}.gds", CELLS / cell / f"{cell}.spice", cell, d / "lvs").ok
 
 
 LATCH_NODES = [("msr_cedlhq_1", "I1"), ("msr_dicedlhq_1", "X1")]
@@ -89,13 +89,13 @@ def test_latch_storage_node_cut_fails_lvs(cell, node):
     I1, CE1's output and an input of CE2 and CE6; msr_dicedlhq_1: X1): the kit's LVS must see it."""
     d = work("damage", f"{cell}_node_cut")
     damage.cut_inner_node(cell, gds(cell), d / f"{cell}.gds", node, d / "raw")
-    assert not lvs.run_lvs(d / f"{cell}.gds", CELLS / cell / f"{cell}.spice", cell, d / "lvs").ok
+    assert not lvs.cell_lvs(d / f"{cell}.gds", CELLS / cell / f"{cell}.spice", cell, d / "lvs").ok
 
 
 def test_swapped_inputs_fail_lvs_and_simulation():
     cell, d = "msr_cgcel2_1", work("damage", "swap")
     damage.swap_labels(gds(cell), d / f"{cell}.gds", "A", "CLK")
-    assert not lvs.run_lvs(d / f"{cell}.gds", CELLS / cell / f"{cell}.spice", cell, d / "lvs").ok
+    assert not lvs.cell_lvs(d / f"{cell}.gds", CELLS / cell / f"{cell}.spice", cell, d / "lvs").ok
     ext = extract.extract(d / f"{cell}.gds", cell, d / "extract")
     res = simcheck.simcheck(cell, ext.path, kind="extracted", workdir=d / "sim")
     assert not res.ok
@@ -129,7 +129,7 @@ def test_track_via_removed_fails_lvs(cell, kind):
     """The one Via1 from the PMOS sources (or from the island's tie) to the VDDAO track removed."""
     d = work("damage", f"{cell}_{kind}")
     damage.remove_track_via(gds(cell), d / f"{cell}.gds", kind)
-    assert not lvs.run_lvs(d / f"{cell}.gds", CELLS / cell / f"{cell}.spice", cell, d / "lvs").ok
+    assert not lvs.cell_lvs(d / f"{cell}.gds", CELLS / cell / f"{cell}.spice", cell, d / "lvs").ok
 
 
 @pytest.mark.parametrize("cell,kind", [(c, k) for c in SPLIT for k in ("tie", "source")])
@@ -137,7 +137,7 @@ def test_track_vias_of_pieces_removed_fail_lvs(cell, kind):
     """A cell in pieces: every island tie's Via1 to the VDDAO track removed, or one piece's PMOS source Via1."""
     d = work("damage", f"{cell}_{kind}_pieces")
     assert damage.remove_track_vias(gds(cell), d / f"{cell}.gds", kind) >= 1
-    assert not lvs.run_lvs(d / f"{cell}.gds", CELLS / cell / f"{cell}.spice", cell, d / "lvs").ok
+    assert not lvs.cell_lvs(d / f"{cell}.gds", CELLS / cell / f"{cell}.spice", cell, d / "lvs").ok
 
 
 @pytest.mark.parametrize("cell", HEADERS)
@@ -146,7 +146,7 @@ def test_switch_source_vias_removed_fail_lvs(cell):
     bus, sized for its rated current, not one via)."""
     d = work("damage", f"{cell}_switch_vias")
     assert damage.remove_switch_source_vias(gds(cell), d / f"{cell}.gds") >= 2
-    assert not lvs.run_lvs(d / f"{cell}.gds", CELLS / cell / f"{cell}.spice", cell, d / "lvs").ok
+    assert not lvs.cell_lvs(d / f"{cell}.gds", CELLS / cell / f"{cell}.spice", cell, d / "lvs").ok
 
 
 @pytest.mark.parametrize("cell", HEADERS)
@@ -154,7 +154,7 @@ def test_swapped_sleep_pins_fail_lvs(cell):
     """The SLEEP and SLEEP_OUT pin labels exchanged (tests/test_power_benches.py: the delay check too)."""
     d = work("damage", f"{cell}_swap")
     damage.swap_labels(gds(cell), d / f"{cell}.gds", "SLEEP", "SLEEP_OUT")
-    assert not lvs.run_lvs(d / f"{cell}.gds", CELLS / cell / f"{cell}.spice", cell, d / "lvs").ok
+    assert not lvs.cell_lvs(d / f"{cell}.gds", CELLS / cell / f"{cell}.spice", cell, d / "lvs").ok
 
 
 @pytest.mark.parametrize("cell", HEADERS)
@@ -193,4 +193,4 @@ def test_shadow_latch_cut_from_track_fails_lvs(cell, kind):
     of its PMOS source stubs ('source'; one per stub, so all go), or of its NWell island ties ('tie')."""
     d = work("damage", f"{cell}_track_{kind}")
     assert damage.remove_track_via(gds(cell), d / f"{cell}.gds", kind, every=True) >= 1
-    assert not lvs.run_lvs(d / f"{cell}.gds", CELLS / cell / f"{cell}.spice", cell, d / "lvs").ok
+    assert not lvs.cell_lvs(d / f"{cell}.gds", CELLS / cell / f"{cell}.spice", cell, d / "lvs").ok

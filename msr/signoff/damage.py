@@ -1,6 +1,13 @@
 """Damaged copies of a finished cell, built in build/ for the tests: each must be caught by the same
-check that passes the good cell."""
+check that passes the good cell. Layout damages edit a copy of its GDS; schematic damages edit a copy of its
+.spice as text."""
+import re
+from decimal import Decimal
+from pathlib import Path
+
 import klayout.db as db
+
+from msr.common import write_atomic
 
 ACTIV, GATPOLY, CONT, METAL1, M1_TEXT = (1, 0), (5, 0), (6, 0), (8, 0), (8, 25)
 ROW_H, TIE_BAND = 3780, 300
@@ -166,3 +173,34 @@ def remove_track_vias(gds_in, gds_out, kind):
         top.shapes(li_via).erase(s)
     ly.write(str(gds_out))
     return len(gone)
+
+
+NM_PER = {"n": 1, "u": 1000}     # the units the schematics write W and L in
+
+
+def resize_device(spice_in, spice_out, device, param, delta_nm, unit="n"):
+    """Change `param` (w or l) of the element line `device` by delta_nm (one grid step, msr.views.lef.GRID, is
+    the least two drawn devices differ by), written in `unit` (n: 655.00n, u: 0.655u; delta 0 in the other
+    unit changes nothing electrical). Returns the value written."""
+    text = Path(spice_in).read_text()
+    m = re.search(rf"^{re.escape(device)}\s.*?\s{param}=(\S+)", text, re.I | re.M)
+    v = m and re.fullmatch(r"(\d+\.?\d*)([nu])", m.group(1), re.I)
+    if not v:
+        raise ValueError(f"{spice_in}: no element {device} with {param}= in n or u")
+    nm = Decimal(v.group(1)) * NM_PER[v.group(2).lower()] + delta_nm
+    if nm <= 0:
+        raise ValueError(f"{spice_in}: {device} {param} {m.group(1)} {delta_nm:+} nm is not a size")
+    new = f"{nm:.2f}n" if unit == "n" else format((nm / NM_PER[unit]).normalize(), "f") + unit
+    write_atomic(spice_out, text[:m.start(1)] + new + text[m.end(1):])
+    return new
+
+
+def swap_ports(spice_in, spice_out, cell, a, b):
+    """Exchange ports a and b on the `.SUBCKT <cell>` line only: the same circuit, another port order."""
+    text = Path(spice_in).read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s[^\n]*", text, re.I | re.M)
+    tok = m.group(0).split() if m else []
+    if a == b or a not in tok[2:] or b not in tok[2:]:
+        raise ValueError(f"{spice_in}: no ports {a} and {b} on a .SUBCKT {cell} line")
+    tok = [{a: b, b: a}.get(t, t) if i > 1 else t for i, t in enumerate(tok)]
+    write_atomic(spice_out, text[:m.start()] + " ".join(tok) + text[m.end():])
