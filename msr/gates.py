@@ -27,7 +27,8 @@ class Gate:
     lo: object = None          # least passing value, the same
     step: float = None         # one resolution step of the figure; None: 1 % of the limit
     ideal_within: float = 0.0  # a figure within this of zero is at the ideal: not judged loose
-    why: str = ""              # where the limit comes from
+    why: str = ""              # where the limit comes from (and, for factor2=False, why it has no loose side)
+    factor2: bool = True       # False: a figure far inside is no fault (a copy detector): no loose side
     agreement: bool = False    # the figure is a deviation between two values that should agree (|a / b - 1|,
     #                            |a - b|): it has no loose side; its limit is what must catch a factor 2
     keys: tuple = field(default=(), compare=False)
@@ -35,6 +36,8 @@ class Gate:
     def __post_init__(self):
         if self.hi is None and self.lo is None:
             raise ValueError(f"gate {self.name!r}: no limit")
+        if not self.factor2 and not self.why:
+            raise ValueError(f"gate {self.name!r}: no loose side, and no why")
         ks = {k for lim in (self.hi, self.lo) if isinstance(lim, dict) for k in lim}
         object.__setattr__(self, "keys", tuple(sorted(ks)))
         ALL.append(self)
@@ -62,7 +65,7 @@ class Gate:
             return f"{name}: {value:.4g} {u} > limit {hi:.4g} {u}"
         if lo is not None and value < lo:
             return f"{name}: {value:.4g} {u} < limit {lo:.4g} {u}"
-        if abs(value) <= self.ideal_within or self.agreement:
+        if abs(value) <= self.ideal_within or self.agreement or not self.factor2:
             return None
         if hi is not None and hi > 0 and value <= hi / 2:
             return (f"{name}: {value:.4g} {u} is a factor 2 or more inside the limit {hi:.4g} {u}: a figure twice "

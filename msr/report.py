@@ -76,7 +76,7 @@ def signoff(cell):
                lclayout_s=info["lclayout_s"], drc=d.total, lvs="match" if v.ok else "MISMATCH",
                sim={c: ("pass" if not f["mismatches"] else f"{len(f['mismatches'])} mismatches")
                     for c, f in s.corners.items()},
-               xor_min=round(min(a for _, _, a in x), 2) if x else None,
+               xor_min=round(min(r[2] for r in x), 2) if x else None,
                wall_s=round(time.time() - t0, 1))
     # An always-on cell pays for the PWell bands beside its VDDAO island (docs/template.md section 5):
     # shown apart, and the ratio to the peer given without them too.

@@ -57,7 +57,7 @@ def test_factor_two_inside_is_loose(g):
     """A figure half a largest-value limit (or twice a least-value one) fails as loose; one step less far
     inside passes. A limit at zero has no such side (a sign: slack, a count of findings)."""
     for key, side, lim, step in _cases(g):
-        if lim <= 0 or g.agreement:
+        if lim <= 0 or g.agreement or not g.factor2:
             continue
         if side == "hi":
             far, near = lim / 2, lim / 2 + step

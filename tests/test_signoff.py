@@ -48,8 +48,9 @@ def test_extracted_netlist_matches_verilog(cell):
     assert res.ok, res
     for corner, fig in res.corners.items():
         assert not fig["mismatches"], (corner, fig["mismatches"][:3])
-        if cell == "msr_stinv_1":
-            assert fig["hysteresis_v"] >= simcheck.HYST_MIN, (corner, fig)
+    if cell == "msr_stinv_1":
+        bad = simcheck.HYST.judge_all({c: f["hysteresis_v"] for c, f in res.corners.items()})
+        assert not bad, bad
 
 
 def test_abutment_array_clean():
@@ -63,7 +64,33 @@ def test_abutment_array_clean():
 def test_no_kit_cell_copied(cell):
     res = xorcheck.compare(gds(cell), cell)
     assert res, f"no kit cell of the same width to compare {cell} with"
-    assert min(area for _, _, area in res) > 0, [r for r in res if r[2] == 0]
+    least = min(res, key=lambda r: r[2] / r[3])
+    xorcheck.DIFF.require(least[2] / least[3], f"{cell} against {least[0]} {least[1]}")
+
+
+def test_a_kit_cell_under_our_name_fails_the_copy_check():
+    """sg13g2_inv_1's layout under msr_stinv_1's name (a copy, build/ only) fails the same check; with a
+    Metal1 box of 4 % of the window added (a trace) it still fails, with 6 % it passes."""
+    import klayout.db as db
+    from msr.common import KIT_GDS
+    d = work("kitcopy")
+    kit = db.Layout()
+    kit.read(str(KIT_GDS))
+    src = kit.cell("sg13g2_inv_1")
+    box = xorcheck._box(kit, src)
+    out = {}
+    for name, frac in (("copy", 0.0), ("trace_4", 0.04), ("trace_6", 0.06)):
+        ly = db.Layout()
+        ly.dbu = kit.dbu
+        top = ly.create_cell("msr_stinv_1")
+        top.copy_tree(src)
+        if frac:
+            h = round(frac * box.height())       # above the cell: nothing of it overlaps the copy
+            top.shapes(ly.layer(8, 0)).insert(db.Box(box.left, box.top + 1000, box.right, box.top + 1000 + h))
+        ly.write(str(d / f"{name}.gds"))
+        res = [r for r in xorcheck.compare(d / f"{name}.gds", "msr_stinv_1") if r[0] == "sg13g2_inv_1" and r[1] == "R0"]
+        out[name] = xorcheck.DIFF.judge(res[0][2] / res[0][3])
+    assert out["copy"] and out["trace_4"] and out["trace_6"] is None, out
 
 
 # Damaged copies: the same check that passes the good cell must fail each.
