@@ -7,8 +7,8 @@
 * Sizing: stack devices PMOS 1.0u (single-finger limit), NMOS 0.65u (kit inverter
 * P/N ratio ~1.5, centres the thresholds); feedback devices 0.5u, about half the stack
 * width, which gives ~290 mV hysteresis at tt 1.20 V (VTH+ 0.77, VTH- 0.48 V) and
-* ~260 mV at ss 1.08 V 125 C (aim >= 150 mV; the check's limit is HYST_MIN in
-* msr/simcheck.py). Wider feedback widens the hysteresis but slows the switching.
+* ~260 mV at ss 1.08 V 125 C (the check's limit, 150 mV, is HYST in
+* msr/signoff/simcheck.py). Wider feedback widens the hysteresis but slows the switching.
 .SUBCKT msr_stinv_1 Y A VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MP1 net1 A VDD VDD sg13_lv_pmos m=1 w=1.0u l=130.00n ng=1

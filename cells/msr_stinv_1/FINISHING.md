@@ -59,5 +59,5 @@ feedback pair at a contacted 0.51 um pitch (estimated 6 to 7 sites), which lclay
 
 Sign-off of the chosen run (placement B): kit DRC clean, kit LVS match, extracted netlist against the
 Verilog 0/3 mismatches with hysteresis 292 mV at tt 1.20 V (VTH+ 0.766, VTH- 0.474 V) and 263 mV at
-ss 1.08 V (limit 100 mV), abutment array clean, XOR smallest 13.801 um2 (no kit cell equal), pin access
+ss 1.08 V (limit then 100 mV, now 150 mV: simcheck.HYST), abutment array clean, XOR smallest 13.801 um2 (no kit cell equal), pin access
 valid at all 112 placements, Y on Metal1 y 0.85..2.58 (reaches the band).

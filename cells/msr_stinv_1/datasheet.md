@@ -4,7 +4,7 @@
 
 **Function.** Schmitt-trigger inverter. Logically an inverter; the hysteresis (a few hundred mV of input noise margin) has no logic-level meaning.
 
-**Circuit.** Schmitt-trigger inverter, Fig. 1(d) of the reference paper. Two series PMOS (MP1 at VDD, MP2 at Y) and two series NMOS (MN2 at VSS, MN1 at Y), gates on A. Feedback: MP3 (gate Y) pulls the PMOS mid node toward VSS while Y is low, MN3 (gate Y) pulls the NMOS mid node toward VDD while Y is high; this source-degenerates the input device that must turn on first, moving VTH+ up and VTH- down. Sizing: stack devices PMOS 1.0u (single-finger limit), NMOS 0.65u (kit inverter P/N ratio ~1.5, centres the thresholds); feedback devices 0.5u, about half the stack width, which gives ~290 mV hysteresis at tt 1.20 V (VTH+ 0.77, VTH- 0.48 V) and ~260 mV at ss 1.08 V 125 C (aim >= 150 mV; the check's limit is HYST_MIN in msr/simcheck.py). Wider feedback widens the hysteresis but slows the switching. 6 transistors (3 sg13_lv_nmos, 3 sg13_lv_pmos). **Status:** library cell (FINISHING.md).
+**Circuit.** Schmitt-trigger inverter, Fig. 1(d) of the reference paper. Two series PMOS (MP1 at VDD, MP2 at Y) and two series NMOS (MN2 at VSS, MN1 at Y), gates on A. Feedback: MP3 (gate Y) pulls the PMOS mid node toward VSS while Y is low, MN3 (gate Y) pulls the NMOS mid node toward VDD while Y is high; this source-degenerates the input device that must turn on first, moving VTH+ up and VTH- down. Sizing: stack devices PMOS 1.0u (single-finger limit), NMOS 0.65u (kit inverter P/N ratio ~1.5, centres the thresholds); feedback devices 0.5u, about half the stack width, which gives ~290 mV hysteresis at tt 1.20 V (VTH+ 0.77, VTH- 0.48 V) and ~260 mV at ss 1.08 V 125 C (the check's limit, 150 mV, is HYST in msr/signoff/simcheck.py). Wider feedback widens the hysteresis but slows the switching. 6 transistors (3 sg13_lv_nmos, 3 sg13_lv_pmos). **Status:** library cell (FINISHING.md).
 
 | layout (finished GDS) | symbol |
 |---|---|
