@@ -11,9 +11,10 @@ from msr.common import BUILD, JOBS
 
 pytestmark = pytest.mark.xdist_group("kit_validation")
 
-# Entries compared at least (the kit's tables of the three cells: a run that compares fewer lost some)
-MIN_ENTRIES = {"delay": 300, "transition": 300, "capacitance": 9, "leakage": 10, "setup_hold": 64,
-               "min_pulse_width": 12}
+# Entries compared: every entry of the kit's tables of the three cells that ours has (report/kit_validation.md);
+# a run that compares fewer lost some, one that compares more counts one twice
+ENTRIES = {"delay": 588, "transition": 588, "capacitance": 18, "leakage": 21, "setup_hold": 64,
+           "min_pulse_width": 12}
 
 
 def work(*name):
@@ -31,8 +32,8 @@ def test_kit_cells_within_validation_targets(res):
     """sg13g2_inv_1, nand2_1, dfrbp_1 from the kit's CDL at tt 1.20 V 25 C against the kit's typ
     Liberty: every quantity compared over enough entries; median and worst |deviation| of delay,
     transition, capacitance, leakage and min_pulse_width within msr.char.kit_validation.TARGETS."""
-    for q, n in MIN_ENTRIES.items():
-        assert res["overall"][q] is not None and res["overall"][q]["n"] >= n, f"{q}: {res['overall'][q]}"
+    for q, n in ENTRIES.items():
+        assert res["overall"][q] is not None and res["overall"][q]["n"] == n, f"{q}: {res['overall'][q]}"
     bad = kit_validation.failures(res)
     assert not [bad[q] for q in kit_validation.TARGETS if q in bad], bad
 
