@@ -5,15 +5,17 @@ report/comparison.md lists each case. Here, on 2 cores: every temperature of the
 corner (1.08 V: the weakest save/restore drivers against the keepers, and the slow corner at 125 C
 and the hot point is where the leakage target and Liberty's slow corners sit), both stored values,
 each flop; the kit's sg13g2_dfrbp_1 loses the state in the same sequence (the bench tells kept from
-lost); the damaged copies of issue 7 item 9 fail the same check."""
+lost); the damaged copies of issue 7 item 9 fail the same check. The figures report/comparison.md gives for
+these runs (the worse stored value, the worse Q edge) are this run's, each to its last printed digit."""
 import functools
+import math
 import shutil
 
 import pytest
 
 from msr import unmet
 from msr.benches import retention as ret
-from msr.compare import C2Q_CORNERS, C2Q_MAX, LEAK_CORNER, LEAK_MAX, ratio_problem
+from msr.compare import C2Q_CORNERS, C2Q_MAX, LEAK_CORNER, LEAK_MAX, REPORT, figures, ratio_problem
 from msr.common import BUILD, BuildError, ROOT
 from msr.signoff import damage
 from msr.corners import BENCH_CORNERS
@@ -41,6 +43,52 @@ def test_cycle_keeps_state(cell, corner, v):
     assert r["kept"], f"{cell} {corner} v={v}: Q {r['q']:.3f} V, Q_N {r['qn']:.3f} V (VDD {vdd})"
     # the rail really went down: its floor is far below the level a CMOS latch on VDD needs
     assert r["floor_v"] <= 0.1 * vdd, r
+
+
+# ---------------------------------------------------------------- report/comparison.md against these runs
+
+@functools.lru_cache(maxsize=None)
+def reported():
+    """{(cell, corner): {column: text}} of report/comparison.md's table of every corner."""
+    lines = REPORT.read_text().splitlines()
+    k = next(i for i, l in enumerate(lines) if l.startswith("| cell | corner |"))
+    cols = [c.strip() for c in lines[k].strip("|").split("|")]
+    rows = [[x.strip() for x in l.strip("|").split("|")] for l in lines[k + 2:] if l.startswith("|")]
+    return {(r[0], r[1]): dict(zip(cols, r)) for r in rows}
+
+
+def agrees(text, value, unit, significant=None):
+    """The report's figure `text` is `value` in `unit` to its last printed digit (3 significant digits where
+    `significant`, else the decimals printed), and 1e-4 of it for the run-to-run noise of the extraction."""
+    printed, x = float(text), value / unit
+    last = math.floor(math.log10(abs(printed))) - significant + 1 if significant and printed else \
+        -len(text.partition(".")[2])
+    return abs(printed - x) <= 0.5 * 10 ** last * (1 + 1e-9) + 1e-4 * abs(x)
+
+
+# figure of the power-down cycle: (report column, part of it, unit, significant digits printed)
+CYCLE_FIGURES = {"leak_ao": ("VDDAO leak off pW", 0, 1e-12, 3), "floor_v": ("rail floor mV, us", 0, 1e-3, None),
+                 "floor_s": ("rail floor mV, us", 1, 1e-6, None), "restore_s": ("restore ps", 0, 1e-12, None)}
+
+
+@pytest.mark.xdist_group("retention_cycles")   # the cycles are test_cycle_keeps_state's
+@pytest.mark.parametrize("corner", SS)
+@pytest.mark.parametrize("cell", FLOPS)
+def test_reported_cycle_figures_are_the_worse_stored_value(cell, corner):
+    """report/comparison.md's VDDAO leakage off, rail floor and its time, restore time of the flops at every slow
+    corner are the worse (larger) of this run's two stored values (msr_bdfrbp_1 at slow 1.08 V 125 C: about 420 pW
+    for v = 1, 276 pW for v = 0), and so is msr.compare.figures on this run's results."""
+    cyc = [cycle(cell, corner, v) for v in (0, 1)]
+    f = figures({("cycle", cell, corner, v): c for v, c in enumerate(cyc)}, cell, corner)
+    row = reported()[(cell, corner)]
+    bad = []
+    for key, (col, part, unit, sig) in CYCLE_FIGURES.items():
+        text = row[col].split(",")[part].strip()
+        worse = max(c[key] for c in cyc)
+        fig = f["restore" if key == "restore_s" else key]
+        if not (agrees(text, worse, unit, sig) and agrees(text, fig, unit, sig)):
+            bad.append(f"{key}: reported {text}, this run {[c[key] / unit for c in cyc]}, figures() {fig / unit}")
+    assert not bad, bad
 
 
 @pytest.mark.xdist_group("retention_cycles")
@@ -83,9 +131,14 @@ def test_missing_pin_is_one_line_error():
 # ---------------------------------------------------------------- targets against sg13g2_dfrbp_1 (issue 7)
 
 @functools.lru_cache(maxsize=None)
+def normal(cell, corner):
+    """The normal-operation bench (msr.benches.retention.normal), run once per worker."""
+    return ret.normal(cell, corner, tag="target")
+
+
 def clock_to_q(cell, corner):
     """The worse of clock-to-Q rise and fall (s) from the normal-operation bench, as report/comparison.md."""
-    n = ret.normal(cell, corner, tag="target")
+    n = normal(cell, corner)
     return max(n["c2q_rise"], n["c2q_fall"])
 
 
@@ -111,6 +164,16 @@ def leakage(cell):
 def test_vddao_leakage_off_against_dfrbp(cell):
     p = ratio_problem(f"{cell} VDDAO leakage off, {LEAK_CORNER}", leakage(cell)[0], leakage(PEER)[1], LEAK_MAX)
     assert p is None, p
+
+
+@pytest.mark.xdist_group("retention_c2q")     # the runs of test_clock_to_q_against_dfrbp
+@pytest.mark.parametrize("corner", C2Q_CORNERS)
+@pytest.mark.parametrize("cell", FLOPS + (PEER,))
+def test_reported_clock_to_q_is_the_worse_edge(cell, corner):
+    """report/comparison.md's clock-to-Q is the worse (larger) of this run's rising and falling Q edges."""
+    n = normal(cell, corner)
+    text = reported()[(cell, corner)]["clk-to-Q ps"]
+    assert agrees(text, clock_to_q(cell, corner), 1e-12), (text, n["c2q_rise"] * 1e12, n["c2q_fall"] * 1e12)
 
 
 @pytest.mark.parametrize("limit", (C2Q_MAX, LEAK_MAX))

@@ -49,6 +49,11 @@ SIG = 6
 REL, ABS = 1e-3, 1e-6
 
 
+def within(a, b, rel=REL, abs_=ABS):
+    """Equal within the stated rounding: |a - b| <= rel * max(|a|, |b|) + abs_ (the larger magnitude sets it)."""
+    return abs(a - b) <= rel * max(abs(a), abs(b)) + abs_
+
+
 def fmt(x):
     if x == 0:
         return "0"
@@ -471,7 +476,7 @@ def compare(ref_path, new_path, rel=REL, abs_=ABS, keep=None):
             return f"{key}: in {ref_path} only"
         vb = db[key]
         if isinstance(va, float) and isinstance(vb, float):
-            if abs(va - vb) > rel * max(abs(va), abs(vb)) + abs_:
+            if not within(va, vb, rel, abs_):
                 return f"{key}: {va:g} in {ref_path}, {vb:g} in {new_path}"
         elif va != vb:
             return f"{key}: {va!r} in {ref_path}, {vb!r} in {new_path}"

@@ -143,7 +143,7 @@ def compare(committed, new, cell):
             return f"{k}: in {new} only"
         va = ref[k]
         if isinstance(va, float) and isinstance(vb, float):
-            if abs(va - vb) > liberty.REL * max(abs(va), abs(vb)) + liberty.ABS:
+            if not liberty.within(va, vb):
                 return f"{k}: {va:g} in {committed}, {vb:g} in {new}"
         elif va != vb:
             return f"{k}: {va!r} in {committed}, {vb!r} in {new}"
