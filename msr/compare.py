@@ -11,6 +11,7 @@ import sys
 from msr import provenance
 from msr.benches import retention as ret
 from msr.char.characterise import KIT_LEF, lef_area
+from msr.gates import Gate
 from msr.report import AREA_MAX
 from msr.common import BUILD, BuildError, ROOT, cell_dir
 from msr.corners import BENCH_CORNERS, HOT_C
@@ -22,6 +23,11 @@ PNG = BUILD / "comparison" / "retention_leakage.png"
 C2Q_CORNERS, C2Q_MAX = ("typ_1p20V_25C", "slow_1p08V_125C"), 1.10
 LEAK_CORNER, LEAK_MAX = "slow_1p08V_125C", 0.25
 TIMING_PEERS = ("sg13g2_dfrbp_1",)     # issue 7's clock-to-Q and leakage targets are the flops'; issue 8 sets none
+# The switched rail of the power-down cycle really went down: its floor is far below what a CMOS latch on VDD
+# needs (measured 1 .. 21 mV at the slow corners). A bound, not a figure: the reported floor is held to the
+# independent runs of tests/test_retention.py.
+FLOOR = Gate("switched rail's floor with VDD off", "of VDD", hi=0.1, step=0.001, factor2=False,
+             why="the rail is off below 10 % of VDD, however far below")
 
 
 def ratio_problem(what, ours, peer, limit):

@@ -15,7 +15,7 @@ import pytest
 
 from msr import unmet
 from msr.benches import retention as ret
-from msr.compare import C2Q_CORNERS, C2Q_MAX, LEAK_CORNER, LEAK_MAX, REPORT, figures, ratio_problem
+from msr.compare import C2Q_CORNERS, C2Q_MAX, FLOOR, LEAK_CORNER, LEAK_MAX, REPORT, figures, ratio_problem
 from msr.common import BUILD, BuildError, ROOT
 from msr.signoff import damage
 from msr.corners import BENCH_CORNERS
@@ -42,7 +42,7 @@ def test_cycle_keeps_state(cell, corner, v):
     vdd = BENCH_CORNERS[corner].vdd
     assert r["kept"], f"{cell} {corner} v={v}: Q {r['q']:.3f} V, Q_N {r['qn']:.3f} V (VDD {vdd})"
     # the rail really went down: its floor is far below the level a CMOS latch on VDD needs
-    assert r["floor_v"] <= 0.1 * vdd, r
+    FLOOR.require(r["floor_v"] / vdd, corner, f"{cell} v={v}")
 
 
 # ---------------------------------------------------------------- report/comparison.md against these runs
