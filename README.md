@@ -42,9 +42,13 @@ planted cases call. A figure fails past the limit, and also more than a factor 2
 a zero (the limit is then loose: a figure twice or half as large would pass). tests/test_gates.py finds
 every gate and feeds it values one step past and one step inside each side, a factor 2 inside, and, over
 several corners or cells, one key past while the rest pass. An agreement (|ours / theirs - 1|) has no loose
-side; a relative one is under 50 %. The limits that stay outside it have their own just-past cases: the
-area and switch-width targets (tests/test_targets.py), clock-to-Q and leakage against the kit flop
-(tests/test_retention.py), the C-element latch's SPFA (tests/test_strikes.py).
+side; a relative one is under 50 %. Two bounds have no loose side either and say why: the copy check (XOR
+against every kit cell >= 5 % of the compared window) and the switched rail's floor with VDD off (<= 10 %
+of VDD). The limits that stay outside it have their own just-past cases: the area and switch-width
+targets (tests/test_targets.py), clock-to-Q and leakage against the kit flop (tests/test_retention.py), the
+C-element latch's SPFA (tests/test_strikes.py). Every worst, least or greatest value that is judged,
+reported or written to Liberty is pinned by tests/test_worst.py on unequal inputs in both orders, and each
+cell's LVS (msr.signoff.lvs.cell_lvs) sees port order: the schematic as its Verilog's port order connects it.
 
 ## Packages that differ from the statement of work
 - LibreCell's `lclayout` 0.0.18 needs `klayout<0.30` (0.30.x crashes its notch-fill step): the venv
