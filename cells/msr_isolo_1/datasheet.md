@@ -37,7 +37,7 @@
 
 Source: tt 1.20 V, 25 C: msr_typ_1p20V_25C.lib; ss 1.08 V, 125 C: msr_slow_1p08V_125C.lib.
 
-**Power benches** (report/power_benches.md, `make power-benches`, extracted netlist): ISO = 1, VDD at 0 V, A swept 0 .. VDDAO (a floating A sits somewhere in it). Limits: X <= 10% of VDDAO; VDDAO current at every A <= 10 x the current at A = 0.
+**Power benches** (report/power_benches.md, `make power-benches`, extracted netlist): ISO = 1, VDD at 0 V, A swept 0 .. VDDAO (a floating A sits somewhere in it). Limits: X <= 10% of VDDAO; VDDAO current at every A <= 1.5 x the current at A = 0.
 
 | corner | X max mV | I(A=0) pA | I(A=VDD/2) pA | I max over A pA | max / A=0 |
 |---|---|---|---|---|---|
