@@ -7,10 +7,10 @@ import numpy as np
 import pytest
 
 from msr import compare
-from msr.benches import hold, pulse_filter as pf, retention as ret, strike as st, strike_report as sr
+from msr.benches import deck, hold, power, pulse_filter as pf, retention as ret, strike as st, strike_report as sr
 from msr.char import characterise, kit_validation, liberty, model
 from msr.common import cell_dir
-from msr.corners import LIB_CORNERS, TYP
+from msr.corners import BENCH_CORNERS, LIB_CORNERS, TYP
 
 ORDERS = ("worse_first", "worse_last")
 
@@ -641,3 +641,124 @@ def test_sta_worst_setup_and_hold_slack(period, in_max, in_min, setup_worse, tmp
     setup, hold = period - in_max, in_min             # the slacks without the flop's own setup and hold times
     assert abs(s["wns_ns"] - setup) < 0.4 and abs(s["whs_ns"] - hold) < 0.4, s
     assert (s["wns_ns"] < s["whs_ns"]) == setup_worse
+
+
+# ---------------------------------------------------------------- report/power_benches.md (msr.benches.power)
+
+def _power_bench(monkeypatch, tmp_path, ports, waves):
+    """The power benches without ngspice: run() fills the real template (every placeholder) and writes the table
+    of its wrdata line as ngspice does without wr_singlescale, each vector after its own copy of the scale;
+    waves: {"scale": array, vector as the template names it: array}. deck.instance is the real one."""
+    monkeypatch.setattr(power, "build_dir", lambda *parts: tmp_path.joinpath(*parts))
+    monkeypatch.setattr(deck, "prepare", lambda cell, work, path: (work / f"{cell}.ngspice", list(ports)))
+
+    def run(work, name, template, wants_result=True, **values):
+        w = next(l.split() for l in deck.render(template, **values).splitlines() if l.startswith("wrdata"))
+        work.mkdir(parents=True, exist_ok=True)
+        np.savetxt(work / w[1], np.column_stack([c for v in w[2:] for c in (waves["scale"], waves[v])]))
+        return {}
+    monkeypatch.setattr(deck, "run", run)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_isolo_worst_x_and_current_over_the_a_sweep(order, tmp_path, monkeypatch):
+    """power.isolo (judged by CLAMP_LOW and ISOLO_CURRENT): X's and the VDDAO current's largest values over the
+    A sweep, at its start or its end (the current's start is A = 0, its reference: the next point); the current
+    at A = 0 and at the A nearest VDD/2 (every current distinct). The better value alone would pass both gates,
+    the worse one fails them."""
+    vdd = BENCH_CORNERS[TYP].vdd
+    a = np.linspace(0, vdd, power.ISOLO_STEPS + 1)                 # dc Va 0 VDD VDD/STEPS
+    x = np.full_like(a, 0.0005 * vdd)
+    i = 10e-12 + 0.1e-12 * np.arange(len(a))                       # 10 pA at A = 0, 12.3 pA next to A = VDD
+    x[0], x[-1] = ordered(0.15 * vdd, 0.08 * vdd, order)
+    i[1], i[-1] = ordered(20e-12, 13e-12, order)
+    _power_bench(monkeypatch, tmp_path, ("A", "ISO", "X", "VDD", "VDDAO", "VSS"), {"scale": a, "v(x)": x, "iao": i})
+    r = power.isolo(TYP, path="x.spice")
+    assert r == pytest.approx({"x_max": 0.15 * vdd, "i_a0": 10e-12, "i_half": i[power.ISOLO_STEPS // 2],
+                               "i_max": 20e-12}, rel=1e-12, abs=0)
+    assert power.CLAMP_LOW.judge(r["x_max"] / vdd) and power.ISOLO_CURRENT.judge(r["i_max"] / r["i_a0"])
+    assert power.CLAMP_LOW.judge(0.08) is None and power.ISOLO_CURRENT.judge(1.3) is None
+
+
+def _aobuf_waves(vdd, d_rise, d_fall, x_high=1.19, x_low=0.8e-3):
+    """A as aobuf_tran.sp drives it; X full swing 50 % point d_rise / d_fall after A's, settling 50 ps later to
+    x_high / x_low (the edges' extremes, VDD and 0, are not the settled levels)."""
+    e = power.EDGE_PS * 1e-12
+    t = np.arange(5001) * 1e-12                                    # tran 5p 5n, on a 1 ps grid
+    a = np.interp(t, [0, 1e-9, 1e-9 + e, 3e-9, 3e-9 + e, 5e-9], [0, 0, vdd, vdd, 0, 0])
+    ur, uf = 1e-9 + e / 2 + d_rise, 3e-9 + e / 2 + d_fall
+    f0 = uf - e * (x_high - vdd / 2) / x_high                     # the fall from x_high to 0 in 30 ps through uf
+    x = np.interp(t, [0, ur - e / 2, ur + e / 2, ur + 50e-12, f0, f0 + e, uf + 50e-12, 5e-9],
+                  [x_low, 0, vdd, x_high, x_high, 0, x_low, x_low])
+    return {"scale": t, "v(a)": a, "v(x)": x}
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_aobuf_delay_is_the_worse_edge(order, tmp_path, monkeypatch):
+    """power.aobuf (judged by AOBUF_TPD, CLAMP_HIGH, CLAMP_LOW): tpd the larger of the rising and falling A -> X
+    delays, the slower edge first or last (the faster alone would pass AOBUF_TPD); X high and low the levels
+    sampled at the end of each half, not the edges' extremes."""
+    vdd = BENCH_CORNERS[TYP].vdd
+    _power_bench(monkeypatch, tmp_path, ("A", "X", "VDD", "VDDAO", "VSS"),
+                 _aobuf_waves(vdd, *ordered(180e-12, 100e-12, order)))
+    r = power.aobuf(TYP, path="x.spice")
+    assert r["tpd"] == pytest.approx(180e-12, abs=1e-15)
+    assert (r["x_high"], r["x_low"]) == pytest.approx((1.19, 0.8e-3), rel=1e-12, abs=0)
+    assert power.AOBUF_TPD.judge(r["tpd"] * 1e12) and power.AOBUF_TPD.judge(100.0) is None
+
+
+@pytest.mark.parametrize("late", ("rise", "fall"))
+def test_aobuf_delay_is_inf_when_one_edge_misses(late, tmp_path, monkeypatch):
+    """power.aobuf: an X edge that does not cross VDD/2 within its 1.9 ns window makes tpd inf, either edge."""
+    vdd = BENCH_CORNERS[TYP].vdd
+    d = {"rise": (1.915e-9, 100e-12), "fall": (100e-12, 1.915e-9)}[late]     # 50 % point 15 ps past the window
+    _power_bench(monkeypatch, tmp_path, ("A", "X", "VDD", "VDDAO", "VSS"), _aobuf_waves(vdd, *d))
+    assert power.aobuf(TYP, path="x.spice")["tpd"] == float("inf")
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_header_chain_peak_inrush_and_wake(order, tmp_path, monkeypatch):
+    """power.header_chain (judged by INRUSH and WAKE): each copy's peak VDDAO current the largest current drawn
+    (the bench writes i(vao), the negative of it: a 0.8 mA spike back into the source as SLEEP falls is no
+    peak), the daisy chain's largest stage first or last; ratio daisy over all (the other stages' 0.3 mA alone
+    would pass INRUSH); t90 each copy's own rail at 90 % of VDD, from the SLEEP edge at 1 ns."""
+    vdd = BENCH_CORNERS[TYP].vdd
+    stages = [1.5e-9 + k * 1e-9 for k in range(power.CHAIN_N)]
+    peaks = [0.6e-3] + [0.3e-3] * (power.CHAIN_N - 1)
+    peaks = peaks if order == "worse_first" else peaks[::-1]
+    daisy = [(1.0e-9, 0.0), (1.015e-9, -0.8e-3), (1.03e-9, 0.0)]
+    daisy += [p for tk, pk in zip(stages, peaks) for p in ((tk - 0.2e-9, 0.0), (tk, pk), (tk + 0.2e-9, 0.0))]
+    alls = [(1.05e-9, 0.0), (1.3e-9, 2.0e-3), (1.7e-9, 0.0)]
+    rail_d = [(1e-9, 0.0), (10e-9, 0.9 * vdd), (20e-9, vdd)]       # 90 % at 10 ns: 9 ns after the SLEEP edge
+    rail_a = [(1e-9, 0.0), (3e-9, 0.9 * vdd), (5e-9, vdd)]
+    t_stop = power.CHAIN_STOP_NS * 1e-9
+    t = np.union1d(np.linspace(0, t_stop, 12001), [p[0] for p in daisy + alls + rail_d + rail_a])
+
+    def wave(pts):
+        return np.interp(t, *zip(*pts))
+    _power_bench(monkeypatch, tmp_path, ("SLEEP", "SLEEP_OUT", "VDD", "VDDAO", "VSS"),
+                 {"scale": t, "i(vao_d)": -wave(daisy), "i(vao_a)": -wave(alls), "v(rail_d)": wave(rail_d),
+                  "v(rail_a)": wave(rail_a)})
+    r = power.header_chain("msr_hdr_1", TYP, path="x.spice")
+    assert (r["peak_daisy"], r["peak_all"], r["ratio"]) == pytest.approx((0.6e-3, 2.0e-3, 0.3), rel=1e-9)
+    assert (r["t90_daisy"], r["t90_all"]) == pytest.approx((9e-9, 2e-9), rel=1e-9)
+    assert power.INRUSH.judge(r["ratio"]) and power.INRUSH.judge(0.3e-3 / 2.0e-3) is None
+
+
+# ---------------------------------------------------------------- report/signoff.md: the Schmitt thresholds
+
+@pytest.mark.parametrize("corner", ("tt", "ss"))
+def test_schmitt_thresholds_from_their_own_ramps(corner, tmp_path, monkeypatch):
+    """simcheck.hysteresis (judged by HYST, VTH_PLUS, VTH_MINUS): VTH+ is A where Y falls on the rising ramp,
+    VTH- where Y rises on the falling ramp. A synthetic Schmitt inverter switching at 0.64 and 0.40 of VDD."""
+    from msr.signoff import simcheck
+    _, vdd, _ = simcheck.CORNERS[corner]
+    ramp = simcheck.RAMP_US * 1e-6
+    vp, vm, w = 0.64 * vdd, 0.40 * vdd, 0.01                      # thresholds; Y's transition width in A (V)
+    t = np.linspace(0, 2 * ramp, 40001)
+    va = np.interp(t, [0, ramp, 2 * ramp], [0, vdd, 0])
+    vy = vdd * np.clip(np.where(t <= ramp, vp - va, vm - va) / w + 0.5, 0, 1)
+    monkeypatch.setattr(simcheck, "ngspice", lambda work, name, text: np.column_stack([t, vy, va]))
+    f = simcheck.hysteresis("msr_stinv_1", ["A", "Y", "VDD", "VSS"], "A", corner, tmp_path)
+    assert f == {"vth_plus_v": round(vp, 4), "vth_minus_v": round(vm, 4), "hysteresis_v": round(vp - vm, 4),
+                 "problems": []}
