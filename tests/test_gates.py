@@ -88,11 +88,14 @@ def test_ideal_is_within_one_percent_of_the_limit(g):
         assert g.ideal_within <= 0.01 * abs(lim) or lim == 0, (g.name, key, g.ideal_within, lim)
 
 
-@pytest.mark.parametrize("g", [g for g in GATES if g.keys], ids=_id)
+@pytest.mark.parametrize("g", GATES, ids=_id)
 def test_one_key_past_fails_alone(g):
-    for bad_key in g.keys:
+    """Over several corners or cells (a gate's own keys, or three items of one limit), one item one step
+    past fails alone, with its key named."""
+    keys = g.keys or ("item_a", "item_b", "item_c")
+    for bad_key in keys:
         vals = {}
-        for k in g.keys:
+        for k in keys:
             hi, lo = g.limit("hi", k), g.limit("lo", k)
             vals[k] = hi if hi is not None else lo
         side = "hi" if g.limit("hi", bad_key) is not None else "lo"
