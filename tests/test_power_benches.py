@@ -76,8 +76,8 @@ def test_isolo_clamps_without_crowbar(corner):
     r = power.isolo(corner, tag="test")
     vdd = BENCH_CORNERS[corner].vdd
     power.CLAMP_LOW.require(r["x_max"] / vdd, context=corner)
-    bad = power.ISOLO_CURRENT.judge_all({k: r[k] / r["i_a0"] for k in ("i_half", "i_max")})  # A at VDD/2, anywhere
-    assert not bad, (corner, bad)
+    # the largest current over the A sweep (A at VDD/2 is one of its points): a current below A = 0's is no fault
+    power.ISOLO_CURRENT.require(r["i_max"] / r["i_a0"], context=corner)
 
 
 @pytest.mark.parametrize("corner", BENCH_CHECKED)
