@@ -20,6 +20,12 @@ include $(BLOCK_DIR)/kit_views.mk
 export VERILOG_FILES   = $(BLOCK_DIR)/msr_block.v
 export VERILOG_DEFINES = $(MSR_DEFINES)
 export SDC_FILE        = $(BLOCK_DIR)/msr_block.sdc
+# The flow times and repairs at the sign-off corners, not at typ alone: CORNERS (typ slow fast) comes from
+# the driver (msr/block/cells.py SIGNOFF_CORNERS); ORFS reads <CORNER>_LIB_FILES for each (scripts/read_liberty.tcl).
+ifeq ($(strip $(CORNERS)),)
+  $(error block/config.mk: CORNERS is empty: run `make block` (python -m msr.block.flow))
+endif
+export CORNERS
 
 # Our cells through the library's flow fragment (flow/msr.mk): LEF from cells/, GDS from the layout build,
 # Liberty from lib/, the always-on hooks, the VDDAO stripes of the rows of GATED (the VDDAO cells sit there).

@@ -21,6 +21,8 @@ KIT_GDS = KIT_STDCELL / "gds" / "sg13g2_stdcell.gds"
 KIT_CDL = KIT_STDCELL / "cdl" / "sg13g2_stdcell.cdl"
 KIT_SPICE = KIT_STDCELL / "spice" / "sg13g2_stdcell.spice"
 KIT_RCX_RULES = KIT / "libs.tech" / "librelane" / "openrcx" / "IHP_rcx_patterns.rules"
+# The kit's Magic-derived OpenRCX rule sets beside it (its librelane config.tcl leaves them commented out)
+KIT_RCX_MAGIC = {k: KIT_RCX_RULES.with_name(f"ihp-sg13g2.{k}.magic.rules") for k in ("nom", "min", "max")}
 KIT_MODELS = KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"   # `.lib cornerMOSlv.lib` of every deck
 
 

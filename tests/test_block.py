@@ -3,7 +3,10 @@
 The fixture runs python -m msr.block.flow and msr.block.signoff once (xdist_group "block": make test
 runs pytest with --dist loadgroup, so a single worker holds it) and every test asserts one measured
 result of that run against its limit: kit DRC findings = 0, the kit LVS match line, setup and hold
-slack >= 0 at typ, slow and fast with no unconstrained and no unannotated msr pin, check_power_grid
+slack >= 0 at typ, slow and fast, each with its own RC, and no pin past its max transition, capacitance or
+fanout, with no unconstrained and no unannotated msr pin; the constraints applied at each corner and the
+flow's own are the sign-off table's (msr/block/spec.py), and damaged copies of the SDC and exchanged RC
+corners fail that comparison; check_power_grid
 clean on VDDAO, VSS and VDD, the gate-level power-down simulation passing, every library cell whose
 views exist in the routed netlist. Two tests run the same testbench on the RTL with every cell model,
 the retention rivals included before their layout exists; two damaged copies (an isolation model that
@@ -14,7 +17,7 @@ import re
 
 import pytest
 
-from msr.block import cells, flow, limits, report, signoff
+from msr.block import cells, flow, limits, report, signoff, spec
 from msr.common import ROOT, cell_dir
 
 pytestmark = pytest.mark.xdist_group("block")
@@ -40,9 +43,90 @@ def test_sta_slack_and_constraints(run, corner):
     s = run[f"sta_{corner}"]
     limits.SETUP_SLACK.require(s["wns_ns"], s["corner"])
     limits.HOLD_SLACK.require(s["whs_ns"], s["corner"])
+    limits.SLEW_SLACK.require(s["slew_slack_ns"], s["corner"])
+    limits.CAP_SLACK.require(s["cap_slack_pf"], s["corner"])
+    limits.FANOUT_SLACK.require(s["fanout_slack"], s["corner"])
+    assert s["violations"] == {"slew": 0, "cap": 0, "fanout": 0}, s["violations"]
     assert s["msr_pins"] > 0
     assert s["unconstrained"] == [], f"{s['corner']}: msr pins without a constrained path: {s['unconstrained']}"
     assert s["unannotated"] == [], f"{s['corner']}: msr drivers without parasitics: {s['unannotated']}"
+
+
+@pytest.mark.parametrize("corner", list(cells.SIGNOFF_CORNERS))
+def test_signoff_conditions_are_the_tables(run, corner):
+    """What each corner's STA applied (write_sdc), and the flow's own 6_final.sdc, against the sign-off table
+    (msr/block/spec.py); the SPEF it read is its corner's RC."""
+    s = run[f"sta_{corner}"]
+    assert s["sdc"] == str(signoff.SDC)
+    assert s["sdc_diff"] == [], f"{s['corner']}: constraints applied unlike the table: {s['sdc_diff']}"
+    assert s["flow_sdc_diff"] == [], f"the flow's 6_final.sdc unlike the table: {s['flow_sdc_diff']}"
+    r = run["rc"]["corners"][corner]
+    assert r["rc"] == spec.RC[corner]
+    assert s["spef"] == r["spef"], f"{corner} read {s['spef']}, its RC is {r['spef']}"
+
+
+def test_rc_corners_bracket_the_nominal(run):
+    """typ is the kit's nominal rules as they are; slow's R, ground C and coupling C lie above typ's and
+    fast's below (msr.block.limits RC_SLOW / RC_FAST)."""
+    rc = run["rc"]
+    assert rc["corners"]["typ"]["factors"] == {}
+    assert rc["corners"]["typ"]["totals"] == rc["kit"]["kit_nominal"]
+    assert signoff.rc_failures(rc) == []
+
+
+def test_flow_times_with_the_signed_off_sdc_and_corners(run):
+    """The flow names block/msr_block.sdc, and each of its repairing steps read every sign-off corner's
+    Liberty (the kit's and ours), not typ's alone."""
+    f = run["flow"]
+    assert f["sdc_file"] == str(signoff.SDC)
+    for step, corners in f["corners"].items():
+        assert corners == signoff.flow_corners_wanted(), f"{step}: {corners}"
+
+
+# Damaged copies of block/msr_block.sdc: each must fail the comparison with the table (old text -> new)
+SDC_DAMAGE = {
+    "period one step longer": ("set clk_period 10.0\n", "set clk_period 10.0001\n"),
+    "period one step shorter": ("set clk_period 10.0\n", "set clk_period 9.9999\n"),
+    "late derate removed": ("set_timing_derate -late 1.05\n", ""),
+    "early derate one step looser": ("set_timing_derate -early 0.95\n", "set_timing_derate -early 0.9501\n"),
+    "late derate on cells only": ("set_timing_derate -late 1.05\n", "set_timing_derate -late -cell_delay 1.05\n"),
+    "uncertainty one step less": ("set_clock_uncertainty 0.25 ", "set_clock_uncertainty 0.2499 "),
+    "uncertainty for setup only": ("set_clock_uncertainty 0.25 ", "set_clock_uncertainty -setup 0.25 "),
+    "max transition one step looser": ("set_max_transition 2.5074 ", "set_max_transition 2.5075 "),
+    "max fanout one looser": ("set_max_fanout 8 ", "set_max_fanout 9 "),
+    "max transition removed": ("set_max_transition 2.5074 [current_design]\n", ""),
+    "a design-wide max capacitance added": ("set_max_fanout 8 ", "set_max_capacitance 0.2 [current_design]\nset_max_fanout 8 "),
+    "output load one step less": ("set_load 0.006 ", "set_load 0.0059 "),
+    "weaker input driver": ("sg13g2_buf_4", "sg13g2_buf_1"),
+    "input delay 30 %": ("set_input_delay  [expr {0.2 ", "set_input_delay  [expr {0.3 "),
+    "header chain given 4 periods": ("[expr {3 * $clk_period}]", "[expr {4 * $clk_period}]"),
+    "RETN delay dropped": ("if {[llength $retn_pins]} { set_max_delay $clk_period -to $retn_pins }", ""),
+    "the phase pins' exception for setup too": ("set_false_path -hold -through", "set_false_path -through"),
+    "a false path added": ("set retn_pins", "set_false_path -from [get_ports rst_n]\nset retn_pins"),
+}
+
+
+@pytest.mark.parametrize("damage", SDC_DAMAGE)
+def test_signoff_conditions_catch_a_damaged_sdc(run, tmp_path, damage):
+    """The same sign-off STA (msr.block.signoff.check_sta) on a damaged copy of the SDC: the constraints it
+    applied differ from the table."""
+    old, new = SDC_DAMAGE[damage]
+    text = signoff.SDC.read_text()
+    assert text.count(old) == 1, old
+    bad = tmp_path / "msr_block.sdc"
+    bad.write_text(text.replace(old, new))
+    s = signoff.check_sta("typ", sdc=bad, work=tmp_path)
+    assert s["sdc_diff"], f"{damage}: the comparison with the table found nothing"
+
+
+@pytest.mark.parametrize("rc", [{"slow": "min", "fast": "max"}, {"typ": "max", "slow": "nominal"},
+                                {"typ": "min", "fast": "nominal"}, {"slow": "nominal"}, {"fast": "nominal"}],
+                         ids=["slow-fast exchanged", "typ-slow exchanged", "typ-fast exchanged",
+                              "slow with the nominal RC", "fast with the nominal RC"])
+def test_rc_check_catches_wrong_corners(run, tmp_path, rc):
+    """The same extraction and RC gates with the corners' RC exchanged or left nominal: they fail."""
+    res = signoff.parasitics({**spec.RC, **rc}, out=tmp_path)
+    assert signoff.rc_failures(res), f"{rc}: the RC gates passed"
 
 
 def test_power_grid_every_supply(run):

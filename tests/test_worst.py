@@ -496,11 +496,15 @@ def test_block_wall_time_counts_the_longest_signoff_check(order, tmp_path, monke
     so = {"drc": {"count": 0}, "lvs": {"line": "match"}, "grid": {"nets": {"VDD": "OK"}},
           "gls": {"line": "pass", "checks": 1, "retention_checked": []}, "rtl": {"line": "pass", "retention_checked": []}}
     so.update({f"sta_{k}": {"corner": k, "wns_ns": 1.0, "whs_ns": 0.1, "msr_pins": 1, "unconstrained": [],
-                            "unannotated": []} for k in cells.SIGNOFF_CORNERS})
+                            "unannotated": [], "slew_slack_ns": 1.0, "cap_slack_pf": 0.1, "fanout_slack": 1,
+                            "sdc_diff": [], "flow_sdc_diff": []} for k in cells.SIGNOFF_CORNERS})
     secs = [10] * len(so)
     secs[0], secs[-1] = ordered(700, 50, order)          # the longest check first or last
     for r, s in zip(so.values(), secs):
         r["seconds"] = s
+    tot = {"R": 1.0, "Cg": 1.0, "Cc": 1.0}
+    so["rc"] = {"seconds": 5, "kit": {"kit_nominal": tot},    # the parasitics, before the checks: added
+                "corners": {k: {"rc": "nominal", "factors": {}, "totals": tot} for k in cells.SIGNOFF_CORNERS}}
     for name, data in (("cells.json", {"stripes": 2, "missing": {}}), ("times.json", {"floorplan": 100, "route": 200}),
                        ("signoff.json", so)):
         (tmp_path / name).write_text(json.dumps(data))
@@ -509,7 +513,7 @@ def test_block_wall_time_counts_the_longest_signoff_check(order, tmp_path, monke
     monkeypatch.setattr(report, "area_util", lambda: (1000.0, 50.0, 500.0))
     monkeypatch.setattr(report, "detail_route_seconds", lambda: 60)
     line = next(l for l in report.render().splitlines() if l.startswith("| total, wall"))
-    assert line.endswith("| 1000 |"), line
+    assert line.endswith("| 1005 |"), line
 
 
 # ---------------------------------------------------------------- least values found by search (reported)
@@ -637,7 +641,7 @@ def test_sta_worst_setup_and_hold_slack(period, in_max, in_min, setup_worse, tmp
         (tmp_path / name).write_text(text)
     monkeypatch.setattr(signoff, "WORK", tmp_path)
     monkeypatch.setattr(signoff, "final", lambda name: tmp_path / name)
-    s = signoff.check_sta("typ")
+    s = signoff.check_sta("typ", sdc=tmp_path / "6_final.sdc", spef=tmp_path / "6_final.spef", work=tmp_path)
     setup, hold = period - in_max, in_min             # the slacks without the flop's own setup and hold times
     assert abs(s["wns_ns"] - setup) < 0.4 and abs(s["whs_ns"] - hold) < 0.4, s
     assert (s["wns_ns"] < s["whs_ns"]) == setup_worse

@@ -78,8 +78,10 @@ def expected():
 
 
 def flow_env(work, hook=None):
-    """msr.block.flow's environment with BLOCK_CELLS the msr cells of the design."""
+    """msr.block.flow's environment with BLOCK_CELLS the msr cells of the design, timed at typ alone as ORFS's
+    default (no CORNERS: the test design checks the always-on cells through the resizer, not timing)."""
     env = flow.flow_env(sorted(set(design_instances().values())), "gated", work)
+    env.pop("CORNERS")
     if hook:
         env.update(MSR_ALWAYS_ON_TCL=str(hook), MSR_MINUS_ONE=MINUS_ONE)
     return env

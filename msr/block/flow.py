@@ -40,7 +40,7 @@ def flow_env(in_build, stripes, work=WORK):
     env = tool_env()
     env.update(FLOW_HOME=str(FLOW_HOME), WORK_HOME=str(work), NUM_CORES=str(JOBS),
                BLOCK_CELLS=" ".join(in_build), MSR_DEFINES=" ".join(cells.defines(in_build)),
-               VDDAO_STRIPES=stripes)
+               VDDAO_STRIPES=stripes, CORNERS=" ".join(cells.SIGNOFF_CORNERS))
     env.update({f"KIT_{var}": str(path) for var, path in kit.FLOW_FILES.items() if var != "LIB_FILES"})
     return env
 

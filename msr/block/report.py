@@ -7,7 +7,7 @@ import re
 import sys
 
 from msr.common import ROOT, BuildError
-from msr.block import cells
+from msr.block import cells, spec
 from msr.block.flow import INPUTS, WORK, logs_dir, results_dir
 from msr.block.signoff import TOP
 
@@ -79,12 +79,18 @@ def render():
               f"| detailed routing | {detail_route_seconds()} s |",
               f"| kit DRC (run_drc.py, default deck, --no_density) | {so['drc']['count']} findings |",
               f"| kit LVS (run_lvs.py --run_mode=deep) | {so['lvs']['line']} |"]
+    rc = so["rc"]["corners"]
     for k in cells.SIGNOFF_CORNERS:
-        s = so[f"sta_{k}"]
-        lines.append(f"| STA {s['corner']}: worst setup / hold slack | {s['wns_ns']:.3f} / {s['whs_ns']:.3f} ns "
+        s, r = so[f"sta_{k}"], rc[k]
+        t = r["totals"]
+        lines.append(f"| STA {s['corner']}, {r['rc']} RC (R {t['R']:.0f} ohm, ground C {t['Cg']:.4f} pF, coupling C "
+                     f"{t['Cc']:.4f} pF): worst setup / hold slack | {s['wns_ns']:.3f} / {s['whs_ns']:.3f} ns "
                      f"({s['msr_pins']} msr pins, {len(s['unconstrained'])} unconstrained, "
                      f"{len(s['unannotated'])} unannotated; without timing in the Liberty, by design: "
                      f"{', '.join(s.get('untimed', [])) or 'none'}) |")
+        lines.append(f"| STA {s['corner']}: worst slack to max transition / max capacitance / max fanout | "
+                     f"{s['slew_slack_ns']:.3f} ns / {s['cap_slack_pf']:.4f} pF / {s['fanout_slack']:.0f} "
+                     f"(constraints unlike the table: {len(s['sdc_diff'])} applied, {len(s['flow_sdc_diff'])} in the flow's) |")
     g = so["grid"]
     lines.append("| check_power_grid (final database) | " + ", ".join(f"{n} {v}" for n, v in g["nets"].items()) + " |")
     gl = so["gls"]
@@ -92,13 +98,19 @@ def render():
     lines += [f"| gate-level power-down simulation | {gl['line']} ({gl['checks']} checks; retention cells checked: {ret}) |",
               f"| the same testbench on the RTL with every cell model (no supplies) | {so['rtl']['line']} "
               f"(retention cells checked: {', '.join(so['rtl']['retention_checked']) or 'none'}) |",
+              "", "## Sign-off conditions (msr/block/spec.py)", "", spec.markdown(), "",
+              "Each corner's RC: " + "; ".join(f"{k} {v['rc']}" + (" (R, ground C, coupling C x " + ", ".join(
+                  f"{f:.4f}" for f in v["factors"].values()) + ")" if v["factors"] else " (the kit's rules as they are)")
+                  for k, v in rc.items()) + ". The kit's own rule sets on this layout: " + "; ".join(
+                  f"{n} R {x['R']:.0f} ohm, ground C {x['Cg']:.4f} pF, coupling C {x['Cc']:.4f} pF"
+                  for n, x in so["rc"]["kit"].items()) + ".",
               "", "## Where the time goes", "", "| step | seconds |", "|---|---|"]
     for step, t in times.items():
         lines.append(f"| ORFS {step} | {t} |")
     for k, r in so.items():
         lines.append(f"| sign-off {k} | {r['seconds']} |")
-    wall = sum(times.values()) + max(r["seconds"] for r in so.values())
-    lines.append(f"| total, wall (the sign-off checks run in parallel: their longest counts) | {wall:.0f} |")
+    wall = sum(times.values()) + so["rc"]["seconds"] + max(r["seconds"] for k, r in so.items() if k != "rc")
+    lines.append(f"| total, wall (the parasitics first, then the sign-off checks in parallel: their longest counts) | {wall:.0f} |")
     return "\n".join(lines) + "\n"
 
 

@@ -102,6 +102,24 @@ sg13g2_dlhq_1 and the hot point's leakage curve (`make comparison`, report/compa
 docs/temperature.md), and the power-gated OpenROAD block with its sign-off (`make block`, block/README.md,
 report/block.md).
 
+**The block's sign-off conditions** are one table, msr/block/spec.py (report/block.md repeats it): a 10 ns
+clock with the kit's design defaults (libs.tech/librelane/sg13g2_stdcell/config.tcl: clock uncertainty 0.25 ns,
+input and output delay 20 % of the period, 6 fF load, sg13g2_buf_4 driving the inputs, every delay derated
+5 % either way), the kit Liberty's max transition (2.5074 ns) and max fanout (8) on every pin and each
+driver's own max capacitance, and the block's path exceptions. The flow times and repairs at typ, slow and
+fast (ORFS `CORNERS`); the sign-off extracts each corner's parasitics with OpenRCX and times it with them
+(slow with the largest RC, fast with the smallest), writes back what OpenSTA applied, and
+tests/test_block.py compares that, and the flow's own final SDC, with the table; damaged copies of the SDC
+and exchanged RC corners fail it. **The kit has no minimum or maximum of its reference RC:** its
+libs.tech/librelane/openrcx holds the reference rules (IHP_rcx_patterns.rules, "generated using proprietary
+reference extractor", the flow's and its librelane's rules for every corner) and three Magic-derived sets
+(ihp-sg13g2.{min,nom,max}.magic.rules, commented out there). On the block those give the reference's R
+and ground capacitance within 1.6 % but 5.5 x its coupling capacitance (1.12 against 0.20 pF), their
+"min" 4.8 x; used as they are, the fast corner would be timed with more coupling than the typical one. typ is
+therefore timed with the reference rules, slow and fast with the reference rules scaled (OpenRCX adjust_rc) by
+the Magic sets' max / nom and min / nom ratios of R, ground C and coupling C measured on the block (+1.8 / -1.8 %,
++13 / -13 %, +11 / -12 %): a spread borrowed from the Magic sets, not an RC corner of the kit.
+
 Each committed report is what its command made from the committed sources, and `make test` checks it:
 the command stamps the report as it writes it with the digests of its text and of every input it was made
 from (bench decks and drivers, the cells' schematics, finished layouts and extracted netlists, the kit's

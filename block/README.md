@@ -9,7 +9,7 @@ tests/test_block.py; the figures of the last run are in report/block.md.
 |---|---|
 | config.mk | ORFS design: the library through its flow fragment (`include flow/msr.mk`, flow/README.md: LEF, GDS, Liberty, the always-on hooks, the VDDAO stripes); our cells in DONT_USE_CELLS; die/core; the hooks below. BLOCK_CELLS comes from msr/block/cells.py through the driver |
 | msr_block.v | the design: an always-on sequencer (synthesised, kit cells) and the gated region (instances g_*) |
-| msr_block.sdc | one 10 ns clock; the header chain's acknowledge gets 3 periods (set_max_delay, see the file) |
+| msr_block.sdc | one 10 ns clock, derates, electrical limits: the sign-off table of msr/block/spec.py (report/block.md gives it, tests/test_block.py compares what OpenSTA applied with it); the header chain's acknowledge gets 3 periods (set_max_delay, see the file) |
 | gated.tcl | shared procedures: the rows and area of the domain GATED, and msr_vdd_net (the fragment's MSR_VDD_RULE_TCL): a VDD pin inside GATED on the switched VDD, elsewhere on VDDAO |
 | place_gated.tcl | POST_TAPCELL: places the g_* instances in the GATED rows, fixes them, blocks the rest of those rows |
 | pdn.tcl | PDN_TCL: voltage domains CORE (VDDAO) and GATED (VDDAO switched to VDD), the two grids |
@@ -68,6 +68,23 @@ every cell model in cells/ (the four rivals included, no supplies): there each r
 state through both power cycles. That run found the first version's msr_cgcel2_1 floating from ISO on
 while the retention latch behind it was still transparent in the last gated clock pulse (now: from
 SLEEP on).
+
+## Sign-off conditions
+msr/block/spec.py is the one table the block is timed against (the kit's design defaults, the Liberty's limits,
+the block's exceptions, each corner's RC, each row with its source); msr_block.sdc states the constraints and
+config.mk gives the flow the same SDC and the three corners (CORNERS from msr/block/cells.py SIGNOFF_CORNERS).
+msr.block.signoff first extracts the final database with OpenRCX once per corner (build/block/rc/: typ with the
+kit's IHP_rcx_patterns.rules, slow and fast with those rules spread by the kit's Magic-derived max and min sets,
+README "The block's sign-off conditions"), then each corner's STA reads its own SPEF and msr_block.sdc, writes
+back with write_sdc what it applied, and spec.compare() reads that (and the flow's 6_final.sdc) against the
+table. The exceptions:
+- the header chain (through g_hdr1/SLEEP) has three periods: the sequencer waits for its acknowledge;
+- the latches' RETN (no check in their Liberty) must settle within a period;
+- no hold check through msr_cgcel2_1's phase pins (g_cgc/CLK, CLKN): SLEEP changes only while ISO holds the
+  region's clock low, so no edge of clk_g captures at the edge that launches it. With the kit's 0.25 ns
+  uncertainty those paths missed hold at fast by 0.024 ns (msr_cedlhq_1 g_ce's D) and 0.015 ns (sg13g2_dfrbp_1
+  g_ff's D), and the flow put no hold buffer there (the region's other rows are blocked); their setup paths stay
+  single-cycle.
 
 ## pdngen's power switches: tried, not used
 `define_power_switch_cell -name msr_hdr_1 -control SLEEP -acknowledge SLEEP_OUT -power_switchable VDD

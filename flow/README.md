@@ -15,7 +15,9 @@ files.
    (PDN_TCL) gives VDDAO vertical straps on TopMetal1 (MSR_VDDAO_STRAP_LAYER): in a block whose rows are
    always on, `msr_vddao_straps` (flow/msr_vddao.tcl) draws them beside pdngen's VDD and VSS straps; in a
    power-gated block VDDAO is the grid's power and pdngen draws them (block/pdn.tcl).
-4. Where the stripes run: `MSR_VDDAO_ROWS = all` (default: the placer may put an always-on or retention cell in
+4. `CORNERS = typ slow fast` in the design's config.mk makes the flow time and repair at the three Liberty
+   corners (ORFS scripts/read_liberty.tcl), not at typ alone; block/config.mk takes it from the driver.
+5. Where the stripes run: `MSR_VDDAO_ROWS = all` (default: the placer may put an always-on or retention cell in
    any row) or pairs of first and last row index (block/config.mk: the rows of its gated region).
 
 ## What it does

@@ -23,40 +23,67 @@ VDDAO Metal2 stripes: **gated** rows.
 | msr_cedlhq_1 | 1 |
 | msr_dicedlhq_1 | 1 |
 
-Kit cells (without fill): 90.
+Kit cells (without fill): 111.
 
 ## Figures
 
 | item | value |
 |---|---|
 | core area | 5661 um^2 |
-| cell area / utilisation | 3028 um^2 / 53.5 % |
-| detailed routing | 69 s |
+| cell area / utilisation | 3344 um^2 / 59.1 % |
+| detailed routing | 123 s |
 | kit DRC (run_drc.py, default deck, --no_density) | 0 findings |
 | kit LVS (run_lvs.py --run_mode=deep) | Comparison mode: PASS (netlists match). |
-| STA typ_1p20V_25C: worst setup / hold slack | 0.000 / 0.097 ns (72 msr pins, 0 unconstrained, 0 unannotated; without timing in the Liberty, by design: g_ce/RETN, g_dice/RETN) |
-| STA slow_1p08V_125C: worst setup / hold slack | 0.000 / 0.210 ns (72 msr pins, 0 unconstrained, 0 unannotated; without timing in the Liberty, by design: g_ce/RETN, g_dice/RETN) |
-| STA fast_1p32V_m40C: worst setup / hold slack | 0.000 / 0.031 ns (72 msr pins, 0 unconstrained, 0 unannotated; without timing in the Liberty, by design: g_ce/RETN, g_dice/RETN) |
+| STA typ_1p20V_25C, nominal RC (R 19036 ohm, ground C 0.4026 pF, coupling C 0.2048 pF): worst setup / hold slack | 0.000 / 0.290 ns (72 msr pins, 0 unconstrained, 0 unannotated; without timing in the Liberty, by design: g_ce/RETN, g_dice/RETN) |
+| STA typ_1p20V_25C: worst slack to max transition / max capacitance / max fanout | 1.438 ns / 0.2234 pF / 0 (constraints unlike the table: 0 applied, 0 in the flow's) |
+| STA slow_1p08V_125C, max RC (R 19369 ohm, ground C 0.4560 pF, coupling C 0.2266 pF): worst setup / hold slack | 0.000 / 0.614 ns (72 msr pins, 0 unconstrained, 0 unannotated; without timing in the Liberty, by design: g_ce/RETN, g_dice/RETN) |
+| STA slow_1p08V_125C: worst slack to max transition / max capacitance / max fanout | 0.920 ns / 0.2259 pF / 0 (constraints unlike the table: 0 applied, 0 in the flow's) |
+| STA fast_1p32V_m40C, min RC (R 18703 ohm, ground C 0.3486 pF, coupling C 0.1810 pF): worst setup / hold slack | 0.000 / 0.109 ns (72 msr pins, 0 unconstrained, 0 unannotated; without timing in the Liberty, by design: g_ce/RETN, g_dice/RETN) |
+| STA fast_1p32V_m40C: worst slack to max transition / max capacitance / max fanout | 1.801 ns / 0.2208 pF / 0 (constraints unlike the table: 0 applied, 0 in the flow's) |
 | check_power_grid (final database) | VDDAO OK, VSS OK, VDD OK |
 | gate-level power-down simulation | GLS PASS 24 (24 checks; retention cells checked: msr_bdfrbp_1, msr_ldfrbp_1, msr_cedlhq_1, msr_dicedlhq_1) |
 | the same testbench on the RTL with every cell model (no supplies) | GLS PASS 18 (retention cells checked: msr_bdfrbp_1, msr_ldfrbp_1, msr_cedlhq_1, msr_dicedlhq_1) |
+
+## Sign-off conditions (msr/block/spec.py)
+
+| condition | value | source |
+|---|---|---|
+| clock period | 10.0 ns | the block's choice: the sequencer's clock |
+| clock uncertainty, setup and hold | 0.25 ns | the kit's design defaults (CLOCK_UNCERTAINTY_CONSTRAINT) |
+| input and output delay (every port but the clock) | 0.2 of the period | the kit's design defaults (IO_DELAY_CONSTRAINT 20 %) |
+| output load | 0.006 pF | the kit's design defaults (OUTPUT_CAP_LOAD 6 fF) |
+| input driver | sg13g2_buf_4/X | the kit's design defaults (SYNTH_DRIVING_CELL) |
+| timing derate, late (cells and nets, clock and data) | 1.05 | the kit's design defaults (TIME_DERATING_CONSTRAINT 5 %) |
+| timing derate, early (cells and nets, clock and data) | 0.95 | the kit's design defaults (TIME_DERATING_CONSTRAINT 5 %) |
+| max transition, every pin | 2.5074 ns | the kit's Liberty (default_max_transition: the last slew of its tables) |
+| max capacitance, each driver | its Liberty max_capacitance | the Liberty (the kit's 0.3, 0.6, 1.2 pF by drive, ours 0.3 pF): a design-wide value would hold the kit's strong drivers to their weakest's |
+| max fanout, every pin | 8 | the kit's Liberty (default_max_fanout; tighter than the kit's design default MAX_FANOUT_CONSTRAINT 10) |
+| max delay through the header chain (g_hdr1/SLEEP) | 3 periods | the sequencer waits for the acknowledge (block/msr_block.sdc) |
+| hold check through msr_cgcel2_1's phase pins (g_cgc/CLK, g_cgc/CLKN) | none | SLEEP changes only while ISO stops the region's clock: no capturing edge at its launching edge (block/msr_block.sdc) |
+| max delay to each latch's RETN pin | 1 period | RETN has no check in the Liberty (block/msr_block.sdc) |
+| clock network | propagated | sign-off after clock-tree synthesis |
+| RC of each corner | typ: nominal, slow: max, fast: min | the kit's libs.tech/librelane/openrcx: IHP_rcx_patterns.rules, spread by ihp-sg13g2.{min,nom,max}.magic.rules |
+
+Each corner's RC: fast min (R, ground C, coupling C x 0.9825, 0.8659, 0.8837); slow max (R, ground C, coupling C x 1.0175, 1.1328, 1.1063); typ nominal (the kit's rules as they are). The kit's own rule sets on this layout: kit_magic_max R 19390 ohm, ground C 0.4634 pF, coupling C 1.2417 pF; kit_nominal R 19036 ohm, ground C 0.4026 pF, coupling C 0.2048 pF; kit_magic_min R 18723 ohm, ground C 0.3543 pF, coupling C 0.9918 pF; kit_magic_nom R 19057 ohm, ground C 0.4091 pF, coupling C 1.1223 pF.
 
 ## Where the time goes
 
 | step | seconds |
 |---|---|
-| ORFS synth | 8.7 |
-| ORFS floorplan | 13.7 |
-| ORFS place | 66.2 |
-| ORFS cts | 11.0 |
-| ORFS route | 139.1 |
-| ORFS finish | 17.9 |
-| sign-off drc | 111.9 |
-| sign-off lvs | 18.0 |
+| ORFS synth | 7.9 |
+| ORFS floorplan | 14.0 |
+| ORFS place | 18.2 |
+| ORFS cts | 17.0 |
+| ORFS route | 201.6 |
+| ORFS finish | 20.8 |
+| sign-off rc | 0.8 |
+| sign-off drc | 112.3 |
+| sign-off lvs | 17.3 |
 | sign-off grid | 0.4 |
 | sign-off gls | 0.4 |
 | sign-off rtl | 0.1 |
-| sign-off sta_typ | 1.2 |
-| sign-off sta_slow | 0.7 |
+| sign-off flow | 0.9 |
+| sign-off sta_typ | 1.4 |
+| sign-off sta_slow | 0.6 |
 | sign-off sta_fast | 0.7 |
-| total, wall (the sign-off checks run in parallel: their longest counts) | 368 |
+| total, wall (the parasitics first, then the sign-off checks in parallel: their longest counts) | 393 |
