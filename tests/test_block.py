@@ -77,10 +77,22 @@ def test_rc_corners_bracket_the_nominal(run):
 def test_flow_times_with_the_signed_off_sdc_and_corners(run):
     """The flow names block/msr_block.sdc, and each of its repairing steps read every sign-off corner's
     Liberty (the kit's and ours), not typ's alone."""
-    f = run["flow"]
-    assert f["sdc_file"] == str(signoff.SDC)
-    for step, corners in f["corners"].items():
-        assert corners == signoff.flow_corners_wanted(), f"{step}: {corners}"
+    assert set(run["flow"]["corners"]) == set(signoff.REPAIR_LOGS)
+    assert signoff.flow_failures(run["flow"]) == []
+
+
+@pytest.mark.parametrize("drop", ["slow", "fast"])
+def test_flow_check_catches_a_corner_left_out(run, tmp_path, monkeypatch, drop):
+    """The same check on copies of the flow's logs in which one repairing step read no Liberty of `drop`
+    (as a flow without CORNERS reads typ's alone): it fails."""
+    for name in signoff.REPAIR_LOGS:
+        text = (flow.logs_dir() / name).read_text()
+        if name == signoff.REPAIR_LOGS[-1]:
+            text = re.sub(rf"^read_liberty -corner {drop} .*\n", "", text, flags=re.M)
+        (tmp_path / name).write_text(text)
+    monkeypatch.setattr(flow, "logs_dir", lambda: tmp_path)
+    bad = signoff.check_flow()
+    assert signoff.flow_failures(bad), f"{drop} left out of {signoff.REPAIR_LOGS[-1]}: the check passed"
 
 
 # Damaged copies of block/msr_block.sdc: each must fail the comparison with the table (old text -> new)

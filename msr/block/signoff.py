@@ -258,9 +258,12 @@ def check_flow():
     return {"sdc_file": flow_variables(in_build()).get("SDC_FILE", "").strip(), "corners": steps}
 
 
-def flow_corners_wanted():
-    """{corner: [the kit's Liberty, ours]}: what every repairing step of the flow must read."""
-    return {k: [str(kit_lib(c)), str(cells.lib_path(c))] for k, c in cells.SIGNOFF_CORNERS.items()}
+def flow_failures(result):
+    """One line per way a check_flow() result differs from the sign-off: the SDC the flow names is not
+    block/msr_block.sdc, or a repairing step did not read every sign-off corner's Liberty (the kit's, ours)."""
+    want = {k: [str(kit_lib(c)), str(cells.lib_path(c))] for k, c in cells.SIGNOFF_CORNERS.items()}
+    out = [f"the flow's SDC_FILE is {result['sdc_file']!r}, not {SDC}"] if result["sdc_file"] != str(SDC) else []
+    return out + [f"{step} read {got}, not {want}" for step, got in result["corners"].items() if got != want]
 
 
 def rc_failures(result):
