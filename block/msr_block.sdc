@@ -23,7 +23,7 @@ set_max_delay [expr {3 * $clk_period}] -through [get_pins g_hdr1/SLEEP]
 # msr_cgcel2_1's phase is SLEEP (g_cgc, block/msr_block.v): the sequencer changes SLEEP only while ISO holds
 # the region's clock low (clk_en falls with ISO, cycles before SLEEP rises, and rises cycles after it falls),
 # so no edge of the region's clock captures at the edge that launches it: no hold check through the cell's
-# phase pins. Their setup paths stay single-cycle paths.
+# phase pins (the RTL run of block/msr_block_tb.v checks that premise). Their setup paths stay single-cycle.
 set_false_path -hold -through [get_pins {g_cgc/CLK g_cgc/CLKN}]
 # The latches' RETN has no check in their Liberty (a retention pin): the sequencer changes it while the
 # region's clock is gated, and it must still settle within one period like every control line.

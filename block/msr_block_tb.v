@@ -162,11 +162,29 @@ module msr_block_tb;
     end
   endtask
 
+`ifndef USE_POWER_PINS
+  // The premise of block/msr_block.sdc's hold exception through msr_cgcel2_1's phase pins: SLEEP never
+  // changes at a clock edge where the region's clock clk_g rises. Counted on the RTL, where both are nets.
+  integer sleep_edges = 0, sleep_at_clk_g = 0;
+  reg sleep_before;
+  always @(posedge clk) begin
+    sleep_before = dut.sleep;
+    #1;
+    if (sleep_before !== 1'bx && dut.sleep !== sleep_before) begin   // not the reset's x -> 0
+      sleep_edges = sleep_edges + 1;
+      if (dut.clk_g === 1'b1) sleep_at_clk_g = sleep_at_clk_g + 1;
+    end
+  end
+`endif
+
   initial begin
     repeat (3) @(posedge clk);
     rst_n = 1;
     power_cycle(4'b1101, 1'b0);
     power_cycle(4'b1010, 1'b1);
+`ifndef USE_POWER_PINS
+    check(sleep_edges == 4 && sleep_at_clk_g == 0, "SLEEP changes 4 times, never as clk_g rises");
+`endif
     if (fails == 0) $display("GLS PASS %0d", checks);
     else $display("GLS FAIL %0d of %0d", fails, checks);
     $finish;

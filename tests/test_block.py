@@ -207,6 +207,21 @@ def test_sequence_with_every_retention_model():
     assert r["retention_checked"], "no retention cell model in cells/"
 
 
+def test_sequence_catches_sleep_at_a_region_clock_edge(tmp_path):
+    """Damaged copy of the design: the region's clock also runs in SAVE, so SLEEP rises at an edge where clk_g
+    rises; the RTL sequence's check of the premise of msr_block.sdc's hold exception (through msr_cgcel2_1's
+    phase pins) fails."""
+    from msr.block import gls
+    text = (ROOT / "block" / "msr_block.v").read_text()
+    bad = text.replace("clk_en   <= next == RUN;", "clk_en   <= next == RUN || next == SAVE;")
+    assert bad != text
+    design = tmp_path / "msr_block.v"
+    design.write_text(bad)
+    r = gls.simulate_rtl(design, work=tmp_path)
+    assert not r["ok"]
+    assert any("never as clk_g rises" in f for f in r["failed"]), r["failed"]
+
+
 def test_sequence_catches_a_floating_latch_input(tmp_path):
     """Damaged copy of the design: msr_cgcel2_1 floats from ISO on instead of from SLEEP, while the
     retention latch on its output is still transparent in the last gated clock pulse; the same RTL

@@ -164,13 +164,12 @@ def check_sta(key, sdc=SDC, spef=None, work=WORK / "sta"):
     spef = Path(spef or RC_DIR / f"{key}.spef")
     if not spef.exists():
         raise BuildError(spef, "missing: run parasitics() first (python -m msr.block.signoff)")
-    d = work
-    d.mkdir(parents=True, exist_ok=True)
-    script, applied = d / f"{key}.tcl", d / f"{key}.applied.sdc"
+    work.mkdir(parents=True, exist_ok=True)
+    script, applied = work / f"{key}.tcl", work / f"{key}.applied.sdc"
     applied.unlink(missing_ok=True)
     write_atomic(script, STA_TCL.format(kit=kit_lib(corner), ours=cells.lib_path(corner), top=TOP,
                                         netlist=final("6_final.v"), sdc=sdc, spef=spef, applied=applied))
-    log = d / f"{key}.log"
+    log = work / f"{key}.log"
     p = run(["sta", "-no_init", "-no_splash", "-exit", script], log)
     text = log.read_text()
     m1, m2 = re.search(r"^WNS (\S+)", text, re.M), re.search(r"^WHS (\S+)", text, re.M)

@@ -29,7 +29,7 @@ ROWS = (
     Row("max capacitance, each driver", "its Liberty max_capacitance", "", "the Liberty (the kit's 0.3, 0.6, 1.2 pF by drive, ours 0.3 pF): a design-wide value would hold the kit's strong drivers to their weakest's"),
     Row("max fanout, every pin", 8, "", "the kit's Liberty (default_max_fanout; tighter than the kit's design default MAX_FANOUT_CONSTRAINT 10)"),
     Row("max delay through the header chain (g_hdr1/SLEEP)", 3, "periods", "the sequencer waits for the acknowledge (block/msr_block.sdc)"),
-    Row("hold check through msr_cgcel2_1's phase pins (g_cgc/CLK, g_cgc/CLKN)", "none", "", "SLEEP changes only while ISO stops the region's clock: no capturing edge at its launching edge (block/msr_block.sdc)"),
+    Row("hold check through msr_cgcel2_1's phase pins (g_cgc/CLK, g_cgc/CLKN)", "none", "", "SLEEP changes only while ISO stops the region's clock: no capturing edge at its launching edge (block/msr_block.sdc; checked on the RTL by block/msr_block_tb.v)"),
     Row("max delay to each latch's RETN pin", 1, "period", "RETN has no check in the Liberty (block/msr_block.sdc)"),
     Row("clock network", "propagated", "", "sign-off after clock-tree synthesis"),
 )
@@ -39,7 +39,7 @@ VALUE = {r.what: r.value for r in ROWS}
 # the kit's own default for every corner); "max" and "min" are that file with its resistance, ground capacitance
 # and coupling capacitance each scaled by the kit's Magic-derived max (min) rule set over its Magic-derived
 # nominal one, measured on the block's layout (msr.block.signoff.parasitics). The Magic-derived sets are not
-# used as they are: their coupling is 5.7 x the kit's nominal rules' on this block (README, "The block's sign-off").
+# used as they are: their coupling is 5.5 x the kit's nominal rules' on this block (README, "The block's sign-off").
 RC = {"typ": "nominal", "slow": "max", "fast": "min"}
 RC_SOURCE = "the kit's libs.tech/librelane/openrcx: IHP_rcx_patterns.rules, spread by ihp-sg13g2.{min,nom,max}.magic.rules"
 
@@ -92,7 +92,6 @@ def applied(text):
         if not line or line.startswith("#") or line.startswith("current_design"):
             continue
         cmd, rest = line.split(None, 1) if " " in line else (line, "")
-        num = lambda: float(re.search(r"(-?[\d.]+)\s*(?:\[[^\]]*\]\]?)?\s*$", rest).group(1))
         if cmd == "create_clock":
             m = re.search(r"-name (\S+) -period ([\d.]+)", rest)
             facts[f"clock {m.group(1)} period"] = float(m.group(2))

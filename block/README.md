@@ -81,7 +81,8 @@ table. The exceptions:
 - the header chain (through g_hdr1/SLEEP) has three periods: the sequencer waits for its acknowledge;
 - the latches' RETN (no check in their Liberty) must settle within a period;
 - no hold check through msr_cgcel2_1's phase pins (g_cgc/CLK, CLKN): SLEEP changes only while ISO holds the
-  region's clock low, so no edge of clk_g captures at the edge that launches it. With the kit's 0.25 ns
+  region's clock low, so no edge of clk_g captures at the edge that launches it. The RTL run of msr_block_tb.v
+  checks that premise (SLEEP changes 4 times, never as clk_g rises), and a copy whose clock also runs in SAVE fails it. With the kit's 0.25 ns
   uncertainty those paths missed hold at fast by 0.024 ns (msr_cedlhq_1 g_ce's D) and 0.015 ns (sg13g2_dfrbp_1
   g_ff's D), and the flow put no hold buffer there (the region's other rows are blocked); their setup paths stay
   single-cycle.

@@ -31,7 +31,7 @@ Kit cells (without fill): 111.
 |---|---|
 | core area | 5661 um^2 |
 | cell area / utilisation | 3344 um^2 / 59.1 % |
-| detailed routing | 124 s |
+| detailed routing | 108 s |
 | kit DRC (run_drc.py, default deck, --no_density) | 0 findings |
 | kit LVS (run_lvs.py --run_mode=deep) | Comparison mode: PASS (netlists match). |
 | STA typ_1p20V_25C, nominal RC (R 19036 ohm, ground C 0.4026 pF, coupling C 0.2048 pF): worst setup / hold slack | 0.000 / 0.290 ns (72 msr pins, 0 unconstrained, 0 unannotated; without timing in the Liberty, by design: g_ce/RETN, g_dice/RETN) |
@@ -42,7 +42,7 @@ Kit cells (without fill): 111.
 | STA fast_1p32V_m40C: worst slack to max transition / max capacitance / max fanout | 1.801 ns / 0.2208 pF / 0 (constraints unlike the table: 0 applied, 0 in the flow's) |
 | check_power_grid (final database) | VDDAO OK, VSS OK, VDD OK |
 | gate-level power-down simulation | GLS PASS 24 (24 checks; retention cells checked: msr_bdfrbp_1, msr_ldfrbp_1, msr_cedlhq_1, msr_dicedlhq_1) |
-| the same testbench on the RTL with every cell model (no supplies) | GLS PASS 18 (retention cells checked: msr_bdfrbp_1, msr_ldfrbp_1, msr_cedlhq_1, msr_dicedlhq_1) |
+| the same testbench on the RTL with every cell model (no supplies) | GLS PASS 19 (retention cells checked: msr_bdfrbp_1, msr_ldfrbp_1, msr_cedlhq_1, msr_dicedlhq_1) |
 
 ## Sign-off conditions (msr/block/spec.py)
 
@@ -59,31 +59,31 @@ Kit cells (without fill): 111.
 | max capacitance, each driver | its Liberty max_capacitance | the Liberty (the kit's 0.3, 0.6, 1.2 pF by drive, ours 0.3 pF): a design-wide value would hold the kit's strong drivers to their weakest's |
 | max fanout, every pin | 8 | the kit's Liberty (default_max_fanout; tighter than the kit's design default MAX_FANOUT_CONSTRAINT 10) |
 | max delay through the header chain (g_hdr1/SLEEP) | 3 periods | the sequencer waits for the acknowledge (block/msr_block.sdc) |
-| hold check through msr_cgcel2_1's phase pins (g_cgc/CLK, g_cgc/CLKN) | none | SLEEP changes only while ISO stops the region's clock: no capturing edge at its launching edge (block/msr_block.sdc) |
+| hold check through msr_cgcel2_1's phase pins (g_cgc/CLK, g_cgc/CLKN) | none | SLEEP changes only while ISO stops the region's clock: no capturing edge at its launching edge (block/msr_block.sdc; checked on the RTL by block/msr_block_tb.v) |
 | max delay to each latch's RETN pin | 1 period | RETN has no check in the Liberty (block/msr_block.sdc) |
 | clock network | propagated | sign-off after clock-tree synthesis |
 | RC of each corner | typ: nominal, slow: max, fast: min | the kit's libs.tech/librelane/openrcx: IHP_rcx_patterns.rules, spread by ihp-sg13g2.{min,nom,max}.magic.rules |
 
-Each corner's RC: slow max (R, ground C, coupling C x 1.0175, 1.1328, 1.1063); typ nominal (the kit's rules as they are); fast min (R, ground C, coupling C x 0.9825, 0.8659, 0.8837). The kit's own rule sets on this layout: kit_magic_nom R 19057 ohm, ground C 0.4091 pF, coupling C 1.1223 pF; kit_magic_min R 18723 ohm, ground C 0.3543 pF, coupling C 0.9918 pF; kit_nominal R 19036 ohm, ground C 0.4026 pF, coupling C 0.2048 pF; kit_magic_max R 19390 ohm, ground C 0.4634 pF, coupling C 1.2417 pF.
+Each corner's RC: slow max (R, ground C, coupling C x 1.0175, 1.1328, 1.1063); fast min (R, ground C, coupling C x 0.9825, 0.8659, 0.8837); typ nominal (the kit's rules as they are). The kit's own rule sets on this layout: kit_magic_max R 19390 ohm, ground C 0.4634 pF, coupling C 1.2417 pF; kit_nominal R 19036 ohm, ground C 0.4026 pF, coupling C 0.2048 pF; kit_magic_min R 18723 ohm, ground C 0.3543 pF, coupling C 0.9918 pF; kit_magic_nom R 19057 ohm, ground C 0.4091 pF, coupling C 1.1223 pF.
 
 ## Where the time goes
 
 | step | seconds |
 |---|---|
-| ORFS synth | 8.8 |
-| ORFS floorplan | 17.2 |
-| ORFS place | 20.7 |
-| ORFS cts | 22.1 |
-| ORFS route | 204.3 |
-| ORFS finish | 24.5 |
+| ORFS synth | 7.2 |
+| ORFS floorplan | 13.9 |
+| ORFS place | 16.7 |
+| ORFS cts | 13.1 |
+| ORFS route | 171.1 |
+| ORFS finish | 20.3 |
 | sign-off rc | 0.9 |
-| sign-off drc | 124.8 |
-| sign-off lvs | 21.8 |
-| sign-off grid | 0.3 |
-| sign-off gls | 0.6 |
+| sign-off drc | 98.1 |
+| sign-off lvs | 13.4 |
+| sign-off grid | 0.4 |
+| sign-off gls | 0.3 |
 | sign-off rtl | 0.1 |
-| sign-off flow | 1.2 |
-| sign-off sta_typ | 2.2 |
-| sign-off sta_slow | 0.9 |
-| sign-off sta_fast | 1.0 |
-| total, wall (the parasitics first, then the sign-off checks in parallel: their longest counts) | 423 |
+| sign-off flow | 0.9 |
+| sign-off sta_typ | 1.2 |
+| sign-off sta_slow | 0.6 |
+| sign-off sta_fast | 0.6 |
+| total, wall (the parasitics first, then the sign-off checks in parallel: their longest counts) | 341 |
