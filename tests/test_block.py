@@ -9,8 +9,9 @@ flow's own are the sign-off table's (msr/block/spec.py), and damaged copies of t
 corners fail that comparison; check_power_grid
 clean on VDDAO, VSS and VDD, the gate-level power-down simulation passing, every library cell whose
 views exist in the routed netlist. Two tests run the same testbench on the RTL with every cell model,
-the retention rivals included before their layout exists; two damaged copies (an isolation model that
-does not clamp, a design whose latch input floats too early) are caught by the same checks.
+the retention rivals included before their layout exists; damaged copies (an isolation model that
+does not clamp, designs whose latch input floats too early or whose region is clocked as SLEEP changes) are
+caught by the same checks.
 """
 import json
 import re
@@ -207,33 +208,28 @@ def test_sequence_with_every_retention_model():
     assert r["retention_checked"], "no retention cell model in cells/"
 
 
-def test_sequence_catches_sleep_at_a_region_clock_edge(tmp_path):
-    """Damaged copy of the design: the region's clock also runs in SAVE, so SLEEP rises at an edge where clk_g
-    rises; the RTL sequence's check of the premise of msr_block.sdc's hold exception (through msr_cgcel2_1's
-    phase pins) fails."""
-    from msr.block import gls
-    text = (ROOT / "block" / "msr_block.v").read_text()
-    bad = text.replace("clk_en   <= next == RUN;", "clk_en   <= next == RUN || next == SAVE;")
-    assert bad != text
-    design = tmp_path / "msr_block.v"
-    design.write_text(bad)
-    r = gls.simulate_rtl(design, work=tmp_path)
-    assert not r["ok"]
-    assert any("never as clk_g rises" in f for f in r["failed"]), r["failed"]
+# Damaged copies of block/msr_block.v that the RTL sequence must fail: (old text, new text, failed check)
+DESIGN_DAMAGE = {
+    # msr_cgcel2_1 floats from ISO on instead of from SLEEP, while the retention latch on its output is still
+    # transparent in the last gated clock pulse: the latch's state is lost (needs msr_cedlhq_1's model)
+    "latch input floats from ISO": (".CLK(sleep), .CLKN(sleep_n));", ".CLK(iso), .CLKN(!iso));", "give back"),
+    # the region's clock also runs in SAVE, so SLEEP rises as clk_g rises: the premise of msr_block.sdc's
+    # hold exception through msr_cgcel2_1's phase pins fails
+    "region clocked in SAVE": ("clk_en   <= next == RUN;", "clk_en   <= next == RUN || next == SAVE;",
+                               "never as clk_g rises"),
+}
 
 
-def test_sequence_catches_a_floating_latch_input(tmp_path):
-    """Damaged copy of the design: msr_cgcel2_1 floats from ISO on instead of from SLEEP, while the
-    retention latch on its output is still transparent in the last gated clock pulse; the same RTL
-    sequence finds the latch's state lost (needs msr_cedlhq_1's model)."""
+@pytest.mark.parametrize("damage", DESIGN_DAMAGE)
+def test_sequence_catches_a_damaged_design(tmp_path, damage):
+    """The same RTL sequence on a damaged copy of the design fails the check that names the damage."""
     from msr.block import gls
-    from msr.common import ROOT
+    old, new, check = DESIGN_DAMAGE[damage]
     assert (cell_dir("msr_cedlhq_1") / "msr_cedlhq_1.v").exists(), "msr_cedlhq_1 has no model"
     text = (ROOT / "block" / "msr_block.v").read_text()
-    bad = text.replace(".CLK(sleep), .CLKN(sleep_n));", ".CLK(iso), .CLKN(!iso));")
-    assert bad != text
+    assert text.count(old) == 1, old
     design = tmp_path / "msr_block.v"
-    design.write_text(bad)
+    design.write_text(text.replace(old, new))
     r = gls.simulate_rtl(design, work=tmp_path)
     assert not r["ok"]
-    assert any("give back" in f for f in r["failed"]), r["failed"]
+    assert any(check in f for f in r["failed"]), r["failed"]
