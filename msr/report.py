@@ -133,7 +133,7 @@ def main():
     rows = [res[c] for c in cells]
     d = build_dir("abut")
     arr = abut.build_array(cells, d / "msr_abut.gds")
-    ab = drc.run_drc(arr, "msr_abut", d / "drc", threads=JOBS)
+    ab = drc.run_drc(arr, "msr_abut", d / "drc")
     text = render(rows, ab, time.time() - t0)
     provenance.write(out, text, made_from)
     print(out.read_text())

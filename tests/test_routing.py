@@ -99,7 +99,7 @@ def test_narrow_metal2_fails_drc():
     r = routing.routed("msr_stinv_1", threads=JOBS)
     assert r["drc"] == 0, shown(r)
     bad = damaged("narrow", db.Box(1000, 500, 1100, 1500), (10, 0))
-    d = routing.run_drc(bad, "rt_msr_stinv_1", bad.parent / "drc", threads=JOBS)
+    d = routing.run_drc(bad, "rt_msr_stinv_1", bad.parent / "drc")
     assert d.total > 0 and "M2.a" in d.counts, d
 
 

@@ -9,7 +9,7 @@ import pytest
 from msr.signoff import abut, damage, drc, em, extract, lvs, simcheck, xorcheck
 
 from msr.layout import generate as layout
-from msr.common import BUILD, CELLS, JOBS, ROOT, cell_names
+from msr.common import BUILD, CELLS, ROOT, BuildError, cell_names, once
 
 ALL = cell_names()
 
@@ -53,11 +53,39 @@ def test_extracted_netlist_matches_verilog(cell):
         assert not bad, bad
 
 
-def test_abutment_array_clean():
-    d = work("abut")
-    array = abut.build_array(ALL, d / "msr_abut.gds")
-    res = drc.run_drc(array, "msr_abut", d / "drc", threads=JOBS)
+# The abutment array's DRC, run this many times (issue 32: with 6 KLayout worker threads, 2 runs in 10 crashed):
+# every run must finish, in KLayout's main thread, and be clean.
+ARRAY_RUNS = 10
+
+
+@pytest.fixture(scope="module")
+def abut_array():
+    """One array for every run and xdist worker, written whole (through a temporary name) under once()'s lock."""
+    out = BUILD / "tests" / "signoff" / "abut" / "msr_abut.gds"
+
+    def make():
+        abut.build_array(ALL, out.with_suffix(".tmp.gds")).replace(out)
+    return once(out, make, after=[gds(c) for c in ALL])
+
+
+@pytest.mark.parametrize("run", range(ARRAY_RUNS))
+def test_abutment_array_clean(abut_array, run):
+    d = work("abut", f"run{run}")
+    res = drc.run_drc(abut_array, "msr_abut", d / "drc")
     assert res.total == 0, res
+    assert drc.thread_problems(d / "drc", abut_array, "msr_abut") == []
+
+
+def test_kit_drc_with_a_worker_thread_fails_the_thread_check(monkeypatch):
+    """The same run with one KLayout worker thread (--density_thr=1, a worker beside the main thread) on
+    msr_stinv_1: the thread check of run_drc refuses it, naming each deck it ran."""
+    monkeypatch.setattr(drc, "THREADS", 1)
+    d = work("damage", "threads")
+    with pytest.raises(BuildError) as e:
+        drc.run_drc(gds("msr_stinv_1"), "msr_stinv_1", d / "drc")
+    msg = str(e.value)
+    for deck in ("main", "sg13g2_maximal"):
+        assert f"msr_stinv_1_msr_stinv_1_{deck}.log: KLayout worker threads of a deck of the kit's DRC: 1 threads > limit 0" in msg, msg
 
 
 @pytest.mark.parametrize("cell", ALL)

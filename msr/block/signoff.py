@@ -43,8 +43,7 @@ def in_build():
 
 
 def check_drc():
-    # the block's DRC takes the cores the other checks, one process each, leave
-    d = run_drc(final("6_final.gds"), TOP, WORK / "drc", threads=max(1, JOBS - len(CHECKS) + 1))
+    d = run_drc(final("6_final.gds"), TOP, WORK / "drc")
     return {"ok": d.ok, "count": d.total, "by_rule": d.counts, "report": str(d.report)}
 
 

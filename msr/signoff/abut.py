@@ -11,7 +11,7 @@ import sys
 
 import klayout.db as db
 
-from msr.common import BUILD, JOBS, KIT_GDS, BuildError, build_dir, cell_names
+from msr.common import BUILD, KIT_GDS, BuildError, build_dir, cell_names
 from msr.layout import compose
 from msr.signoff import drc
 
@@ -69,7 +69,7 @@ def main():
     cells = sys.argv[1:] or cell_names()
     d = build_dir("abut")
     gds = build_array(cells, d / "msr_abut.gds")
-    res = drc.run_drc(gds, "msr_abut", d / "drc", threads=JOBS)
+    res = drc.run_drc(gds, "msr_abut", d / "drc")
     print(f"abutment array ({len(cells)} cells, {2 * len(cells)} rows): {res}")
     sys.exit(0 if res.ok else 1)
 

@@ -293,7 +293,7 @@ def route_cell(cell, forced=None, work=None, threads=1, lef=None, gds=None, laye
     gds_out = work / f"{top}.gds"
     used = sorted({m for _, m, _, _ in p["insts"]} | set(FILL))
     merge_gds(top, work / f"{top}.def", lefs, [KIT_GDS, own_gds], gds_out)
-    drc = run_drc(gds_out, top, work / "drc", threads=threads)
+    drc = run_drc(gds_out, top, work / "drc")
     cdl = write_cdl(work / f"{top}.odb", [KIT_CDL, cell_dir(cell) / f"{cell}.spice"], work, top)
     lvs = run_lvs(gds_out, cdl, top, work / "lvs", mode="deep")
     res = {"cell": cell, "forced": forced, "layer": layer or "Metal3", "iterations": iterations, "instances": len(p["insts"]), "nets": len(p["nets"]),
