@@ -55,6 +55,22 @@ cell's LVS (msr.signoff.lvs.cell_lvs) sees port order: the schematic as its Veri
   pins klayout 0.29.12, while the kit's decks run on the machine's KLayout 0.30.
 - `lclayout`'s internal LVS is not used for sign-off: only the kit's DRC and LVS count.
 
+## The kit's DRC runs in one thread
+The machine's KLayout 0.30.8 crashes at random when a deck of the kit's DRC runs with worker threads. The
+kit's run_drc.py on the abutment array (build/abut/msr_abut.gds) with `--density_thr=6` ended 2 runs in 10
+with "ERROR: Signal number: 11", both in `free()` as the sg13g2_maximal deck destroys its DeepShapeStore,
+after its report is written: the heap was corrupted while the workers ran. `--density_thr` is each deck's
+`threads()`; with n > 0 KLayout's deep-mode processor starts n workers beside the main thread (with 1, one
+worker still runs beside it), with 0 none. Every run of the kit's DRC here passes 0 (msr.signoff.drc.THREADS):
+one thread per KLayout process, runs side by side for parallel work. msr.signoff.drc refuses a run whose
+decks' own logs show another thread count, as it refuses one whose exit and report disagree (a crash is
+never a pass), and `make test` runs the array's DRC 10 times. Measured on this machine on the same array:
+0 threads, 30 runs, all finished and clean (1 thread: 30 of 30). Threads bought no time: the array took
+31-40 s with 6 threads, 35-51 s with 0 (six runs side by side); the block's final GDS 70-72 s with 5, 61-66 s
+with 0. The kit's `--mp` (its decks split over processes) is not used: run_drc.py logs a crashed part and
+merges the others' reports, so a crash would read as clean. The kit's LVS deck sets no `threads()` and runs
+KLayout's default of one worker; 40 runs of the block's LVS all finished and matched.
+
 ## Using the cells in your own OpenROAD-flow-scripts design
 `include flow/msr.mk` at the end of the design's config.mk (after `make layout` here): it adds every cell's
 LEF, GDS and Liberty, keeps the always-on cells (msr_aobuf_1, msr_isolo_1, msr_hdr_*) through the resizer
