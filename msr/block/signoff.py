@@ -109,14 +109,16 @@ def parasitics(rc=None, out=RC_DIR):
     kit's Magic-derived max (min) set over its Magic-derived nominal set, both measured on this layout.
     Writes out/rc.json: the totals of every extraction and the factors of each corner."""
     rc = rc or spec.RC
-    kit = parallel(extract, [("kit_nominal", KIT_RCX_RULES, None, out)] +
-                   [(f"kit_magic_{k}", f, None, out) for k, f in KIT_RCX_MAGIC.items()], label="block rcx")
-    sets = {name: tot for (name, *_), (_, tot) in kit.items()}
+    # results in the order of the jobs, not of their ending (the report lists them)
+    jobs = [("kit_nominal", KIT_RCX_RULES, None, out)] + [(f"kit_magic_{k}", f, None, out) for k, f in KIT_RCX_MAGIC.items()]
+    kit = parallel(extract, jobs, label="block rcx")
+    sets = {job[0]: kit[job][1] for job in jobs}
     nom = sets["kit_magic_nom"]
     factors = {"nominal": None, **{k: tuple((q, sets[f"kit_magic_{k}"][q] / nom[q]) for q in nom) for k in ("min", "max")}}
-    done = parallel(extract, [(c, KIT_RCX_RULES, factors[r], out) for c, r in rc.items()], label="block rcx")
-    corners = {job[0]: {"rc": rc[job[0]], "factors": dict(factors[rc[job[0]]] or ()), "spef": s, "totals": tot}
-               for job, (s, tot) in done.items()}
+    jobs = [(c, KIT_RCX_RULES, factors[r], out) for c, r in rc.items()]
+    done = parallel(extract, jobs, label="block rcx")
+    corners = {job[0]: {"rc": rc[job[0]], "factors": dict(factors[rc[job[0]]] or ()), "spef": done[job][0],
+                        "totals": done[job][1]} for job in jobs}
     result = {"kit": sets, "corners": corners}
     write_atomic(out / "rc.json", json.dumps(result, indent=1))
     return result

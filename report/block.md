@@ -64,7 +64,7 @@ Kit cells (without fill): 111.
 | clock network | propagated | sign-off after clock-tree synthesis |
 | RC of each corner | typ: nominal, slow: max, fast: min | the kit's libs.tech/librelane/openrcx: IHP_rcx_patterns.rules, spread by ihp-sg13g2.{min,nom,max}.magic.rules |
 
-Each corner's RC: slow max (R, ground C, coupling C x 1.0175, 1.1328, 1.1063); typ nominal (the kit's rules as they are); fast min (R, ground C, coupling C x 0.9825, 0.8659, 0.8837). The kit's own rule sets on this layout: kit_nominal R 19036 ohm, ground C 0.4026 pF, coupling C 0.2048 pF; kit_magic_nom R 19057 ohm, ground C 0.4091 pF, coupling C 1.1223 pF; kit_magic_min R 18723 ohm, ground C 0.3543 pF, coupling C 0.9918 pF; kit_magic_max R 19390 ohm, ground C 0.4634 pF, coupling C 1.2417 pF.
+Each corner's RC: typ nominal (the kit's rules as they are); slow max (R, ground C, coupling C x 1.0175, 1.1328, 1.1063); fast min (R, ground C, coupling C x 0.9825, 0.8659, 0.8837). The kit's own rule sets on this layout: kit_nominal R 19036 ohm, ground C 0.4026 pF, coupling C 0.2048 pF; kit_magic_nom R 19057 ohm, ground C 0.4091 pF, coupling C 1.1223 pF; kit_magic_min R 18723 ohm, ground C 0.3543 pF, coupling C 0.9918 pF; kit_magic_max R 19390 ohm, ground C 0.4634 pF, coupling C 1.2417 pF.
 
 ## Where the time goes
 
@@ -76,14 +76,14 @@ Each corner's RC: slow max (R, ground C, coupling C x 1.0175, 1.1328, 1.1063); t
 | ORFS cts | 8.2 |
 | ORFS route | 76.3 |
 | ORFS finish | 13.6 |
-| sign-off rc | 0.8 |
-| sign-off drc | 49.0 |
-| sign-off lvs | 8.0 |
+| sign-off rc | 1.0 |
+| sign-off drc | 49.4 |
+| sign-off lvs | 9.1 |
 | sign-off grid | 0.2 |
 | sign-off gls | 0.2 |
-| sign-off rtl | 0.0 |
+| sign-off rtl | 0.1 |
 | sign-off flow | 0.6 |
-| sign-off sta_typ | 0.7 |
-| sign-off sta_slow | 0.3 |
+| sign-off sta_typ | 0.6 |
+| sign-off sta_slow | 0.4 |
 | sign-off sta_fast | 0.3 |
-| total, wall (the parasitics first, then the sign-off checks in parallel: their longest counts) | 174 |
+| total, wall (the parasitics first, then the sign-off checks in parallel: their longest counts) | 175 |
