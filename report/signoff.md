@@ -6,22 +6,22 @@ Always-on cells (VDDAO island) carry 2 x 2.10 um of PMOS-free PWell beside the i
 
 | cell | sites | area um2 | kit peer | peer area um2 | ratio | island cost um2 | ratio without island cost | gate pitch nm | lclayout s (frozen run) | DRC | LVS | sim tt | sim ss | min XOR vs kit um2 | wall s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| msr_aobuf_1 | 16 | 29.03 | sg13g2_buf_1 | 7.26 | 4.0 | 15.88 | 1.81 | 960 | 3.3 | 0 | match | pass | pass | 25.69 | 36.2 |
-| msr_bdfrbp_1 | 103 | 186.88 | sg13g2_dfrbp_1 | 52.62 | 3.55 | 0.00 | - | 960 | 56.8 | 0 | match | pass | pass | 0.38 | 189.0 |
-| msr_cedlhq_1 | 90 | 163.30 | sg13g2_dlhq_1 | 30.84 | 5.29 | 15.88 | 4.78 | 960 | 26.4 | 0 | match | pass | pass | 0.38 | 353.2 |
-| msr_cel2_1 | 6 | 10.89 | sg13g2_nand2_1 | 7.26 | 1.5 | 0.00 | - | 840 | 4.6 | 0 | match | pass | pass | 7.57 | 37.6 |
-| msr_cel2s_1 | 12 | 21.77 | sg13g2_nand2_1 | 7.26 | 3.0 | 0.00 | - | 960 | 4.4 | 0 | match | pass | pass | 21.43 | 32.0 |
-| msr_cgcel2_1 | 7 | 12.70 | sg13g2_nand2_1 | 7.26 | 1.75 | 0.00 | - | 840 | 7.2 | 0 | match | pass | pass | 8.63 | 35.5 |
-| msr_dicedlhq_1 | 66 | 119.75 | sg13g2_dlhq_1 | 30.84 | 3.88 | 15.88 | 3.37 | 960 | 13.0 | 0 | match | pass | pass | 0.38 | 58.3 |
-| msr_hdr_1 | 34 | 61.69 | - | 0.00 | - | 15.88 | - | 960 | 2.0 | 0 | match | pass | pass | 0.38 | 49.7 |
-| msr_hdr_2 | 38 | 68.95 | - | 0.00 | - | 15.88 | - | 960 | 2.0 | 0 | match | pass | pass | 58.96 | 49.1 |
-| msr_hdr_4 | 46 | 83.46 | - | 0.00 | - | 15.88 | - | 960 | 1.9 | 0 | match | pass | pass | 0.38 | 63.4 |
-| msr_isolo_1 | 20 | 36.29 | sg13g2_and2_1 | 9.07 | 4.0 | 15.88 | 2.25 | 960 | 6.0 | 0 | match | pass | pass | 0.38 | 44.6 |
-| msr_ldfrbp_1 | 85 | 154.22 | sg13g2_dfrbp_1 | 52.62 | 2.93 | 0.00 | - | 960 | 45.0 | 0 | match | pass | pass | 0.38 | 97.4 |
-| msr_stinv_1 | 10 | 18.14 | sg13g2_inv_1 | 5.44 | 3.33 | 0.00 | - | 960 | 5.8 | 0 | match | pass | pass | 13.8 | 41.8 |
+| msr_aobuf_1 | 16 | 29.03 | sg13g2_buf_1 | 7.26 | 4.0 | 15.88 | 1.81 | 960 | 3.3 | 0 | match | pass | pass | 25.69 | 16.3 |
+| msr_bdfrbp_1 | 103 | 186.88 | sg13g2_dfrbp_1 | 52.62 | 3.55 | 0.00 | - | 960 | 56.8 | 0 | match | pass | pass | 0.38 | 77.4 |
+| msr_cedlhq_1 | 90 | 163.30 | sg13g2_dlhq_1 | 30.84 | 5.29 | 15.88 | 4.78 | 960 | 26.4 | 0 | match | pass | pass | 0.38 | 152.8 |
+| msr_cel2_1 | 6 | 10.89 | sg13g2_nand2_1 | 7.26 | 1.5 | 0.00 | - | 840 | 4.6 | 0 | match | pass | pass | 7.57 | 17.7 |
+| msr_cel2s_1 | 12 | 21.77 | sg13g2_nand2_1 | 7.26 | 3.0 | 0.00 | - | 960 | 4.4 | 0 | match | pass | pass | 21.43 | 16.2 |
+| msr_cgcel2_1 | 7 | 12.70 | sg13g2_nand2_1 | 7.26 | 1.75 | 0.00 | - | 840 | 7.2 | 0 | match | pass | pass | 8.63 | 15.5 |
+| msr_dicedlhq_1 | 66 | 119.75 | sg13g2_dlhq_1 | 30.84 | 3.88 | 15.88 | 3.37 | 960 | 13.0 | 0 | match | pass | pass | 0.38 | 28.4 |
+| msr_hdr_1 | 34 | 61.69 | - | 0.00 | - | 15.88 | - | 960 | 2.0 | 0 | match | pass | pass | 0.38 | 18.9 |
+| msr_hdr_2 | 38 | 68.95 | - | 0.00 | - | 15.88 | - | 960 | 2.0 | 0 | match | pass | pass | 58.96 | 15.1 |
+| msr_hdr_4 | 46 | 83.46 | - | 0.00 | - | 15.88 | - | 960 | 1.9 | 0 | match | pass | pass | 0.38 | 18.8 |
+| msr_isolo_1 | 20 | 36.29 | sg13g2_and2_1 | 9.07 | 4.0 | 15.88 | 2.25 | 960 | 6.0 | 0 | match | pass | pass | 0.38 | 17.7 |
+| msr_ldfrbp_1 | 85 | 154.22 | sg13g2_dfrbp_1 | 52.62 | 2.93 | 0.00 | - | 960 | 45.0 | 0 | match | pass | pass | 0.38 | 38.6 |
+| msr_stinv_1 | 10 | 18.14 | sg13g2_inv_1 | 5.44 | 3.33 | 0.00 | - | 960 | 5.8 | 0 | match | pass | pass | 13.8 | 17.1 |
 
 Header switch width per cell area (issue 6 target >= 0.30 um/um2 for msr_hdr_4; cells/msr_hdr_4/FINISHING.md says where the area goes): msr_hdr_1 2.32 um in 61.69 um2 = 0.038 um/um2; msr_hdr_2 4.64 um in 68.95 um2 = 0.067 um/um2; msr_hdr_4 9.28 um in 83.46 um2 = 0.111 um/um2.
 
 Abutment array (each cell between kit cells and beside itself, normal and mirrored rows): clean.
 
-Sign-off wall time, all cells in parallel on 8 cores: 641 s.
+Sign-off wall time, all cells in parallel on 2 cores: 260 s.
