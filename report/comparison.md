@@ -97,7 +97,7 @@ The figures of this run against the targets; a target not yet met is a row of ms
 | msr_cedlhq_1 | slow_1p08V_150C | kept/kept | 23, 10.9 | 8.73e+03 | 6.07e+03 | 0 | 0 | 1483 | 88 | 105 | 6.16 | 2.33 |
 | msr_dicedlhq_1 | slow_1p08V_150C | kept/kept | 23, 10.8 | 3.52e+03 | 2.59e+03 | 0 | 0 | 901 | 369 | -164 | 1.94 | 2.31 |
 | sg13g2_dfrbp_1 | fast_1p32V_m40C | LOST/LOST | 1, 11.6 | - | 946 | - | - | 129 | 59 | 18 | 1.79 | 3.83 |
-| msr_bdfrbp_1 | fast_1p32V_m40C | kept/kept | 2, 12.8 | 221 | 1.24e+03 | 117 | 460 | 190 | 88 | 12 | 2.50 | 5.86 |
+| msr_bdfrbp_1 | fast_1p32V_m40C | kept/kept | 2, 12.8 | 221 | 1.24e+03 | 117 | 462 | 190 | 88 | 12 | 2.50 | 5.86 |
 | msr_ldfrbp_1 | fast_1p32V_m40C | kept/kept | 2, 12.1 | 587 | 1.02e+03 | 0 | 0 | 213 | 141 | -12 | 2.51 | 12.47 |
 | sg13g2_dlhq_1 | fast_1p32V_m40C | LOST/LOST | 1, 11.3 | - | 654 | - | - | 118 | 41 | 6 | 2.82 | 3.29 |
 | msr_cedlhq_1 | fast_1p32V_m40C | kept/kept | 1, 11.1 | 1.17e+03 | 1.02e+03 | 0 | 0 | 600 | 12 | 70 | 5.75 | 2.56 |
