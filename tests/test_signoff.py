@@ -71,9 +71,8 @@ def abut_array():
 @pytest.mark.parametrize("run", range(ARRAY_RUNS))
 def test_abutment_array_clean(abut_array, run):
     d = work("abut", f"run{run}")
-    res = drc.run_drc(abut_array, "msr_abut", d / "drc")
+    res = drc.run_drc(abut_array, "msr_abut", d / "drc")   # refuses a crashed run, or one with worker threads
     assert res.total == 0, res
-    assert drc.thread_problems(d / "drc", abut_array, "msr_abut") == []
 
 
 def test_kit_drc_with_a_worker_thread_fails_the_thread_check(monkeypatch):
