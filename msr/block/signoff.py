@@ -16,7 +16,7 @@ import sys
 import time
 from pathlib import Path
 
-from msr.common import (JOBS, KIT_CDL, KIT_RCX_MAGIC, KIT_RCX_RULES, ROOT, BuildError, kit_lib, parallel, run,
+from msr.common import (KIT_CDL, KIT_RCX_MAGIC, KIT_RCX_RULES, ROOT, BuildError, kit_lib, parallel, run,
                         write_atomic)
 from msr.char import liberty
 from msr.block import cells, spec

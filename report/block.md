@@ -31,7 +31,7 @@ Kit cells (without fill): 111.
 |---|---|
 | core area | 5661 um^2 |
 | cell area / utilisation | 3344 um^2 / 59.1 % |
-| detailed routing | 57 s |
+| detailed routing | 30 s |
 | kit DRC (run_drc.py, default deck, --no_density) | 0 findings |
 | kit LVS (run_lvs.py --run_mode=deep) | Comparison mode: PASS (netlists match). |
 | STA typ_1p20V_25C, nominal RC (R 19036 ohm, ground C 0.4026 pF, coupling C 0.2048 pF): worst setup / hold slack | 0.000 / 0.290 ns (72 msr pins, 0 unconstrained, 0 unannotated; without timing in the Liberty, by design: g_ce/RETN, g_dice/RETN) |
@@ -70,20 +70,20 @@ Each corner's RC: typ nominal (the kit's rules as they are); slow max (R, ground
 
 | step | seconds |
 |---|---|
-| ORFS synth | 6.5 |
-| ORFS floorplan | 11.5 |
-| ORFS place | 60.4 |
-| ORFS cts | 9.4 |
-| ORFS route | 101.0 |
-| ORFS finish | 16.4 |
-| sign-off rc | 1.0 |
-| sign-off drc | 66.6 |
-| sign-off lvs | 12.5 |
-| sign-off grid | 0.3 |
-| sign-off gls | 0.3 |
-| sign-off rtl | 0.1 |
-| sign-off flow | 1.0 |
-| sign-off sta_typ | 1.6 |
-| sign-off sta_slow | 0.6 |
-| sign-off sta_fast | 0.4 |
-| total, wall (the parasitics first, then the sign-off checks in parallel: their longest counts) | 273 |
+| ORFS synth | 3.3 |
+| ORFS floorplan | 6.3 |
+| ORFS place | 7.6 |
+| ORFS cts | 6.4 |
+| ORFS route | 53.1 |
+| ORFS finish | 9.6 |
+| sign-off rc | 0.4 |
+| sign-off drc | 32.4 |
+| sign-off lvs | 5.9 |
+| sign-off grid | 0.1 |
+| sign-off gls | 0.2 |
+| sign-off rtl | 0.0 |
+| sign-off flow | 0.4 |
+| sign-off sta_typ | 0.8 |
+| sign-off sta_slow | 0.3 |
+| sign-off sta_fast | 0.2 |
+| total, wall (the parasitics first, then the sign-off checks in parallel: their longest counts) | 119 |
